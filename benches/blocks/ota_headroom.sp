@@ -1,0 +1,83 @@
+ota_headroom  OTA saturation margins at ss_cold, inputs at the tap voltage
+* ----------------------------------------------------------------------------
+* ota_headroom.sp  OTA tail, pair and output margins at ss_cold
+* ----------------------------------------------------------------------------
+
+* ---- models, ss with resistors and capacitors high -------------------------
+.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ss.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ss/specialized_cells.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
+.include ../../circuits/wicorr_ota.spice
+
+.param vdd  = 1.62
+.param vtap = 0.41
+.param vout = 0.35
+.param iota = 2.22u
+.temp -40
+
+* ---- OTA with its operating point ------------------------------------------
+* The tap, vbp and iota values are those of the closed loop at this corner.
+* A servo on inp holds the output at vbp, so the input offset appears
+* as v(inp) - v(inn).
+vdd   vdd  0    {vdd}
+vinn  inn  0    {vtap}
+ibias vdd  bias {iota}
+xota  vdd 0 inp inn out bias  wicorr_ota
+cload out  0    0.5p
+eserv inp  0    vol='vtap + 0.05*(vout - v(out))'
+
+.control
+set num_threads=1
+op
+
+* ---- margins, Vsd minus Vdsat ----------------------------------------------
+foreach dev xmt1 xmt2 xml1 xml2 xml3 xmpb
+  let vsd = abs(@m.xota.{$dev}.msky130_fd_pr__pfet_01v8[vds])
+  let vsat = abs(@m.xota.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = vsd - vsat
+  echo "margin_v_$dev = $&margin"
+end
+foreach dev xmi1 xmi2
+  let vsd = abs(@m.xota.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds])
+  let vsat = abs(@m.xota.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin = vsd - vsat
+  echo "margin_v_$dev = $&margin"
+end
+foreach dev xmn1 xmn2 xmo1 xmo2 xmo3 xmns
+  let vds = @m.xota.{$dev}.msky130_fd_pr__nfet_01v8[vds]
+  let vsat = @m.xota.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = vds - vsat
+  echo "margin_v_$dev = $&margin"
+end
+
+* ---- operating point -------------------------------------------------------
+let offset_mv = (v(inp) - v(inn))*1e3
+let load_ua = abs(@m.xota.xml1.msky130_fd_pr__pfet_01v8[id] + @m.xota.xml2.msky130_fd_pr__pfet_01v8[id] + @m.xota.xml3.msky130_fd_pr__pfet_01v8[id])*1e6
+let tail_ua = abs(@m.xota.xmt1.msky130_fd_pr__pfet_01v8[id] + @m.xota.xmt2.msky130_fd_pr__pfet_01v8[id])*1e6
+let supply_ua = -i(vdd)*1e6
+let vtail = v(xota.tail)
+let vd1 = v(xota.d1)
+let vd2 = v(xota.d2)
+let vo = v(out)
+echo "offset_mv = $&offset_mv"
+echo "load_ua = $&load_ua"
+echo "tail_ua = $&tail_ua"
+echo "supply_ua = $&supply_ua"
+echo "v_tail = $&vtail"
+echo "v_d1 = $&vd1"
+echo "v_d2 = $&vd2"
+echo "v_out = $&vo"
+.endc
+
+.end

@@ -1,0 +1,59 @@
+Wicorr loop bench
+* ----------------------------------------------------------------------------
+* loop.sp  Regulation loop phase margin, broken at vbp
+* ----------------------------------------------------------------------------
+
+* ---- supply and outputs ----------------------------------------------------
+vsup  vdd_s 0     {vdd}
+rsup  vdd_s vdd   1
+vout1 iout1 0     0.9
+vout2 iout2 0     0.9
+vout3 iout3 0     0.9
+vout4 iout4 0     0.9
+
+* ---- leaf blocks, joined as in the top cell --------------------------------
+xcore  vdd 0 vbp ina inb iref icas iota isense  wicorr_core
+xota   vdd 0 inb ina vbp_ota iota               wicorr_ota
+xstart vdd 0 vbp isense                         wicorr_startup
+xbank  0 iref icas iout1 iout2 iout3 iout4      wicorr_bank
+
+* ---- wire-load estimates, as in the top cell -------------------------------
+cw_vbp    vbp    0  40f
+cw_ina    ina    0  10f
+cw_inb    inb    0  10f
+cw_iref   iref   0  20f
+cw_icas   icas   0  20f
+cw_iota   iota   0  15f
+cw_isense isense 0  15f
+
+* ---- loop-gain probe -------------------------------------------------------
+* Both sources are zero at DC, so the operating point is that of the closed loop.
+* The first AC run drives the series source and the second the shunt current.
+vprobe vbp vbp_ota dc 0 ac 1
+iprobe 0   vbp     dc 0 ac 0
+
+.control
+set num_threads=1
+save v(vbp) v(vbp_ota) i(vprobe)
+op
+ac dec 40 10 1e9
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 10 1e9
+
+* i(vprobe) flows from vbp into the OTA output, so the OTA sources -i(vprobe)
+let tv = -ac1.v(vbp_ota)/ac1.v(vbp)
+let ti = i(vprobe)/(1 - i(vprobe))
+let loopgain = (tv*ti - 1)/(tv + ti + 2)
+let gain_db = db(loopgain)
+let phase_deg = 180/pi*cph(loopgain)
+meas ac ugf_hz when gain_db=0 fall=1
+meas ac phase_ugf find phase_deg when gain_db=0 fall=1
+let pm = 180 + phase_ugf
+let dc_gain_db = gain_db[0]
+echo "ugf_hz = $&ugf_hz"
+echo "dc_gain_db = $&dc_gain_db"
+echo "pm_deg = $&pm"
+.endc
+
+.end

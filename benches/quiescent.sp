@@ -1,0 +1,20 @@
+Wicorr quiescent bench
+* ----------------------------------------------------------------------------
+* quiescent.sp  Supply current, outputs excluded
+* ----------------------------------------------------------------------------
+
+.include circuits/wicorr.spice
+.include benches/fixture.spice
+
+.control
+set num_threads=1
+save i(vsup)
+
+* taken from a transient because a failed operating point would pass silently
+tran 50n 20u
+meas tran isupply avg i(vsup) from=10u to=20u
+let iq = -isupply*1e6
+echo "iq_ua = $&iq"
+.endc
+
+.end

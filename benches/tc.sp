@@ -1,0 +1,22 @@
+Wicorr tc bench
+* ----------------------------------------------------------------------------
+* tc.sp  Output current against temperature
+* ----------------------------------------------------------------------------
+
+.include circuits/wicorr.spice
+.include benches/fixture.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+dc temp -40 125 5
+let out1 = -i(vo1)
+let out2 = -i(vo2)
+let out3 = -i(vo3)
+let out4 = -i(vo4)
+wrdata tc.dat out1 out2 out3 out4
+.endc
+
+.end

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# gen_core.py  Types out the core netlist from its sizes
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+# ---- sizes -----------------------------------------------------------------
+UNITS_R2A     = 196     # tapped at half height, k = 0.5
+UNITS_R2B     = 192     # 2% below R2a, so node A leads node B with the PNPs off
+UNITS_R0      = 15      # R2/R0 from the tc sweep at tt
+UNIT_LENGTH   = 2.0     # one res_high_po segment, w 0.69 um
+VCP_LENGTH    = 120.0   # vcp resistor
+MIRROR_W, MIRROR_L   = 5.0, 2.0
+CASCODE_W, CASCODE_L = 10.0, 1.0
+
+# unit legs of 2.5 uA: name, drain node, count
+LEGS = [("a", "na", 2), ("b", "nb", 2), ("ref", "iref", 4), ("cas", "icas", 1),
+        ("ota", "iota", 1), ("sns", "isense", 1), ("cp", "vcp", 1)]
+
+
+def junctions(width):
+    return (f"ad={width * 0.29:.3f} as={width * 0.29:.3f} "
+            f"pd={2 * (width + 0.29):.2f} ps={2 * (width + 0.29):.2f}")
+
+
+def mos(name, drain, gate, source, body, width, length, note):
+    return (f"{name:<9} {drain:<6} {gate:<6} {source:<6} {body:<5} sky130_fd_pr__pfet_01v8   "
+            f"w={width:<5g} l={length:<4g} nf=1 {junctions(width)}  $ {note}")
+
+
+def resistor(name, top, bottom, length, note):
+    return f"{name:<9} {top:<6} {bottom:<6} vss   sky130_fd_pr__res_high_po w=0.69 l={length:g}  $ {note}"
+
+
+def title(text):
+    return "* ---- " + text + " " + "-" * max(4, 70 - len(text))
+
+
+def string(prefix, top, bottom, count, tap=None, note=""):
+    nodes = [top] + [f"{prefix}{index:03d}" for index in range(1, count)] + [bottom]
+    if tap:
+        nodes[count // 2] = tap
+    return [resistor(f"x{prefix}{index + 1:03d}", nodes[index], nodes[index + 1], UNIT_LENGTH, note)
+            for index in range(count)]
+
+
+def netlist():
+    rule = "* " + "-" * 76
+    lines = [rule, "* wicorr_core.spice  Banba bandgap core with cascoded PMOS legs", rule,
+             "* Typed out by gen_core.py beside this file. Edit the sizes there and rerun it.", "",
+             ".subckt wicorr_core vdd vss vbp ina inb iref icas iota isense", ""]
+
+    # PNP array
+    lines += [title("PNP array"),
+              "* 3x3 common-centroid array with Q1 in the centre and the eight Q2 cells around it",
+              "*   q2_1 q2_2 q2_3", "*   q2_8  q1  q2_4", "*   q2_7 q2_6 q2_5",
+              f"{'xq1':<9} vss    vss    na     sky130_fd_pr__pnp_05v5_W3p40L3p40  $ unit emitter, centre cell"]
+    lines += [f"{'xq2_' + str(index):<9} vss    vss    e2     sky130_fd_pr__pnp_05v5_W3p40L3p40"
+              "  $ one of eight, N = 8 sets the dVbe" for index in range(1, 9)]
+    lines.append("")
+
+    # resistor strings
+    unit = f"unit segment w=0.69 l={UNIT_LENGTH:g}"
+    lines += [title("R2a, node A to vss"), f"* {UNITS_R2A} units of the {unit}, tapped at half height (ina)"]
+    lines += string("r2a", "na", "vss", UNITS_R2A, "ina", "unit, 1% steps of R2/R0")
+    lines += ["", title("R2b, node B to vss"),
+              f"* {UNITS_R2B} units, 2% below R2a so that node A leads node B with the PNPs off"]
+    lines += string("r2b", "nb", "vss", UNITS_R2B, "inb", "unit, 1% steps of R2/R0")
+    lines += ["", title("R0, node B to the Q2 emitters")]
+    lines += string("r0_", "nb", "e2", UNITS_R0, None, "unit, same as R2 so the ratio holds over T")
+    lines.append("")
+
+    # PMOS legs
+    lines += [title("PMOS legs"), "* Unit leg of 2.5 uA: mirror device on vbp, cascode on vcp, both in the vdd well"]
+    for tag, node, count in LEGS:
+        for unit_index in range(1, count + 1):
+            source = f"s{tag}{unit_index}"
+            lines.append(mos(f"xm{tag}{unit_index}", source, "vbp", "vdd", "vdd", MIRROR_W, MIRROR_L,
+                             "2.5 uA, 0.11 V over Vdsat at ss_cold"))
+            lines.append(mos(f"xc{tag}{unit_index}", node, "vcp", source, "vdd", CASCODE_W, CASCODE_L,
+                             "wide, low Vsg leaves the mirror its Vsd"))
+        lines.append("")
+
+    # cascode gate bias
+    lines += [title("cascode gate bias"),
+              "* vcp is the vcp leg current into a poly resistor, so it tracks the unit resistors over",
+              "* corner and temperature and sits near 0.15 V",
+              resistor("xrcp", "vcp", "vss", VCP_LENGTH, "vcp 0.14 to 0.15 V over the corners"), ""]
+
+    lines += [title("wire-load estimates"),
+              "cw_vbp    vbp    vss  60f  $ gate line along twelve legs",
+              "cw_vcp    vcp    vss  60f", "", ".ends wicorr_core"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the Wicorr core netlist")
+    parser.add_argument("output", nargs="?", default=Path(__file__).with_name("wicorr_core.spice"))
+    arguments = parser.parse_args()
+    Path(arguments.output).write_text(netlist())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

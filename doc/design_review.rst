@@ -1,0 +1,110 @@
+Wicorr design review
+====================
+
+1. Findings
+-----------
+
+The plan was reviewed by reading and by arithmetic on the kit's model parameters, with no circuit
+simulation, before any design work. A second set of cases was found later in the same way. Each
+finding is listed below with its failing case, its severity, the fix, and the test or run that
+covers it. Where a covering run has not been made yet, the entry says so and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Headroom was planned on a short-channel PMOS threshold. At ss, 1.62 V and -40 C the
+       long-channel pfet_01v8 threshold is near 1.18 V, so a pfet_01v8 pair cannot take a tap of
+       0.41 V and its tail leaves saturation.
+     - serious
+     - Headroom rebuilt on long-channel thresholds. The OTA uses a pfet_01v8_lvt input pair with
+       taps at k = 0.5.
+     - Rows tc and regulation at ss_cold. Block bench ``ota_headroom.sp`` at ss_cold, which
+       prints the tail's Vsd less its saturation voltage.
+   * - R2
+     - Output compliance was budgeted at -40 C. At 125 C and 11.7 uA the stack needs 0.57 V to
+       0.62 V against 0.45 V.
+     - serious
+     - Bank stack sized at 125 C and 11.7 uA. Corner ss_hot added.
+     - Row regulation at ff_hot and ss_hot, 125 C. Block bench ``bank_compliance.sp``. The
+       bank-only row of ``signoff/bank.toml`` is not built yet (pending).
+   * - R3
+     - At -40 C the loop has no direction up to about half of the operating current, and a fixed
+       isense threshold spreads wider than the window between that point and the operating
+       current.
+     - serious
+     - R2b drawn about 2% below R2a. Release at 0.55 of the operating isense or more at -40 C,
+       re-engaging below it. The settled value is the deck's own DC solution.
+     - Row startup at four corners, both temperature ends and both supply ends. Extractor case
+       ``held_at_53_percent``. The 30-seed start-up run at -40 C is not made yet (pending).
+   * - R4
+     - A supply ramp alone never reaches the zero-current state, so a dead start-up can pass.
+     - serious
+     - The start-up bench also starts from the zero state, vdd at its final value and vbp held at
+       vdd for the operating point only.
+     - Zero-state case of the startup bench. Planted fault ``startup_pulldown_off`` must fail
+       row startup.
+   * - R5
+     - The planned PTAT weight and R2/R0 ratio give 114 ppm/C and 156 ppm/C at tt.
+     - serious
+     - R2/R0 set from a tc block simulation.
+     - Block bench ``core_tc.sp`` with R2/R0 stepped 1% each way. Row tc.
+   * - R6
+     - "Last exit minus ramp end" is negative where the loop settles during the ramp.
+     - serious
+     - The extractor reports max(0, last exit less the ramp end) in microseconds.
+     - Extractor cases ``settles_before_ramp_end`` (0 us) and ``excursion_at_25us`` (15 us).
+   * - M1
+     - OTA offset effect on TC was overstated.
+     - minor
+     - Budget corrected. The mismatch run reports current spread.
+     - Row mismatch (current spread reported with the mismatch run).
+   * - M2
+     - TC combination formula for a tilt was wrong.
+     - minor
+     - Corrected to C + L/2 + L²/16C.
+     - Budget only, no test.
+   * - M3
+     - With an NMOS common-source second stage, the feedback sign needs inb on the non-inverting
+       input.
+     - minor
+     - Top cell joins inb to inp and ina to inn.
+     - Row iout_typical. The planted fault that swaps the inputs is not built yet (pending).
+   * - M4
+     - One output without a settling time would let the row pass on the other three.
+     - minor
+     - Every output prints a settling time in both start cases.
+     - ``test_startup_prints_every_output``.
+   * - M5
+     - A settling time in seconds trips the missing-prefix rule.
+     - minor
+     - Printed in microseconds.
+     - Row startup.
+   * - M6
+     - The phase-margin budget named no load.
+     - minor
+     - About 0.5 pF of gate load on vbp is counted.
+     - Row phase_margin.
+   * - S1
+     - An OTA offset favouring less current can balance a weak pull-down and hold the outputs near
+       a quarter of their value, while the startup and mismatch rows pass.
+     - serious
+     - The pull-down must sink more than the OTA can source, up to its release point, at every
+       corner.
+     - Start-up block bench. Zero-state starts with the OTA pair skewed by 4 sigma each way are a
+       recorded run.
+   * - S2
+     - A deck that ends at 30 us lets an unsettled output print 20 us and pass. A stuck state
+       found by the DC solver matches its own transient.
+     - serious
+     - The start-up deck runs 50 us past the ramp, and the extractor refuses less than 40 us. A
+       DC reference outside 8.0 uA to 12.5 uA is taken as never settled.
+     - Extractor tests ``test_settle_refuses_a_short_simulation`` and
+       ``test_startup_stuck_dc_reference_fails``.

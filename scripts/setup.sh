@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# setup.sh  Install the packages that Wicorr uses
+# ----------------------------------------------------------------------------
+set -euo pipefail
+
+# ---- system packages -------------------------------------------------------
+export DEBIAN_FRONTEND=noninteractive
+apt-get update -qq
+apt-get install -y -qq make patch > /dev/null
+
+# ---- tools from the machine image ------------------------------------------
+for tool in signoff ngspice python3; do
+	command -v "$tool" > /dev/null || { echo "missing tool: $tool" >&2; exit 1; }
+done
+[ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "missing PDK: sky130A under PDK_ROOT" >&2; exit 1; }
+
+# ---- Python packages -------------------------------------------------------
+python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
