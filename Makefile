@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/wicorr.toml
 BENCHES := dc tc regulation mismatch startup loop quiescent
 
-.PHONY: all setup build test typical signoff check clean
+.PHONY: all setup build test typical signoff check records clean
 
 all: check
 
@@ -43,6 +43,29 @@ signoff:
 check: build test signoff
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+
+# ---- records ---------------------------------------------------------------
+# Runs too long or too special for CI, kept in doc/records with the command that made them
+RECORDS := doc/records
+
+records: build
+	mkdir -p $(RECORDS)
+	cd benches/blocks && ngspice -b ota_headroom.sp > ../../build/ota_headroom.log 2>&1
+	{ echo "# made by 'make records': ngspice -b benches/blocks/ota_headroom.sp (ss, res and cap high, 1.62 V, -40 C)"; \
+	  grep -E '^[a-z_0-9]+ = ' build/ota_headroom.log; } > $(RECORDS)/ota_headroom_ss_cold.txt
+	for supply in 1.62 1.98; do \
+		echo "# made by 'make records': signoff sim $(CONFIG) startup --corner tt --samples 30 --at temp=-40 --at vdd=$$supply"; \
+		signoff sim $(CONFIG) startup --corner tt --samples 30 --at temp=-40 --at vdd=$$supply 2>&1 | grep -E '^(startup|row)'; \
+	done > $(RECORDS)/startup_seeds_cold.txt
+	cd benches/blocks && ngspice -b startup_skew.sp > ../../build/startup_skew.log 2>&1
+	{ echo "# made by 'make records': ngspice -b benches/blocks/startup_skew.sp (ss, res and cap high, 1.62 V, -40 C, zero-state start)"; \
+	  grep -E '^(skew_v|dc_ua|last_below|last_above|end_ratio)' build/startup_skew.log; } > $(RECORDS)/startup_skew_ss_cold.txt
+	signoff sim $(CONFIG) dc --corner tt --at temp=-40,27,125 --at vdd=1.62 > build/dc_temps.log 2>&1
+	signoff sim $(CONFIG) tc --corner tt --at vdd=1.62 > build/tc_tt.log 2>&1
+	{ echo "# made by 'make records': dc bench at .temp -40, 27 and 125 C against the tc bench's .dc temp sweep, tt, 1.62 V"; \
+	  grep -E '^dc tt' build/dc_temps.log; \
+	  $(PYTHON) -m wicorr.sweep_points build/signoff/wicorr.sim.tc/spec/tc/tt_vdd_1.62/tc.dat -40 25 30 125; } \
+	  > $(RECORDS)/dc_temp_against_op.txt
 
 clean:
 	rm -rf build

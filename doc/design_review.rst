@@ -26,8 +26,8 @@ covers it. Where a covering run has not been made yet, the entry says so and the
      - serious
      - Headroom rebuilt on long-channel thresholds. The OTA uses a pfet_01v8_lvt input pair with
        taps at k = 0.5.
-     - Rows tc and regulation at ss_cold. Block bench ``ota_headroom.sp`` at ss_cold, which
-       prints the tail's Vsd less its saturation voltage.
+     - Rows tc and regulation at ss_cold. Block bench ``ota_headroom.sp`` at ss_cold prints the
+       tail's Vsd less its saturation voltage, 0.226 V (``doc/records/ota_headroom_ss_cold.txt``).
    * - R2
      - Output compliance was budgeted at -40 C. At 125 C and 11.7 uA the stack needs 0.57 V to
        0.62 V against 0.45 V.
@@ -43,7 +43,8 @@ covers it. Where a covering run has not been made yet, the entry says so and the
      - R2b drawn about 2% below R2a. Release at 0.55 of the operating isense or more at -40 C,
        re-engaging below it. The settled value is the deck's own DC solution.
      - Row startup at four corners, both temperature ends and both supply ends. Extractor case
-       ``held_at_53_percent``. The 30-seed start-up run at -40 C is not made yet (pending).
+       ``held_at_53_percent``. The start-up deck on 30 mismatch seeds at -40 C, 1.62 V and 1.98 V
+       (``doc/records/startup_seeds_cold.txt``).
    * - R4
      - A supply ramp alone never reaches the zero-current state, so a dead start-up can pass.
      - serious
@@ -76,7 +77,7 @@ covers it. Where a covering run has not been made yet, the entry says so and the
        input.
      - minor
      - Top cell joins inb to inp and ina to inn.
-     - Row iout_typical. The planted fault that swaps the inputs is not built yet (pending).
+     - Row iout_typical. Planted fault ``ota_inputs_swapped`` must fail it.
    * - M4
      - One output without a settling time would let the row pass on the other three.
      - minor
@@ -98,8 +99,9 @@ covers it. Where a covering run has not been made yet, the entry says so and the
      - serious
      - The pull-down must sink more than the OTA can source, up to its release point, at every
        corner.
-     - Start-up block bench. Zero-state starts with the OTA pair skewed by 4 sigma each way are a
-       recorded run.
+     - Block bench ``startup_release.sp`` (pull-down 1.6 times the OTA's largest source current
+       at ss_hot, more elsewhere). Zero-state starts at ss_cold with the OTA offset skewed by
+       4 sigma each way (``doc/records/startup_skew_ss_cold.txt``).
    * - S2
      - A deck that ends at 30 us lets an unsettled output print 20 us and pass. A stuck state
        found by the DC solver matches its own transient.

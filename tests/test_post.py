@@ -66,8 +66,8 @@ def test_mismatch_table(tmp_path, capsys):
     assert post.main(["mismatch", str(place(tmp_path, "mismatch_one_sample.dat", "mismatch.dat"))]) == 0
     out = capsys.readouterr().out
     values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
-    assert values == pytest.approx({"out1_pct": 0.0, "out2_pct": 1.0, "out3_pct": -1.0, "out4_pct": 0.0},
-                                   abs=1e-6)
+    assert values == pytest.approx({"out1_pct": 0.0, "out2_pct": 1.0, "out3_pct": -1.0, "out4_pct": 0.0,
+                                    "mean_ua": 10.0}, abs=1e-6)
 
 
 def test_mismatch_wrong_sign_fails(tmp_path):

@@ -36,6 +36,9 @@ def mismatch(folder):
     for output, deviation in zip(OUTPUTS, deviation_from_mean_pct(currents)):
         figure(f"{output}_pct", deviation)
 
+    # untrimmed spread of the current itself, reported beside the matching
+    figure("mean_ua", sum(currents) / len(currents) * 1e6)
+
 
 def startup(folder):
     reference = read_table(folder / "startup_dc.dat", ("ramp_" + o for o in OUTPUTS))

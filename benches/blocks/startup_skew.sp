@@ -1,0 +1,90 @@
+startup_skew  Zero-state start at ss_cold with the OTA offset skewed by 4 sigma
+* ----------------------------------------------------------------------------
+* startup_skew.sp  Zero-state start with a skewed OTA offset
+* ----------------------------------------------------------------------------
+
+* ---- models, ss with resistors and capacitors high -------------------------
+.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ss.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ss/specialized_cells.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
+.include ../../circuits/wicorr_core.spice
+.include ../../circuits/wicorr_ota.spice
+.include ../../circuits/wicorr_startup.spice
+.include ../../circuits/wicorr_bank.spice
+.include ../startup_load.spice
+
+.temp -40
+.option method=gear
+
+* ---- offset ----------------------------------------------------------------
+* 4 sigma of the OTA's input offset (1.41 mV sigma of the tap difference over 30 seeds at
+* tt), both ways. The sign that favours less core current is the case to defeat.
+.param vdd  = 1.62
+.param skew = 5.65m
+
+* ---- supply ----------------------------------------------------------------
+vsup   supply 0      {vdd}
+rsup   supply vdd    1
+cdec   vdd    0      100n
+
+* ---- leaf blocks, joined as in the top cell, skew source at inp ------------
+xcore  vdd 0 vbp ina inb iref icas iota isense  wicorr_core
+vskew  inb inb_ota  {skew}
+xota   vdd 0 inb_ota ina vbp iota               wicorr_ota
+xstart vdd 0 vbp isense                         wicorr_startup
+xbank  0 iref icas o1 o2 o3 o4                  wicorr_bank
+
+cw_vbp    vbp    0  40f
+cw_ina    ina    0  10f
+cw_inb    inb    0  10f
+cw_iref   iref   0  20f
+cw_icas   icas   0  20f
+cw_iota   iota   0  15f
+cw_isense isense 0  15f
+
+* ---- next stages -----------------------------------------------------------
+xl1    vdd o1  startup_load
+xl2    vdd o2  startup_load
+xl3    vdd o3  startup_load
+xl4    vdd o4  startup_load
+
+* held for the operating point only, so the transient starts from zero current
+.ic v(vbp)={vdd}
+
+.control
+set num_threads=1
+save i(v.xl1.vmeter) v(vbp)
+
+foreach offset 5.65m -5.65m
+  alterparam skew = $offset
+  reset
+  op
+  let final = i(v.xl1.vmeter)
+  let low   = 0.95*final
+  let high  = 1.05*final
+  let final_ua = final*1e6
+  set low  = $&low
+  set high = $&high
+  set final = $&final
+  echo "skew_v = $offset"
+  echo "dc_ua = $&final_ua"
+  tran 20n 60u
+  meas tran last_below when i(v.xl1.vmeter)=$low cross=last
+  meas tran last_above when i(v.xl1.vmeter)=$high cross=last
+  let end_ratio = i(v.xl1.vmeter)[length(time)-1]/$final
+  echo "end_ratio = $&end_ratio"
+end
+.endc
+
+.end

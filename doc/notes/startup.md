@@ -130,7 +130,7 @@ The cell takes isense, 2.498 uA at tt, and the chain's 61 nA, which is 2.56 uA i
 
 **Sharp release oscillated.** The first cut had a 1/2 detector, no capacitor on the gate and a 352 kohm string. In the zero-state case it never settled at tt or ss_cold, and at ss_cold it also failed the ramp (scratch runs r2_v1_tt_zero, r2_v1_ssc_zero and r2_v1_ssc_ramp, vbp ending at 0.660 V, 0.491 V and 0.433 V against 0.619 V and 0.346 V). An earlier trace at ss_cold (scratch deck dbg3, with the OTA as it stood then) showed a relaxation cycle of about 0.37 us in which vbp swung between 0.33 V and 0.51 V and the OTA's first-stage output stayed below 0.1 V. The cause is that every fast pull on vbp drives the first-stage output down through the Miller capacitor, and node B lags node A while the current falls, so the second stage never turns on and the pull-down and the OTA load alone set vbp. The fix is the weak detector and the gate capacitor, which make the core dwell near the release point long enough for the OTA to take over.
 
-**Gate capacitor to vss held the pull-down off during the ramp.** With the capacitor from the gate to vss, the chain could not charge it while the supply rose, the gate stayed near 0 V through the ramp The outputs stayed near zero, and the ramp case at tt, -40 C and 1.62 V settled only 48.8 us after the ramp (scratch run r2_c_tt_m40_162_ramp). The capacitor was moved to vdd, and the gate now follows the ramp.
+**Gate capacitor to vss held the pull-down off during the ramp.** With the capacitor from the gate to vss, the chain could not charge it while the supply rose, the gate stayed near 0 V through the ramp, the outputs stayed near zero, and the ramp case at tt, -40 C and 1.62 V settled only 48.8 us after the ramp (scratch run r2_c_tt_m40_162_ramp). The capacitor was moved to vdd, and the gate now follows the ramp.
 
 **Release too close to the operating point.** With a 352 kohm string the release was 0.78 of the operating isense at ss_cold. Against an OTA of that time with 11.4 mV of offset in the direction of less current, the pull-down stayed engaged with its gate at 0.93 V after 50 us and held isense at the release point, 1.74 uA (scratch run e_ssc_zero_offn, ss_cold). The string was lengthened to 424 kohm.
 
