@@ -52,7 +52,7 @@ Every figure below is from the schematic (transistors with junction areas and wi
 | iq               | at most 60     | 33.8   |         |        |        | uA    | schematic |
 | model_agreement  | at most 1      |        |         |        |        | %     | not built |
 
-The mismatch row is 30 fixed-seed samples at tt, and the worst of the four outputs is given (0.264% to 0.357%). In the same samples the mean of the four outputs, which is the untrimmed current, spans 9.08 uA to 10.63 uA with a sigma of 0.448 uA (4.5%), most of it from the OTA's input offset. The start-up row is the worst of the supply-ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V. The bank is not drawn yet, so no figure is from an extracted layout, and the model is not built. Both stand in `signoff/pending`, which lists every row and part that is not met or not built.
+The mismatch row is 30 fixed-seed samples at tt, and the worst of the four outputs is given (0.264% to 0.357%). In the same samples the mean of the four outputs, which is the untrimmed current, spans 9.08 uA to 10.63 uA with a sigma of 0.448 uA (4.5%). The start-up row is the worst of the supply-ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V. The bank is not drawn yet, so no figure is from an extracted layout, and the model is not built. Both stand in `signoff/pending`, which lists every row and part that is not met or not built.
 
 ## 4. Use
 
