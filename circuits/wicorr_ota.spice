@@ -34,4 +34,10 @@ xml3      out    pb     vdd    vdd   sky130_fd_pr__pfet_01v8  w=2     l=4    nf=
 xrz       d2     cz     vss   sky130_fd_pr__res_high_po w=0.69 l=40  $ nulling resistor, 19 kohm at tt
 xcc       cz     out    sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 0.4 pF, 69 degrees or more at every corner
 
+* ---- wire-load estimates ---------------------------------------------------
+cw_tail   tail   vss  5f
+cw_d1     d1     vss  5f
+cw_d2     d2     vss  5f
+cw_pb     pb     vss  8f
+
 .ends wicorr_ota

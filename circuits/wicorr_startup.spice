@@ -38,4 +38,8 @@ xcg gate vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, release over several 
 * ---- pull-down -------------------------------------------------------------
 xpd vbp gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ over 3 uA at vbp 0.3 V, ss and 125 C
 
+* ---- wire-load estimates ---------------------------------------------------
+cw_gate   gate   vss  5f
+cw_sense  sense1 vss  5f
+
 .ends wicorr_startup
