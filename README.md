@@ -37,7 +37,7 @@ The IP has one supply and four sink outputs.
 
 ## 3. Results
 
-Every figure below is from the schematic (transistors with junction areas and wire-load estimates), untrimmed. The tt column is from `make typical` and the other columns from `signoff sim signoff/wicorr.toml BENCH --corner CORNER`, run on the committed circuit with reltol 1e-5. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 125 C, low) and ss_hot (ss, 1.62 V, 125 C, low). The worst value over the four outputs is given.
+Every figure below is from the schematic (transistors with junction areas and wire-load estimates), untrimmed, from the whole `signoff run signoff/wicorr.toml` that `make check` makes (its table is `build/signoff/wicorr/spec/table.md`), run in a fresh clone of the committed project on 2026-12-25. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 125 C, low) and ss_hot (ss, 1.62 V, 125 C, low). The worst value over the four outputs is given.
 
 | Row              | Limit          | tt     | ss_cold | ff_hot | ss_hot | Unit  | Source    |
 |------------------|----------------|--------|---------|--------|--------|-------|-----------|
@@ -47,7 +47,7 @@ Every figure below is from the schematic (transistors with junction areas and wi
 | tc_stretch       | at most 60     | 54.1   | 53.4    | 55.5   | 56.1   | ppm/C | schematic |
 | regulation       | at most 1      | 0.064  | 0.062   | 0.065  | 0.054  | %     | schematic |
 | mismatch (sigma) | at most 1      | 0.357  |         |        |        | %     | schematic |
-| startup          | at most 20     | 8.25   | 8.50    | 7.66   | 5.60   | us    | schematic |
+| startup          | at most 20     | 8.36   | 8.58    | 7.77   | 5.66   | us    | schematic |
 | phase_margin     | at least 50    | 76.5   | 69.1    | 84.5   | 82.8   | deg   | schematic |
 | iq               | at most 60     | 33.8   |         |        |        | uA    | schematic |
 | model_agreement  | at most 1      |        |         |        |        | %     | not built |
