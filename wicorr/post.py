@@ -41,10 +41,9 @@ def mismatch(folder):
 
 
 def startup(folder):
-    reference = read_table(folder / "startup_dc.dat", ("ramp_" + o for o in OUTPUTS))
-    reference.update(read_table(folder / "startup_dc.dat", ("zero_" + o for o in OUTPUTS)))
-    wave = read_table(folder / "startup.dat",
-                      ("time",) + tuple(case + "_" + o for case in ("ramp", "zero") for o in OUTPUTS))
+    columns = tuple(f"{case}_{output}" for case in ("ramp", "zero") for output in OUTPUTS)
+    reference = read_table(folder / "startup_dc.dat", columns)
+    wave = read_table(folder / "startup.dat", ("time",) + columns)
 
     low, high = DC_REFERENCE_UA
     for case, start in (("ramp", RAMP_END_S), ("zero", 0.0)):

@@ -6,9 +6,8 @@ import sys
 
 import numpy as np
 
+from wicorr.post import OUTPUTS
 from wicorr.spicedata import read_table
-
-OUTPUTS = ("out1", "out2", "out3", "out4")
 
 
 def main(argv):
