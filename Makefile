@@ -54,8 +54,12 @@ records: build
 	{ echo "# made by 'make records': ngspice -b benches/blocks/ota_headroom.sp (ss, res and cap high, 1.62 V, -40 C)"; \
 	  grep -E '^[a-z_0-9]+ = ' build/ota_headroom.log; } > $(RECORDS)/ota_headroom_ss_cold.txt
 	for supply in 1.62 1.98; do \
+		signoff sim $(CONFIG) startup --corner tt --samples 30 --at temp=-40 --at vdd=$$supply \
+			> build/startup_seeds_$$supply.log 2>&1 || exit 1; \
+	done
+	for supply in 1.62 1.98; do \
 		echo "# made by 'make records': signoff sim $(CONFIG) startup --corner tt --samples 30 --at temp=-40 --at vdd=$$supply"; \
-		signoff sim $(CONFIG) startup --corner tt --samples 30 --at temp=-40 --at vdd=$$supply 2>&1 | grep -E '^(startup|row)'; \
+		grep -E '^(startup|row)' build/startup_seeds_$$supply.log; \
 	done > $(RECORDS)/startup_seeds_cold.txt
 	cd benches/blocks && ngspice -b startup_skew.sp > ../../build/startup_skew.log 2>&1
 	{ echo "# made by 'make records': ngspice -b benches/blocks/startup_skew.sp (ss, res and cap high, 1.62 V, -40 C, zero-state start)"; \

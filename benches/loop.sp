@@ -3,6 +3,8 @@ Wicorr loop bench
 * loop.sp  Regulation loop phase margin, broken at vbp
 * ----------------------------------------------------------------------------
 
+.include benches/opened.spice
+
 * ---- supply and outputs ----------------------------------------------------
 vsup  vdd_s 0     {vdd}
 rsup  vdd_s vdd   1
@@ -11,20 +13,8 @@ vout2 iout2 0     0.9
 vout3 iout3 0     0.9
 vout4 iout4 0     0.9
 
-* ---- leaf blocks, joined as in the top cell --------------------------------
-xcore  vdd 0 vbp ina inb iref icas iota isense  wicorr_core
-xota   vdd 0 inb ina vbp_ota iota               wicorr_ota
-xstart vdd 0 vbp isense                         wicorr_startup
-xbank  0 iref icas iout1 iout2 iout3 iout4      wicorr_bank
-
-* ---- wire-load estimates, as in the top cell -------------------------------
-cw_vbp    vbp    0  40f
-cw_ina    ina    0  10f
-cw_inb    inb    0  10f
-cw_iref   iref   0  20f
-cw_icas   icas   0  20f
-cw_iota   iota   0  15f
-cw_isense isense 0  15f
+* ---- circuit, opened at the OTA output ------------------------------------
+xdut   vdd 0 iout1 iout2 iout3 iout4 inb inb vbp vbp_ota  wicorr_opened
 
 * ---- loop-gain probe -------------------------------------------------------
 * Both sources are zero at DC, so the operating point is that of the closed loop.

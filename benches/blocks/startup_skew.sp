@@ -23,6 +23,7 @@ startup_skew  Zero-state start at ss_cold with the OTA offset skewed by 4 sigma
 .include ../../circuits/wicorr_startup.spice
 .include ../../circuits/wicorr_bank.spice
 .include ../startup_load.spice
+.include ../opened.spice
 
 .temp -40
 .option method=gear
@@ -38,20 +39,9 @@ vsup   supply 0      {vdd}
 rsup   supply vdd    1
 cdec   vdd    0      100n
 
-* ---- leaf blocks, joined as in the top cell, skew source at inp ------------
-xcore  vdd 0 vbp ina inb iref icas iota isense  wicorr_core
+* ---- circuit, skew source at the OTA's non-inverting input ----------------
+xdut   vdd 0 o1 o2 o3 o4 inb inb_ota vbp vbp  wicorr_opened
 vskew  inb inb_ota  {skew}
-xota   vdd 0 inb_ota ina vbp iota               wicorr_ota
-xstart vdd 0 vbp isense                         wicorr_startup
-xbank  0 iref icas o1 o2 o3 o4                  wicorr_bank
-
-cw_vbp    vbp    0  40f
-cw_ina    ina    0  10f
-cw_inb    inb    0  10f
-cw_iref   iref   0  20f
-cw_icas   icas   0  20f
-cw_iota   iota   0  15f
-cw_isense isense 0  15f
 
 * ---- next stages -----------------------------------------------------------
 xl1    vdd o1  startup_load
@@ -64,7 +54,7 @@ xl4    vdd o4  startup_load
 
 .control
 set num_threads=1
-save i(v.xl1.vmeter) v(vbp)
+save i(v.xl1.vmeter)
 
 foreach offset 5.65m -5.65m
   alterparam skew = $offset

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-Each bench is a plain ngspice deck in `benches/` that instantiates the top cell `wicorr`, except `loop.sp`, which joins the four leaf cells itself so that it can place its probe between the OTA output and vbp. The supply is fed through 1 ohm with 100 nF of board decoupling. The dc, tc, mismatch and quiescent benches hold each output at 0.9 V through 100 ohm (`fixture.spice`). The regulation bench holds all four outputs from one swept source through separate ammeters, so the pins see exactly 0.45 V to 1.5 V. The start-up bench loads each output with a diode-connected pfet_01v8_lvt, as a user's PMOS mirror input would, and 200 fF of routing.
+Each bench is a plain ngspice deck in `benches/` that instantiates the top cell `wicorr`, except `loop.sp`, which uses `opened.spice`. That subcircuit joins the leaves and wire loads as the top cell does but brings the OTA's output and non-inverting input out as pins, so the loop bench can place its probe between the OTA output and vbp, and the block bench `startup_skew.sp` an offset source at the OTA input. The supply is fed through 1 ohm with 100 nF of board decoupling. The dc, tc, mismatch and quiescent benches hold each output at 0.9 V through 100 ohm (`fixture.spice`). The regulation bench holds all four outputs from one swept source through separate ammeters, so the pins see exactly 0.45 V to 1.5 V. The start-up bench loads each output with a diode-connected pfet_01v8_lvt, as a user's PMOS mirror input would, and 200 fF of routing.
 
 The start-up bench runs two copies of the circuit in one transient. The ramp copy sees a 10 us supply ramp from 0 V. The zero-state copy has its supply at the final value, and vbp is held at vdd by `.ic` for the transient's operating point only, so it starts from the zero-current state. The settled value of each output is the deck's own DC solution of the same circuit at the final supply, which `op` finds with `.ic` ignored. The transient runs 50 us past the ramp.
 
