@@ -37,8 +37,17 @@ typical: build
 	done; true
 
 # ---- sign-off --------------------------------------------------------------
+# Every configuration in signoff/ is run whole. A failed one fails the target
+# only after the others have run, so one log shows every verdict.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff:
-	signoff run $(CONFIG)
+	@failed=""; \
+	for config in $(CONFIGS); do \
+		echo "---- signoff run $$config ----"; \
+		signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 check: build test signoff
 	@echo "---- signoff/pending ----"
