@@ -16,11 +16,31 @@ setup:
 
 # ---- build -----------------------------------------------------------------
 # The core netlist is typed out by its generator, and the committed copy must match
-build:
+build: layout
 	mkdir -p build
 	$(PYTHON) -m compileall -q wicorr
 	$(PYTHON) circuits/gen_core.py build/wicorr_core.spice
 	cmp build/wicorr_core.spice circuits/wicorr_core.spice
+
+# ---- layout ----------------------------------------------------------------
+# Magic keeps running at its prompt after a script error, so stdin is closed
+# and the build fails on a missing cell rather than on magic's exit code.
+LAYOUT_DIR := build/layout
+MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_PNG := doc/wicorr_bank_layout.png
+
+.PHONY: layout layout-png
+
+layout:
+	mkdir -p $(LAYOUT_DIR)
+	rm -f $(LAYOUT_DIR)/wicorr_bank.mag $(LAYOUT_DIR)/wicorr_bank.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/wicorr_bank.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1
+	test -s $(LAYOUT_DIR)/wicorr_bank.mag && test -s $(LAYOUT_DIR)/wicorr_bank.gds
+
+layout-png: layout
+	klayout -zz -rd gds=$(LAYOUT_DIR)/wicorr_bank.gds -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+		-rd png=$(LAYOUT_PNG) -r layout/wicorr_bank_png.py
+	test -s $(LAYOUT_PNG)
 
 # ---- tests -----------------------------------------------------------------
 test:

@@ -43,14 +43,4 @@ xc2b out2 icas n2   vss sky130_fd_pr__nfet_01v8 w=24 l=1.2 ad=6.96 as=6.96 pd=48
 xc1b out1 icas n1   vss sky130_fd_pr__nfet_01v8 w=24 l=1.2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ Vdsat 0.087 V at ss, 125 C, 11.7 uA
 xcd2 vss  vss  vss  vss sky130_fd_pr__nfet_01v8 w=24 l=1.2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ dummy, same as a unit
 
-* ---- wire-load estimates ---------------------------------------------------
-* Row about 200 um long, 0.1 fF/um on met1/met2 over field
-cw_gate  iref vss  20f
-cw_cas   icas vss  20f
-cw_n1    n1   vss  15f
-cw_n2    n2   vss  12f
-cw_n3    n3   vss   8f
-cw_n4    n4   vss   5f
-cw_nref  nref vss   2f
-
 .ends wicorr_bank

@@ -1,0 +1,32 @@
+# ----------------------------------------------------------------------------
+# wicorr_bank_png.py  Bank layout picture for the notes
+# ----------------------------------------------------------------------------
+# Run as: klayout -zz -rd gds=... -rd lyp=... -rd png=... -r layout/wicorr_bank_png.py
+
+import pya
+
+WIDTH  = 1000
+HEIGHT = 560
+
+# Layers shown (GDS layer, datatype), the rest are hidden
+SHOWN = {(65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44),
+         (69, 20), (69, 44), (70, 20)}
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(lyp)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.max_hier()
+
+layout = view.cellview(0).layout()
+iterator = view.begin_layers()
+while not iterator.at_end():
+    props = iterator.current()
+    key = (props.source_layer, props.source_datatype)
+    props.visible = key in SHOWN
+    iterator.next()
+
+view.zoom_fit()
+view.save_image(png, WIDTH, HEIGHT)
