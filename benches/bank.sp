@@ -48,6 +48,10 @@ foreach k 1 2 3 4
   let ratio = 100 * (-i(vo$k) / i(vmref) - 1)
   echo "ratio_pct = $&ratio"
 end
+let node_ref = v(iref)
+let node_cas = v(srccas)
+echo "iref_v = $&node_ref"
+echo "icas_v = $&node_cas"
 
 * ---- each output swept alone -----------------------------------------------
 dc vo1 0.45 1.5 0.01
@@ -62,6 +66,16 @@ echo "dev_pct = $&dev"
 dc vo4 0.45 1.5 0.01
 let dev = vecmax(abs(-i(vo4) / $ref4 - 1)) * 100
 echo "dev_pct = $&dev"
+
+* ---- headroom of output 1 --------------------------------------------------
+* knee_v is the source voltage where output 1 has fallen 0.5% below its value at 0.9 V
+dc vo1 0.1 0.9 0.002
+let fraction = -i(vo1) / $ref1
+meas dc knee_v when fraction=0.995 rise=1
+alter vo1 dc=0.45
+op
+let bottom = v(xbank.n1)
+echo "bottom_vds_v = $&bottom"
 .endc
 
 .end

@@ -10,7 +10,7 @@ HEIGHT = 560
 
 # Layers shown (GDS layer, datatype), the rest are hidden
 SHOWN = {(65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44),
-         (69, 20), (69, 44), (70, 20)}
+         (69, 20), (69, 44), (70, 20), (68, 5), (69, 5)}
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
@@ -18,6 +18,8 @@ view.load_layer_props(lyp)
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
+view.set_config("default-text-size", "1.2")
+view.set_config("text-color", "#000000")
 view.max_hier()
 
 layout = view.cellview(0).layout()

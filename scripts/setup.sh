@@ -10,7 +10,7 @@ apt-get update -qq
 apt-get install -y -qq make patch > /dev/null
 
 # ---- tools from the machine image ------------------------------------------
-for tool in signoff ngspice python3; do
+for tool in signoff ngspice python3 magic klayout; do
 	command -v "$tool" > /dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "missing PDK: sky130A under PDK_ROOT" >&2; exit 1; }

@@ -4,7 +4,7 @@
 
 The bank is a wide-swing cascoded nfet_01v8 mirror. The core sources iref into the reference leg, whose bottom gate is tied to the top of its own cascode, so the iref node sits at one gate-source voltage of the bottom device. Four output legs repeat the reference 1:1. The cascode gate line is the drain of a separate diode fed by icas, which is sized with the cascode's body effect included. The bottom devices of all five legs therefore see the same drain voltage, and the outputs match the reference over the whole output range while both cascodes stay saturated.
 
-The stack is sized at 125 C and 11.7 uA, where mobility is lowest and the current highest. At that corner and 0.45 V out, the bottom device gets about 0.30 V and the cascode 0.15 V. This gives the bottom device more than the 0.20 V of the plan, because a bottom device held near its knee lowers the output resistance (section 5.1). The cascode needs less than its share, because its saturation voltage is 0.087 V there.
+The stack is sized at 125 C and 11.7 uA, where mobility is lowest and the current highest. At that corner and 0.45 V out, the bottom device gets about 0.30 V and the cascode 0.15 V. This gives the bottom device more than the 0.20 V of the plan, because a bottom device held near its knee lowers the output resistance (section 6.1). The cascode needs less than its share, because its saturation voltage is 0.087 V there.
 
 Every leg is split into two identical units, each a bottom unit under a cascode unit. The units and two dummies at each end form one common-centroid row, in the order below, with the reference in the centre. The dummies have gate, drain and source tied to vss. No device carries m, so every unit gets its own mismatch draw.
 
@@ -25,7 +25,7 @@ The cell `wicorr_bank` has the ports below.
 
 ## 3. Sizing
 
-The devices are sized as in the table below. All are sky130_fd_pr__nfet_01v8 with one finger.
+The devices are sized as in the table below. All are sky130_fd_pr__nfet_01v8 with one finger, drawn as one generator cell each. The cell carries no wire-load estimates, because every bench simulates the extracted netlist of the layout (section 4.3).
 
 | Group         | Instances | W (um) | L (um) | Gate area (um²) | Reason                                                    |
 |---------------|-----------|--------|--------|-----------------|-----------------------------------------------------------|
@@ -36,87 +36,134 @@ The devices are sized as in the table below. All are sky130_fd_pr__nfet_01v8 wit
 | Bias diode    | 1         | 1      | 4      | 4               | Bottom Vds near 0.30 V at ss and 125 C                    |
 | Total         | 25        |        |        | 1,430           | Against a budget of 2,000                                 |
 
-The operating point of output 1 at 0.45 V is given in the table below (scratch deck vdsat, each corner's header, icas at a quarter of iref).
+## 4. Layout
 
-| Corner   | Temp (C) | iref (uA) | Bottom Vds (V) | Bottom Vdsat (V) | Bottom gm/Id (/V) | Cascode Vds (V) | Cascode Vdsat (V) |
-|----------|----------|-----------|----------------|------------------|-------------------|-----------------|-------------------|
-| tt       | 27       | 10        | 0.228          | 0.124            | 14.1              | 0.222           | 0.064             |
-| ss_hot   | 125      | 11.7      | 0.301          | 0.173            | 11.0              | 0.149           | 0.087             |
-| ff_hot   | 125      | 11.7      | 0.277          | 0.172            | 11.0              | 0.173           | 0.086             |
-| ss_cold  | -40      | 8.7       | 0.195          | 0.093            | 17.3              | 0.255           | 0.049             |
+### 4.1 Floorplan
 
-## 4. Figures
+The layout is drawn by `layout/wicorr_bank.tcl`, which `make layout` (part of `make build`) runs in Magic. The script draws each device once with the kit's nfet_01v8 generator, places the copies in the order of section 1, routes them with plain paint and via commands, and writes the flattened cell to `build/layout/wicorr_bank.mag` and `.gds`. The picture `doc/wicorr_bank_layout.png` is made from that GDS by `make layout-png`.
 
-Every figure below comes from the block bench `bank_compliance` with the corner's model header, temperature and iref put in, unless another deck is named. The core currents are ideal sources with 300 MΩ in parallel, and each output has its own voltage source.
+The bottom row lies under the cascode row, and each cascode unit sits in the column of its own bottom unit at a pitch of 7.0 um. The bottom units have their poly contacts on the south side and the cascodes on the north side, so the sources and drains of the two rows face each other across a 1 um channel. In that channel each bottom drain is joined to its cascode source on metal1, and a line of substrate taps runs under the joins. A p-tap guard ring on metal1 closes the array and is the vss pin. The bias diode sits above the middle of the cascode row, between the icas gate line and the ring.
 
-### 4.1 Systematic error
+| Item            | Value                    |
+|-----------------|--------------------------|
+| Columns         | 12 (10 units, 2 dummies) |
+| Column pitch    | 7.0 um                   |
+| Outline         | 85.2 um by 44.4 um       |
+| Drawn area      | 3,781 um²                |
+| Gate area       | 1,430 um² (38%)          |
 
-At tt, 27 C and 10 uA, each output at 0.9 V carries 9.9997 uA against 9.9978 uA at the iref pin, which is an error of +0.019%. The largest error over the corners of section 4.2 is +0.029% (ff_hot, 125 C, 8.7 uA).
+### 4.2 Routing
 
-### 4.2 Output compliance
+The nets are carried as in the table below. Every output track and the iref track runs across the whole width over the cascode row, so the four outputs have the same wiring and reach both sides of the cell.
 
-The table below gives the worst deviation of each output over 0.45 V to 1.5 V from its value at 0.9 V, with icas at a quarter of iref. The four outputs give the same figure at every corner. The ss_hot header gives the same figures as ss_cold, because the bank has no resistors.
+| Net          | Layer  | Path                                                                 |
+|--------------|--------|----------------------------------------------------------------------|
+| vss          | metal1 | Guard ring, tap line, bottom sources and dummies                     |
+| vss          | metal2 | Track over the bottom row, joined to the ring at both ends          |
+| n1 to n4, nref | metal2 | One track over the bottom row each, from the a unit to the b unit  |
+| out1 to out4 | metal2 | One track over the cascode row each, on the cascode drains           |
+| iref         | metal2 | Track over the cascode row, on the reference cascode drains          |
+| iref         | metal1, metal3 | Bottom gate line on the south side, reached by a metal3 riser between the reference columns |
+| icas         | metal1 | Cascode gate line on the north side, joined to the diode's gate and drain |
 
-| Process | Temp (C) | iref 8.7 uA (%) | iref 11.7 uA (%) |
-|---------|----------|-----------------|------------------|
-| tt      | -40      | 0.053           | 0.042            |
-| tt      | 125      | 0.043           | 0.039            |
-| ss      | -40      | 0.047           | 0.037            |
-| ss      | 125      | 0.038           | 0.036            |
-| ff      | -40      | 0.061           | 0.048            |
-| ff      | 125      | 0.048           | 0.043            |
+Each port is labelled on its metal in the top cell: vss on the ring, icas on its gate line, and iref and out1 to out4 on their tracks at the west edge.
 
-The worst case is 0.061% against a target of 0.5%. At tt and 27 C it is 0.039%. With icas 12% below a quarter of iref at 125 C and 11.7 uA the figure is 0.043% (ss_hot) and 0.055% (ff_hot), and with icas 12% above it is 0.034% and 0.037%.
+### 4.3 Checks
 
-The output voltage at which the current has fallen 0.5% below its value at 0.9 V is given below (scratch deck knee, a 2 mV sweep from 0.1 V). It sets the margin under the 0.45 V edge.
+The drawn cell is signed off by its own configuration, `signoff/bank.toml`, whose whole run (`signoff run signoff/bank.toml -j 2`) gives the results below. The extracted netlist is capacitance only.
 
-| Corner  | Temp (C) | iref (uA)          | 0.5% point (V) | 1% point (V) |
-|---------|----------|--------------------|----------------|--------------|
-| ss_hot  | 125      | 11.7               | 0.299          | 0.263        |
-| ss_hot  | 125      | 11.7, icas +12%    | 0.306          | 0.267        |
-| ff_hot  | 125      | 11.7               | 0.291          | 0.258        |
-| tt      | 27       | 10                 | 0.233          | 0.205        |
-| ss_cold | -40      | 8.7                | 0.197          | 0.172        |
+| Check   | Result                                                                |
+|---------|-----------------------------------------------------------------------|
+| DRC     | No violation in Magic's full rules and in the kit's KLayout deck, one thread |
+| LVS     | 25 devices and 7 ports match                                          |
+| pex     | 214.7 fF of wiring capacitance                                        |
+| spec    | compliance met at every corner (section 5.1)                          |
+| faults  | bank_riser_via_missing caught by LVS                                  |
+| lock    | Pass, and the configuration's limits are its own because no locked limits file exists for the bank |
 
-### 4.3 Input node voltages
+The planted fault leaves out the via that lands the metal3 riser on the iref track. The bottom gate line then floats, and LVS finds five gate connections missing from iref.
 
-The core's PMOS sources need the iref and icas nodes at or below about 1.0 V. The node voltages are given below.
+## 5. Figures
 
-| Corner  | Temp (C) | iref (uA) | icas (uA) | iref node (V) | icas node (V) |
-|---------|----------|-----------|-----------|---------------|---------------|
-| ss_cold | -40      | 8.7       | 2.175     | 0.695         | 0.875         |
-| ss_cold | -40      | 8.7       | 2.9       | 0.695         | 0.915         |
-| ss_cold | -40      | 11.7      | 2.925     | 0.713         | 0.916         |
-| ff_hot  | 125      | 11.7      | 2.925     | 0.610         | 0.843         |
-| tt      | 27       | 10        | 2.5       | 0.654         | 0.855         |
+Every figure below comes from the bench `benches/bank.sp` on the extracted bank, run by `signoff run signoff/bank.toml -j 2` (or `signoff sim signoff/bank.toml bank --corner C -j 2`). The core currents are current sources with 300 MΩ in parallel, icas is a quarter of iref, and each output is held through 100 Ω by its own voltage source.
 
-### 4.4 Mismatch
+### 5.1 Output compliance and ratio
 
-Thirty samples were run with the tt_mc header and `.option seed=1` to `seed=30`, one run per seed, at 27 C and 10 uA with every output at 0.9 V (scratch deck bank_mc). The table below gives the sigma of each output against the mean of the four.
+The table below gives, for each corner and iref, the worst change of any output over 0.45 V to 1.5 V from its value at 0.9 V (row compliance, at most 0.5%), and the error of each output at 0.9 V against the current at the iref pin. The four outputs give the same figures.
 
-| Output | Sigma (%) | Largest of 30 (%) |
-|--------|-----------|-------------------|
-| out1   | 0.264     | 0.580             |
-| out2   | 0.321     | 0.793             |
-| out3   | 0.202     | 0.545             |
-| out4   | 0.290     | 0.574             |
+| Corner  | iref (uA) | Compliance (%) | Ratio error (%) |
+|---------|-----------|----------------|-----------------|
+| tt      | 8.7       | 0.044          | +0.022          |
+| tt      | 11.7      | 0.035          | +0.016          |
+| ss_cold | 8.7       | 0.047          | +0.018          |
+| ss_cold | 11.7      | 0.037          | +0.013          |
+| ff_hot  | 8.7       | 0.048          | +0.029          |
+| ff_hot  | 11.7      | 0.043          | +0.022          |
+| ss_hot  | 8.7       | 0.038          | +0.020          |
+| ss_hot  | 11.7      | 0.037          | +0.015          |
 
-The target is 0.5% and the limit 1%. The kit's threshold mismatch of 3.36 mV·um over 180 um² at 14.1 /V predicts 0.31%, which agrees with the samples. The reference leg's own mismatch moves all four outputs together, and the mean of the four has a sigma of 0.47% against iref in the same run. That share adds to the untrimmed current spread and not to the output matching.
+The worst case is 0.048% at ff_hot with 8.7 uA, against the bank's limit of 0.5%.
 
-### 4.5 Reference loop
+### 5.2 Headroom
 
-A step of iref from 10 uA to 11 uA with output 1 at 0.45 V settles without overshoot (below 0.005%) and reaches 10.99 uA within 0.19 us at tt 27 C, ff_hot 125 C and ss_cold -40 C (scratch deck step).
+The table below gives the bottom unit's drain voltage (node n1) with output 1 at 0.45 V, and the knee, which is the source voltage at which output 1 has fallen 0.5% below its value at 0.9 V. The knee sets the margin under the 0.45 V edge.
 
-## 5. Design-failure notes
+| Corner  | iref (uA) | Bottom Vds at 0.45 V (V) | Knee (V) |
+|---------|-----------|--------------------------|----------|
+| tt      | 11.7      | 0.243                    | 0.246    |
+| ss_cold | 8.7       | 0.195                    | 0.198    |
+| ff_hot  | 11.7      | 0.277                    | 0.292    |
+| ss_hot  | 11.7      | 0.301                    | 0.300    |
 
-### 5.1 Bottom devices held in their knee
+### 5.3 Input node voltages
 
-The first cut had a 1.5 um by 4 um bias diode and 20 um by 1 um cascode units (scratch deck comp_p). It put the bottom devices at 0.17 V of Vds at tt and 27 C, just above their 0.125 V saturation voltage, where their gds/Id was still 0.51 /V. The output resistance was only about 40 MΩ, and the compliance figure was 0.13% at tt and 27 C and 0.30% at ff_hot, 125 C, 11.7 uA with icas at 2.2 uA. The cascode had more headroom than it needed, so the bias diode was narrowed to 1 um. The bottom devices now sit at 0.23 V at 27 C and 0.30 V at ss and 125 C, and the same ff_hot case fell to 0.093% in comp_p.
+The core's PMOS sources need the iref and icas nodes at or below about 1.0 V. The node voltages with every output at 0.9 V are given below.
 
-### 5.2 Cascode length on a model bin edge
+| Corner  | iref (uA) | iref node (V) | icas node (V) |
+|---------|-----------|---------------|---------------|
+| ss_cold | 8.7       | 0.695         | 0.875         |
+| ss_cold | 11.7      | 0.713         | 0.916         |
+| ff_hot  | 11.7      | 0.610         | 0.843         |
+| ss_hot  | 11.7      | 0.640         | 0.904         |
+| tt      | 8.7       | 0.644         | 0.834         |
 
-With L of exactly 1 um the cascodes used the kit's 0.5 um to 1 um bin, and ngspice warned of a negative Eta0 on every cascode at 125 C. The cascodes were moved to 24 um by 1.2 um, which keeps W/L and lies inside the 1 um to 2 um bin. The warning is gone, and the compliance figure at ff_hot, 125 C and 11.7 uA went from 0.048% to 0.043% (comp_p).
+### 5.4 In the whole circuit
 
-## 6. Open items
+Every bench of `signoff/wicorr.toml` simulates the extracted bank, because `signoff/include/benches.toml` gives the bank its layout. The runs below were made one bench at one corner with `signoff sim signoff/wicorr.toml BENCH --corner C -j 2`, the mismatch run with `--samples 30`.
 
-The bank has been simulated only with ideal core currents and 300 MΩ source resistance. It has not yet been run with the core's cascoded pfet_01v8 sources, nor with mismatch at 125 C. The row has not been drawn, so the wire-load estimates in the cell are guesses from a row about 200 um long.
+| Bench      | Corner  | Figure                                              | Row met |
+|------------|---------|-----------------------------------------------------|---------|
+| dc         | tt      | 9.996 uA                                            | yes     |
+| dc         | ss_hot  | 11.727 uA                                           | yes     |
+| tc         | tt      | 54.04 ppm/C at 1.62 V, 54.06 ppm/C at 1.98 V        | yes     |
+| tc         | ss_cold | 53.45 ppm/C at 1.62 V, 53.44 ppm/C at 1.98 V        | yes     |
+| tc         | ff_hot  | 55.50 ppm/C at 1.62 V, 55.54 ppm/C at 1.98 V        | yes     |
+| tc         | ss_hot  | 56.08 ppm/C at 1.62 V, 56.11 ppm/C at 1.98 V        | yes     |
+| regulation | ss_cold | 0.062% at -40 C, 0.055% at 125 C                    | yes     |
+| regulation | ff_hot  | 0.065% at -40 C, 0.063% at 125 C                    | yes     |
+| regulation | ss_hot  | 0.052% at -40 C, 0.054% at 125 C                    | yes     |
+| mismatch   | tt      | sigma 0.282%, 0.291%, 0.308%, 0.307% (out1 to out4) | yes     |
+
+The tc figures are the worst of the four outputs and also meet the stretch row of 60 ppm/C. In the same 30 samples the mean of the four outputs has a sigma of 0.446 uA. The kit's threshold mismatch of 3.36 mV·um over 180 um² at 14.1 /V predicts 0.31% for each output, which agrees with the samples. The reference leg's own mismatch moves all four outputs together, so it adds to the untrimmed current spread and not to the output matching.
+
+## 6. Design-failure notes
+
+### 6.1 Bottom devices held in their knee
+
+The first cut had a 1.5 um by 4 um bias diode and 20 um by 1 um cascode units. It held the bottom devices just above their saturation voltage at tt and 27 C, where their output conductance was still high, and the compliance at ff_hot and 125 C used a large share of the 0.5% limit. The cascode had more headroom than it needed, so the bias diode was narrowed to 1 um. The bottom devices now sit at 0.30 V at ss_hot with 11.7 uA (section 5.2).
+
+### 6.2 Cascode length on a model bin edge
+
+With L of exactly 1 um the cascodes used the kit's 0.5 um to 1 um bin, and ngspice warned of a negative Eta0 on every cascode at 125 C. The cascodes were moved to 24 um by 1.2 um, which keeps W/L and lies inside the 1 um to 2 um bin, and the warning is gone.
+
+### 6.3 Cascode row out of reach of the taps
+
+The first layout had taps only in the guard ring. Magic's full rules found 30 places in the cascode row more than 15 um from a p-tap (LU.2), because the cascode row is 24 um tall and its middle was 20 um from the ring. A tap line was added in the channel between the rows and tied to every bottom source, which puts every diffusion within 13 um of a tap at the cost of 0.3 um of height.
+
+### 6.4 Ring contacts meeting at the corners
+
+With the generator's ring contacts over the full length of each side, the metal1 contacts of two sides overlapped at every corner and broke the mcon width and spacing rules. The contact rows now cover 94% to 96% of each side and stop short of the corners, and a metal1 ring drawn over them closes the corners.
+
+## 7. Open items
+
+The bank has been simulated only with current sources and 300 MΩ in place of the core, and in the whole circuit through the runs of section 5.4. The remaining rows of `signoff/wicorr.toml` (start-up, loop and quiescent, and tc, regulation and dc at the corners not listed) have not been run on the extracted bank here. Mismatch at 125 C has not been run. The drawn area is 3,781 um², about 2.6 times the gate area, because the cascode units are narrow and leave most of their column empty. Folding each cascode into two fingers would take about 12 um off the height, but would need nf = 2 in the schematic and moves the cascode into another model bin, so it has not been done.
