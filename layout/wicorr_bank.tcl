@@ -16,8 +16,9 @@ set order {dummy 1 2 3 4 ref ref 4 3 2 1 dummy}
 set pitch      7.0
 set bottom_w   15
 set bottom_l   6
-set cascode_w  24
+set cascode_w  12
 set cascode_l  1.2
+set halves     {-1.1 1.1}
 set diode_w    1
 set diode_l    4
 
@@ -25,7 +26,7 @@ set diode_l    4
 set bottom_y   0.0
 set tap_y      [expr {$bottom_y + $bottom_w / 2.0 + 0.5}]
 set cascode_y  [expr {$tap_y + 0.5 + $cascode_w / 2.0}]
-set diode_y    [expr {$cascode_y + $cascode_w / 2.0 + 1.05}]
+set diode_y    [expr {$cascode_y + $cascode_w / 2.0 + 1.7}]
 set middle_x   [expr {5.5 * $pitch}]
 
 # The generator centres the cell on its outline, so the channel sits this far
@@ -40,7 +41,7 @@ set ring_north [expr {$diode_y + 1.1}]
 
 # Track heights over the rows
 set bottom_tracks  {vss -6.0  n1 -3.6  n2 -1.2  n3 1.2  n4 3.6  nref 6.0}
-set cascode_tracks {iref -8.0  out4 -4.0  out3 0.0  out2 4.0  out1 8.0}
+set cascode_tracks {iref -4.8  out4 -2.4  out3 0.0  out2 2.4  out1 4.8}
 
 # ---- helpers ---------------------------------------------------------------
 proc rect {layer x1 y1 x2 y2} {
@@ -88,7 +89,9 @@ proc place {cell x y contact_side} {
 for {set i 0} {$i < 12} {incr i} {
     set x [expr {$i * $pitch}]
     place wicorr_bank_bottom  $x $bottom_y  south
-    place wicorr_bank_cascode $x $cascode_y north
+    foreach half $halves {
+        place wicorr_bank_cascode [expr {$x + $half}] $cascode_y north
+    }
 }
 place wicorr_bank_diode $middle_x $diode_y south
 
@@ -163,7 +166,9 @@ for {set i 0} {$i < 12} {incr i} {
         # Dummy straps, gates and bodies all on vss
         rect metal1 [expr {$x - $bottom_sd - $strap}] $bottom_top [expr {$x + $bottom_sd + $strap}] $cascode_bottom
         rect metal1 [expr {$x - 0.5}] $ring_south [expr {$x + 0.5}] $bottom_gate_hi
-        rect metal1 [expr {$x - $cascode_l / 2.0 + 0.02}] $cascode_gate_lo [expr {$x + $cascode_l / 2.0 - 0.02}] $ring_north
+        foreach half $halves {
+            rect metal1 [expr {$x + $half - $cascode_l / 2.0 + 0.02}] $cascode_gate_lo [expr {$x + $half + $cascode_l / 2.0 - 0.02}] $ring_north
+        }
         continue
     }
 
@@ -175,22 +180,25 @@ for {set i 0} {$i < 12} {incr i} {
         set top_net    out$name
     }
 
-    # Bottom drain up to the cascode source
+    # Bottom drain up to both cascode sources
     set jog_lo [expr {$tap_y - 0.15}]
     set jog_hi [expr {$tap_y + 0.15}]
     rect metal1 [expr {$x - $bottom_sd - $strap}] $bottom_top [expr {$x - $bottom_sd + $strap}] $jog_hi
-    rect metal1 [expr {$x - $bottom_sd - $strap}] $jog_lo [expr {$x + $cascode_sd + $strap}] $jog_hi
-    rect metal1 [expr {$x + $cascode_sd - $strap}] $jog_lo [expr {$x + $cascode_sd + $strap}] $cascode_bottom
+    rect metal1 [expr {$x - $bottom_sd - $strap}] $jog_lo [expr {$x + [lindex $halves end] + $cascode_sd + $strap}] $jog_hi
+    foreach half $halves {
+        rect metal1 [expr {$x + $half + $cascode_sd - $strap}] $jog_lo [expr {$x + $half + $cascode_sd + $strap}] $cascode_bottom
+        via1 [expr {$x + $half - $cascode_sd}] [track_y $cascode_tracks $top_net $cascode_y]
+    }
 
     via1 [expr {$x - $bottom_sd}]  [track_y $bottom_tracks $bottom_net $bottom_y]
-    via1 [expr {$x - $cascode_sd}] [track_y $cascode_tracks $top_net $cascode_y]
 }
 
 # ---- gate lines ------------------------------------------------------------
 set first_x [expr {1 * $pitch}]
 set last_x  [expr {10 * $pitch}]
 rect metal1 [expr {$first_x - $bottom_l / 2.0 + 0.02}] $bottom_gate_lo [expr {$last_x + $bottom_l / 2.0 - 0.02}] $bottom_gate_hi
-rect metal1 [expr {$first_x - $cascode_l / 2.0 + 0.02}] $cascode_gate_lo [expr {$last_x + $cascode_l / 2.0 - 0.02}] $cascode_gate_hi
+rect metal1 [expr {$first_x + [lindex $halves 0] - $cascode_l / 2.0 + 0.02}] $cascode_gate_lo \
+    [expr {$last_x + [lindex $halves end] + $cascode_l / 2.0 - 0.02}] $cascode_gate_hi
 
 # Bottom gates up to the reference cascode drains on metal3
 set iref_y [track_y $cascode_tracks iref $cascode_y]
@@ -204,9 +212,12 @@ via2 $middle_x $iref_y
 rect metal3 [expr {$middle_x - 0.15}] $via2_y [expr {$middle_x + 0.15}] $iref_y
 
 # ---- cascode bias diode ----------------------------------------------------
-# Drain down into the icas line, source up to the ring
+# Gate and drain down into the icas line, source up to the ring. The diode
+# sits clear of the cascode poly contacts, so its gate contact is joined to
+# the line by a metal1 block.
 set diode_bottom [expr {$diode_y - $diode_w / 2.0}]
 set diode_top    [expr {$diode_y + $diode_w / 2.0}]
+rect metal1 [expr {$middle_x - $diode_sd - $strap}] $cascode_gate_lo [expr {$middle_x + $diode_l / 2.0 - 0.02}] [expr {$diode_bottom - 0.16}]
 rect metal1 [expr {$middle_x - $diode_sd - $strap}] $cascode_gate_lo [expr {$middle_x - $diode_sd + $strap}] $diode_bottom
 rect metal1 [expr {$middle_x + $diode_sd - $strap}] $diode_top [expr {$middle_x + $diode_sd + $strap}] $ring_north
 
