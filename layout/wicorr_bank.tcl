@@ -101,10 +101,11 @@ set cascode_sd [expr {$cascode_l / 2.0 + 0.145}]
 set diode_sd   [expr {$diode_l / 2.0 + 0.145}]
 set strap      0.115
 
-set bottom_top     [expr {$bottom_y + $bottom_w / 2.0}]
-set cascode_bottom [expr {$cascode_y - $cascode_w / 2.0}]
-set bottom_gate_lo [expr {$bottom_y - $bottom_w / 2.0 - 0.39}]
-set bottom_gate_hi [expr {$bottom_y - $bottom_w / 2.0 - 0.16}]
+# Row edges and gate contact metal, from the generator's contact rules
+set bottom_top      [expr {$bottom_y + $bottom_w / 2.0}]
+set cascode_bottom  [expr {$cascode_y - $cascode_w / 2.0}]
+set bottom_gate_lo  [expr {$bottom_y - $bottom_w / 2.0 - 0.39}]
+set bottom_gate_hi  [expr {$bottom_y - $bottom_w / 2.0 - 0.16}]
 set cascode_gate_lo [expr {$cascode_y + $cascode_w / 2.0 + 0.16}]
 set cascode_gate_hi [expr {$cascode_y + $cascode_w / 2.0 + 0.39}]
 
@@ -129,17 +130,17 @@ sky130::draw_contact [expr {$ring_east - $ring_west}] 0 0.06 0.08 $contact_size 
 set edge_west [expr {$ring_west - 0.2}]
 set edge_east [expr {$ring_east + 0.2}]
 
-proc track {net y x1 x2} {
+proc track {y x1 x2} {
     rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
 set vss_y [track_y $bottom_tracks vss $bottom_y]
-track vss $vss_y $edge_west $edge_east
+track $vss_y $edge_west $edge_east
 via1 $ring_west $vss_y
 via1 $ring_east $vss_y
 
 foreach net {iref out1 out2 out3 out4} {
-    track $net [track_y $cascode_tracks $net $cascode_y] $edge_west $edge_east
+    track [track_y $cascode_tracks $net $cascode_y] $edge_west $edge_east
 }
 
 # Each inner node joins the drains of its two bottom units
@@ -147,7 +148,7 @@ foreach net {n1 n2 n3 n4 nref} name {1 2 3 4 ref} {
     set columns [lsearch -all $order $name]
     set x1 [expr {[lindex $columns 0] * $pitch - $bottom_sd}]
     set x2 [expr {[lindex $columns end] * $pitch - $bottom_sd}]
-    track $net [track_y $bottom_tracks $net $bottom_y] [expr {$x1 - 0.2}] [expr {$x2 + 0.2}]
+    track [track_y $bottom_tracks $net $bottom_y] [expr {$x1 - 0.2}] [expr {$x2 + 0.2}]
 }
 
 # ---- column wiring ---------------------------------------------------------
@@ -190,7 +191,7 @@ for {set i 0} {$i < 12} {incr i} {
         via1 [expr {$x + $half - $cascode_sd}] [track_y $cascode_tracks $top_net $cascode_y]
     }
 
-    via1 [expr {$x - $bottom_sd}]  [track_y $bottom_tracks $bottom_net $bottom_y]
+    via1 [expr {$x - $bottom_sd}] [track_y $bottom_tracks $bottom_net $bottom_y]
 }
 
 # ---- gate lines ------------------------------------------------------------

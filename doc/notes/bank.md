@@ -25,9 +25,9 @@ The cell `wicorr_bank` has the ports below.
 
 ## 3. Sizing
 
-The devices are sized as in the table below. All are sky130_fd_pr__nfet_01v8 with one finger, drawn as one generator cell each. The cell carries no wire-load estimates, because every bench simulates the extracted netlist of the layout (section 4.3).
+The devices are sized as in the table below. All are sky130_fd_pr__nfet_01v8 with one finger. Each cascode unit is two 12 um by 1.2 um halves in parallel, so the cell holds 24 cascode instances, and the table counts each pair as one unit. The cell carries no wire-load estimates, because every bench simulates the extracted netlist of the layout (section 4.3).
 
-| Group         | Instances | W (um) | L (um) | Gate area (um²) | Reason                                                    |
+| Group         | Units     | W (um) | L (um) | Gate area (um²) | Reason                                                    |
 |---------------|-----------|--------|--------|-----------------|-----------------------------------------------------------|
 | Bottom units  | 10        | 15     | 6      | 900             | gm/Id of 14.1 /V at 27 C, 180 um² per output for mismatch |
 | Bottom dummies| 2         | 15     | 6      | 180             | Row ends                                                  |
@@ -42,15 +42,17 @@ The devices are sized as in the table below. All are sky130_fd_pr__nfet_01v8 wit
 
 The layout is drawn by `layout/wicorr_bank.tcl`, which `make layout` (part of `make build`) runs in Magic. The script draws each device once with the kit's nfet_01v8 generator, places the copies in the order of section 1, routes them with plain paint and via commands, and writes the flattened cell to `build/layout/wicorr_bank.mag` and `.gds`. The picture `doc/wicorr_bank_layout.png` is made from that GDS by `make layout-png`.
 
-The bottom row lies under the cascode row, and each cascode unit sits in the column of its own bottom unit at a pitch of 7.0 um. The bottom units have their poly contacts on the south side and the cascodes on the north side, so the sources and drains of the two rows face each other across a 1 um channel. In that channel each bottom drain is joined to its cascode source on metal1, and a line of substrate taps runs under the joins. A p-tap guard ring on metal1 closes the array and is the vss pin. The bias diode sits above the middle of the cascode row, between the icas gate line and the ring.
+The bottom row lies under the cascode row, and each cascode unit sits in the column of its own bottom unit at a pitch of 7.0 um. A cascode unit is drawn as two 12 um halves side by side, so the cascode row is 12 um tall and fills its columns better than one 24 um device would (the cell was 3,781 um² that way). The bottom units have their poly contacts on the south side and the cascodes on the north side, so the sources and drains of the two rows face each other across a 1 um channel. In that channel each bottom drain is joined to its cascode source on metal1, and a line of substrate taps runs under the joins. A p-tap guard ring on metal1 closes the array and is the vss pin. The bias diode sits above the middle of the cascode row, between the icas gate line and the ring.
+
+The table below gives the size of the cell.
 
 | Item            | Value                    |
 |-----------------|--------------------------|
 | Columns         | 12 (10 units, 2 dummies) |
 | Column pitch    | 7.0 um                   |
-| Outline         | 85.2 um by 44.4 um       |
-| Drawn area      | 3,781 um²                |
-| Gate area       | 1,430 um² (38%)          |
+| Outline         | 85.2 um by 33.0 um       |
+| Drawn area      | 2,814 um²                |
+| Gate area       | 1,430 um² (51%)          |
 
 ### 4.2 Routing
 
@@ -75,8 +77,8 @@ The drawn cell is signed off by its own configuration, `signoff/bank.toml`, whos
 | Check   | Result                                                                |
 |---------|-----------------------------------------------------------------------|
 | DRC     | No violation in Magic's full rules and in the kit's KLayout deck, one thread |
-| LVS     | 25 devices and 7 ports match                                          |
-| pex     | 214.7 fF of wiring capacitance                                        |
+| LVS     | 37 devices and 7 ports match                                          |
+| pex     | 222.9 fF of wiring capacitance                                        |
 | spec    | compliance met at every corner (section 5.1)                          |
 | faults  | bank_riser_via_missing caught by LVS                                  |
 | lock    | Pass, and the configuration's limits are its own because no locked limits file exists for the bank |
@@ -98,8 +100,8 @@ The table below gives, for each corner and iref, the worst change of any output 
 | ss_cold | 8.7       | 0.047          | +0.018          |
 | ss_cold | 11.7      | 0.037          | +0.013          |
 | ff_hot  | 8.7       | 0.048          | +0.029          |
-| ff_hot  | 11.7      | 0.043          | +0.022          |
-| ss_hot  | 8.7       | 0.038          | +0.020          |
+| ff_hot  | 11.7      | 0.044          | +0.022          |
+| ss_hot  | 8.7       | 0.039          | +0.020          |
 | ss_hot  | 11.7      | 0.037          | +0.015          |
 
 The worst case is 0.048% at ff_hot with 8.7 uA, against the bank's limit of 0.5%.
@@ -111,9 +113,9 @@ The table below gives the bottom unit's drain voltage (node n1) with output 1 at
 | Corner  | iref (uA) | Bottom Vds at 0.45 V (V) | Knee (V) |
 |---------|-----------|--------------------------|----------|
 | tt      | 11.7      | 0.243                    | 0.246    |
-| ss_cold | 8.7       | 0.195                    | 0.198    |
+| ss_cold | 8.7       | 0.194                    | 0.198    |
 | ff_hot  | 11.7      | 0.277                    | 0.292    |
-| ss_hot  | 11.7      | 0.301                    | 0.300    |
+| ss_hot  | 11.7      | 0.300                    | 0.300    |
 
 ### 5.3 Input node voltages
 
@@ -134,17 +136,22 @@ Every bench of `signoff/wicorr.toml` simulates the extracted bank, because `sign
 | Bench      | Corner  | Figure                                              | Row met |
 |------------|---------|-----------------------------------------------------|---------|
 | dc         | tt      | 9.996 uA                                            | yes     |
+| dc         | ss_cold | 8.873 uA                                            | yes     |
+| dc         | ff_hot  | 11.367 uA                                           | yes     |
 | dc         | ss_hot  | 11.727 uA                                           | yes     |
-| tc         | tt      | 54.04 ppm/C at 1.62 V, 54.06 ppm/C at 1.98 V        | yes     |
+| tc         | tt      | 54.04 ppm/C at 1.62 V, 54.05 ppm/C at 1.98 V        | yes     |
 | tc         | ss_cold | 53.45 ppm/C at 1.62 V, 53.44 ppm/C at 1.98 V        | yes     |
 | tc         | ff_hot  | 55.50 ppm/C at 1.62 V, 55.54 ppm/C at 1.98 V        | yes     |
 | tc         | ss_hot  | 56.08 ppm/C at 1.62 V, 56.11 ppm/C at 1.98 V        | yes     |
 | regulation | ss_cold | 0.062% at -40 C, 0.055% at 125 C                    | yes     |
 | regulation | ff_hot  | 0.065% at -40 C, 0.063% at 125 C                    | yes     |
-| regulation | ss_hot  | 0.052% at -40 C, 0.054% at 125 C                    | yes     |
-| mismatch   | tt      | sigma 0.282%, 0.291%, 0.308%, 0.307% (out1 to out4) | yes     |
+| regulation | ss_hot  | 0.053% at -40 C, 0.054% at 125 C                    | yes     |
+| mismatch   | tt      | sigma 0.281%, 0.292%, 0.365%, 0.345% (out1 to out4) | yes     |
+| loop       | tt      | 76.5 degrees                                        | yes     |
+| quiescent  | tt      | 33.8 uA                                             | yes     |
+| startup    | tt      | 8.36 us, the worst of -40 C and 125 C at 1.62 V and 1.98 V | yes |
 
-The tc figures are the worst of the four outputs and also meet the stretch row of 60 ppm/C. In the same 30 samples the mean of the four outputs has a sigma of 0.446 uA. The kit's threshold mismatch of 3.36 mV·um over 180 um² at 14.1 /V predicts 0.31% for each output, which agrees with the samples. The reference leg's own mismatch moves all four outputs together, so it adds to the untrimmed current spread and not to the output matching.
+The tc figures are the worst of the four outputs and also meet the stretch row of 60 ppm/C. In the same 30 mismatch samples the mean of the four outputs has a sigma of 0.457 uA. The kit's threshold mismatch of 3.36 mV·um over 180 um² at 14.1 /V predicts 0.31% for each output, which agrees with the samples. The reference leg's own mismatch moves all four outputs together, so it adds to the untrimmed current spread and not to the output matching.
 
 ## 6. Design-failure notes
 
@@ -158,7 +165,7 @@ With L of exactly 1 um the cascodes used the kit's 0.5 um to 1 um bin, and ngspi
 
 ### 6.3 Cascode row out of reach of the taps
 
-The first layout had taps only in the guard ring. Magic's full rules found 30 places in the cascode row more than 15 um from a p-tap (LU.2), because the cascode row is 24 um tall and its middle was 20 um from the ring. A tap line was added in the channel between the rows and tied to every bottom source, which puts every diffusion within 13 um of a tap at the cost of 0.3 um of height.
+The first layout had taps only in the guard ring. Magic's full rules found 30 places in the cascode row more than 15 um from a p-tap (LU.2), because the cascode row was then 24 um tall and its middle lay 20 um from the ring. A tap line was added in the channel between the rows and tied to every bottom source, at the cost of 0.3 um of height. With the cascodes now in halves, every diffusion lies within 9 um of a tap.
 
 ### 6.4 Ring contacts meeting at the corners
 
@@ -166,4 +173,4 @@ With the generator's ring contacts over the full length of each side, the metal1
 
 ## 7. Open items
 
-The bank has been simulated only with current sources and 300 MΩ in place of the core, and in the whole circuit through the runs of section 5.4. The remaining rows of `signoff/wicorr.toml` (start-up, loop and quiescent, and tc, regulation and dc at the corners not listed) have not been run on the extracted bank here. Mismatch at 125 C has not been run. The drawn area is 3,781 um², about 2.6 times the gate area, because the cascode units are narrow and leave most of their column empty. Folding each cascode into two fingers would take about 12 um off the height, but would need nf = 2 in the schematic and moves the cascode into another model bin, so it has not been done.
+The bank has been simulated alone with current sources and 300 MΩ in place of the core, and in the whole circuit through the runs of section 5.4. The loop, quiescent and start-up benches have been run on the extracted bank at tt only, and mismatch at 125 C has not been run. The drawn area is 2,814 um², about twice the gate area, because the cascode halves still leave about half of each column empty.
