@@ -3,11 +3,6 @@ bank_compliance  Bank output current against output voltage at 125 C
 * bank_compliance.sp  Bank output compliance, 0.45 V to 1.5 V
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include ../../circuits/wicorr_bank.spice
-
-.temp 125
-
 * ---- sources ---------------------------------------------------------------
 .param iref_src = 11.7u
 .param icas_src = {iref_src/4}

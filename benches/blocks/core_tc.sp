@@ -3,13 +3,6 @@ core_tc  Reference current against temperature, R2/R0 stepped
 * core_tc.sp  Core and OTA box TC at tt, R2/R0 stepped by 1%
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../circuits/wicorr_core.spice
-.include ../../circuits/wicorr_ota.spice
-
-.param vdd = 1.8
-.temp 27
-
 * The default reltol leaves 0.04% between .op and .dc temp at 125 C, which moves
 * the box TC by about 0.7 ppm/C, so it is tightened here.
 .option reltol=1e-5

@@ -3,28 +3,9 @@ ota_headroom  OTA saturation margins at ss_cold, inputs at the tap voltage
 * ota_headroom.sp  OTA tail, pair and output margins at ss_cold
 * ----------------------------------------------------------------------------
 
-* ---- models, ss with resistors and capacitors high -------------------------
-.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ss.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ss/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
-.include ../../circuits/wicorr_ota.spice
-
-.param vdd  = 1.62
 .param vtap = 0.41
 .param vout = 0.35
 .param iota = 2.22u
-.temp -40
 
 * ---- OTA with its operating point ------------------------------------------
 * The tap, vbp and iota values are those of the closed loop at this corner.

@@ -3,35 +3,14 @@ startup_skew  Zero-state start at ss_cold with the OTA offset skewed by 4 sigma
 * startup_skew.sp  Zero-state start with a skewed OTA offset
 * ----------------------------------------------------------------------------
 
-* ---- models, ss with resistors and capacitors high -------------------------
-.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ss.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ss/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
-.include ../../circuits/wicorr_core.spice
-.include ../../circuits/wicorr_ota.spice
-.include ../../circuits/wicorr_startup.spice
-.include ../../circuits/wicorr_bank.spice
-.include ../startup_load.spice
-.include ../opened.spice
+.include benches/startup_load.spice
+.include benches/opened.spice
 
-.temp -40
 .option method=gear
 
 * ---- offset ----------------------------------------------------------------
 * 4 sigma of the OTA's input offset (1.41 mV sigma of the tap difference over 30 seeds at
 * tt), both ways. The sign that favours less core current is the case to defeat.
-.param vdd  = 1.62
 .param skew = 5.65m
 
 * ---- supply ----------------------------------------------------------------
