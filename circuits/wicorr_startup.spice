@@ -6,17 +6,20 @@
 
 * ---- sense resistor --------------------------------------------------------
 * The same res_high_po as the core resistors, so isense times this string
-* tracks the resistor corner and the release is set by the nfet threshold.
-xrs1 isense sense1 vss sky130_fd_pr__res_high_po w=0.35 l=106  $ 424 kohm string, 1.06 V at 2.5 uA and tt
-xrs2 sense1 sense2 vss sky130_fd_pr__res_high_po w=0.35 l=106  $ 424 kohm string
-xrs3 sense2 sense3 vss sky130_fd_pr__res_high_po w=0.35 l=106  $ 424 kohm string
-xrs4 sense3 vss    vss sky130_fd_pr__res_high_po w=0.35 l=106  $ 424 kohm string
+* tracks the resistor corner and the release is set by the detector threshold.
+xrs1 isense sense1 vss sky130_fd_pr__res_high_po w=0.35 l=92  $ 370 kohm string, 0.92 V at 2.5 uA and tt
+xrs2 sense1 sense2 vss sky130_fd_pr__res_high_po w=0.35 l=92  $ 370 kohm string
+xrs3 sense2 sense3 vss sky130_fd_pr__res_high_po w=0.35 l=92  $ 370 kohm string
+xrs4 sense3 vss    vss sky130_fd_pr__res_high_po w=0.35 l=92  $ 370 kohm string
 
 * ---- release detector ------------------------------------------------------
-xk gate isense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak, so the gate falls slowly
+* Low threshold, so the string can stay short enough to leave the core's isense
+* cascode in saturation at 125 C. The long channel keeps its pull on the gate
+* weak while isense overshoots during the first pull.
+xk gate isense vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ release at 0.59 to 0.74 of isense at -40 C
 
 * ---- gate bias and timing --------------------------------------------------
-* Ten long pfets in series, gates on vss, give 34 to 93 nA over corners. The
+* Ten long pfets in series, gates on vss, give 31 to 106 nA over corners. The
 * current stays on after release, so it counts in the quiescent budget.
 xpu1  bias1 vss vdd   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5/200 in total, w=0.42 at l=20 stops ngspice at ss (Pclm < 0)
 xpu2  bias2 vss bias1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5/200 in total
