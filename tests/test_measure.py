@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from wicorr.measure import (MeasureError, box_tc_ppm, deviation_from_mean_pct,
-                            settle_time_us)
+                            peak_ratio, settle_time_us)
 
 CASES = Path(__file__).parent / "cases"
 TEMPS = np.arange(-40.0, 125.0 + 1e-9, 5.0)
@@ -121,6 +121,27 @@ def test_settle_refuses_a_missing_final_value():
     times = np.linspace(0, 60e-6, 601)
     with pytest.raises(MeasureError, match="final value"):
         settle_time_us(times, np.full(times.size, 10e-6), float("nan"), 10e-6)
+
+
+# ---- start-up peak ---------------------------------------------------------
+
+def test_peak_ratio_known_answer():
+    times_us = np.arange(0.0, 60.0, 0.1)
+    current = np.interp(times_us, [0, 0.4, 0.9, 60], [0, 42, 10, 10]) * 1e-6
+    assert peak_ratio(current, 10e-6) == pytest.approx(4.2, abs=1e-9)
+    assert peak_ratio(current, 5e-6) == pytest.approx(8.4, abs=1e-9)
+
+
+def test_peak_ratio_refuses_a_missing_final_value():
+    with pytest.raises(MeasureError, match="final value"):
+        peak_ratio(np.full(10, 10e-6), float("nan"))
+
+
+def test_peak_ratio_refuses_nan():
+    current = np.full(10, 10e-6)
+    current[3] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        peak_ratio(current, 10e-6)
 
 
 # ---- mismatch --------------------------------------------------------------

@@ -121,3 +121,55 @@ def test_startup_missing_reference_fails(tmp_path):
     tables = startup_tables(tmp_path)
     (tables / "startup_dc.dat").unlink()
     assert post.main(["startup", str(tables)]) == 1
+
+
+# ---- startup peak ----------------------------------------------------------
+
+PEAKS_UA = (45.0, 30.0, 25.0, 55.0)
+
+
+def peak_tables(tmp_path, span_us=60.0):
+    # zero-state outputs overshoot to unequal peaks at unequal times, the ramp case does not
+    times = np.round(np.arange(0.0, span_us + 0.05, 0.1), 6)
+    wave = {"time": times * 1e-6}
+    reference = {}
+    for number, (output, peak) in enumerate(zip(OUTPUTS, PEAKS_UA)):
+        top = 0.3 + 0.2 * number
+        wave[f"ramp_{output}"] = np.interp(times, [0, 8, span_us], [0, 10, 10]) * 1e-6
+        wave[f"zero_{output}"] = np.interp(times, [0, top, top + 0.5, span_us], [0, peak, 10, 10]) * 1e-6
+        reference[f"ramp_{output}"] = [10e-6]
+        reference[f"zero_{output}"] = [10e-6]
+    write_table(tmp_path / "startup.dat", wave)
+    write_table(tmp_path / "startup_dc.dat", reference)
+    return tmp_path
+
+
+def test_startup_peak_ratio_each_output(tmp_path, capsys):
+    assert post.main(["startup", str(peak_tables(tmp_path))]) == 0
+    peaks = figures(capsys, "peak_ratio")
+    assert peaks[:4] == pytest.approx([1.0] * 4, abs=1e-6)
+    assert peaks[4:] == pytest.approx([4.5, 3.0, 2.5, 5.5], abs=1e-6)
+
+
+def test_startup_peak_ratio_follows_the_dc_reference(tmp_path, capsys):
+    tables = peak_tables(tmp_path)
+    write_table(tables / "startup_dc.dat", {f"{case}_{output}": [12.5e-6]
+                                            for case in ("ramp", "zero") for output in OUTPUTS})
+    assert post.main(["startup", str(tables)]) == 0
+    assert figures(capsys, "peak_ratio")[4:] == pytest.approx([3.6, 2.4, 2.0, 4.4], abs=1e-6)
+
+
+def test_startup_garbled_wave_prints_no_peak(tmp_path, capsys):
+    tables = peak_tables(tmp_path)
+    lines = (tables / "startup.dat").read_text().splitlines()
+    lines[20] = lines[20].replace("e-06", "e-0x", 1)
+    (tables / "startup.dat").write_text("\n".join(lines) + "\n")
+    assert post.main(["startup", str(tables)]) == 1
+    assert figures(capsys, "peak_ratio") == []
+
+
+def test_startup_missing_wave_prints_no_peak(tmp_path, capsys):
+    tables = peak_tables(tmp_path)
+    (tables / "startup.dat").unlink()
+    assert post.main(["startup", str(tables)]) == 1
+    assert figures(capsys, "peak_ratio") == []

@@ -94,6 +94,16 @@ def settle_time_us(times, current, final, start, band=0.05, end_error=0.02,
     return max(0.0, (exit_time - start) * 1e6)
 
 
+# ---- start-up peak ---------------------------------------------------------
+
+def peak_ratio(current, final):
+    """Highest current of a start-up over its final (DC) value."""
+    y = _finite_array(current, "current")
+    if not np.isfinite(final) or final <= 0:
+        raise MeasureError(f"final value must be a positive current, got {final!r}")
+    return float(y.max() / final)
+
+
 # ---- output mismatch -------------------------------------------------------
 
 def deviation_from_mean_pct(currents):

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from wicorr.measure import (MeasureError, box_tc_ppm, deviation_from_mean_pct,
-                            settle_time_us)
+                            peak_ratio, settle_time_us)
 from wicorr.spicedata import read_table
 
 OUTPUTS = ("out1", "out2", "out3", "out4")
@@ -46,6 +46,7 @@ def startup(folder):
     wave = read_table(folder / "startup.dat", ("time",) + columns)
 
     low, high = DC_REFERENCE_UA
+    settles, peaks = [], []
     for case, start in (("ramp", RAMP_END_S), ("zero", 0.0)):
         for output in OUTPUTS:
             name = f"{case}_{output}"
@@ -56,7 +57,14 @@ def startup(folder):
                 print(f"note: {name} DC reference {final * 1e6:.4g} uA lies outside "
                       f"{low:g} to {high:g} uA, taken as never settled")
                 settle = (wave["time"][-1] - start) * 1e6
-            figure("settle_us", settle)
+            settles.append(settle)
+            peaks.append(peak_ratio(wave[name], final))
+
+    # every figure is checked before any is printed, so a bad table prints none
+    for settle in settles:
+        figure("settle_us", settle)
+    for peak in peaks:
+        figure("peak_ratio", peak)
 
 
 BENCHES = {"tc": tc, "mismatch": mismatch, "startup": startup}
