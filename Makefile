@@ -3,10 +3,19 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
+JOBS    ?= 2
 CONFIG  := signoff/wicorr.toml
+BLOCKS  := benches/blocks/blocks.toml
 BENCHES := dc tc regulation mismatch startup loop quiescent
+CORNERS := tt ss_cold ff_hot ss_hot ss_cold_198 ff_hot_162 ff_cold_162 ss_rlow_cold ss_rlow_hot \
+           ff_rhigh_cold ff_rhigh_hot sf_cold sf_hot fs_cold fs_hot
 
-.PHONY: all setup build test typical signoff check records clean
+empty :=
+space := $(empty) $(empty)
+comma := ,
+CORNER_LIST := $(subst $(space),$(comma),$(strip $(CORNERS)))
+
+.PHONY: all setup build test typical signoff check records peak saturation clean
 
 all: check
 
@@ -47,29 +56,66 @@ check: build test signoff
 # ---- records ---------------------------------------------------------------
 # Runs too long or too special for CI, kept in doc/records with the command that made them
 RECORDS := doc/records
+RUNS    := build/records
 
-records: build
-	mkdir -p $(RECORDS)
-	cd benches/blocks && ngspice -b ota_headroom.sp > ../../build/ota_headroom.log 2>&1
-	{ echo "# made by 'make records': ngspice -b benches/blocks/ota_headroom.sp (ss, res and cap high, 1.62 V, -40 C)"; \
-	  grep -E '^[a-z_0-9]+ = ' build/ota_headroom.log; } > $(RECORDS)/ota_headroom_ss_cold.txt
+records: build peak
+	mkdir -p $(RECORDS) $(RUNS)
+	signoff sim $(BLOCKS) ota_headroom --corner ss_cold -j $(JOBS) --out $(RUNS)/ota_headroom > $(RUNS)/ota_headroom.log 2>&1
+	{ echo "# made by 'make records': signoff sim $(BLOCKS) ota_headroom --corner ss_cold"; \
+	  grep -E '^[a-z_0-9]+ = ' $(RUNS)/ota_headroom/spec/ota_headroom/ss_cold/run.log; } > $(RECORDS)/ota_headroom_ss_cold.txt
 	for supply in 1.62 1.98; do \
-		signoff sim $(CONFIG) startup --corner tt --samples 30 --at temp=-40 --at vdd=$$supply \
-			> build/startup_seeds_$$supply.log 2>&1 || exit 1; \
+		signoff sim $(CONFIG) startup --corner tt --samples 30 --at temp=-40 --at vdd=$$supply -j $(JOBS) \
+			> $(RUNS)/startup_seeds_tt_$$supply.log 2>&1 || exit 1; \
 	done
 	for supply in 1.62 1.98; do \
 		echo "# made by 'make records': signoff sim $(CONFIG) startup --corner tt --samples 30 --at temp=-40 --at vdd=$$supply"; \
-		grep -E '^(startup|row)' build/startup_seeds_$$supply.log; \
+		grep -E '^(startup|row)' $(RUNS)/startup_seeds_tt_$$supply.log; \
 	done > $(RECORDS)/startup_seeds_cold.txt
-	cd benches/blocks && ngspice -b startup_skew.sp > ../../build/startup_skew.log 2>&1
-	{ echo "# made by 'make records': ngspice -b benches/blocks/startup_skew.sp (ss, res and cap high, 1.62 V, -40 C, zero-state start)"; \
-	  grep -E '^(skew_v|dc_ua|last_below|last_above|end_ratio)' build/startup_skew.log; } > $(RECORDS)/startup_skew_ss_cold.txt
-	signoff sim $(CONFIG) dc --corner tt --at temp=-40,27,125 --at vdd=1.62 > build/dc_temps.log 2>&1
-	signoff sim $(CONFIG) tc --corner tt --at vdd=1.62 > build/tc_tt.log 2>&1
+	for corner in ss_cold ff_hot; do \
+		signoff sim $(CONFIG) startup --corner $$corner --samples 30 --at temp=-40,125 --at vdd=1.62,1.98 -j $(JOBS) \
+			> $(RUNS)/startup_seeds_$$corner.log 2>&1 || exit 1; \
+		{ echo "# made by 'make records': signoff sim $(CONFIG) startup --corner $$corner --samples 30 --at temp=-40,125 --at vdd=1.62,1.98"; \
+		  grep -E '^(startup|row)' $(RUNS)/startup_seeds_$$corner.log; } > $(RECORDS)/startup_seeds_$$corner.txt; \
+	done
+	signoff sim $(BLOCKS) startup_release --corner $(CORNER_LIST) --at temp=-40,125 --schematic -j $(JOBS) \
+		--out $(RUNS)/startup_release > $(RUNS)/startup_release.log 2>&1
+	{ echo "# made by 'make records': signoff sim $(BLOCKS) startup_release --corner (every corner) --at temp=-40,125 --schematic"; \
+	  for run in $(RUNS)/startup_release/spec/startup_release/*/; do \
+		echo "$$(basename $$run):"; \
+		grep -E '^(isense_op_ua|isense_op_v|ota_source_ua|(pull_ua|hold_fraction|release_fraction|engage_ua|pull_over_source)_low|bias_na) = ' $$run/run.log; \
+	  done; } > $(RECORDS)/startup_release.txt
+	signoff sim $(BLOCKS) startup_skew --corner ss_cold,ss_cold_198 -j $(JOBS) --out $(RUNS)/startup_skew > $(RUNS)/startup_skew.log 2>&1
+	{ echo "# made by 'make records': signoff sim $(BLOCKS) startup_skew --corner ss_cold,ss_cold_198 (zero-state start, OTA offset skewed both ways)"; \
+	  for corner in ss_cold ss_cold_198; do \
+		echo "$$corner:"; \
+		grep -E '^(skew_v|dc_ua|last_below|last_above|end_ratio)' $(RUNS)/startup_skew/spec/startup_skew/$$corner/run.log; \
+	  done; } > $(RECORDS)/startup_skew_ss_cold.txt
+	signoff sim $(CONFIG) dc --corner tt --at temp=-40,27,125 --at vdd=1.62 -j $(JOBS) > $(RUNS)/dc_temps.log 2>&1
+	signoff sim $(CONFIG) tc --corner tt --at vdd=1.62 -j $(JOBS) > $(RUNS)/tc_tt.log 2>&1
 	{ echo "# made by 'make records': dc bench at .temp -40, 27 and 125 C against the tc bench's .dc temp sweep, tt, 1.62 V"; \
-	  grep -E '^dc tt' build/dc_temps.log; \
+	  grep -E '^dc tt' $(RUNS)/dc_temps.log; \
 	  $(PYTHON) -m wicorr.sweep_points build/signoff/wicorr.sim.tc/spec/tc/tt_vdd_1.62/tc.dat -40 25 30 125; } \
 	  > $(RECORDS)/dc_temp_against_op.txt
+
+# Settling and peak output current of every start-up at the four sign-off corners
+peak: build
+	mkdir -p $(RECORDS) $(RUNS)
+	signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot,ss_hot -j $(JOBS) --out $(RUNS)/startup_peak > $(RUNS)/startup_peak.log 2>&1
+	{ echo "# made by 'make peak': signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot,ss_hot"; \
+	  echo "# each line: ramp out1 to out4, then zero-state out1 to out4"; \
+	  for run in $(RUNS)/startup_peak/spec/startup/*/; do \
+		echo "$$(basename $$run) settle_us: $$(grep '^settle_us' $$run/post.log | awk '{print $$3}' | tr '\n' ' ')"; \
+		echo "$$(basename $$run) peak_ratio: $$(grep '^peak_ratio' $$run/post.log | awk '{print $$3}' | tr '\n' ' ')"; \
+	  done; } > $(RECORDS)/startup_peak.txt
+
+# ---- saturation ------------------------------------------------------------
+# Runs on the schematic, because the deck reads devices by their instance names
+saturation: build
+	mkdir -p $(RECORDS) $(RUNS)
+	signoff sim $(BLOCKS) saturation --corner $(CORNER_LIST) --schematic -j $(JOBS) --out $(RUNS)/saturation \
+		> $(RUNS)/saturation.log 2>&1
+	$(PYTHON) -m wicorr.saturation record $(RUNS)/saturation/spec/saturation $(RECORDS)/saturation.txt $(CORNERS) \
+		--header "# made by 'make saturation': signoff sim $(BLOCKS) saturation --corner (every corner) --schematic"
 
 clean:
 	rm -rf build

@@ -8,7 +8,8 @@ ota_headroom  OTA saturation margins at ss_cold, inputs at the tap voltage
 .param iota = 2.22u
 
 * ---- OTA with its operating point ------------------------------------------
-* The tap, vbp and iota values are those of the closed loop at this corner.
+* The tap, vbp and iota values are those of the closed loop at ss_cold, so the
+* bench is run at that corner only.
 * A servo on inp holds the output at vbp, so the input offset appears
 * as v(inp) - v(inn).
 vdd   vdd  0    {vdd}

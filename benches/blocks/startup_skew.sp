@@ -1,4 +1,4 @@
-startup_skew  Zero-state start at ss_cold with the OTA offset skewed by 4 sigma
+startup_skew  Zero-state start with the OTA offset skewed both ways
 * ----------------------------------------------------------------------------
 * startup_skew.sp  Zero-state start with a skewed OTA offset
 * ----------------------------------------------------------------------------
@@ -9,8 +9,8 @@ startup_skew  Zero-state start at ss_cold with the OTA offset skewed by 4 sigma
 .option method=gear
 
 * ---- offset ----------------------------------------------------------------
-* 4 sigma of the OTA's input offset (1.41 mV sigma of the tap difference over 30 seeds at
-* tt), both ways. The sign that favours less core current is the case to defeat.
+* A fixed skew at the OTA input, both ways. The sign that favours less core
+* current moves the operating isense towards the release point.
 .param skew = 5.65m
 
 * ---- supply ----------------------------------------------------------------

@@ -6,9 +6,11 @@ Each bench is a plain ngspice deck in `benches/` that instantiates the top cell 
 
 The start-up bench runs two copies of the circuit in one transient. The ramp copy sees a 10 us supply ramp from 0 V. The zero-state copy has its supply at the final value, and vbp is held at vdd by `.ic` for the transient's operating point only, so it starts from the zero-current state. The settled value of each output is the deck's own DC solution of the same circuit at the final supply, which `op` finds with `.ic` ignored. The transient runs 50 us past the ramp.
 
+No deck names the kit. `signoff` supplies the models of each corner from `$PDK_ROOT`, the temperature, the supply parameter `vdd` and the cells, for the sign-off benches and the block benches alike.
+
 ## 2. Figures and where they are computed
 
-The benches print the figures in the table below. The box TC, the settling time and the output deviation from the mean are computed by `wicorr/post.py` from tables that the decks write, and the other figures are measured in the decks.
+The sign-off benches print the figures in the table below. The box TC, the settling time, the start-up peak and the output deviation from the mean are computed by `wicorr/post.py` from tables that the decks write, and the other figures are measured in the decks.
 
 | Bench      | Figure          | Computed by   | Definition                                                                 |
 |------------|-----------------|---------------|----------------------------------------------------------------------------|
@@ -18,15 +20,77 @@ The benches print the figures in the table below. The box TC, the settling time 
 | mismatch   | outN_pct        | post          | Each output against the mean of the four, one value per sample             |
 | mismatch   | mean_ua         | post          | Mean of the four outputs, whose spread over the samples is the untrimmed spread |
 | startup    | settle_us       | post          | Last exit from the 5% band less the ramp end (or the release), never below 0 |
+| startup    | peak_ratio      | post          | Highest output current of the transient over the output's DC value, each case and output |
 | loop       | pm_deg          | deck          | Tian's probe, 180 degrees plus the loop-gain phase at 0 dB                   |
 | quiescent  | iq_ua           | deck          | Mean supply current from 10 us to 20 us of a transient                     |
 
-An output whose last sample lies more than 2% from its DC value, or whose DC value lies outside 8.0 uA to 12.5 uA, is given the whole span after the start as its settling time, so a stuck or slow start fails the row. The extractor refuses a transient shorter than 40 us after the start.
+An output whose last sample lies more than 2% from its DC value, or whose DC value lies outside 8.0 uA to 12.5 uA, is given the whole span after the start as its settling time, so a stuck or slow start fails the row. The extractor refuses a transient shorter than 40 us after the start. The peak ratio gates nothing and is recorded for the datasheet.
 
-## 3. Design-failure notes
+## 3. Block benches
 
-**Vectors left in the operating-point plot.** The first regulation deck took its reference currents with `let` after `op` and used them after the `dc` sweep. ngspice keeps such vectors in the plot of the analysis before, so every deviation failed to evaluate (`signoff sim ... regulation --corner tt` on stand-in cells). The reference values are now kept in shell variables with `set`.
+The block benches in `benches/blocks/` are run with `signoff sim benches/blocks/blocks.toml BENCH --corner C`. That design-time configuration includes the specification's limits and corners, the cells and simulator options of the sign-off, and the crossing corners, so a block bench can be run at any of the 15 corners. It holds no row of its own and CI does not run it. The benches are listed in the table below.
 
-**Trapezoidal ringing in the start-up transient.** With the default trapezoidal integration, the output currents of the zero-state copy rang between about 9.5 uA and 10.5 uA on alternate time steps while every node sat at its DC value (scratch run c_tt_27_1.8_zero of the start-up cell, tt, 27 C). That spans the 5% band, so the start-up decks integrate with gear.
+| Bench           | Circuit                          | Corners run by a make target    | Prints                                                        |
+|-----------------|----------------------------------|---------------------------------|---------------------------------------------------------------|
+| ota_headroom    | OTA with its closed-loop bias    | ss_cold (`make records`)        | Vsd or Vds less Vdsat of each OTA device, offset, currents    |
+| bank_compliance | Bank fed by ideal core currents  | none                            | Output current and its largest change from 0.45 V to 1.5 V    |
+| core_tc         | Core and OTA with stand-in loads | none                            | Box TC with R2/R0 at its value and 1% either side             |
+| startup_release | Start-up cell beside the top cell | every corner at -40 C and 125 C (`make records`) | Pull-down strength, hold, release and re-engage points against the operating isense |
+| startup_skew    | Top cell with an OTA offset source | ss_cold, ss_cold_198 (`make records`) | Zero-state start with the offset skewed by 5.65 mV each way |
+| saturation      | Top cell, outputs at 0.9 V       | every corner (`make saturation`) | Vds less Vdsat of every MOS, through `wicorr/saturation.py`   |
+
+The startup_release and saturation benches read devices by their instance names, so they are run with `--schematic`. For the sweeps of the start-up cells, startup_release switches the joined circuit off once its operating point is taken.
+
+The saturation bench prints the operating point of every MOS with ngspice's `show`, and `wicorr/saturation.py` pairs each column with an instance of the deck's netlist. ngspice reports a PMOS's vds and vdsat with the device type folded in, so Vds less Vdsat is Vsd less its saturation voltage there, and a PMOS whose drain lies above its source shows a negative margin. A device left out of the check is named in `benches/blocks/saturation_exempt.toml` with its reason: the four bank dummies, the start-up's release detector, which is a switch held on with its drain at vss, and the nine upper units of the start-up's bias chain, which act as one long device saturated in its bottom unit. A device of the netlist with no column, a column that fits two devices, or an exemption for a device that no longer exists stops the bench.
+
+## 4. Crossings configuration
+
+`signoff/crossings.toml` runs the rows iout_corners, tc, regulation, startup and phase_margin with the specification's names and limits at the 11 crossing corners below. CI runs it whole beside `signoff/wicorr.toml`.
+
+| Corner        | Process | Supply (V) | Temp (C) | Resistors and capacitors |
+|---------------|---------|------------|----------|--------------------------|
+| ss_cold_198   | ss      | 1.98       | -40      | high                     |
+| ff_hot_162    | ff      | 1.62       | 125      | low                      |
+| ff_cold_162   | ff      | 1.62       | -40      | low                      |
+| ss_rlow_cold  | ss      | 1.62       | -40      | low                      |
+| ss_rlow_hot   | ss      | 1.62       | 125      | low                      |
+| ff_rhigh_cold | ff      | 1.98       | -40      | high                     |
+| ff_rhigh_hot  | ff      | 1.98       | 125      | high                     |
+| sf_cold       | sf      | 1.62       | -40      | nominal                  |
+| sf_hot        | sf      | 1.62       | 125      | nominal                  |
+| fs_cold       | fs      | 1.62       | -40      | nominal                  |
+| fs_hot        | fs      | 1.62       | 125      | nominal                  |
+
+Slow transistors with low resistors carry the highest current with the least headroom, so they are placed at the low supply, where the PMOS legs and the OTA output have the least room. Fast transistors with high resistors have headroom to spare. At -40 C their phase margin is 0.8 degrees lower at 1.98 V than at 1.62 V (loop bench), and the zero-state start of the first cut was slowest at the high supply, so they are placed at 1.98 V. The tc, regulation and startup rows set their own temperature and supply or sweep them, so they are run at the six cold corners only, because each hot corner would repeat the cold one of the same process and resistors.
+
+The whole `signoff run signoff/crossings.toml -j 2` passes on the schematic in 178 s of simulation on two cores. Its figures are listed below, the worst of the four outputs and of the conditions that each row sets. A dash marks a row that is not run at that corner.
+
+| Corner        | iout_corners (uA) | tc (ppm/C) | regulation (%) | startup (us) | phase_margin (deg) |
+|---------------|-------------------|------------|----------------|--------------|--------------------|
+| ss_cold_198   | 8.876             | 53.4       | 0.062          | 7.81         | 68.8               |
+| ff_hot_162    | 11.363            | -          | -              | -            | 85.3               |
+| ff_cold_162   | 11.353            | 55.5       | 0.065          | 5.62         | 66.1               |
+| ss_rlow_cold  | 11.714            | 56.1       | 0.054          | 6.32         | 63.4               |
+| ss_rlow_hot   | 11.727            | -          | -              | -            | 82.9               |
+| ff_rhigh_cold | 8.602             | 54.1       | 0.077          | 8.66         | 70.5               |
+| ff_rhigh_hot  | 8.601             | -          | -              | -            | 88.3               |
+| sf_cold       | 9.889             | 55.7       | 0.067          | 6.41         | 65.8               |
+| sf_hot        | 9.896             | -          | -              | -            | 85.0               |
+| fs_cold       | 9.916             | 53.4       | 0.061          | 7.23         | 69.5               |
+| fs_hot        | 9.918             | -          | -              | -            | 88.0               |
+
+The configuration includes no locked limits file of its own, and the sign-off's lock check passes it with a note that its limits are its own. Its rows are therefore not held to the specification by the lock, only by their equality with the rows of `signoff/wicorr.limits.toml`.
+
+## 5. Design-failure notes
+
+**Vectors left in the operating-point plot.** The first regulation deck took its reference currents with `let` after `op` and used them after the `dc` sweep. ngspice keeps such vectors in the plot of the analysis before, so every deviation failed to evaluate. The reference values are now kept in shell variables with `set`.
+
+**Trapezoidal ringing in the start-up transient.** With the default trapezoidal integration, the output currents of the zero-state copy rang between about 9.5 uA and 10.5 uA on alternate time steps while every node sat at its DC value. That spans the 5% band, so the start-up decks integrate with gear.
 
 **.dc temp against .op.** With the default reltol, `.op` at 125 C came out 0.04% above the `.dc temp` sweep at the same temperature in the core's block bench. The configuration sets reltol to 1e-5, and `doc/records/dc_temp_against_op.txt` shows the two agreeing to 0.001% at -40 C and 125 C on the whole circuit.
+
+**Block benches bound to one install path.** The block benches included the kit by its install path and could not be run on another machine. They now carry no model line and run through `signoff sim` with `benches/blocks/blocks.toml`.
+
+**Whole-circuit sweep under the sign-off's simulator settings.** With the top cell beside the start-up cells, every point of the isense sweep in `startup_release.sp` fell back to gmin stepping under the settings that `signoff sim` gives ngspice, and one corner took 9 minutes. The joined circuit is now switched off after its operating point, and a corner takes about 10 s.
+
+**Device names cut by show.** ngspice's `show` cuts every column to 21 characters, so the saturation bench cannot take device names from its own table. The extractor pairs each cut name with exactly one instance of the netlist and stops when a name fits none or two.
