@@ -71,5 +71,38 @@ records: build
 	  $(PYTHON) -m wicorr.sweep_points build/signoff/wicorr.sim.tc/spec/tc/tt_vdd_1.62/tc.dat -40 25 30 125; } \
 	  > $(RECORDS)/dc_temp_against_op.txt
 
+# ---- mismatch records ------------------------------------------------------
+# Contributions by device group, 200 fixed-seed samples of the tc and mismatch
+# benches, and the headroom at every corner. The 200-sample runs take about
+# 15 minutes on three cores.
+MISMATCH := benches/mismatch/contrib.toml
+JOBS     ?= 3
+
+.PHONY: mismatch-records
+
+mismatch-records: build
+	mkdir -p $(RECORDS)
+	signoff sim $(MISMATCH) contrib --corner tt -j $(JOBS) > build/mismatch_contrib.log 2>&1
+	{ echo "# made by 'make mismatch-records': signoff sim $(MISMATCH) contrib --corner tt -j $(JOBS)"; \
+	  $(PYTHON) -m wicorr.contrib --table build/signoff/contrib.sim.contrib/spec/contrib/tt; } \
+	  > $(RECORDS)/mismatch_contributions_tt.txt
+	signoff sim $(CONFIG) tc --corner tt --samples 200 -j $(JOBS) > build/mismatch_tc_200.log 2>&1
+	{ echo "# made by 'make mismatch-records': signoff sim $(CONFIG) tc --corner tt --samples 200 -j $(JOBS)"; \
+	  echo "# box TC of the worst of the four outputs in each sample, 1.8 V"; \
+	  $(PYTHON) -m wicorr.samples tc build/signoff/wicorr.sim.tc/spec/tc; } \
+	  > $(RECORDS)/mismatch_tc_200_tt.txt
+	signoff sim $(CONFIG) mismatch --corner tt --samples 200 -j $(JOBS) > build/mismatch_current_200.log 2>&1
+	{ echo "# made by 'make mismatch-records': signoff sim $(CONFIG) mismatch --corner tt --samples 200 -j $(JOBS)"; \
+	  echo "# untrimmed current, the mean of the four outputs in each sample"; \
+	  $(PYTHON) -m wicorr.samples mismatch build/signoff/wicorr.sim.mismatch/spec/mismatch; } \
+	  > $(RECORDS)/mismatch_current_200_tt.txt
+	for corner in tt ss_cold ff_hot ss_hot; do \
+		signoff sim $(MISMATCH) headroom --corner $$corner -j $(JOBS) > build/headroom_$$corner.log 2>&1 || exit 1; \
+	done
+	{ echo "# made by 'make mismatch-records': signoff sim $(MISMATCH) headroom --corner CORNER -j $(JOBS)"; \
+	  echo "# Vsd minus Vdsat of each device in V (least..greatest), and bias levels in V"; \
+	  for corner in tt ss_cold ff_hot ss_hot; do grep '^headroom' build/headroom_$$corner.log; done; } \
+	  > $(RECORDS)/mismatch_headroom_corners.txt
+
 clean:
 	rm -rf build

@@ -8,12 +8,15 @@ import sys
 from pathlib import Path
 
 # ---- sizes -----------------------------------------------------------------
-UNITS_R2A     = 196     # tapped at half height, k = 0.5
-UNITS_R2B     = 192     # 2% below R2a, so node A leads node B with the PNPs off
-UNITS_R0      = 15      # R2/R0 from the tc sweep at tt
-UNIT_LENGTH   = 2.0     # one res_high_po segment, w 0.69 um
-VCP_LENGTH    = 120.0   # vcp resistor
-MIRROR_W, MIRROR_L   = 5.0, 2.0
+UNITS_R2A     = 390     # R2/R0 from the tc sweep at tt
+UNITS_R2B     = 380     # 2.6% below R2a, so node A leads node B with the PNPs off
+UNITS_R0      = 30
+TAP_BELOW     = (3, 5)  # k = 0.6, both strings tapped at exactly the same fraction
+UNIT_WIDTH    = 1.41    # heads carry most of the string mismatch, and they shrink with width
+UNIT_LENGTH   = 1.98    # 0.735 kohm at tt
+VCP_WIDTH     = 0.69
+VCP_LENGTH    = 120.0
+MIRROR_W, MIRROR_L   = 6.0, 4.8
 CASCODE_W, CASCODE_L = 10.0, 1.0
 
 # unit legs of 2.5 uA: name, drain node, count
@@ -31,8 +34,8 @@ def mos(name, drain, gate, source, body, width, length, note):
             f"w={width:<5g} l={length:<4g} nf=1 {junctions(width)}  $ {note}")
 
 
-def resistor(name, top, bottom, length, note):
-    return f"{name:<9} {top:<6} {bottom:<6} vss   sky130_fd_pr__res_high_po w=0.69 l={length:g}  $ {note}"
+def resistor(name, top, bottom, width, length, note):
+    return f"{name:<9} {top:<6} {bottom:<6} vss   sky130_fd_pr__res_high_po w={width:g} l={length:g}  $ {note}"
 
 
 def title(text):
@@ -42,8 +45,11 @@ def title(text):
 def string(prefix, top, bottom, count, tap=None, note=""):
     nodes = [top] + [f"{prefix}{index:03d}" for index in range(1, count)] + [bottom]
     if tap:
-        nodes[count // 2] = tap
-    return [resistor(f"x{prefix}{index + 1:03d}", nodes[index], nodes[index + 1], UNIT_LENGTH, note)
+        numerator, denominator = TAP_BELOW
+        if count * numerator % denominator:
+            raise ValueError(f"{count} units cannot be tapped at {numerator}/{denominator}")
+        nodes[count - count * numerator // denominator] = tap
+    return [resistor(f"x{prefix}{index + 1:03d}", nodes[index], nodes[index + 1], UNIT_WIDTH, UNIT_LENGTH, note)
             for index in range(count)]
 
 
@@ -63,12 +69,15 @@ def netlist():
     lines.append("")
 
     # resistor strings
-    unit = f"unit segment w=0.69 l={UNIT_LENGTH:g}"
-    lines += [title("R2a, node A to vss"), f"* {UNITS_R2A} units of the {unit}, tapped at half height (ina)"]
-    lines += string("r2a", "na", "vss", UNITS_R2A, "ina", "unit, 1% steps of R2/R0")
+    unit = f"unit segment w={UNIT_WIDTH:g} l={UNIT_LENGTH:g}"
+    numerator, denominator = TAP_BELOW
+    tap = f"tapped at {numerator}/{denominator} of its height"
+    lines += [title("R2a, node A to vss"), f"* {UNITS_R2A} units of the {unit}, {tap} (ina)"]
+    lines += string("r2a", "na", "vss", UNITS_R2A, "ina", "unit, R2/R0 steps by five")
     lines += ["", title("R2b, node B to vss"),
-              f"* {UNITS_R2B} units, 2% below R2a so that node A leads node B with the PNPs off"]
-    lines += string("r2b", "nb", "vss", UNITS_R2B, "inb", "unit, 1% steps of R2/R0")
+              f"* {UNITS_R2B} units, {tap} (inb), 2.6% below R2a so that node A leads node B",
+              "* with the PNPs off"]
+    lines += string("r2b", "nb", "vss", UNITS_R2B, "inb", "unit, R2/R0 steps by five")
     lines += ["", title("R0, node B to the Q2 emitters")]
     lines += string("r0_", "nb", "e2", UNITS_R0, None, "unit, same as R2 so the ratio holds over T")
     lines.append("")
@@ -79,7 +88,7 @@ def netlist():
         for unit_index in range(1, count + 1):
             source = f"s{tag}{unit_index}"
             lines.append(mos(f"xm{tag}{unit_index}", source, "vbp", "vdd", "vdd", MIRROR_W, MIRROR_L,
-                             "2.5 uA, 0.11 V over Vdsat at ss_cold"))
+                             "W/L 1.25 for a low gm/Id, 29 um2 for matching"))
             lines.append(mos(f"xc{tag}{unit_index}", node, "vcp", source, "vdd", CASCODE_W, CASCODE_L,
                              "wide, low Vsg leaves the mirror its Vsd"))
         lines.append("")
@@ -88,7 +97,7 @@ def netlist():
     lines += [title("cascode gate bias"),
               "* vcp is the vcp leg current into a poly resistor, so it tracks the unit resistors over",
               "* corner and temperature and sits near 0.15 V",
-              resistor("xrcp", "vcp", "vss", VCP_LENGTH, "vcp 0.14 to 0.15 V over the corners"), ""]
+              resistor("xrcp", "vcp", "vss", VCP_WIDTH, VCP_LENGTH, "vcp 0.14 to 0.15 V over the corners"), ""]
 
     lines += [title("wire-load estimates"),
               "cw_vbp    vbp    vss  60f  $ gate line along twelve legs",

@@ -16,23 +16,23 @@ xmpb      pb     pb     vdd    vdd   sky130_fd_pr__pfet_01v8  w=2     l=4    nf=
 * ---- first stage -----------------------------------------------------------
 xmt1      tail   pb     vdd    vdd   sky130_fd_pr__pfet_01v8  w=2     l=4    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ tail unit, 1.25 uA for two
 xmt2      tail   pb     vdd    vdd   sky130_fd_pr__pfet_01v8  w=2     l=4    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ tail unit, 1.25 uA for two
-xmi1      d1     inn    tail   vdd   sky130_fd_pr__pfet_01v8_lvt w=16    l=8    nf=1 ad=4.640 as=4.640 pd=32.58 ps=32.58  $ 128 um2 for offset, body on vdd for room at 125 C
-xmi2      d2     inp    tail   vdd   sky130_fd_pr__pfet_01v8_lvt w=16    l=8    nf=1 ad=4.640 as=4.640 pd=32.58 ps=32.58  $ 128 um2 for offset, body on vdd for room at 125 C
-xmn1      d1     d1     vss    vss   sky130_fd_pr__nfet_01v8  w=20    l=4    nf=1 ad=5.800 as=5.800 pd=40.58 ps=40.58  $ low Vgs keeps the pair saturated at 125 C
-xmn2      d2     d1     vss    vss   sky130_fd_pr__nfet_01v8  w=20    l=4    nf=1 ad=5.800 as=5.800 pd=40.58 ps=40.58  $ low Vgs keeps the pair saturated at 125 C
+xmi1      d1     inn    tail   vdd   sky130_fd_pr__pfet_01v8_lvt w=40    l=10   nf=1 ad=11.600 as=11.600 pd=80.58 ps=80.58  $ 400 um2 for offset, body on vdd for room at 125 C
+xmi2      d2     inp    tail   vdd   sky130_fd_pr__pfet_01v8_lvt w=40    l=10   nf=1 ad=11.600 as=11.600 pd=80.58 ps=80.58  $ 400 um2 for offset, body on vdd for room at 125 C
+xmn1      d1     d1     vss    vss   sky130_fd_pr__nfet_01v8  w=6     l=12   nf=1 ad=1.740 as=1.740 pd=12.58 ps=12.58  $ W/L 0.5 lowers gm/Id and the offset it adds, Vgs still low at 125 C
+xmn2      d2     d1     vss    vss   sky130_fd_pr__nfet_01v8  w=6     l=12   nf=1 ad=1.740 as=1.740 pd=12.58 ps=12.58  $ W/L 0.5 lowers gm/Id and the offset it adds, Vgs still low at 125 C
 
 * ---- second stage ----------------------------------------------------------
 * Three mirror-load units at three times the half-tail current, so d2 sits at d1
-xmo1      out    d2     vss    vss   sky130_fd_pr__nfet_01v8  w=20    l=4    nf=1 ad=5.800 as=5.800 pd=40.58 ps=40.58  $ CS unit, same density as the mirror
-xmo2      out    d2     vss    vss   sky130_fd_pr__nfet_01v8  w=20    l=4    nf=1 ad=5.800 as=5.800 pd=40.58 ps=40.58  $ CS unit, same density as the mirror
-xmo3      out    d2     vss    vss   sky130_fd_pr__nfet_01v8  w=20    l=4    nf=1 ad=5.800 as=5.800 pd=40.58 ps=40.58  $ CS unit, same density as the mirror
+xmo1      out    d2     vss    vss   sky130_fd_pr__nfet_01v8  w=6     l=12   nf=1 ad=1.740 as=1.740 pd=12.58 ps=12.58  $ CS unit, same as the load
+xmo2      out    d2     vss    vss   sky130_fd_pr__nfet_01v8  w=6     l=12   nf=1 ad=1.740 as=1.740 pd=12.58 ps=12.58  $ CS unit, same as the load
+xmo3      out    d2     vss    vss   sky130_fd_pr__nfet_01v8  w=6     l=12   nf=1 ad=1.740 as=1.740 pd=12.58 ps=12.58  $ CS unit, same as the load
 xml1      out    pb     vdd    vdd   sky130_fd_pr__pfet_01v8  w=2     l=4    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ load unit, sets the most sourced into vbp
 xml2      out    pb     vdd    vdd   sky130_fd_pr__pfet_01v8  w=2     l=4    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ load unit, sets the most sourced into vbp
 xml3      out    pb     vdd    vdd   sky130_fd_pr__pfet_01v8  w=2     l=4    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ load unit, sets the most sourced into vbp
 
 * ---- compensation ----------------------------------------------------------
-xrz       d2     cz     vss   sky130_fd_pr__res_high_po w=0.69 l=40  $ nulling resistor, 19 kohm at tt
-xcc       cz     out    sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 0.4 pF, 69 degrees or more at every corner
+xrz       d2     cz     vss   sky130_fd_pr__res_high_po w=0.69 l=240  $ nulling resistor, 114 kohm at tt
+xcc       cz     out    sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.82 pF, 62 degrees or more at every corner
 
 * ---- wire-load estimates ---------------------------------------------------
 cw_tail   tail   vss  5f

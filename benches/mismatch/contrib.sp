@@ -31,9 +31,9 @@ set pnps = ( $pnps xcore.xq2_5 xcore.xq2_6 xcore.xq2_7 xcore.xq2_8 )
 
 * One unit stands for every unit of its string segment, and the count scales it.
 * The names and counts follow the strings in gen_core.py and must be kept in step.
-set resistors = ( xcore.xr2a001 xcore.xr2a196 xcore.xr2b001 xcore.xr2b192 xcore.xr0_001 )
+set resistors = ( xcore.xr2a001 xcore.xr2a390 xcore.xr2b001 xcore.xr2b380 xcore.xr0_001 )
 set resistors = ( $resistors xcore.xrcp xstart.xrs1 xstart.xrs2 xstart.xrs3 xstart.xrs4 )
-set counts    = ( 98 98 96 96 15 1 1 1 1 1 )
+set counts    = ( 156 234 152 228 30 1 1 1 1 1 )
 
 * ---- nominal output --------------------------------------------------------
 * Output 1 at 27 C, and at both ends of the range from a two-point sweep

@@ -1,0 +1,48 @@
+Wicorr headroom bench
+* ----------------------------------------------------------------------------
+* headroom.sp  Saturation margins of the core and OTA in the loop
+* ----------------------------------------------------------------------------
+
+.include circuits/wicorr.spice
+.include benches/fixture.spice
+
+.control
+set num_threads=1
+op
+
+* ---- core legs, Vsd minus Vdsat --------------------------------------------
+foreach dev xma1 xma2 xmb1 xmb2 xmref1 xmref2 xmref3 xmref4 xmcas1 xmota1 xmsns1 xmcp1
+  let margin = abs(@m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
+  echo "mirror_margin_v = $&margin"
+end
+foreach dev xca1 xca2 xcb1 xcb2 xcref1 xcref2 xcref3 xcref4 xccas1 xcota1
+  let margin = abs(@m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
+  echo "cascode_margin_v = $&margin"
+end
+let margin = abs(@m.xdut.xcore.xcsns1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcsns1.msky130_fd_pr__pfet_01v8[vdsat])
+echo "sense_cascode_margin_v = $&margin"
+
+* ---- OTA -------------------------------------------------------------------
+foreach dev xmt1 xmt2
+  let margin = abs(@m.xdut.xota.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xota.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
+  echo "tail_margin_v = $&margin"
+end
+foreach dev xmi1 xmi2
+  let margin = abs(@m.xdut.xota.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xota.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  echo "pair_margin_v = $&margin"
+end
+foreach dev xmo1 xmo2 xmo3
+  let margin = @m.xdut.xota.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  echo "stage_margin_v = $&margin"
+end
+
+* ---- bias levels -----------------------------------------------------------
+let vbp = v(xdut.vbp)
+let vcp = v(xdut.xcore.vcp)
+let isense = v(xdut.isense)
+echo "vbp_v = $&vbp"
+echo "vcp_v = $&vcp"
+echo "isense_v = $&isense"
+.endc
+
+.end

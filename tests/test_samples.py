@@ -1,0 +1,124 @@
+# ----------------------------------------------------------------------------
+# test_samples.py  Statistics over mismatch samples
+# ----------------------------------------------------------------------------
+
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from wicorr import samples
+from wicorr.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+with open(CASES / "samples.toml", "rb") as handle:
+    TABLE = tomllib.load(handle)
+
+
+def tc_folder(root, per_sample):
+    for number, values in enumerate(per_sample, start=1):
+        folder = root / f"tt_sample_{number}"
+        folder.mkdir()
+        (folder / "post.log").write_text("".join(f"tc_ppm = {value}\n" for value in values))
+    return root
+
+
+# ---- statistics ------------------------------------------------------------
+
+@pytest.mark.parametrize("case", TABLE["tc"], ids=lambda case: case["name"])
+def test_tc_known_answer(case):
+    summary = samples.tc_summary(case["values"])
+    assert summary["tc_median_ppm"] == pytest.approx(case["median"])
+    assert summary["tc_p90_ppm"] == pytest.approx(case["p90"])
+    assert summary["tc_worst_ppm"] == pytest.approx(case["worst"])
+    assert summary["tc_within_pct"] == pytest.approx(case["within"])
+
+
+@pytest.mark.parametrize("case", TABLE["tc"], ids=lambda case: case["name"])
+def test_tc_order_does_not_matter(case):
+    assert samples.tc_summary(case["values"][::-1]) == samples.tc_summary(case["values"])
+
+
+@pytest.mark.parametrize("case", TABLE["current"], ids=lambda case: case["name"])
+def test_current_known_answer(case):
+    summary = samples.current_summary(case["values"])
+    assert summary["current_mean_ua"] == pytest.approx(case["mean"])
+    assert summary["current_sigma_ua"] == pytest.approx(case["sigma"])
+    assert summary["current_sigma_pct"] == pytest.approx(case["percent"])
+    assert samples.current_summary(case["values"][::-1]) == pytest.approx(summary)
+
+
+def test_percentile_ends():
+    assert samples.percentile([3.0, 1.0, 2.0], 0.0) == 1.0
+    assert samples.percentile([3.0, 1.0, 2.0], 1.0) == 3.0
+    with pytest.raises(MeasureError):
+        samples.percentile([1.0, 2.0], 1.5)
+
+
+@pytest.mark.parametrize("values", [[], [80.0], [80.0, float("nan")]])
+def test_too_few_or_bad_values_fail(values):
+    with pytest.raises(MeasureError):
+        samples.tc_summary(values)
+
+
+def test_negative_current_fails():
+    with pytest.raises(MeasureError):
+        samples.current_summary([10.0, -10.0])
+
+
+# ---- sample folders --------------------------------------------------------
+
+@pytest.mark.parametrize("case", TABLE["folder"], ids=lambda case: case["name"])
+def test_worst_output_of_each_sample(tmp_path, case):
+    assert samples.worst_tc(tc_folder(tmp_path, case["samples"])) == case["worst"]
+
+
+def test_samples_read_in_number_order(tmp_path):
+    per_sample = [[float(number)] * 4 for number in range(1, 12)]
+    assert samples.worst_tc(tc_folder(tmp_path, per_sample)) == [float(n) for n in range(1, 12)]
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    tc_folder(tmp_path, [[90.0, 80.0, 70.0, 60.0], [130.0, 1.0, 1.0, 1.0]])
+    assert samples.main(["tc", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "tc_worst_ppm = 130" in out
+    assert "tc_within_pct = 50" in out
+
+
+def test_missing_sample_fails(tmp_path, capsys):
+    tc_folder(tmp_path, [[1.0] * 4, [2.0] * 4, [3.0] * 4])
+    shutil.rmtree(tmp_path / "tt_sample_2")
+    assert samples.main(["tc", str(tmp_path)]) == 1
+    assert "sample 2 is missing" in capsys.readouterr().err
+
+
+def test_missing_log_fails(tmp_path):
+    tc_folder(tmp_path, [[1.0] * 4, [2.0] * 4])
+    (tmp_path / "tt_sample_1" / "post.log").unlink()
+    assert samples.main(["tc", str(tmp_path)]) == 1
+
+
+def test_no_samples_fails(tmp_path):
+    assert samples.main(["mismatch", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("case", ["samples_garbled.log", "samples_short.log"])
+def test_bad_log_fails(tmp_path, capsys, case):
+    tc_folder(tmp_path, [[1.0] * 4, [2.0] * 4])
+    shutil.copy(CASES / case, tmp_path / "tt_sample_2" / "post.log")
+    assert samples.main(["tc", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_mismatch_means(tmp_path, capsys):
+    for number, value in enumerate([9.0, 11.0], start=1):
+        folder = tmp_path / f"tt_sample_{number}"
+        folder.mkdir()
+        (folder / "post.log").write_text(f"out1_pct = 0.1\nmean_ua = {value}\n")
+    assert samples.main(["mismatch", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "current_mean_ua = 10\n" in out
+    assert "current_sigma_pct = 14.1421" in out
