@@ -16,7 +16,7 @@ UNIT_WIDTH    = 1.41    # heads carry most of the string mismatch, and they shri
 UNIT_LENGTH   = 1.98    # 0.735 kohm at tt
 VCP_WIDTH     = 0.69
 VCP_LENGTH    = 120.0
-MIRROR_W, MIRROR_L   = 6.0, 4.8
+MIRROR_W, MIRROR_L   = 5.0, 4.0
 CASCODE_W, CASCODE_L = 10.0, 1.0
 
 # unit legs of 2.5 uA: name, drain node, count
@@ -88,7 +88,7 @@ def netlist():
         for unit_index in range(1, count + 1):
             source = f"s{tag}{unit_index}"
             lines.append(mos(f"xm{tag}{unit_index}", source, "vbp", "vdd", "vdd", MIRROR_W, MIRROR_L,
-                             "W/L 1.25 for a low gm/Id, 29 um2 for matching"))
+                             "W/L 1.25 for a low gm/Id, 20 um2 for matching"))
             lines.append(mos(f"xc{tag}{unit_index}", node, "vcp", source, "vdd", CASCODE_W, CASCODE_L,
                              "wide, low Vsg leaves the mirror its Vsd"))
         lines.append("")

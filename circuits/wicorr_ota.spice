@@ -32,7 +32,7 @@ xml3      out    pb     vdd    vdd   sky130_fd_pr__pfet_01v8  w=2     l=4    nf=
 
 * ---- compensation ----------------------------------------------------------
 xrz       d2     cz     vss   sky130_fd_pr__res_high_po w=0.69 l=240  $ nulling resistor, 114 kohm at tt
-xcc       cz     out    sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.82 pF, 62 degrees or more at every corner
+xcc       cz     out    sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.81 pF, 71 degrees or more at every corner
 
 * ---- wire-load estimates ---------------------------------------------------
 cw_tail   tail   vss  5f

@@ -43,6 +43,16 @@ let isense = v(xdut.isense)
 echo "vbp_v = $&vbp"
 echo "vcp_v = $&vcp"
 echo "isense_v = $&isense"
+
+* ---- passive values -------------------------------------------------------
+let unit = (@r.xdut.xcore.xr0_001.rbody[resistance] + @r.xdut.xcore.xr0_001.rhead[resistance])/1e3
+let head = @r.xdut.xcore.xr0_001.rhead[resistance]/(unit*1e3)*100
+let rz = (@r.xdut.xota.xrz.rbody[resistance] + @r.xdut.xota.xrz.rhead[resistance])/1e3
+let cc = @c.xdut.xota.xcc.c1[capacitance]*1e12
+echo "unit_kohm = $&unit"
+echo "head_pct = $&head"
+echo "rz_kohm = $&rz"
+echo "cc_pf = $&cc"
 .endc
 
 .end
