@@ -30,6 +30,7 @@ def tc_folder(root, per_sample):
 @pytest.mark.parametrize("case", TABLE["tc"], ids=lambda case: case["name"])
 def test_tc_known_answer(case):
     summary = samples.tc_summary(case["values"])
+    assert summary["tc_mean_ppm"] == pytest.approx(case["mean"])
     assert summary["tc_median_ppm"] == pytest.approx(case["median"])
     assert summary["tc_p90_ppm"] == pytest.approx(case["p90"])
     assert summary["tc_worst_ppm"] == pytest.approx(case["worst"])
@@ -122,3 +123,40 @@ def test_mismatch_means(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "current_mean_ua = 10\n" in out
     assert "current_sigma_pct = 14.1421" in out
+
+
+# ---- one tc run ------------------------------------------------------------
+
+def test_within_fails_on_worst_output(tmp_path, capsys):
+    shutil.copy(CASES / "tc_table.dat", tmp_path / "tc.dat")
+    assert samples.main(["within", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "tc_worst_ppm = 308.166" in out
+    assert "tc_within = 0" in out
+
+
+@pytest.mark.parametrize("order, steep", [(1, 0), (-1, 0), (1, 3), (-1, 3)])
+def test_within_passes_below_limit(tmp_path, capsys, order, steep):
+    temps = [-40.0 + 5.0 * step for step in range(34)]
+    lines = ["temp-sweep out1 out2 out3 out4"]
+    for temp in temps[::order]:
+        low, high = (1e-5 * (1 + slope * (temp - 42.5)) for slope in (50e-6, 110e-6))
+        row = [low] * 4
+        row[steep] = high
+        lines.append(f"{temp} " + " ".join(str(value) for value in row))
+    (tmp_path / "tc.dat").write_text("\n".join(lines) + "\n")
+    assert samples.main(["within", str(tmp_path)]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(values["tc_worst_ppm"]) == pytest.approx(110.0, rel=1e-3)
+    assert float(values["tc_within"]) == 1.0
+
+
+@pytest.mark.parametrize("case", ["tc_garbled.dat", "tc_cut_short.dat"])
+def test_within_bad_table_fails(tmp_path, capsys, case):
+    shutil.copy(CASES / case, tmp_path / "tc.dat")
+    assert samples.main(["within", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_within_missing_table_fails(tmp_path):
+    assert samples.main(["within", str(tmp_path)]) == 1

@@ -85,7 +85,7 @@ def contributions(rows):
 
 def table(result, total_shift, total_tilt):
     names = {key: name for key, name, _ in GROUPS}
-    lines = ["| Group | Devices | Current sigma (%) | Share of variance (%) "
+    lines = ["| Group | Entries | Current sigma (%) | Share of variance (%) "
              "| Tilt sigma (ppm/C) | Share of variance (%) |",
              "|---|---|---|---|---|---|"]
     for key, (shift, tilt, count) in result.items():

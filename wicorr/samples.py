@@ -4,11 +4,15 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 from pathlib import Path
 
-from wicorr.measure import MeasureError
+from wicorr.measure import MeasureError, box_tc_ppm
+from wicorr.spicedata import read_table
+
+OUTPUTS = ("out1", "out2", "out3", "out4")
 
 TC_LIMIT_PPM = 120.0
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -40,6 +44,7 @@ def tc_summary(values, limit=TC_LIMIT_PPM):
     values = _values(values, "tc")
     return {
         "samples": len(values),
+        "tc_mean_ppm": sum(values) / len(values),
         "tc_median_ppm": percentile(values, 0.5),
         "tc_p90_ppm": percentile(values, 0.9),
         "tc_worst_ppm": max(values),
@@ -107,13 +112,28 @@ def mean_currents(folder):
     return [read_figures(path / "post.log", "mean_ua", 1)[0] for path in sample_folders(folder)]
 
 
+# ---- one sample -------------------------------------------------------------
+
+def within(folder, limit=TC_LIMIT_PPM):
+    """Worst output's box TC of one tc run, and 1 if every output meets the limit, else 0."""
+    table = read_table(Path(folder) / "tc.dat", ("temp-sweep",) + OUTPUTS)
+    worst = max(box_tc_ppm(table["temp-sweep"], table[output]) for output in OUTPUTS)
+    return {"tc_worst_ppm": worst, "tc_within": 1.0 if worst <= limit else 0.0}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Statistics of a bench's mismatch samples")
-    parser.add_argument("bench", choices=("tc", "mismatch"))
-    parser.add_argument("folder", help="the bench's run folder that holds the sample folders")
+    parser.add_argument("bench", choices=("tc", "mismatch", "within"),
+                        help="tc or mismatch over a run folder's samples, or within for one tc run")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="the bench's run folder (for within, the run's own folder)")
     arguments = parser.parse_args(argv)
+    if not arguments.folder:
+        parser.error("no run folder: give one or set SIGNOFF_DIR")
     try:
-        if arguments.bench == "tc":
+        if arguments.bench == "within":
+            summary = within(arguments.folder)
+        elif arguments.bench == "tc":
             summary = tc_summary(worst_tc(arguments.folder))
         else:
             summary = current_summary(mean_currents(arguments.folder))

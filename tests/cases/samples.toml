@@ -4,6 +4,7 @@
 [[tc]]
 name     = "ten_rising"
 values   = [50, 60, 70, 80, 90, 100, 110, 120, 130, 140]
+mean     = 95.0
 median   = 95.0
 p90      = 131.0
 worst    = 140.0
@@ -12,6 +13,7 @@ within   = 80.0
 [[tc]]
 name     = "ten_shuffled"
 values   = [130, 50, 120, 140, 60, 110, 70, 100, 80, 90]
+mean     = 95.0
 median   = 95.0
 p90      = 131.0
 worst    = 140.0
@@ -20,6 +22,7 @@ within   = 80.0
 [[tc]]
 name     = "three_odd"
 values   = [121, 40, 60]
+mean     = 73.666667
 median   = 60.0
 p90      = 108.8
 worst    = 121.0
