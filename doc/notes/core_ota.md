@@ -2,130 +2,228 @@
 
 ## 1. Design
 
-The core is a current-mode (Banba) bandgap. Node A is Q1, one pnp_05v5_W3p40L3p40, in parallel with R2a. Node B is R0 in series with Q2, eight such cells, in parallel with R2b. The nine PNP cells are drawn as separate instances in a 3x3 array with Q1 in the centre. A two-stage Miller OTA compares the half-height taps of R2a (ina, on inn) and R2b (inb, on inp) and drives the common gate line vbp of the PMOS legs. A rise of node B against node A raises vbp, which is negative feedback.
+The core is a current-mode (Banba) bandgap. Node A is Q1, one pnp_05v5_W3p40L3p40, in parallel with R2a. Node B is R0 in series with Q2, eight such cells, in parallel with R2b. The nine PNP cells are drawn as separate instances in a 3x3 array with Q1 in the centre. A two-stage Miller OTA compares taps on R2a (ina, on inn) and R2b (inb, on inp) and drives the common gate line vbp of the PMOS legs. A rise of node B against node A raises vbp, which is negative feedback.
 
-All three resistors are strings of one res_high_po unit segment (w = 0.69 um, l = 2 um), so R2/R0 keeps its value over temperature and the resistor corners. The unit measures 1.469 kohm at tt, of which 409 ohm is the contact head (run runit, tt). The strings are listed below.
+All three resistors are strings of one res_high_po unit (w = 1.41 um, l = 1.98 um), so R2/R0 keeps its value over temperature and the resistor corners. The unit measures 0.735 kohm at tt, of which 30% is the contact head (headroom bench, `make mismatch-records`). Both R2 strings are tapped at 3/5 of their height (k = 0.6), counted from vss, so both taps sit at exactly the same fraction. The strings are listed below. The netlist is typed out by `gen_core.py`.
 
-| Resistor | Units | Value at tt (kohm) | Tap                |
-|----------|-------|--------------------|--------------------|
-| R2a      | 196   | 288                | ina at unit 98     |
-| R2b      | 192   | 282                | inb at unit 96     |
-| R0       | 15    | 22.0               | none               |
+| Resistor | Units | Value at tt (kohm) | Tap                           |
+|----------|-------|--------------------|-------------------------------|
+| R2a      | 390   | 286.5              | ina, 234 units above vss      |
+| R2b      | 380   | 279.2              | inb, 228 units above vss      |
+| R0       | 30    | 22.0               | none                          |
 
-R2b is 2.0% below R2a, so node A sits above node B while the PNPs are off. R2/R0 is stepped by one unit in each half of both R2 strings, which is 1.0%, so both taps stay at exactly half height. A tap fraction that differed between the strings would appear as an offset at the OTA inputs.
+R2b is 2.6% below R2a, so node A sits above node B while the PNPs are off. R2/R0 can only be stepped by five units of each string (1.3%), which keeps both taps at 3/5. The tc bench at tt and 1.62 V gave 55.9 ppm/C at 390/380, and the ratio was chosen from that bench with `UNITS_R2A` and `UNITS_R2B` set one step either way (section 6).
 
 ## 2. PMOS legs and cascode bias
 
-Every leg is a unit of 2.5 uA: a pfet_01v8 mirror device (w = 5, l = 2) on vbp with a pfet_01v8 cascode (w = 10, l = 1) on vcp, both in the vdd well. The legs are repeated as separate instances, as listed below.
+Every leg is a unit of 2.5 uA: a pfet_01v8 mirror device (w = 5, l = 4) on vbp with a pfet_01v8 cascode (w = 10, l = 1) on vcp, both in the vdd well. The legs are repeated as separate instances, as listed below.
 
-| Output          | Units | Current at tt (uA) |
-|-----------------|-------|--------------------|
-| node A          | 2     | 5.0                |
-| node B          | 2     | 5.0                |
-| iref            | 4     | 10.0               |
-| icas            | 1     | 2.5                |
-| iota            | 1     | 2.5                |
-| isense          | 1     | 2.5                |
-| vcp bias        | 1     | 2.5                |
+| Output   | Units | Current at tt (uA) |
+|----------|-------|--------------------|
+| node A   | 2     | 5.0                |
+| node B   | 2     | 5.0                |
+| iref     | 4     | 10.0               |
+| icas     | 1     | 2.5                |
+| iota     | 1     | 2.5                |
+| isense   | 1     | 2.5                |
+| vcp bias | 1     | 2.5                |
 
-The mirror length of 2 um is a compromise with the gate load on vbp. Each mirror device has 50 fF of gate capacitance at tt (device characterization run p_tt), so the twelve legs put about 0.6 pF on vbp. The cascodes carry the output resistance, and the supply regulation in section 4 is far inside its limit.
+The mirror unit has W/L 1.25, half that of the first cut's 5/2 unit, which lowers its gm/Id, and its 20 um² cuts the spread of its threshold by a factor of 1.4. A lower gm/Id shrinks the ratio error that a threshold offset makes, and with it the change of that error over temperature, because gm/Id falls with temperature. A longer unit was not taken for two reasons. The mirror's margin at ss_cold is set by the cascode's Vsg and vcp, and it falls to 65 mV at this size. The gate load on vbp slows the zero-state start (section 7).
 
-The cascode gate vcp is the current of its own leg in a 57 kohm res_high_po resistor. Because the leg current goes as a bandgap voltage over the same kind of resistor, vcp stays between 0.138 V and 0.149 V at all four corners (scratch runs hrs, each corner). The vcp leg's cascode is tied gate to drain.
+The cascode gate vcp is the current of its own leg in a 57 kohm res_high_po resistor, so it tracks the unit resistors over corner and temperature. The vcp leg's cascode is tied gate to drain.
 
 ## 3. OTA
 
-The OTA takes iota into four nfet_01v8 diode units, and one more unit mirrors a quarter of it into a pfet_01v8 bias diode. The tail (two units) and the second-stage load (three units) copy that diode, so nothing in the OTA is biased from vbp. The first stage is a pfet_01v8_lvt pair (w = 16, l = 8, 128 um² each) on an nfet_01v8 mirror (w = 20, l = 4). The second stage is three of the same nfet units at three times the half-tail current, so both mirror drains sit at the same voltage. Compensation is a 0.40 pF cap_mim_m3_1 in series with a 19.4 kohm res_high_po from the first-stage output to vbp (run rc, tt).
+The OTA takes iota into four nfet_01v8 diode units, and one more unit mirrors a quarter of it into a pfet_01v8 bias diode. The tail (two units) and the second-stage load (three units) copy that diode, so nothing in the OTA is biased from vbp. The devices are listed below.
 
-The input pair is pfet_01v8_lvt with k = 0.5, and its well is tied to vdd. The taps sit at 0.410 V at ss_cold and 0.262 V at ff_hot and ss_hot (scratch runs hrs). The table below gives the input-range figures as Vsd minus Vdsat, from the scratch runs hrs at each corner with the real bank and start-up cells.
+| Group           | Device           | Instances | W (um) | L (um) | Reason                                                          |
+|-----------------|------------------|-----------|--------|--------|-----------------------------------------------------------------|
+| Input pair      | pfet_01v8_lvt    | 2         | 40     | 10     | 400 um² each for offset, well on vdd for room at 125 C          |
+| First-stage load| nfet_01v8        | 2         | 6      | 12     | W/L 0.5 lowers its gm/Id and the offset it adds at the input    |
+| Second stage    | nfet_01v8        | 3         | 6      | 12     | Same unit as the load at three times its current, so d2 sits at d1 |
+| Tail and loads  | pfet_01v8        | 2 and 3   | 2      | 4      | Unchanged from the first cut                                    |
+| Miller capacitor| cap_mim_m3_1     | 1         | 20     | 20     | 0.81 pF at tt                                                   |
+| Nulling resistor| res_high_po      | 1         | 0.69   | 240    | 114 kohm at tt, set for phase margin (section 7)                |
 
-| Corner  | Tail margin (V) | Pair margin (V) | Second-stage NMOS margin (V) | Load current (uA) |
-|---------|-----------------|-----------------|------------------------------|-------------------|
-| tt      | 0.550           | 0.449           | 0.568                        | 1.87              |
-| ss_cold | 0.226           | 0.584           | 0.307                        | 1.62              |
-| ff_hot  | 0.933           | 0.254           | 0.865                        | 2.16              |
-| ss_hot  | 0.484           | 0.315           | 0.474                        | 2.19              |
+An offset at the taps appears at the nodes divided by k, and a node offset moves the branch current by about its own value over R0. At k = 0.6 the OTA's share of the spread is 17% lower than at k = 0.5, and that of the tap-ratio error of the strings about as much. The higher taps cost tail margin at ss_cold (section 5.3) and give the pair more margin at 125 C.
 
-The load current is the most that the OTA can source into vbp, which the start-up pull-down must beat. ota_headroom.sp at ss_cold gives a tail margin of 0.226 V, a pair margin of 0.584 V, a second-stage margin of 0.311 V, a load current of 1.62 uA and a systematic input offset of -0.013 mV. The OTA draws 6.24 uA at tt including iota (scratch run hrs, tt).
+## 4. Mismatch contributions
 
-The random input offset has a sigma of 0.80 mV over 20 seeds of the tt_mc header (scratch runs mc, tt). One millivolt at the taps moves iref by 2.1% (scratch run os, tt), so the offset is the main part of the untrimmed spread of iref. It cancels in the output-to-output mismatch rows, because all four outputs share it.
+### 4.1 Method
 
-## 4. Results
+The contribution bench (`benches/mismatch/contrib.sp`, run as `signoff sim benches/mismatch/contrib.toml contrib --corner tt -j 3`) moves one device at a time by its own 1-sigma error from the kit's mismatch parameters and records the change of output 1. The errors are listed below.
 
-The reference current at each corner at its own supply and temperature is listed below (scratch runs hrs, real bank and start-up, outputs at 0.9 V).
+| Device              | Error moved                | Sigma                                   |
+|---------------------|----------------------------|-----------------------------------------|
+| pfet_01v8           | threshold (delvto)         | 5.856 mV·um / sqrt(WL)                  |
+| pfet_01v8_lvt       | threshold                  | 10.89 mV·um / sqrt(WL)                  |
+| nfet_01v8           | threshold                  | 3.356 mV·um / sqrt(WL), times the kit's size factor |
+| res_high_po body    | resistance                 | 2.06% · um / sqrt(wl)                   |
+| res_high_po head    | resistance                 | 6.3% · um^0.5 / sqrt(w)                 |
+| pnp_05v5 cell       | saturation current (area)  | 0.25%, the kit's Is and beta errors taken together |
 
-| Corner  | Supply (V) | Temperature (C) | iref (uA) | vbp (V) |
-|---------|------------|-----------------|-----------|---------|
-| tt      | 1.80       | 27              | 9.995     | 0.619   |
-| ss_cold | 1.62       | -40             | 8.872     | 0.346   |
-| ff_hot  | 1.98       | 125             | 11.364    | 0.934   |
-| ss_hot  | 1.62       | 125             | 11.726    | 0.543   |
+Every unit of a string segment has the same effect, so one unit stands for its segment and its result is scaled by the square root of the segment's unit count. The shift is the change of output 1 at 27 C. The tilt is the change of the ratio of output 1 at 125 C to its value at -40 C, over 165 C, in ppm/C, which is what a mismatch adds to the box TC. The group figures are root sums of squares (`wicorr/contrib.py`). The method is linear. Its total current sigma at the final sizes, 2.23%, agrees with the 2.20% of the 200-sample record of section 5.1.
 
-Core and OTA together draw 33.7 uA from the supply at tt, including iref (core_tc.sp, tt).
+### 4.2 Results
 
-R2/R0 was set from the tt sweep in core_tc.sp, which steps R2/R0 by 1% each way from the drawn 196/15. The box TC of iref over -40 C to 125 C at 1.8 V is 54.1 ppm/C at the drawn ratio, 61.2 ppm/C at 1% lower and 62.1 ppm/C at 1% higher, so the drawn ratio is the minimum to within one step. The same deck checks .dc temp against .op, and the two agree to 0.001% at -40 C, 27 C and 125 C.
+The table below compares the first cut (the same bench at the first-cut sizes, `doc/records/mismatch_contributions_first_cut.txt`) with the final sizes (`make mismatch-records`, `doc/records/mismatch_contributions_tt.txt`). Each figure is a 1-sigma value at tt, 1.8 V.
 
-The box TC of iref at the process and resistor corners is listed below (scratch runs tcs, .dc temp -40 125 5, real bank and start-up). The TC of the bank's first output follows it to within 0.12 ppm/C.
+| Group                          | Current, first cut (%) | Current, final (%) | Tilt, first cut (ppm/C) | Tilt, final (ppm/C) |
+|--------------------------------|------------------------|--------------------|-------------------------|---------------------|
+| Core mirror units, a leg       | 0.711                  | 0.380              | 11.4                    | 5.0                 |
+| Core mirror units, b leg       | 2.108                  | 1.123              | 39.5                    | 17.7                |
+| Core mirror units, ref leg     | 0.984                  | 0.527              | 19.2                    | 8.8                 |
+| Core mirror units, other legs  | 0.001                  | 0.000              | 0.0                     | 0.0                 |
+| Core cascodes                  | 0.007                  | 0.004              | 0.2                     | 0.2                 |
+| OTA input pair                 | 2.534                  | 1.201              | 8.0                     | 3.2                 |
+| OTA first-stage load           | 1.770                  | 0.979              | 16.1                    | 4.5                 |
+| OTA bias, tail and second stage| 0.016                  | 0.010              | 0.2                     | 0.3                 |
+| R2a and R2b, bodies            | 0.945                  | 0.366              | 25.4                    | 9.8                 |
+| R2a and R2b, heads             | 1.581                  | 0.684              | 50.0                    | 21.4                |
+| R0                             | 0.327                  | 0.166              | 8.9                     | 4.6                 |
+| PNP cells                      | 0.070                  | 0.069              | 2.1                     | 2.1                 |
+| Bank                           | 0.491                  | 0.490              | 10.5                    | 10.5                |
+| Start-up and vcp resistor      | 0.000                  | 0.000              | 0.0                     | 0.0                 |
+| All groups                     | 4.384                  | 2.227              | 75.6                    | 33.7                |
 
-| Process, resistors | TC at 1.62 V (ppm/C) | TC at 1.98 V (ppm/C) | iref span (uA)  |
-|--------------------|----------------------|----------------------|-----------------|
-| tt, nominal        | 54.1                 | 54.1                 | 9.91 to 10.00   |
-| ss, high           | 53.6                 | 53.6                 | 8.87 to 8.95    |
-| ff, low            | 55.5                 | 55.6                 | 11.35 to 11.46  |
-| ss, low            | 56.1                 | 56.1                 | 11.71 to 11.83  |
+In the first cut the resistor heads were the largest part of the TC spread (44% of its variance) and the b-leg mirror units the second (27%). A tap-ratio error of the strings is a fixed fraction of the node voltage, and the node voltage falls from 0.82 V at -40 C to 0.52 V at 125 C, so the error moves the PTAT current by a different amount at each end. The b leg outweighs the a leg because its error changes both the core's balance and the ratio of iref to the b-leg current. The OTA pair and load set most of the current spread and little of the TC spread, because a fixed offset shifts the current by nearly the same fraction at every temperature.
 
-The change of iref from its 1.8 V value over 1.62 V to 1.98 V stays within 0.019% at -40 C and 125 C at all four model headers (scratch runs reg). At tt it is -0.016% and +0.016% at -40 C, and -0.018% and +0.015% at 125 C.
+The changes were made in the order of their share. The R2 and R0 units were made twice as wide and about as long. Doubling the width halves the head resistance and cuts the relative error of each head by a factor of 1.4, and it doubles the body area. Twice as many units keep the string resistance, the head's share of it and so the nominal TC. The heads' part of the tilt fell from 50 to 21 ppm/C and the bodies' from 25 to 10 ppm/C. The mirror units were made longer at the same width (section 2). The OTA pair and load were then enlarged for the current spread, and the loop was compensated again (section 7).
 
-The headroom at ss_cold is listed below as Vsd minus Vdsat (scratch run hrs, ss_cold). Every leg of one kind gives the same figure to within 2 mV.
+## 5. Results
 
-| Device                     | Vsd (V) | Vdsat (V) | Margin (V) |
-|----------------------------|---------|-----------|------------|
-| Leg mirror (all twelve)    | 0.244   | 0.133     | 0.112      |
-| Cascode, nodes A and B     | 0.555   | 0.079     | 0.477      |
-| Cascode, iref              | 0.679   | 0.079     | 0.600      |
-| Cascode, icas              | 0.498   | 0.079     | 0.419      |
-| Cascode, iota              | 0.684   | 0.079     | 0.605      |
-| Cascode, isense            | 0.365   | 0.079     | 0.286      |
-| OTA tail                   | 0.373   | 0.147     | 0.226      |
+### 5.1 Mismatch over 200 samples
 
-vcp is 0.138 V at ss_cold. At 125 C the icas cascode keeps 0.160 V at ss_hot, but the isense cascode is 24 mV into triode at ff_hot and ss_hot (section 7).
+The statistics below are from `make mismatch-records` over 200 fixed-seed samples at tt and 1.8 V (`doc/records/mismatch_tc_200_tt.txt` and `doc/records/mismatch_current_200_tt.txt`). The TC of a sample is that of the worst of its four outputs. Percentiles interpolate linearly between ordered samples (`wicorr/samples.py`).
 
-The phase margin from loop.sp at each corner is listed below.
+| Figure                           | Goal          | Result           | Unit  |
+|----------------------------------|---------------|------------------|-------|
+| TC, median                       | at most 80    | 70.2             | ppm/C |
+| TC, 90th percentile              | at most 120   | 88.4             | ppm/C |
+| TC, worst sample                 |               | 116.0            | ppm/C |
+| TC, mean                         |               | 72.5             | ppm/C |
+| Samples within 120 ppm/C         |               | 100              | %     |
+| Untrimmed current, mean          |               | 10.083           | uA    |
+| Untrimmed current, span          |               | 9.529 to 10.655  | uA    |
+| Untrimmed current, sigma/mean    | at most 2.5   | 2.20             | %     |
 
-| Corner  | Phase margin (degrees) | Unity-gain frequency (MHz) | DC loop gain (dB) |
+Both goals are met. At the first-cut sizes the tc bench on 30 samples gave a median of 98.0 ppm/C, a 90th percentile of 150.8 ppm/C and 10 samples above 120 ppm/C (commit d1e97f1, `signoff sim signoff/wicorr.toml tc --corner tt --samples 30 -j 3`), and the README gives the first cut's current spread as 4.5%.
+
+The goals are kept as rows of `signoff/wicorr.toml` over the 30 samples that CI runs. `iout_spread` holds the sigma over mean of the untrimmed current (the mismatch bench's mean of the four outputs) at 0.025. `tc_yield` holds the share of samples whose four outputs are all within 120 ppm/C at 0.9 or more, which is the 90th-percentile goal stated as a yield. It was chosen over a row that every sample must meet, because the goal allows one sample in ten above 120 ppm/C, and the worst sample (116.0 ppm/C, sample 13 of the 30 as well as of the 200) leaves little room for the extracted bank. `tc_mean` holds the mean of the worst-output TC at 80 ppm/C. The spread is skewed towards high TC, so its mean lies above its median (72.5 against 70.2 ppm/C over 200 samples), and the row is a conservative stand-in for the median goal, for which signoff has no statistic. Over the 30 samples, `signoff sim signoff/wicorr.toml tcyield --corner tt -j 3` gives a yield of 1 and a mean of 72.3 ppm/C, and the mismatch bench gives a sigma over mean of 0.0208.
+
+### 5.2 Specification rows
+
+Every row of `signoff/wicorr.toml` was run on the final sizes with `signoff sim signoff/wicorr.toml BENCH --corner C -j 3`, one bench at one corner at a time. The worst value over the outputs and the `at` points is given below.
+
+| Row              | Limit         | tt     | ss_cold | ff_hot | ss_hot | Unit  |
+|------------------|---------------|--------|---------|--------|--------|-------|
+| iout_typical     | 9.8 to 10.2   | 10.061 |         |        |        | uA    |
+| iout_corners     | 8.0 to 12.5   | 10.061 | 8.873   | 11.516 | 11.700 | uA    |
+| tc               | at most 120   | 55.9   | 57.2    | 53.6   | 52.9   | ppm/C |
+| tc_stretch       | at most 60    | 55.9   | 57.2    | 53.6   | 52.9   | ppm/C |
+| regulation       | at most 1     | 0.053  | 0.051   | 0.062  | 0.045  | %     |
+| mismatch (sigma) | at most 1     | 0.388  |         |        |        | %     |
+| iout_spread      | at most 0.025 | 0.0208 |         |        |        | ratio |
+| tc_yield         | at least 0.9  | 1      |         |        |        | ratio |
+| tc_mean          | at most 80    | 72.3   |         |        |        | ppm/C |
+| startup          | at most 20    | 10.77  | 10.61   | 10.51  | 7.50   | us    |
+| phase_margin     | at least 50   | 75.7   | 71.6    | 77.8   | 76.3   | deg   |
+| iq               | at most 60    | 34.0   |         |        |        | uA    |
+
+The mismatch, iout_spread, tc_yield and tc_mean rows are 30 samples at tt. The start-up row is the worst of the ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V, and the worst case is the zero-state start at -40 C and 1.98 V at every corner except ss_hot.
+
+### 5.3 Headroom
+
+The saturation margins below are Vsd minus Vdsat (Vds minus Vdsat for the nfets), from the headroom bench at each corner (`make mismatch-records`, `doc/records/mismatch_headroom_corners.txt`). The least value over the devices of a group is given.
+
+| Figure                            | tt    | ss_cold | ff_hot | ss_hot | Unit |
+|-----------------------------------|-------|---------|--------|--------|------|
+| Core mirror units (twelve)        | 0.262 | 0.065   | 0.470  | 0.151  | V    |
+| Core cascodes, isense excluded    | 0.366 | 0.419   | 0.267  | 0.160  | V    |
+| isense cascode                    | 0.153 | 0.287   | -0.036 | -0.022 | V    |
+| OTA tail                          | 0.529 | 0.190   | 0.932  | 0.487  | V    |
+| OTA input pair                    | 0.390 | 0.554   | 0.150  | 0.206  | V    |
+| OTA second stage                  | 0.432 | 0.200   | 0.689  | 0.298  | V    |
+| vbp                               | 0.535 | 0.276   | 0.830  | 0.441  | V    |
+| vcp                               | 0.143 | 0.138   | 0.151  | 0.149  | V    |
+
+The mirror margin at ss_cold fell from 0.112 V in the first cut to 0.065 V, which is the price of the lower gm/Id. The isense cascode is short of saturation at 125 C as in the first cut (section 8).
+
+### 5.4 Area
+
+The gate and resistor-body areas below are from the netlists. The drawn areas are estimates, with a res_high_po unit taken at (w + 1.24 um) by (l + 1.8 um) for spacing and heads, and a MOSFET at its gate plus 0.6 um of diffusion on each side.
+
+| Change                          | First cut            | Final                | Drawn area added (estimate) |
+|---------------------------------|----------------------|----------------------|-----------------------------|
+| Core mirror units, 12           | 120 um² of gate      | 240 um² of gate      | 120 um²                     |
+| R2a, R2b and R0                 | 406 units, 560 um²   | 800 units, 2,233 um² | 5,040 um²                   |
+| OTA input pair, 2               | 256 um² of gate      | 800 um² of gate      | 600 um²                     |
+| OTA load and second stage, 5    | 400 um² of gate      | 360 um² of gate      | -120 um²                    |
+| Nulling resistor                | 28 um² of body       | 166 um² of body      | 390 um²                     |
+| Miller capacitor                | 196 um² of MIM       | 400 um² of MIM       | none if drawn over the OTA  |
+| All changes                     |                      |                      | 6,030 um²                   |
+
+The gate area grows by 624 um² and the resistor body area by 1,811 um². The resistor strings take most of the added area, about 8,000 um² drawn in all, which is above the 2,000 um² to 4,000 um² that the plan gave them. The core still fits its 0.02 mm² by this estimate, but the estimate must be replaced by the drawn core.
+
+## 6. R2/R0
+
+The tc bench at tt and 1.62 V was run on the final netlist and on two copies typed out with `UNITS_R2A` and `UNITS_R2B` one step either way. The table below gives the results.
+
+| R2a / R2b units | Box TC (ppm/C) | iout at tt (uA) |
+|-----------------|----------------|-----------------|
+| 385 / 375       | 66.6           | 10.130          |
+| 390 / 380       | 55.9           | 10.061          |
+| 395 / 385       | 58.6           | 9.994           |
+
+The drawn ratio gives the lowest TC of the three. The corners move the box TC by less than 3 ppm/C (section 5.2).
+
+## 7. Loop and start-up
+
+loop.sp breaks the loop between the OTA output and vbp with a zero-volt source and a zero-ampere current source (Tian's method), so the operating point is that of the closed loop. The figures below are from the loop bench at each corner.
+
+| Corner  | Phase margin (degrees) | Unity-gain frequency (kHz) | DC loop gain (dB) |
 |---------|------------------------|----------------------------|-------------------|
-| tt      | 76.5                   | 1.11                       | 81.3              |
-| ss_cold | 69.1                   | 1.20                       | 81.7              |
-| ff_hot  | 84.5                   | 1.00                       | 78.7              |
-| ss_hot  | 82.8                   | 0.98                       | 78.4              |
+| tt      | 75.7                   | 657                        | 88.0              |
+| ss_cold | 71.6                   | 701                        | 86.5              |
+| ff_hot  | 77.8                   | 574                        | 81.9              |
+| ss_hot  | 76.3                   | 552                        | 83.1              |
 
-In an earlier cut with the smaller OTA devices of section 6, a 0.21 pF Miller capacitor gave 51.9, 47.3, 56.4 and 56.2 degrees in the order of the table, and 0.30 pF gave 67.0, 62.8, 70.8 and 70.7 degrees (scratch runs of loop.sp). The 0.40 pF capacitor was kept for its margin against the capacitor corner and the start-up's own load on vbp.
+The larger pair adds capacitance at the taps, whose source resistance is near 70 kohm, and a long first-stage load puts its mirror pole below the unity-gain frequency. The load and second stage were therefore kept short enough for their pole to stay well above it, the Miller capacitor was doubled to 0.81 pF, and the nulling resistor was raised to 114 kohm. Each step of the nulling resistor from 19 kohm up to 114 kohm raised the margin at every corner.
 
-## 5. Loop measurement
+The zero-state start is set mostly by the gate load on vbp, which the start-up's weak pull-down must discharge. Between 0.6 pF and 1.2 pF the Miller capacitor moved it little. The startup bench at tt, -40 C and 1.98 V gives 10.8 us with the 5/4 unit, and 7.3 us with `MIRROR_W, MIRROR_L` set back to the first cut's 5, 2.
 
-loop.sp breaks the loop between the OTA output and vbp with a zero-volt source and a zero-ampere current source (Tian's method), so the operating point is that of the closed loop. Two AC runs drive one source each, and the loop gain is (Tv·Ti - 1)/(Tv + Ti + 2). The probe was checked on a two-pole loop with a loaded break point (scratch deck probe_check). It gave 51.973 degrees against 51.973 degrees worked out by hand, while the voltage ratio alone put the unity-gain frequency at 79.7 MHz instead of 62.6 MHz. The loop figures above were run with the real start-up and bank cells. Their operating point converges without a nodeset.
+## 8. Design-failure notes
 
-## 6. Design-failure notes
+**Resistor heads were the largest TC term.** The first cut was expected to lose its TC under mismatch in the mirror units, but the contribution bench put 44% of the tilt variance on the contact heads of the R2 strings and 11% on their bodies, against 36% on all mirror units. The heads of the 0.69 um unit carry 7.6% of mismatch each and make up 28% of its resistance. The units were made 1.41 um wide (section 4.2).
 
-**Input pair in triode at 125 C.** In the first cut the first-stage mirror was nfet_01v8 w = 2, l = 4. At tt and 125 C its Vgs of 0.59 V left the pair 26 mV of Vsd, the OTA lost its gain, node B rose 5 mV above node A and iref climbed 4% from 90 C to 125 C (scratch run t1, tt). The mirror was widened to w = 10, l = 2, which lowered its Vgs to 0.44 V at 125 C. It keeps that W/L in the final cut.
+**Stale string units in the contribution bench.** The bench names one unit of each string segment and scales it by the segment's unit count. After the strings were lengthened, the names still existed but the counts were those of the old strings, and the resistor figures came out a factor of 1.4 low with no error. The names and counts now carry a comment that ties them to `gen_core.py`, and they must be changed with the strings.
 
-**Input pair at the edge at ff_hot.** With the pair's well tied to its source, the pair had -4 mV of margin at ff_hot and the taps differed by 0.72 mV (scratch run hr, ff_hot). The well was tied to vdd, and the body effect raises the pair's Vsg where the supply is highest. The pair margin at ff_hot became 0.24 V and the tail margin at ss_cold fell from 0.32 V to 0.23 V.
+**Loop lost its margin with a long OTA load.** A first-stage load of w = 20, l = 16 with a 384 um² pair and the first cut's 0.4 pF left the loop with no phase margin at ss_cold, because the load's mirror pole and the tap pole fell below the unity-gain frequency. The load and second stage became w = 6, l = 12 and the compensation 0.81 pF with 114 kohm.
 
-**Stand-in bank load out of compliance.** The first stand-in for the bank stacked two diode-connected nfets on iref, which put iref at 1.45 V and pushed its leg into triode (scratch run t1, tt). The stand-in was changed to a reference diode under a cascode, as in the bank.
+**Unequal load and second-stage units.** A load of w = 4, l = 16 under a second stage of w = 20, l = 4 left d1 and d2 about 0.2 V apart. The pair on the d1 side lost most of its margin at ff_hot, and the OTA bias and second stage, which add nothing when the stage copies the load, tilted the TC. The second stage now repeats the load unit.
 
-**Current-injection sign in the loop probe.** The first loop.sp took i(vprobe) as the current out of the OTA, which gave a current ratio fixed at -0.5 and no 0 dB crossing. i(vprobe) flows from vbp into the OTA output, and the corrected formula passed the two-pole check of section 5.
+**Slow zero-state start with a large Miller capacitor.** Compensating the long load with 2.4 pF restored the phase margin, but the zero-state start at ss_cold then took nearly all of the 20 us allowed, because the OTA must slew that capacitor through the start-up's dwell. The capacitor was brought back to 0.81 pF with a larger nulling resistor.
 
-**Phase margin below 50 degrees at ss_cold.** With a 0.21 pF Miller capacitor loop.sp gave 47.3 degrees at ss_cold. The capacitor was raised to 0.40 pF.
+**Slow zero-state start with a large mirror unit.** With `MIRROR_W, MIRROR_L` set to 6, 4.8 the contribution bench gave 31.6 ppm/C of tilt sigma against 33.7 ppm/C for the 5/4 unit, but the zero-state start at tt, -40 C and 1.98 V took 14.0 us against 10.8 us. The 5/4 unit was kept.
 
-**R2/R0 moved with the OTA.** The first tt sweep set R2a/R0 at 194/15 with a pfet pair in its own well. After the OTA changes above, core_tc.sp found the minimum 1% higher, and R2a and R2b were lengthened by two units each to 196 and 192.
+**Current spread judged as a fraction.** signoff computes sigma/mean as a ratio whatever the row's unit says, so a limit of 2.5 with the unit % would have passed a spread of 250%. The row is written as 0.025 with the unit "ratio".
 
-**Random offset of the first OTA.** With a 32 um² pair and a 20 um² mirror the input offset had a sigma of 1.62 mV over 20 seeds (scratch runs mc, tt), which is 3.4% of iref. The pair was enlarged to w = 16, l = 8 and the mirror to w = 20, l = 4, which gave 0.80 mV. The larger devices lowered the unity-gain frequency from 1.86 MHz to 1.11 MHz at tt and the phase margin from 79.2 to 76.5 degrees.
+**A statistic takes one value a sample.** A sigma/mean row on dc.iout_ua gave no value, because the dc bench prints four. The current row uses the mismatch bench's mean of the four outputs, and the TC rows use a bench (`tcyield`) whose post prints the worst output's TC and a 0/1 figure once a run.
 
-**.op against .dc temp at 125 C.** In the first cut with the default reltol, .op at 125 C gave 0.04% more than the .dc temp sweep at the same temperature. With reltol = 1e-5 both give 9.9106 uA in the final cut, so the difference was solver tolerance and not a model evaluated once. core_tc.sp keeps the tighter reltol. The sign-off benches run at the default, which moves a box TC by about 0.7 ppm/C.
+**Input pair in triode at 125 C.** In the first cut the first-stage mirror was nfet_01v8 w = 2, l = 4, whose Vgs at 125 C left the pair too little Vsd, so the OTA lost its gain and iref climbed at the hot end. The mirror was widened, and the final load (W/L 0.5) leaves the pair 0.150 V at ff_hot.
 
-## 7. Open items
+**Input pair at the edge at ff_hot.** With the pair's well tied to its source, the pair had no margin at ff_hot. The well was tied to vdd, and the body effect raises the pair's Vsg where the supply is highest.
 
-The OTA's offset was run on 20 seeds at tt only. Its spread at the other corners and its share of the iout_corners row are not yet known.
+**Stand-in bank load out of compliance.** The first stand-in for the bank stacked two diode-connected nfets on iref, which pushed the iref leg into triode. The stand-in was changed to a reference diode under a cascode, as in the bank.
 
-The start-up's sense string holds isense at 1.06 V at tt, 1.13 V at ff_hot and 1.09 V at ss_hot (scratch runs hrs). The isense cascode leaves saturation above about 1.07 V at ss_hot and 1.11 V at ff_hot, and its margin is -24 mV at both. The leg current moves by less than 0.05% at the operating point, but the release point of the start-up is read from this current, so isense should stay below about 1.0 V at 125 C, which is a change on the start-up side.
+**Current-injection sign in the loop probe.** The first loop.sp took i(vprobe) as the current out of the OTA, which gave a current ratio fixed at -0.5 and no 0 dB crossing. i(vprobe) flows from vbp into the OTA output, and the formula was corrected.
 
-The crossings of supply, process and resistor corner beyond the four corners above were not run.
+**.op against .dc temp at 125 C.** With the default reltol, .op at 125 C and the .dc temp sweep at the same temperature differed by 0.04%. The configuration sets reltol to 1e-5, and `doc/records/dc_temp_against_op.txt` shows the two agreeing.
+
+## 9. Open items
+
+The isense cascode is 36 mV short of saturation at ff_hot and 22 mV at ss_hot (section 5.3), as in the first cut. The sense string holds isense near 1.1 V at 125 C, so the fix is a shorter string on the start-up side.
+
+A 3-bit TC trim would remove most of the remaining spread, of which the resistor heads and the b-leg mirror units are the largest parts. The bank's own share (10.5 ppm/C of tilt) is taken from its schematic, and the extracted bank will replace it.
+
+The contributions, the 200-sample record and the headroom were run at tt or at the four sign-off corners only. The crossings beyond the four corners were not run on the final sizes.
