@@ -130,7 +130,7 @@ Every row of `signoff/wicorr.toml` was run on the final sizes with `signoff sim 
 | phase_margin     | at least 50   | 75.7   | 71.6    | 77.8   | 76.3   | deg   |
 | iq               | at most 60    | 34.0   |         |        |        | uA    |
 
-The mismatch, iout_spread, tc_yield and tc_mean rows are 30 samples at tt. The start-up row is the worst of the ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V, and the worst case is the zero-state start at -40 C and 1.98 V at every corner except ss_hot.
+The mismatch, iout_spread, tc_yield and tc_mean rows are 30 samples at tt. The start-up row is the worst of the ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V, and the worst case is the zero-state start at -40 C and 1.98 V at every corner except ss_hot. On the 30 mismatch samples at tt and -40 C the start-up bench gives at most 12.9 us at 1.62 V and 13.3 us at 1.98 V (`signoff sim signoff/wicorr.toml startup --corner tt --samples 30 --at temp=-40 --at vdd=V -j 3`).
 
 ### 5.3 Headroom
 
@@ -225,5 +225,7 @@ The zero-state start is set mostly by the gate load on vbp, which the start-up's
 The isense cascode is 36 mV short of saturation at ff_hot and 22 mV at ss_hot (section 5.3), as in the first cut. The sense string holds isense near 1.1 V at 125 C, so the fix is a shorter string on the start-up side.
 
 A 3-bit TC trim would remove most of the remaining spread, of which the resistor heads and the b-leg mirror units are the largest parts. The bank's own share (10.5 ppm/C of tilt) is taken from its schematic, and the extracted bank will replace it.
+
+The records of `make records` (the OTA headroom block bench, the start-up on 30 seeds at -40 C and the start-up with a skewed OTA offset) were made on the first-cut core and OTA and were not remade here. The OTA headroom block bench holds the first cut's tap of 0.41 V at ss_cold, while the taps at k = 0.6 sit a fifth higher, so the closed-loop headroom bench of section 5.3 stands in for it.
 
 The contributions, the 200-sample record and the headroom were run at tt or at the four sign-off corners only. The crossings beyond the four corners were not run on the final sizes.
