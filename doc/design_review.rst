@@ -5,8 +5,9 @@ Wicorr design review
 -----------
 
 The plan was reviewed by reading and by arithmetic on the kit's model parameters, with no circuit
-simulation, before any design work. A second set of cases was found later in the same way. Each
-finding is listed below with its failing case, its severity, the fix, and the test or run that
+simulation, before any design work. A second set of cases was found later in the same way. The
+first cut was then read as netlists, operating points and waveforms and run beyond the four
+sign-off corners, which gave the cases C1 to C5. Each finding is listed below with its failing case, its severity, the fix, and the test or run that
 covers it. Where a covering run has not been made yet, the entry says so and the item stands in
 ``signoff/pending``.
 
@@ -33,8 +34,8 @@ covers it. Where a covering run has not been made yet, the entry says so and the
        0.62 V against 0.45 V.
      - serious
      - Bank stack sized at 125 C and 11.7 uA. Corner ss_hot added.
-     - Row regulation at ff_hot and ss_hot, 125 C. Block bench ``bank_compliance.sp``. The
-       bank-only row of ``signoff/bank.toml`` is not built yet (pending).
+     - Row regulation at ff_hot and ss_hot, 125 C. Row compliance of ``signoff/bank.toml`` on
+       the extracted bank at every corner, iref 8.7 uA and 11.7 uA.
    * - R3
      - At -40 C the loop has no direction up to about half of the operating current, and a fixed
        isense threshold spreads wider than the window between that point and the operating
@@ -110,3 +111,44 @@ covers it. Where a covering run has not been made yet, the entry says so and the
        DC reference outside 8.0 uA to 12.5 uA is taken as never settled.
      - Extractor tests ``test_settle_refuses_a_short_simulation`` and
        ``test_startup_stuck_dc_reference_fails``.
+   * - C1
+     - TC under mismatch. The tc bench on 30 fixed-seed samples at tt gave 49 to 201 ppm/C
+       (median 96, 10 of 30 above 120) against 54 for the nominal part, and the untrimmed
+       current had a sigma of 4.75%.
+     - serious
+     - A contribution bench moves each device by its own mismatch sigma. The R2 contact heads
+       and the b-leg mirror units led the TC spread, and the OTA pair and the mirror units the
+       current spread. The R2 and R0 units were widened to 1.41 um (taps at 3/5), the mirror
+       units lengthened to 5/4, and the OTA pair and load enlarged, with Cc and Rz refitted.
+     - Rows tc_yield, tc_mean and iout_spread of ``signoff/wicorr.toml`` over 30 samples.
+       ``make mismatch-records`` (contribution table and 200 samples in ``doc/records``).
+   * - C2
+     - The isense cascode was 24 mV short of saturation at ff_hot and ss_hot, and 78 mV to
+       90 mV at the crossings, because the sense string held isense near 1.1 V.
+     - serious
+     - Sense string shortened to 370 kohm and the detector made a long nfet_01v8_lvt, so the
+       release stays at 0.55 of the operating isense or more at -40 C.
+     - ``make saturation`` (every MOS at every corner and crossing, ``doc/records/saturation.txt``).
+       Release table of ``make records`` (``doc/records/startup_release.txt``).
+   * - C3
+     - Start-up under mismatch was run at tt only, where the release fraction is neither highest
+       nor lowest.
+     - serious
+     - None needed in the circuit. The start-up is run on 30 seeds at ss_cold and ff_hot.
+     - ``make records`` (``doc/records/startup_seeds_ss_cold.txt`` and
+       ``doc/records/startup_seeds_ff_hot.txt``, -40 C and 125 C, both supplies).
+   * - C4
+     - Block notes quoted scratch runs, and the block benches named the kit by its install path,
+       so neither could be reproduced on another machine.
+     - serious
+     - Block benches run through ``signoff sim`` with ``benches/blocks/blocks.toml``, which takes
+       the kit from ``PDK_ROOT``. Every figure in the notes names a committed bench or make target.
+     - ``make records``, ``make saturation``, ``make mismatch-records``.
+   * - C5
+     - The crossings of supply, process and resistor corner were not run in CI, and the
+       zero-state start's peak output current was not stated.
+     - minor
+     - ``signoff/crossings.toml`` holds the main rows at 11 crossing corners. The start-up post
+       script prints the peak output current over its final value.
+     - ``signoff run signoff/crossings.toml``. ``make peak`` (``doc/records/startup_peak.txt``).
+       Peak tests in ``tests/test_post.py``.
