@@ -10,10 +10,11 @@ bank_compliance  Bank output current against output voltage at 125 C
 
 * Core currents, each with the output resistance of a cascoded PMOS leg. The
 * pin current is read through vmref because rsrc takes a few nA itself.
-iref  0     srcref  {iref_src}
+vcore core  0       {vdd}
+iref  core  srcref  {iref_src}
 rref  srcref 0      {rsrc}
 vmref srcref iref   0
-icas  0     srccas  {icas_src}
+icas  core  srccas  {icas_src}
 rcas  srccas 0      {rsrc}
 vmcas srccas icas   0
 

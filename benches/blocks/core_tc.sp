@@ -1,6 +1,6 @@
 core_tc  Reference current against temperature, R2/R0 stepped
 * ----------------------------------------------------------------------------
-* core_tc.sp  Core and OTA box TC at tt, R2/R0 stepped by 1%
+* core_tc.sp  Core and OTA box TC, R2/R0 stepped
 * ----------------------------------------------------------------------------
 
 * The default reltol leaves 0.04% between .op and .dc temp at 125 C, which moves
@@ -13,12 +13,18 @@ xcore vdd 0 vbp ina inb iref_c icas iota isense  wicorr_core
 xota  vdd 0 inb ina vbp iota                     wicorr_ota
 vref  iref_c iref 0
 
-* ---- bank and start-up stand-ins -------------------------------------------
-* Reference diode under a cascode, and plain diodes for icas and isense.
-xdcas iref   icas   nref 0 sky130_fd_pr__nfet_01v8 w=22 l=1 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xdref nref   iref   0    0 sky130_fd_pr__nfet_01v8 w=22 l=3 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xdc   icas   icas   0    0 sky130_fd_pr__nfet_01v8 w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xds   isense isense 0    0 sky130_fd_pr__nfet_01v8 w=4  l=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+* ---- bank and sense string -------------------------------------------------
+* The bank is the cell itself with its outputs held at 0.9 V, and isense feeds
+* a copy of the start-up's sense string, so every leg sees its own load.
+xbank 0 iref icas out1 out2 out3 out4  wicorr_bank
+vo1   out1   0  0.9
+vo2   out2   0  0.9
+vo3   out3   0  0.9
+vo4   out4   0  0.9
+xrs1  isense sense1 0 sky130_fd_pr__res_high_po w=0.35 l=92
+xrs2  sense1 sense2 0 sky130_fd_pr__res_high_po w=0.35 l=92
+xrs3  sense2 sense3 0 sky130_fd_pr__res_high_po w=0.35 l=92
+xrs4  sense3 0      0 sky130_fd_pr__res_high_po w=0.35 l=92
 
 * There is no start-up here, so the conducting state is reached by a nodeset.
 .nodeset v(vbp)=0.6 v(xcore.na)=0.7 v(xcore.nb)=0.7 v(xcore.vcp)=0.15
@@ -41,7 +47,9 @@ let isup = -i(vdd)*1e6
 echo "iref_dc_ua_27 = $&idc"
 echo "isupply_ua_27 = $&isup"
 
-* ---- R2/R0 at its drawn value and 1% either side ---------------------------
+* ---- R2/R0 stepped ---------------------------------------------------------
+* 0.987 and 1.013 are one step of the strings (five units of each R2 string),
+* 0.99 and 1.01 lie inside that step.
 * Only the R0 unit bodies are scaled, so the step is set against the body share
 * of a unit (the heads carry no TC in the kit's model). Plot vectors do not
 * survive a new analysis, so the values are kept in shell variables.
@@ -50,10 +58,10 @@ let rhead = @r.xcore.xr0_001.rhead[resistance]
 let share = rbody/(rbody + rhead)
 set rbody = "$&rbody"
 set share = "$&share"
-foreach ratio 1.00 0.99 1.01
+foreach ratio 1.00 0.987 0.99 1.01 1.013
   let rnew = $rbody*(1 + (1/$ratio - 1)/$share)
   set rnew = "$&rnew"
-  foreach n 001 002 003 004 005 006 007 008 009 010 011 012 013 014 015
+  foreach n 001 002 003 004 005 006 007 008 009 010 011 012 013 014 015 016 017 018 019 020 021 022 023 024 025 026 027 028 029 030
     alter @r.xcore.xr0_{$n}.rbody[resistance] = $rnew
   end
   dc temp -40 125 5

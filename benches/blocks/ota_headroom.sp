@@ -1,26 +1,42 @@
-ota_headroom  OTA saturation margins at ss_cold, inputs at the tap voltage
+ota_headroom  OTA saturation margins, inputs at the closed-loop tap voltage
 * ----------------------------------------------------------------------------
-* ota_headroom.sp  OTA tail, pair and output margins at ss_cold
+* ota_headroom.sp  OTA tail, pair and output margins in its own bias
 * ----------------------------------------------------------------------------
 
-.param vtap = 0.41
-.param vout = 0.35
-.param iota = 2.22u
+.include circuits/wicorr.spice
+.include benches/fixture.spice
 
-* ---- OTA with its operating point ------------------------------------------
-* The tap, vbp and iota values are those of the closed loop at ss_cold, so the
-* bench is run at that corner only.
-* A servo on inp holds the output at vbp, so the input offset appears
-* as v(inp) - v(inn).
-vdd   vdd  0    {vdd}
-vinn  inn  0    {vtap}
-ibias vdd  bias {iota}
-xota  vdd 0 inp inn out bias  wicorr_ota
-cload out  0    0.5p
-eserv inp  0    vol='vtap + 0.05*(vout - v(out))'
+* ---- OTA alone -------------------------------------------------------------
+* The tap, vbp and iota levels are copied from the whole circuit's operating
+* point below. A servo on inp holds the output at vbp, so the input offset
+* appears as v(inp) - v(inn).
+vota  vdd_ota 0       {vdd}
+vinn  inn     0       0.5
+vvbp  vout    0       0.5
+ibias vdd_ota bias    2.5u
+xota  vdd_ota 0 inp inn out bias  wicorr_ota
+cload out     0       0.5p
+eserv inp     0       vol='v(inn) + 0.05*(v(vout) - v(out))'
 
 .control
 set num_threads=1
+
+* ---- closed-loop levels ----------------------------------------------------
+* Needs --schematic, because iota is read from the core's iota leg by name.
+op
+let vtap_v = v(xdut.ina)
+let vbp_v  = v(xdut.vbp)
+let iota   = abs(@m.xdut.xcore.xcota1.msky130_fd_pr__pfet_01v8[id])
+let iota_ua = iota*1e6
+echo "loop_vtap_v = $&vtap_v"
+echo "loop_vbp_v = $&vbp_v"
+echo "loop_iota_ua = $&iota_ua"
+alter vinn  dc = $&vtap_v
+alter vvbp  dc = $&vbp_v
+alter ibias dc = $&iota
+
+* The joined circuit is switched off, so only the OTA alone is solved again.
+alter vsup dc = 0
 op
 
 * ---- margins, Vsd minus Vdsat ----------------------------------------------
@@ -47,7 +63,7 @@ end
 let offset_mv = (v(inp) - v(inn))*1e3
 let load_ua = abs(@m.xota.xml1.msky130_fd_pr__pfet_01v8[id] + @m.xota.xml2.msky130_fd_pr__pfet_01v8[id] + @m.xota.xml3.msky130_fd_pr__pfet_01v8[id])*1e6
 let tail_ua = abs(@m.xota.xmt1.msky130_fd_pr__pfet_01v8[id] + @m.xota.xmt2.msky130_fd_pr__pfet_01v8[id])*1e6
-let supply_ua = -i(vdd)*1e6
+let supply_ua = -i(vota)*1e6
 let vtail = v(xota.tail)
 let vd1 = v(xota.d1)
 let vd2 = v(xota.d2)
