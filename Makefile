@@ -119,6 +119,9 @@ records: build peak
 		echo "$$corner:"; \
 		grep -E '^(skew_v|dc_ua|last_below|last_above|end_ratio)' $(RUNS)/startup_skew/spec/startup_skew/$$corner/run.log; \
 	  done; } > $(RECORDS)/startup_skew_ss_cold.txt
+	signoff sim $(BLOCKS) core_tc --corner tt -j $(JOBS) --out $(RUNS)/core_tc > $(RUNS)/core_tc.log 2>&1
+	{ echo "# made by 'make records': signoff sim $(BLOCKS) core_tc --corner tt (R2/R0 stepped by R0's body)"; \
+	  grep -E '^[a-z_0-9-]+ = ' $(RUNS)/core_tc/spec/core_tc/tt/run.log; } > $(RECORDS)/core_tc_tt.txt
 	signoff sim $(CONFIG) dc --corner tt --at temp=-40,27,125 --at vdd=1.62 -j $(JOBS) > $(RUNS)/dc_temps.log 2>&1
 	signoff sim $(CONFIG) tc --corner tt --at vdd=1.62 -j $(JOBS) > $(RUNS)/tc_tt.log 2>&1
 	{ echo "# made by 'make records': dc bench at .temp -40, 27 and 125 C against the tc bench's .dc temp sweep, tt, 1.62 V"; \
@@ -149,15 +152,16 @@ saturation: build
 # ---- mismatch records ------------------------------------------------------
 # Contributions by device group, 200 fixed-seed samples of the tc and mismatch
 # benches, and the headroom at every corner. The 200-sample runs take about
-# 15 minutes on three cores.
+# 15 minutes on three cores. The contribution bench moves devices by name, so
+# it runs on the schematic bank, whose DC solution the extraction leaves alone.
 MISMATCH := benches/mismatch/contrib.toml
 
 .PHONY: mismatch-records
 
 mismatch-records: build
 	mkdir -p $(RECORDS)
-	signoff sim $(MISMATCH) contrib --corner tt -j $(JOBS) > build/mismatch_contrib.log 2>&1
-	{ echo "# made by 'make mismatch-records': signoff sim $(MISMATCH) contrib --corner tt -j $(JOBS)"; \
+	signoff sim $(MISMATCH) contrib --corner tt --schematic -j $(JOBS) > build/mismatch_contrib.log 2>&1
+	{ echo "# made by 'make mismatch-records': signoff sim $(MISMATCH) contrib --corner tt --schematic -j $(JOBS)"; \
 	  $(PYTHON) -m wicorr.contrib --table build/signoff/contrib.sim.contrib/spec/contrib/tt; } \
 	  > $(RECORDS)/mismatch_contributions_tt.txt
 	signoff sim $(CONFIG) tc --corner tt --samples 200 -j $(JOBS) > build/mismatch_tc_200.log 2>&1

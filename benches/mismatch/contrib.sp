@@ -21,11 +21,15 @@ set pfets = ( $pfets xstart.xpu1 xstart.xpu2 xstart.xpu3 xstart.xpu4 xstart.xpu5
 set pfets = ( $pfets xstart.xpu6 xstart.xpu7 xstart.xpu8 xstart.xpu9 xstart.xpu10 )
 set lvts = ( xota.xmi1 xota.xmi2 )
 set nfets = ( xota.xmnb1 xota.xmnb2 xota.xmnb3 xota.xmnb4 xota.xmns xota.xmn1 xota.xmn2 )
-set nfets = ( $nfets xota.xmo1 xota.xmo2 xota.xmo3 xstart.xk xstart.xpd xbank.xd )
+set nfets = ( $nfets xota.xmo1 xota.xmo2 xota.xmo3 xstart.xpd xbank.xd )
 set nfets = ( $nfets xbank.xbra xbank.xbrb xbank.xb1a xbank.xb1b xbank.xb2a xbank.xb2b )
 set nfets = ( $nfets xbank.xb3a xbank.xb3b xbank.xb4a xbank.xb4b )
-set nfets = ( $nfets xbank.xcra xbank.xcrb xbank.xc1a xbank.xc1b xbank.xc2a xbank.xc2b )
-set nfets = ( $nfets xbank.xc3a xbank.xc3b xbank.xc4a xbank.xc4b )
+set nfets = ( $nfets xbank.xcra1 xbank.xcra2 xbank.xcrb1 xbank.xcrb2 )
+set nfets = ( $nfets xbank.xc1a1 xbank.xc1a2 xbank.xc1b1 xbank.xc1b2 )
+set nfets = ( $nfets xbank.xc2a1 xbank.xc2a2 xbank.xc2b1 xbank.xc2b2 )
+set nfets = ( $nfets xbank.xc3a1 xbank.xc3a2 xbank.xc3b1 xbank.xc3b2 )
+set nfets = ( $nfets xbank.xc4a1 xbank.xc4a2 xbank.xc4b1 xbank.xc4b2 )
+set nlvts = ( xstart.xk )
 set pnps = ( xcore.xq1 xcore.xq2_1 xcore.xq2_2 xcore.xq2_3 xcore.xq2_4 )
 set pnps = ( $pnps xcore.xq2_5 xcore.xq2_6 xcore.xq2_7 xcore.xq2_8 )
 
@@ -101,6 +105,24 @@ foreach dev $nfets
   let tilt = (-i(vo1)[1]/$basehot + i(vo1)[0]/$basecold)/165*1e6
   echo "$dev $&shift $&tilt" >> contrib.txt
   alter @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[delvto] = $before
+end
+
+* ---- nfet_01v8_lvt, 5.456 mV um --------------------------------------------
+foreach dev $nlvts
+  let w = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[w]*1e6
+  let l = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[l]*1e6
+  let before = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[delvto]
+  let after = before + 5.456e-3/sqrt(w*l)
+  set before = "$&before"
+  alter @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&after
+  op
+  let now = -i(vo1)
+  set now = "$&now"
+  dc temp -40 125 165
+  let shift = ($now/$base - 1)*100
+  let tilt = (-i(vo1)[1]/$basehot + i(vo1)[0]/$basecold)/165*1e6
+  echo "$dev $&shift $&tilt" >> contrib.txt
+  alter @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[delvto] = $before
 end
 
 * ---- pnp_05v5 cells, 0.25% of Is -------------------------------------------
