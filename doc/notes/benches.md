@@ -32,14 +32,16 @@ The block benches in `benches/blocks/` are run with `signoff sim benches/blocks/
 
 | Bench           | Circuit                          | Corners run by a make target    | Prints                                                        |
 |-----------------|----------------------------------|---------------------------------|---------------------------------------------------------------|
-| ota_headroom    | OTA with its closed-loop bias    | ss_cold (`make records`)        | Vsd or Vds less Vdsat of each OTA device, offset, currents    |
-| bank_compliance | Bank fed by ideal core currents  | none                            | Output current and its largest change from 0.45 V to 1.5 V    |
-| core_tc         | Core and OTA with stand-in loads | none                            | Box TC with R2/R0 at its value and 1% either side             |
+| ota_headroom    | OTA alone, biased from the top cell's operating point | ss_cold (`make records`) | Closed-loop tap, vbp and iota, then Vsd or Vds less Vdsat of each OTA device, offset, currents |
+| bank_compliance | Bank fed by current sources with 300 Mohm from the supply | none | Output current and its largest change from 0.45 V to 1.5 V |
+| core_tc         | Core, OTA, bank and a copy of the sense string | tt (`make records`) | Box TC of iref with R2/R0 at its value, 1% and one string step either side |
 | startup_release | Start-up cell beside the top cell | every corner at -40 C and 125 C (`make records`) | Pull-down strength, hold, release and re-engage points against the operating isense |
 | startup_skew    | Top cell with an OTA offset source | ss_cold, ss_cold_198 (`make records`) | Zero-state start with the offset skewed by 5.65 mV each way |
 | saturation      | Top cell, outputs at 0.9 V       | every corner (`make saturation`) | Vds less Vdsat of every MOS, through `wicorr/saturation.py`   |
 
-The startup_release and saturation benches read devices by their instance names, so they are run with `--schematic`. For the sweeps of the start-up cells, startup_release switches the joined circuit off once its operating point is taken.
+The startup_release and saturation benches read devices of the bank or read the whole netlist by instance name, so they are run with `--schematic`. The ota_headroom bench reads only core devices and runs on the extracted bank. It takes the tap voltage (ina), vbp and the iota leg current from the operating point of the top cell, applies them to a separate copy of the OTA, and switches the top cell off before it solves that copy again, so it needs no levels typed in and runs at any corner. For the sweeps of the start-up cells, startup_release switches the joined circuit off in the same way.
+
+core_tc steps R2/R0 by altering the body resistance of all 30 R0 units, with the step set against the body's share of a unit because the heads carry no TC in the kit's model. The steps of 0.987 and 1.013 equal one step of the strings (five units of each R2 string), the smallest change that keeps both taps at 3/5.
 
 The saturation bench prints the operating point of every MOS with ngspice's `show`, and `wicorr/saturation.py` pairs each column with an instance of the deck's netlist. ngspice reports a PMOS's vds and vdsat with the device type folded in, so Vds less Vdsat is Vsd less its saturation voltage there, and a PMOS whose drain lies above its source shows a negative margin. A device left out of the check is named in `benches/blocks/saturation_exempt.toml` with its reason: the four bank dummies, the start-up's release detector, which is a switch held on with its drain at vss, and the nine upper units of the start-up's bias chain, which act as one long device saturated in its bottom unit. A device of the netlist with no column, a column that fits two devices, or an exemption for a device that no longer exists stops the bench.
 
@@ -61,23 +63,25 @@ The saturation bench prints the operating point of every MOS with ngspice's `sho
 | fs_cold       | fs      | 1.62       | -40      | nominal                  |
 | fs_hot        | fs      | 1.62       | 125      | nominal                  |
 
-Slow transistors with low resistors carry the highest current with the least headroom, so they are placed at the low supply, where the PMOS legs and the OTA output have the least room. Fast transistors with high resistors have headroom to spare. At -40 C their phase margin is 0.8 degrees lower at 1.98 V than at 1.62 V (loop bench), and the zero-state start of the first cut was slowest at the high supply, so they are placed at 1.98 V. The tc, regulation and startup rows set their own temperature and supply or sweep them, so they are run at the six cold corners only, because each hot corner would repeat the cold one of the same process and resistors.
+Slow transistors with low resistors carry the highest current with the least headroom, so they are placed at the low supply, where the PMOS legs and the OTA output have the least room. Fast transistors with high resistors have headroom to spare. In the first cut their phase margin at -40 C was 0.8 degrees lower at 1.98 V than at 1.62 V, and their zero-state start was slowest at the high supply, so they are placed at 1.98 V. The tc, regulation and startup rows set their own temperature and supply or sweep them, so they are run at the six cold corners only, because each hot corner would repeat the cold one of the same process and resistors.
 
-The whole `signoff run signoff/crossings.toml -j 2` passes on the schematic in 178 s of simulation on two cores. Its figures are listed below, the worst of the four outputs and of the conditions that each row sets. A dash marks a row that is not run at that corner.
+The rows of the configuration were run on the merged circuit one bench at a time, with `signoff sim signoff/crossings.toml BENCH --corner C -j 4` at the corners of each row, and every row is met. The whole configuration was not run. The figures are listed below, the worst of the four outputs and of the conditions that each row sets. A dash marks a row that is not run at that corner.
 
 | Corner        | iout_corners (uA) | tc (ppm/C) | regulation (%) | startup (us) | phase_margin (deg) |
 |---------------|-------------------|------------|----------------|--------------|--------------------|
-| ss_cold_198   | 8.876             | 53.4       | 0.062          | 7.81         | 68.8               |
-| ff_hot_162    | 11.363            | -          | -              | -            | 85.3               |
-| ff_cold_162   | 11.353            | 55.5       | 0.065          | 5.62         | 66.1               |
-| ss_rlow_cold  | 11.714            | 56.1       | 0.054          | 6.32         | 63.4               |
-| ss_rlow_hot   | 11.727            | -          | -              | -            | 82.9               |
-| ff_rhigh_cold | 8.602             | 54.1       | 0.077          | 8.66         | 70.5               |
-| ff_rhigh_hot  | 8.601             | -          | -              | -            | 88.3               |
-| sf_cold       | 9.889             | 55.7       | 0.067          | 6.41         | 65.8               |
-| sf_hot        | 9.896             | -          | -              | -            | 85.0               |
-| fs_cold       | 9.916             | 53.4       | 0.061          | 7.23         | 69.5               |
-| fs_hot        | 9.918             | -          | -              | -            | 88.0               |
+| ss_cold_198   | 8.874             | 57.2       | 0.052          | 10.17        | 73.2               |
+| ff_hot_162    | 11.512            | -          | -              | -            | 78.6               |
+| ff_cold_162   | 11.518            | 53.6       | 0.062          | 7.46         | 62.5               |
+| ss_rlow_cold  | 11.704            | 52.9       | 0.045          | 7.89         | 61.5               |
+| ss_rlow_hot   | 11.700            | -          | -              | -            | 76.4               |
+| ff_rhigh_cold | 8.733             | 57.4       | 0.066          | 10.84        | 73.9               |
+| ff_rhigh_hot  | 8.721             | -          | -              | -            | 86.6               |
+| sf_cold       | 9.962             | 54.7       | 0.059          | 8.27         | 66.2               |
+| sf_hot        | 9.954             | -          | -              | -            | 80.7               |
+| fs_cold       | 9.988             | 60.3       | 0.141          | 9.01         | 68.5               |
+| fs_hot        | 9.968             | -          | -              | -            | 91.9               |
+
+The fs corner at 1.62 V stands out. Its TC of 60.3 ppm/C (at 1.98 V it is 53.9 ppm/C) lies just above the 60 ppm/C of the stretch row, which is not a row of this configuration, and its regulation of 0.141% is set at 125 C. At fs_hot the loop bench gives a DC loop gain of 58.6 dB against 74.8 dB or more at every other corner, and `make saturation` leaves the OTA input pair 9.8 mV of margin there. Both figures are set at fs, 1.62 V and 125 C, where the pair sits at the edge of saturation, which is their likely cause.
 
 The configuration includes no locked limits file of its own, and the sign-off's lock check passes it with a note that its limits are its own. Its rows are therefore not held to the specification by the lock, only by their equality with the rows of `signoff/wicorr.limits.toml`.
 
@@ -92,5 +96,9 @@ The configuration includes no locked limits file of its own, and the sign-off's 
 **Block benches bound to one install path.** The block benches included the kit by its install path and could not be run on another machine. They now carry no model line and run through `signoff sim` with `benches/blocks/blocks.toml`.
 
 **Whole-circuit sweep under the sign-off's simulator settings.** With the top cell beside the start-up cells, every point of the isense sweep in `startup_release.sp` fell back to gmin stepping under the settings that `signoff sim` gives ngspice, and one corner took 9 minutes. The joined circuit is now switched off after its operating point, and a corner takes about 10 s.
+
+**Block bench without the supply parameter.** `bank_compliance.sp` did not run through `signoff sim`, because signoff refuses a deck that never uses `{vdd}` when its corners set it. The two core currents are now sourced from a supply at `{vdd}`, as the core's PMOS legs are, and the bench runs at all 15 corners.
+
+**Block benches left behind by the resizing.** At k = 0.6 the OTA headroom bench still held the tap of 0.41 V and the vbp of 0.35 V of the first cut at ss_cold, against 0.492 V and 0.276 V in the loop now, and core_tc altered only the first 15 of the 30 R0 units, so its steps moved R2/R0 by half their stated size. The headroom bench now takes its levels from the top cell, and core_tc alters every R0 unit. The bank and isense stand-ins of core_tc were replaced by the bank cell and a copy of the sense string.
 
 **Device names cut by show.** ngspice's `show` cuts every column to 21 characters, so the saturation bench cannot take device names from its own table. The extractor pairs each cut name with exactly one instance of the netlist and stops when a name fits none or two.
