@@ -6,7 +6,7 @@ The start-up is a weak nfet_01v8 pull-down on vbp whose gate is held high while 
 
 The string is the same res_high_po as the core resistors. The core current goes as a bandgap voltage over res_high_po, so isense times the string resistance does not depend on the resistor corner, and the release point as a fraction of the operating isense is set by the detector's threshold alone. The threshold falls with temperature, so the release fraction is lower at 125 C, where the PNPs conduct at a lower voltage and the node difference takes over the loop's direction at a lower current.
 
-The string is kept short, so that isense stays below 1.0 V at 125 C and the core's isense cascode keeps its saturation. A short string needs a detector with a low threshold, hence the lvt device. Its long channel keeps it weak. During the first pull isense overshoots to several times its final value, and a strong detector then drops the gate so fast that the core collapses before the OTA has taken over (section 6).
+The string is kept short, so that isense stays near 1.0 V at 125 C and the core's isense cascode keeps its saturation. A short string needs a detector with a low threshold, hence the lvt device. Its long channel keeps it weak. During the first pull isense overshoots to several times its final value, and a strong detector then drops the gate so fast that the core collapses before the OTA has taken over (section 6).
 
 A 2 pF MIM capacitor sits between the pull-down gate and vdd. After the first pull has brought the core up, the gate voltage can only change at the detector's and the chain's currents over 2 pF, so the core dwells near the release point for several microseconds. During that dwell the OTA's first stage recovers from the kick that the fast fall of vbp gives it through the Miller capacitor, its second stage turns on and the OTA takes the loop over. The capacitor goes to vdd so that the gate follows a supply ramp and the pull-down is on from the start.
 
@@ -19,7 +19,7 @@ The cell `wicorr_startup` has the ports below.
 | vdd    | supply      | 1.62 V to 1.98 V                | Gate bias chain and timing capacitor        |
 | vss    | ground      | 0 V                             | Sources, bodies and string return           |
 | vbp    | output      | 0.3 V to vdd                    | Pull-down on the core's PMOS gate line      |
-| isense | input       | 0 uA to 2.95 uA, at most 1.0 V  | One cascoded core leg, sunk by the string   |
+| isense | input       | 0 uA to 2.95 uA, at most 1.01 V | One cascoded core leg, sunk by the string   |
 
 ## 3. Sizing
 
@@ -43,23 +43,23 @@ The figures at -40 C are listed below with vbp at 0.3 V. A corner pair that diff
 
 | Corner                      | Operating isense (uA) | isense voltage (V) | Pull-down at 0.3 V (uA) | OTA source (uA) | Hold fraction | Release fraction | Chain (nA) |
 |-----------------------------|-------|-------|-------|------|-------|-------|-----|
-| tt                          | 2.477 | 0.891 | 8.82  | 1.84 | 0.595 | 0.672 | 63  |
+| tt                          | 2.495 | 0.897 | 8.82  | 1.85 | 0.590 | 0.667 | 63  |
 | ss_cold                     | 2.218 | 0.878 | 6.40  | 1.62 | 0.603 | 0.672 | 34  |
-| ff_hot                      | 2.838 | 0.900 | 11.47 | 2.14 | 0.587 | 0.672 | 106 |
-| ss_hot, ss_rlow_cold, ss_rlow_hot | 2.928 | 0.868 | 6.40 | 2.14 | 0.609 | 0.679 | 34 |
-| ss_cold_198                 | 2.219 | 0.878 | 8.64  | 1.67 | 0.653 | 0.743 | 87  |
-| ff_hot_162, ff_cold_162     | 2.837 | 0.900 | 8.64  | 2.08 | 0.538 | 0.601 | 40  |
-| ff_rhigh_cold, ff_rhigh_hot | 2.150 | 0.911 | 11.47 | 1.62 | 0.581 | 0.665 | 106 |
-| sf_cold, sf_hot             | 2.471 | 0.888 | 7.93  | 1.81 | 0.530 | 0.589 | 31  |
-| fs_cold, fs_hot             | 2.478 | 0.891 | 7.04  | 1.82 | 0.607 | 0.682 | 44  |
+| ff_hot                      | 2.879 | 0.913 | 11.47 | 2.17 | 0.579 | 0.662 | 106 |
+| ss_hot, ss_rlow_cold, ss_rlow_hot | 2.925 | 0.867 | 6.40 | 2.14 | 0.610 | 0.680 | 34 |
+| ss_cold_198                 | 2.218 | 0.878 | 8.64  | 1.67 | 0.653 | 0.744 | 87  |
+| ff_hot_162, ff_cold_162     | 2.878 | 0.913 | 8.64  | 2.11 | 0.530 | 0.593 | 40  |
+| ff_rhigh_cold, ff_rhigh_hot | 2.183 | 0.924 | 11.47 | 1.65 | 0.572 | 0.655 | 106 |
+| sf_cold, sf_hot             | 2.489 | 0.895 | 7.93  | 1.82 | 0.527 | 0.584 | 31  |
+| fs_cold, fs_hot             | 2.497 | 0.898 | 7.04  | 1.83 | 0.603 | 0.677 | 44  |
 
-At -40 C the release fraction spans 0.589 (sf) to 0.743 (ss at 1.98 V), so every corner and crossing releases above 0.55 of its operating isense. The spread of 1.26:1 comes mostly from the chain current, which rises with the supply. At 125 C the release fraction spans 0.468 to 0.608.
+At -40 C the release fraction spans 0.584 (sf) to 0.744 (ss at 1.98 V), so every corner and crossing releases above 0.55 of its operating isense. The spread of 1.27:1 comes mostly from the chain current, which rises with the supply. At 125 C the release fraction spans 0.465 (sf) to 0.609 (ss at 1.98 V).
 
-The down sweep engages again at the release point in every run (engage_ua_low in the record), so the cell has no hysteresis. The weakest pull-down, 3.48 uA at ss and 125 C with vbp at 0.3 V, is 1.59 times the 2.19 uA that the OTA sources at full core current there. Below the release point the OTA is biased from a smaller core current and sources less.
+The down sweep engages again at the release point in every run (engage_ua_low in the record), so the cell has no hysteresis. The pull-down with vbp at 0.3 V exceeds the most that the OTA sources into vbp at every corner and both temperatures, by a factor of 1.59 at least. That least case is ss_hot at 125 C (also ss_rlow_cold and ss_rlow_hot at 125 C), where 3.48 uA meets the 2.19 uA of the OTA's three load units. Below the release point the OTA is biased from a smaller core current and sources less.
 
 ### 4.2 isense headroom
 
-`make saturation` (`doc/records/saturation.txt`) prints Vds less Vdsat of every MOS of the whole circuit at the 15 corners. The isense cascode (xcore.xcsns1) keeps at least 43 mV at every corner, the least at fs_hot, where isense sits at 0.97 V. Every device outside the named exemptions is saturated at every corner. The isense cascode keeps 59.8 mV at ff_hot_162, and every other device keeps 76.8 mV or more (the PMOS mirror legs at sf_cold).
+`make saturation` (`doc/records/saturation.txt`) prints Vds less Vdsat of every MOS of the whole circuit at the 15 corners. The isense cascode (xcore.xcsns1) keeps at least 39.0 mV at every corner, the least at fs_hot and 48.9 mV at ff_hot_162. The highest operating isense voltage in the release record is 1.008 V, at ff_rhigh and 125 C. Every device outside the named exemptions is saturated at every corner.
 
 ## 5. Whole-circuit start-up
 
@@ -67,30 +67,30 @@ The startup bench of the sign-off runs a 10 us supply ramp and a zero-state star
 
 ### 5.1 Settling at the corners
 
-The longest settling time of each corner over the four conditions is listed below. The sign-off corners come from `make peak` (`doc/records/startup_peak.txt`), and the crossing corners from `signoff run signoff/crossings.toml`.
+The longest settling time of each corner over the four conditions is listed below. The sign-off corners come from `make peak` (`doc/records/startup_peak.txt`), and the crossing corners from `signoff sim signoff/crossings.toml startup --corner C` at the six cold crossings.
 
 | Corner        | Longest settling (us) | Condition         |
 |---------------|-----------------------|-------------------|
-| tt            | 6.53                  | -40 C, 1.98 V     |
-| ss_cold       | 7.81                  | 125 C, 1.98 V     |
-| ff_hot        | 5.62                  | -40 C, 1.98 V     |
-| ss_hot        | 6.32                  | 125 C, 1.98 V     |
-| ss_cold_198   | 7.81                  | 125 C, 1.98 V     |
-| ff_cold_162   | 5.62                  | -40 C, 1.98 V     |
-| ss_rlow_cold  | 6.32                  | 125 C, 1.98 V     |
-| ff_rhigh_cold | 8.66                  | -40 C, 1.98 V     |
-| sf_cold       | 6.41                  | -40 C, 1.98 V     |
-| fs_cold       | 7.23                  | -40 C, 1.98 V     |
+| tt            | 8.44                  | -40 C, 1.98 V     |
+| ss_cold       | 10.17                 | 125 C, 1.62 V     |
+| ff_hot        | 7.46                  | -40 C, 1.98 V     |
+| ss_hot        | 7.89                  | 125 C, 1.62 V     |
+| ss_cold_198   | 10.17                 | 125 C, 1.62 V     |
+| ff_cold_162   | 7.46                  | -40 C, 1.98 V     |
+| ss_rlow_cold  | 7.89                  | 125 C, 1.62 V     |
+| ff_rhigh_cold | 10.84                 | -40 C, 1.98 V     |
+| sf_cold       | 8.27                  | -40 C, 1.98 V     |
+| fs_cold       | 9.01                  | -40 C, 1.98 V     |
 
-The longest settling is 8.66 us against the limit of 20 us.
+The longest settling is 10.84 us against the limit of 20 us, and it is the zero-state start in every row.
 
 ### 5.2 Peak output current
 
-In the zero-state case the pull-down drives vbp low before the OTA takes over, and each output overshoots for a few hundred nanoseconds. The startup post script prints the peak over the DC value as peak_ratio for each case and output. `make peak` gives 2.43 to 4.99 for the zero-state case at the four sign-off corners, the highest at 1.98 V, and 1.13 to 1.47 for the ramp case. Over the 30 mismatch seeds of section 5.4 the zero-state peak reaches 5.44.
+In the zero-state case the pull-down drives vbp low before the OTA takes over, and each output overshoots for a few hundred nanoseconds. The startup post script prints the peak over the DC value as peak_ratio for each case and output. `make peak` gives 1.95 to 4.41 for the zero-state case at the four sign-off corners, the highest at 1.98 V, and 1.01 to 1.51 for the ramp case. Over the 30 mismatch seeds of section 5.4 the zero-state peak reaches 4.67 (ss_cold, -40 C, 1.98 V).
 
 ### 5.3 OTA offset
 
-`make records` runs `startup_skew.sp`, a zero-state start with a source of 5.65 mV in series with the OTA's non-inverting input, with either sign, at ss_cold and at ss_cold_198, where the release fraction is highest (`doc/records/startup_skew_ss_cold.txt`). Both signs start and end at their DC value at both corners. With -5.65 mV the output falls to 7.79 uA, the operating isense falls with it by 22%, and the outputs stay within 5% after 10.9 us at ss_cold and 11.7 us at ss_cold_198.
+`make records` runs `startup_skew.sp`, a zero-state start with a source of 5.65 mV in series with the OTA's non-inverting input, with either sign, at ss_cold and at ss_cold_198, where the release fraction is highest (`doc/records/startup_skew_ss_cold.txt`). Both signs start and end at their DC value at both corners. With +5.65 mV the output settles at 9.75 uA and stays within 5% after 7.80 us at ss_cold and 8.09 us at ss_cold_198. With -5.65 mV the output falls to 7.98 uA, the operating isense falls with it, and the outputs stay within 5% after 13.38 us at ss_cold and 14.19 us at ss_cold_198.
 
 ### 5.4 Mismatch seeds
 
@@ -98,18 +98,18 @@ In the zero-state case the pull-down drives vbp low before the OTA takes over, a
 
 | Corner  | Temp (C) | Supply (V) | Settling over the seeds (us) |
 |---------|----------|------------|------------------------------|
-| tt      | -40      | 1.62       | 1.64 to 9.52                 |
-| tt      | -40      | 1.98       | 0.09 to 9.91                 |
-| ss_cold | -40      | 1.62       | 2.71 to 50 (see below)       |
-| ss_cold | -40      | 1.98       | 0.83 to 50 (see below)       |
-| ss_cold | 125      | 1.62       | 0.19 to 9.48                 |
-| ss_cold | 125      | 1.98       | 0.30 to 9.66                 |
-| ff_hot  | -40      | 1.62       | 0.85 to 8.27                 |
-| ff_hot  | -40      | 1.98       | 0.09 to 8.38                 |
-| ff_hot  | 125      | 1.62       | 0.27 to 6.50                 |
-| ff_hot  | 125      | 1.98       | 0.27 to 6.48                 |
+| tt      | -40      | 1.62       | 3.23 to 9.60                 |
+| tt      | -40      | 1.98       | 0.80 to 10.35                |
+| ss_cold | -40      | 1.62       | 4.85 to 12.07                |
+| ss_cold | -40      | 1.98       | 2.24 to 12.35                |
+| ss_cold | 125      | 1.62       | 2.33 to 11.37                |
+| ss_cold | 125      | 1.98       | 0.38 to 11.32                |
+| ff_hot  | -40      | 1.62       | 2.05 to 7.85                 |
+| ff_hot  | -40      | 1.98       | 0 to 8.91                    |
+| ff_hot  | 125      | 1.62       | 0 to 7.52                    |
+| ff_hot  | 125      | 1.98       | 0.42 to 7.35                 |
 
-At ss_cold and -40 C two of the 30 seeds (7 and 27) put the DC value of one to three outputs of the ramp copy at 7.89 uA to 7.99 uA, below the 8.0 uA floor of the output window. The extractor counts an output whose DC value lies outside the window as never settled and prints the whole span, 50 us. The other outputs of those runs settle in 5.7 us to 7.1 us, so this is the untrimmed current spread under OTA offset at the slow corner, not a failed start. The startup row has no mismatch samples, so it gates nothing.
+Every seed starts, and the longest settling is 12.35 us (ss_cold, -40 C, 1.98 V). A seed whose DC value of any output lay outside the 8.0 uA to 12.5 uA window would be printed as the whole span of 50 us, so no seed puts an output outside it. Before the OTA and core were resized for mismatch, seeds 7 and 27 put one to three outputs of the ramp copy at ss_cold and -40 C at 7.89 uA to 7.99 uA. With the current sigma now near 2.2% that case is gone. A settling time of 0 means that the output of the ramp copy was already within 5% at the end of the ramp. The startup row has no mismatch samples, so these runs gate nothing.
 
 ## 6. Design-failure notes
 
@@ -121,14 +121,12 @@ At ss_cold and -40 C two of the 30 seeds (7 and 27) put the DC value of one to t
 
 **Trapezoidal ringing in the output currents.** With the default trapezoidal integration, the zero-state output currents alternated by about 10% on successive steps at the DC point while every node voltage sat at its DC value. The start-up decks use Gear integration.
 
-**isense cascode out of saturation at 125 C.** A 424 kohm string and an nfet_01v8 detector held isense near 1.1 V at 125 C, and the core's isense cascode was 78 mV short of saturation at ff_hot_162 and 90 mV short at fs_hot (saturation bench). The string was shortened to 370 kohm and the detector changed to nfet_01v8_lvt, so isense stays at 0.99 V or less at 125 C.
+**isense cascode out of saturation at 125 C.** A 424 kohm string and an nfet_01v8 detector held isense near 1.1 V at 125 C, and the core's isense cascode was 78 mV short of saturation at ff_hot_162 and 90 mV short at fs_hot (saturation bench). The string was shortened to 370 kohm and the detector changed to nfet_01v8_lvt, so isense stays at 1.01 V or less at 125 C (section 4.1).
 
-**Short lvt detector collapsed the core.** With the short string, an nfet_01v8_lvt detector of l = 8 um let the core collapse after the first pull, because during the overshoot of isense it dropped the gate by 1 V in about 0.3 us. The chain then had to recharge the gate, and the zero-state start at ff_rhigh_cold, -40 C and 1.62 V settled in 16.4 us (startup bench). Widening it to w = 0.8 um made this worse, 33.6 us at the same condition. Lengthening the channel to 16 um halves its pull and brings the longest settling down to 8.66 us.
+**Short lvt detector collapsed the core.** With the short string, an nfet_01v8_lvt detector of l = 8 um let the core collapse after the first pull, because during the overshoot of isense it dropped the gate by 1 V in about 0.3 us. The chain then had to recharge the gate, and the zero-state start at ff_rhigh_cold, -40 C and 1.62 V settled in 16.4 us (startup bench). Widening it to w = 0.8 um made this worse, 33.6 us at the same condition. Lengthening the channel to 16 um halves its pull, and the longest settling over the corners and crossings is now 10.84 us (section 5.1).
 
 ## 7. Open items
 
 Re-engagement after a collapse of the core is set by the chain's 31 nA to 106 nA into 2 pF, so the gate takes tens of microseconds to rise again. A faster re-engagement needs either more chain current, which the quiescent budget does not allow, or a second charge path that turns off once the core runs. No committed bench times a re-engagement.
 
-The release fraction at ss and 1.98 V is 0.743 at -40 C. With the OTA offset skewed by -5.65 mV the operating isense falls by 22%, and the release then lies at about 0.95 of it. The skew bench still starts there, but the margin is thin, and the chain current's rise with the supply is its cause.
-
-The block figures of section 4 use the operating isense of the current core and OTA, and will move with their resizing.
+The release fraction at ss and 1.98 V is 0.744 at -40 C. With the OTA offset skewed by -5.65 mV the output and the operating isense fall by about 10% from the 8.87 uA of the dc bench, and the release then lies at about 0.83 of the operating isense. The skew bench still starts there, in 14.19 us, but the margin is thin, and the chain current's rise with the supply is its cause.
