@@ -131,27 +131,28 @@ The core's PMOS sources need the iref and icas nodes at or below about 1.0 V. Th
 
 ### 5.4 In the whole circuit
 
-Every bench of `signoff/wicorr.toml` simulates the extracted bank, because `signoff/include/benches.toml` gives the bank its layout. The runs below were made one bench at one corner with `signoff sim signoff/wicorr.toml BENCH --corner C -j 2`, the mismatch run with `--samples 30`.
+Every bench of `signoff/wicorr.toml` simulates the extracted bank, because `signoff/include/benches.toml` gives the bank its layout. The runs below were made on the merged circuit one bench at a time with `signoff sim signoff/wicorr.toml BENCH --corner C -j 4`, the mismatch run with `--samples 30`, and the start-up figure is from `make peak`.
 
 | Bench      | Corner  | Figure                                              | Row met |
 |------------|---------|-----------------------------------------------------|---------|
-| dc         | tt      | 9.996 uA                                            | yes     |
+| dc         | tt      | 10.061 uA                                           | yes     |
 | dc         | ss_cold | 8.873 uA                                            | yes     |
-| dc         | ff_hot  | 11.367 uA                                           | yes     |
-| dc         | ss_hot  | 11.727 uA                                           | yes     |
-| tc         | tt      | 54.04 ppm/C at 1.62 V, 54.05 ppm/C at 1.98 V        | yes     |
-| tc         | ss_cold | 53.45 ppm/C at 1.62 V, 53.44 ppm/C at 1.98 V        | yes     |
-| tc         | ff_hot  | 55.50 ppm/C at 1.62 V, 55.54 ppm/C at 1.98 V        | yes     |
-| tc         | ss_hot  | 56.08 ppm/C at 1.62 V, 56.11 ppm/C at 1.98 V        | yes     |
-| regulation | ss_cold | 0.062% at -40 C, 0.055% at 125 C                    | yes     |
-| regulation | ff_hot  | 0.065% at -40 C, 0.063% at 125 C                    | yes     |
-| regulation | ss_hot  | 0.053% at -40 C, 0.054% at 125 C                    | yes     |
-| mismatch   | tt      | sigma 0.281%, 0.292%, 0.365%, 0.345% (out1 to out4) | yes     |
-| loop       | tt      | 76.5 degrees                                        | yes     |
-| quiescent  | tt      | 33.8 uA                                             | yes     |
-| startup    | tt      | 8.36 us, the worst of -40 C and 125 C at 1.62 V and 1.98 V | yes |
+| dc         | ff_hot  | 11.515 uA                                           | yes     |
+| dc         | ss_hot  | 11.700 uA                                           | yes     |
+| tc         | tt      | 55.88 ppm/C at 1.62 V, 55.60 ppm/C at 1.98 V        | yes     |
+| tc         | ss_cold | 57.18 ppm/C at 1.62 V, 57.09 ppm/C at 1.98 V        | yes     |
+| tc         | ff_hot  | 53.60 ppm/C at 1.62 V, 52.68 ppm/C at 1.98 V        | yes     |
+| tc         | ss_hot  | 52.92 ppm/C at 1.62 V, 52.75 ppm/C at 1.98 V        | yes     |
+| regulation | tt      | 0.053% at -40 C, 0.050% at 125 C                    | yes     |
+| regulation | ss_cold | 0.052% at -40 C, 0.045% at 125 C                    | yes     |
+| regulation | ff_hot  | 0.053% at -40 C, 0.062% at 125 C                    | yes     |
+| regulation | ss_hot  | 0.042% at -40 C, 0.045% at 125 C                    | yes     |
+| mismatch   | tt      | sigma 0.366%, 0.302%, 0.333%, 0.275% (out1 to out4) | yes     |
+| loop       | tt      | 75.7 degrees                                        | yes     |
+| quiescent  | tt      | 34.0 uA                                             | yes     |
+| startup    | tt      | 8.44 us, the worst of -40 C and 125 C at 1.62 V and 1.98 V | yes |
 
-The tc figures are the worst of the four outputs and also meet the stretch row of 60 ppm/C. In the same 30 mismatch samples the mean of the four outputs has a sigma of 0.457 uA. The kit's threshold mismatch of 3.36 mV·um over 180 um² at 14.1 /V predicts 0.31% for each output, which agrees with the samples. The reference leg's own mismatch moves all four outputs together, so it adds to the untrimmed current spread and not to the output matching.
+The tc figures are the worst of the four outputs and also meet the stretch row of 60 ppm/C. In the same 30 mismatch samples the mean of the four outputs has a sigma of 0.216 uA. The kit's threshold mismatch of 3.36 mV·um over 180 um² at 14.1 /V predicts 0.31% for each output, which agrees with the samples. The reference leg's own mismatch moves all four outputs together, so it adds to the untrimmed current spread and not to the output matching.
 
 ## 6. Design-failure notes
 
@@ -173,4 +174,4 @@ With the generator's ring contacts over the full length of each side, the metal1
 
 ## 7. Open items
 
-The bank has been simulated alone with current sources and 300 MΩ in place of the core, and in the whole circuit through the runs of section 5.4. The loop, quiescent and start-up benches have been run on the extracted bank at tt only, and mismatch at 125 C has not been run. The drawn area is 2,814 um², about twice the gate area, because the cascode halves still leave about half of each column empty.
+The bank has been simulated alone with current sources and 300 MΩ in place of the core, and in the whole circuit through the runs of section 5.4, the records of `make records`, `make peak` and `make mismatch-records`, and the crossing corners. Mismatch at 125 C has not been run. The drawn area is 2,814 um², about twice the gate area, because the cascode halves still leave about half of each column empty.
