@@ -82,7 +82,7 @@ The longest settling time of each corner over the four conditions is listed belo
 | sf_cold       | 8.27                  | -40 C, 1.98 V     |
 | fs_cold       | 9.01                  | -40 C, 1.98 V     |
 
-The longest settling is 10.84 us against the limit of 20 us, and it is the zero-state start in every row.
+The longest settling is 10.84 us against the limit of 20 us. At the four sign-off corners the zero-state start is the slower case under every condition.
 
 ### 5.2 Peak output current
 
