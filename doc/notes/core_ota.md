@@ -12,7 +12,7 @@ All three resistors are strings of one res_high_po unit (w = 1.41 um, l = 1.98 u
 | R2b      | 380   | 279.2              | inb, 228 units above vss      |
 | R0       | 30    | 22.0               | none                          |
 
-R2b is 2.6% below R2a, so node A sits above node B while the PNPs are off. R2/R0 can only be stepped by five units of each string (1.3%), which keeps both taps at 3/5. The tc bench at tt and 1.62 V gave 55.9 ppm/C at 390/380, and the ratio was chosen from that bench with `UNITS_R2A` and `UNITS_R2B` set one step either way (section 6).
+R2b is 2.6% below R2a, so node A sits above node B while the PNPs are off. R2/R0 can only be stepped by five units of each string (1.3%), which keeps both taps at 3/5. The ratio was chosen with the tc bench and `UNITS_R2A` and `UNITS_R2B` set one step either way, and the core_tc block bench checks it on the merged circuit (section 6).
 
 ## 2. PMOS legs and cascode bias
 
@@ -51,7 +51,7 @@ An offset at the taps appears at the nodes divided by k, and a node offset moves
 
 ### 4.1 Method
 
-The contribution bench (`benches/mismatch/contrib.sp`, run as `signoff sim benches/mismatch/contrib.toml contrib --corner tt -j 3`) moves one device at a time by its own 1-sigma error from the kit's mismatch parameters and records the change of output 1. The errors are listed below.
+The contribution bench (`benches/mismatch/contrib.sp`, run as `signoff sim benches/mismatch/contrib.toml contrib --corner tt --schematic -j N`) moves one device at a time by its own 1-sigma error from the kit's mismatch parameters and records the change of output 1. The errors are listed below.
 
 | Device              | Error moved                | Sigma                                   |
 |---------------------|----------------------------|-----------------------------------------|
@@ -62,7 +62,7 @@ The contribution bench (`benches/mismatch/contrib.sp`, run as `signoff sim bench
 | res_high_po head    | resistance                 | 6.3% · um^0.5 / sqrt(w)                 |
 | pnp_05v5 cell       | saturation current (area)  | 0.25%, the kit's Is and beta errors taken together |
 
-Every unit of a string segment has the same effect, so one unit stands for its segment and its result is scaled by the square root of the segment's unit count. The shift is the change of output 1 at 27 C. The tilt is the change of the ratio of output 1 at 125 C to its value at -40 C, over 165 C, in ppm/C, which is what a mismatch adds to the box TC. The group figures are root sums of squares (`wicorr/contrib.py`). The method is linear. Its total current sigma at the final sizes, 2.23%, agrees with the 2.20% of the 200-sample record of section 5.1.
+Every unit of a string segment has the same effect, so one unit stands for its segment and its result is scaled by the square root of the segment's unit count. The shift is the change of output 1 at 27 C. The tilt is the change of the ratio of output 1 at 125 C to its value at -40 C, over 165 C, in ppm/C, which is what a mismatch adds to the box TC. The group figures are root sums of squares (`wicorr/contrib.py`). The bench moves devices by their instance names, so it runs on the schematic bank, whose DC solution is that of the extracted one. The method is linear. Its total current sigma at the final sizes, 2.23%, agrees with the 2.21% of the 200-sample record of section 5.1.
 
 ### 4.2 Results
 
@@ -79,12 +79,12 @@ The table below compares the first cut (the same bench at the first-cut sizes, `
 | OTA first-stage load           | 1.770                  | 0.979              | 16.1                    | 4.5                 |
 | OTA bias, tail and second stage| 0.016                  | 0.010              | 0.2                     | 0.3                 |
 | R2a and R2b, bodies            | 0.945                  | 0.366              | 25.4                    | 9.8                 |
-| R2a and R2b, heads             | 1.581                  | 0.684              | 50.0                    | 21.4                |
+| R2a and R2b, heads             | 1.581                  | 0.692              | 50.0                    | 21.4                |
 | R0                             | 0.327                  | 0.166              | 8.9                     | 4.6                 |
 | PNP cells                      | 0.070                  | 0.069              | 2.1                     | 2.1                 |
 | Bank                           | 0.491                  | 0.490              | 10.5                    | 10.5                |
 | Start-up and vcp resistor      | 0.000                  | 0.000              | 0.0                     | 0.0                 |
-| All groups                     | 4.384                  | 2.227              | 75.6                    | 33.7                |
+| All groups                     | 4.384                  | 2.229              | 75.6                    | 33.7                |
 
 In the first cut the resistor heads were the largest part of the TC spread (44% of its variance) and the b-leg mirror units the second (27%). A tap-ratio error of the strings is a fixed fraction of the node voltage, and the node voltage falls from 0.82 V at -40 C to 0.52 V at 125 C, so the error moves the PTAT current by a different amount at each end. The b leg outweighs the a leg because its error changes both the core's balance and the ratio of iref to the b-leg current. The OTA pair and load set most of the current spread and little of the TC spread, because a fixed offset shifts the current by nearly the same fraction at every temperature.
 
@@ -94,43 +94,43 @@ The changes were made in the order of their share. The R2 and R0 units were made
 
 ### 5.1 Mismatch over 200 samples
 
-The statistics below are from `make mismatch-records` over 200 fixed-seed samples at tt and 1.8 V (`doc/records/mismatch_tc_200_tt.txt` and `doc/records/mismatch_current_200_tt.txt`). The TC of a sample is that of the worst of its four outputs. Percentiles interpolate linearly between ordered samples (`wicorr/samples.py`).
+The statistics below are from `make mismatch-records` over 200 fixed-seed samples at tt and 1.8 V, on the merged circuit with the extracted bank (`doc/records/mismatch_tc_200_tt.txt` and `doc/records/mismatch_current_200_tt.txt`). The TC of a sample is that of the worst of its four outputs. Percentiles interpolate linearly between ordered samples (`wicorr/samples.py`).
 
 | Figure                           | Goal          | Result           | Unit  |
 |----------------------------------|---------------|------------------|-------|
-| TC, median                       | at most 80    | 70.2             | ppm/C |
-| TC, 90th percentile              | at most 120   | 88.4             | ppm/C |
-| TC, worst sample                 |               | 116.0            | ppm/C |
-| TC, mean                         |               | 72.5             | ppm/C |
+| TC, median                       | at most 80    | 70.0             | ppm/C |
+| TC, 90th percentile              | at most 120   | 88.2             | ppm/C |
+| TC, worst sample                 |               | 110.3            | ppm/C |
+| TC, mean                         |               | 72.2             | ppm/C |
 | Samples within 120 ppm/C         |               | 100              | %     |
-| Untrimmed current, mean          |               | 10.083           | uA    |
-| Untrimmed current, span          |               | 9.529 to 10.655  | uA    |
-| Untrimmed current, sigma/mean    | at most 2.5   | 2.20             | %     |
+| Untrimmed current, mean          |               | 10.079           | uA    |
+| Untrimmed current, span          |               | 9.502 to 10.629  | uA    |
+| Untrimmed current, sigma/mean    | at most 2.5   | 2.21             | %     |
 
 Both goals are met. At the first-cut sizes the tc bench on 30 samples gave a median of 98.0 ppm/C, a 90th percentile of 150.8 ppm/C and 10 samples above 120 ppm/C (commit d1e97f1, `signoff sim signoff/wicorr.toml tc --corner tt --samples 30 -j 3`), and the README gives the first cut's current spread as 4.5%.
 
-The goals are kept as rows of `signoff/wicorr.toml` over the 30 samples that CI runs. `iout_spread` holds the sigma over mean of the untrimmed current (the mismatch bench's mean of the four outputs) at 0.025. `tc_yield` holds the share of samples whose four outputs are all within 120 ppm/C at 0.9 or more, which is the 90th-percentile goal stated as a yield. It was chosen over a row that every sample must meet, because the goal allows one sample in ten above 120 ppm/C, and the worst sample (116.0 ppm/C, sample 13 of the 30 as well as of the 200) leaves little room for the extracted bank. `tc_mean` holds the mean of the worst-output TC at 80 ppm/C. The spread is skewed towards high TC, so its mean lies above its median (72.5 against 70.2 ppm/C over 200 samples), and the row is a conservative stand-in for the median goal, for which signoff has no statistic. Over the 30 samples, `signoff sim signoff/wicorr.toml tcyield --corner tt -j 3` gives a yield of 1 and a mean of 72.3 ppm/C, and the mismatch bench gives a sigma over mean of 0.0208.
+The goals are kept as rows of `signoff/wicorr.toml` over the 30 samples that CI runs. `iout_spread` holds the sigma over mean of the untrimmed current (the mismatch bench's mean of the four outputs) at 0.025. `tc_yield` holds the share of samples whose four outputs are all within 120 ppm/C at 0.9 or more, which is the 90th-percentile goal stated as a yield. It was chosen over a row that every sample must meet, because the goal allows one sample in ten above 120 ppm/C, and the worst sample (110.3 ppm/C over the 200) leaves little room. `tc_mean` holds the mean of the worst-output TC at 80 ppm/C. The spread is skewed towards high TC, so its mean lies above its median (72.2 against 70.0 ppm/C over 200 samples), and the row is a conservative stand-in for the median goal, for which signoff has no statistic. Over the 30 samples, `signoff sim signoff/wicorr.toml tcyield --corner tt -j 4` gives a yield of 1, a mean of 71.2 ppm/C and a worst sample of 104.9 ppm/C, and the mismatch bench gives a sigma over mean of 0.0215.
 
 ### 5.2 Specification rows
 
-Every row of `signoff/wicorr.toml` was run on the final sizes with `signoff sim signoff/wicorr.toml BENCH --corner C -j 3`, one bench at one corner at a time. The worst value over the outputs and the `at` points is given below.
+Every row of `signoff/wicorr.toml` was run on the merged circuit, with the extracted bank, by `signoff sim signoff/wicorr.toml BENCH --corner C -j 4`, one bench at a time. The start-up row is taken from `make peak`. The worst value over the outputs and the `at` points is given below.
 
 | Row              | Limit         | tt     | ss_cold | ff_hot | ss_hot | Unit  |
 |------------------|---------------|--------|---------|--------|--------|-------|
 | iout_typical     | 9.8 to 10.2   | 10.061 |         |        |        | uA    |
-| iout_corners     | 8.0 to 12.5   | 10.061 | 8.873   | 11.516 | 11.700 | uA    |
+| iout_corners     | 8.0 to 12.5   | 10.061 | 8.873   | 11.515 | 11.700 | uA    |
 | tc               | at most 120   | 55.9   | 57.2    | 53.6   | 52.9   | ppm/C |
 | tc_stretch       | at most 60    | 55.9   | 57.2    | 53.6   | 52.9   | ppm/C |
-| regulation       | at most 1     | 0.053  | 0.051   | 0.062  | 0.045  | %     |
-| mismatch (sigma) | at most 1     | 0.388  |         |        |        | %     |
-| iout_spread      | at most 0.025 | 0.0208 |         |        |        | ratio |
+| regulation       | at most 1     | 0.053  | 0.052   | 0.062  | 0.045  | %     |
+| mismatch (sigma) | at most 1     | 0.366  |         |        |        | %     |
+| iout_spread      | at most 0.025 | 0.0215 |         |        |        | ratio |
 | tc_yield         | at least 0.9  | 1      |         |        |        | ratio |
-| tc_mean          | at most 80    | 72.3   |         |        |        | ppm/C |
-| startup          | at most 20    | 10.77  | 10.61   | 10.51  | 7.50   | us    |
-| phase_margin     | at least 50   | 75.7   | 71.6    | 77.8   | 76.3   | deg   |
+| tc_mean          | at most 80    | 71.2   |         |        |        | ppm/C |
+| startup          | at most 20    | 8.44   | 10.17   | 7.46   | 7.89   | us    |
+| phase_margin     | at least 50   | 75.7   | 71.6    | 77.8   | 76.4   | deg   |
 | iq               | at most 60    | 34.0   |         |        |        | uA    |
 
-The mismatch, iout_spread, tc_yield and tc_mean rows are 30 samples at tt. The start-up row is the worst of the ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V, and the worst case is the zero-state start at -40 C and 1.98 V at every corner except ss_hot. On the 30 mismatch samples at tt and -40 C the start-up bench gives at most 12.9 us at 1.62 V and 13.3 us at 1.98 V (`signoff sim signoff/wicorr.toml startup --corner tt --samples 30 --at temp=-40 --at vdd=V -j 3`).
+The mismatch, iout_spread, tc_yield and tc_mean rows are 30 samples at tt. The start-up row is the worst of the ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V, and the worst case is always the zero-state start, at -40 C and 1.98 V at tt and ff_hot and at 125 C and 1.62 V at ss_cold and ss_hot. On the 30 mismatch samples at tt and -40 C the start-up bench gives at most 9.60 us at 1.62 V and 10.35 us at 1.98 V (`make records`, `doc/records/startup_seeds_cold.txt`).
 
 ### 5.3 Headroom
 
@@ -138,16 +138,18 @@ The saturation margins below are Vsd minus Vdsat (Vds minus Vdsat for the nfets)
 
 | Figure                            | tt    | ss_cold | ff_hot | ss_hot | Unit |
 |-----------------------------------|-------|---------|--------|--------|------|
-| Core mirror units (twelve)        | 0.262 | 0.065   | 0.470  | 0.151  | V    |
+| Core mirror units (twelve)        | 0.262 | 0.065   | 0.482  | 0.159  | V    |
 | Core cascodes, isense excluded    | 0.366 | 0.419   | 0.267  | 0.160  | V    |
-| isense cascode                    | 0.153 | 0.287   | -0.036 | -0.022 | V    |
+| isense cascode                    | 0.292 | 0.418   | 0.110  | 0.117  | V    |
 | OTA tail                          | 0.529 | 0.190   | 0.932  | 0.487  | V    |
 | OTA input pair                    | 0.390 | 0.554   | 0.150  | 0.206  | V    |
 | OTA second stage                  | 0.432 | 0.200   | 0.689  | 0.298  | V    |
 | vbp                               | 0.535 | 0.276   | 0.830  | 0.441  | V    |
 | vcp                               | 0.143 | 0.138   | 0.151  | 0.149  | V    |
 
-The mirror margin at ss_cold fell from 0.112 V in the first cut to 0.065 V, which is the price of the lower gm/Id. The isense cascode is short of saturation at 125 C as in the first cut (section 8).
+The mirror margin at ss_cold fell from 0.112 V in the first cut to 0.065 V, which is the price of the lower gm/Id. With the repaired start-up the isense cascode keeps 0.110 V or more at the four corners.
+
+The OTA headroom block bench (`make records`, `doc/records/ota_headroom_ss_cold.txt`) takes the loop's levels at ss_cold (tap 0.492 V, vbp 0.276 V, iota 2.218 uA) into a separate copy of the OTA. Its margins agree with the loop: 0.190 V for the tail, 0.554 V for the pair, 0.590 V for the first-stage load and 0.200 V for the second stage, with a systematic input offset of -0.010 mV.
 
 ### 5.4 Area
 
@@ -167,36 +169,51 @@ The gate area grows by 624 um² and the resistor body area by 1,811 um². The re
 
 ## 6. R2/R0
 
-The tc bench at tt and 1.62 V was run on the final netlist and on two copies typed out with `UNITS_R2A` and `UNITS_R2B` one step either way. The table below gives the results.
+`make records` runs the block bench `core_tc.sp` at tt and 1.8 V (`doc/records/core_tc_tt.txt`). It holds the core and OTA with the bank cell and a copy of the sense string as loads, and scales the body resistance of all 30 R0 units so that R2/R0 moves by the factor given. A factor of 0.987 or 1.013 is one step of the strings. The box TC of iref over -40 C to 125 C is listed below.
 
-| R2a / R2b units | Box TC (ppm/C) | iout at tt (uA) |
-|-----------------|----------------|-----------------|
-| 385 / 375       | 66.6           | 10.130          |
-| 390 / 380       | 55.9           | 10.061          |
-| 395 / 385       | 58.6           | 9.994           |
+| R2/R0 against drawn | Box TC (ppm/C) | Mean iref (uA) |
+|---------------------|----------------|----------------|
+| 0.987               | 67.65          | 9.960          |
+| 0.99                | 64.81          | 9.976          |
+| 1.00 (drawn)        | 55.79          | 10.030         |
+| 1.01                | 57.00          | 10.084         |
+| 1.013               | 59.45          | 10.100         |
 
-The drawn ratio gives the lowest TC of the three. The corners move the box TC by less than 3 ppm/C (section 5.2).
+At tt the drawn ratio gives the lowest TC within one step either way, and the minimum lies between the drawn ratio and 1% above it. The same sweep was run at the other 14 corners with `signoff sim benches/blocks/blocks.toml core_tc --corner C` (not kept as a record). Its results at the drawn ratio and one step either way are listed below for the corners that differ.
+
+| Corner                       | 0.987 (ppm/C) | Drawn (ppm/C) | 1.013 (ppm/C) |
+|------------------------------|---------------|---------------|---------------|
+| ss_cold, ss_cold_198         | 69.10 to 69.19 | 57.21 to 57.31 | 58.18 to 58.36 |
+| ff_hot, ff_hot_162, ff_cold_162 | 64.48 to 65.42 | 52.83 to 53.75 | 61.01 to 61.45 |
+| ss_hot, ss_rlow_cold, ss_rlow_hot | 64.69     | 53.04         | 60.89         |
+| ff_rhigh_cold, ff_rhigh_hot  | 68.99         | 57.10         | 58.55         |
+| sf_cold, sf_hot              | 66.54         | 54.83         | 60.40         |
+| fs_cold, fs_hot              | 72.20         | 60.41         | 58.33         |
+
+At fs one step up would lower the TC by 2.1 ppm/C, but it raises the worst corner from 60.41 ppm/C (fs) to 61.45 ppm/C (ff_hot), so the drawn ratio also gives the lowest worst-corner TC of the three. The worst corner of iref lies at the 60 ppm/C of the stretch row.
 
 ## 7. Loop and start-up
 
-loop.sp breaks the loop between the OTA output and vbp with a zero-volt source and a zero-ampere current source (Tian's method), so the operating point is that of the closed loop. The figures below are from the loop bench at each corner.
+loop.sp breaks the loop between the OTA output and vbp with a zero-volt source and a zero-ampere current source (Tian's method), so the operating point is that of the closed loop. The figures below are from the loop bench at each corner on the merged circuit (`signoff sim signoff/wicorr.toml loop --corner C`).
 
 | Corner  | Phase margin (degrees) | Unity-gain frequency (kHz) | DC loop gain (dB) |
 |---------|------------------------|----------------------------|-------------------|
 | tt      | 75.7                   | 657                        | 88.0              |
 | ss_cold | 71.6                   | 701                        | 86.5              |
 | ff_hot  | 77.8                   | 574                        | 81.9              |
-| ss_hot  | 76.3                   | 552                        | 83.1              |
+| ss_hot  | 76.4                   | 552                        | 83.1              |
 
 The larger pair adds capacitance at the taps, whose source resistance is near 70 kohm, and a long first-stage load puts its mirror pole below the unity-gain frequency. The load and second stage were therefore kept short enough for their pole to stay well above it, the Miller capacitor was doubled to 0.81 pF, and the nulling resistor was raised to 114 kohm. Each step of the nulling resistor from 19 kohm up to 114 kohm raised the margin at every corner.
 
-The zero-state start is set mostly by the gate load on vbp, which the start-up's weak pull-down must discharge. Between 0.6 pF and 1.2 pF the Miller capacitor moved it little. The startup bench at tt, -40 C and 1.98 V gives 10.8 us with the 5/4 unit, and 7.3 us with `MIRROR_W, MIRROR_L` set back to the first cut's 5, 2.
+The zero-state start is set mostly by the gate load on vbp, which the start-up's weak pull-down must discharge. Between 0.6 pF and 1.2 pF the Miller capacitor moved it little. On the merged circuit the zero-state start at tt, -40 C and 1.98 V settles in 8.44 us (`make peak`). Before the start-up repair the same case took 10.8 us with the 5/4 unit and 7.3 us with `MIRROR_W, MIRROR_L` set back to the first cut's 5, 2.
 
 ## 8. Design-failure notes
 
 **Resistor heads were the largest TC term.** The first cut was expected to lose its TC under mismatch in the mirror units, but the contribution bench put 44% of the tilt variance on the contact heads of the R2 strings and 11% on their bodies, against 36% on all mirror units. The heads of the 0.69 um unit carry 7.6% of mismatch each and make up 28% of its resistance. The units were made 1.41 um wide (section 4.2).
 
 **Stale string units in the contribution bench.** The bench names one unit of each string segment and scales it by the segment's unit count. After the strings were lengthened, the names still existed but the counts were those of the old strings, and the resistor figures came out a factor of 1.4 low with no error. The names and counts now carry a comment that ties them to `gen_core.py`, and they must be changed with the strings.
+
+**Contribution bench stopped by the merged cells.** After the merge the contribution bench stopped at its first device, because it still named the start-up's detector as an nfet_01v8 and the bank's cascodes as whole 24 um units, and the extracted bank has none of the schematic's instance names. The detector is now moved as an nfet_01v8_lvt (5.456 mV·um, the kit's value for its bin), every cascode half is named, and the bench runs with `--schematic`.
 
 **Loop lost its margin with a long OTA load.** A first-stage load of w = 20, l = 16 with a 384 um² pair and the first cut's 0.4 pF left the loop with no phase margin at ss_cold, because the load's mirror pole and the tap pole fell below the unity-gain frequency. The load and second stage became w = 6, l = 12 and the compensation 0.81 pF with 114 kohm.
 
@@ -222,10 +239,8 @@ The zero-state start is set mostly by the gate load on vbp, which the start-up's
 
 ## 9. Open items
 
-The isense cascode is 36 mV short of saturation at ff_hot and 22 mV at ss_hot (section 5.3), as in the first cut. The sense string holds isense near 1.1 V at 125 C, so the fix is a shorter string on the start-up side.
+The OTA input pair keeps only 9.8 mV of saturation margin at fs_hot, and the core mirror units 24.9 mV at sf_cold (`make saturation`, `doc/records/saturation.txt`). Both are saturated, but at fs, 1.62 V and 125 C the loop gain falls to 58.6 dB and the TC of the crossing fs_cold at 1.62 V rises to 60.3 ppm/C (Sign-off benches, section 4), just above the stretch row.
 
-A 3-bit TC trim would remove most of the remaining spread, of which the resistor heads and the b-leg mirror units are the largest parts. The bank's own share (10.5 ppm/C of tilt) is taken from its schematic, and the extracted bank will replace it.
+A 3-bit TC trim would remove most of the remaining spread, of which the resistor heads and the b-leg mirror units are the largest parts. The bank's own share (10.5 ppm/C of tilt) is taken from the contribution bench on the schematic bank. The extraction adds only capacitance, so the DC share is the same, but the 200-sample records are the figures that include the extracted bank.
 
-The records of `make records` (the OTA headroom block bench, the start-up on 30 seeds at -40 C and the start-up with a skewed OTA offset) were made on the first-cut core and OTA and were not remade here. The OTA headroom block bench holds the first cut's tap of 0.41 V at ss_cold, while the taps at k = 0.6 sit a fifth higher, so the closed-loop headroom bench of section 5.3 stands in for it.
-
-The contributions, the 200-sample record and the headroom were run at tt or at the four sign-off corners only. The crossings beyond the four corners were not run on the final sizes.
+The contributions and the 200-sample records were run at tt only, and the headroom bench at the four sign-off corners. The crossings were run one bench at a time (Sign-off benches, section 4).
