@@ -100,9 +100,9 @@ covers it. Where a covering run has not been made yet, the entry says so and the
      - serious
      - The pull-down must sink more than the OTA can source, up to its release point, at every
        corner.
-     - Block bench ``startup_release.sp`` (pull-down 1.6 times the OTA's largest source current
-       at ss_hot, more elsewhere). Zero-state starts at ss_cold with the OTA offset skewed by
-       4 sigma each way (``doc/records/startup_skew_ss_cold.txt``).
+     - Block bench ``startup_release.sp`` (pull-down 1.59 times the OTA's largest source current
+       at ss_hot and 125 C, more elsewhere, ``doc/records/startup_release.txt``). Zero-state starts
+       at ss_cold with 5.65 mV of OTA offset each way (``doc/records/startup_skew_ss_cold.txt``).
    * - S2
      - A deck that ends at 30 us lets an unsettled output print 20 us and pass. A stuck state
        found by the DC solver matches its own transient.
@@ -128,15 +128,16 @@ covers it. Where a covering run has not been made yet, the entry says so and the
      - serious
      - Sense string shortened to 370 kohm and the detector made a long nfet_01v8_lvt, so the
        release stays at 0.55 of the operating isense or more at -40 C.
-     - ``make saturation`` (every MOS at every corner and crossing, ``doc/records/saturation.txt``).
-       Release table of ``make records`` (``doc/records/startup_release.txt``).
+     - ``make saturation``: the isense cascode keeps 39 mV or more at every corner and crossing
+       (``doc/records/saturation.txt``). Release table of ``make records``: 0.584 to 0.744 of the
+       operating isense at -40 C (``doc/records/startup_release.txt``).
    * - C3
      - Start-up under mismatch was run at tt only, where the release fraction is neither highest
        nor lowest.
      - serious
      - None needed in the circuit. The start-up is run on 30 seeds at ss_cold and ff_hot.
-     - ``make records`` (``doc/records/startup_seeds_ss_cold.txt`` and
-       ``doc/records/startup_seeds_ff_hot.txt``, -40 C and 125 C, both supplies).
+     - ``make records``: every seed settles, at most 12.35 us, at -40 C and 125 C and both supplies
+       (``doc/records/startup_seeds_ss_cold.txt``, ``doc/records/startup_seeds_ff_hot.txt``).
    * - C4
      - Block notes quoted scratch runs, and the block benches named the kit by its install path,
        so neither could be reproduced on another machine.
@@ -151,4 +152,4 @@ covers it. Where a covering run has not been made yet, the entry says so and the
      - ``signoff/crossings.toml`` holds the main rows at 11 crossing corners. The start-up post
        script prints the peak output current over its final value.
      - ``signoff run signoff/crossings.toml``. ``make peak`` (``doc/records/startup_peak.txt``).
-       Peak tests in ``tests/test_post.py``.
+       Peak tests in ``tests/test_measure.py`` and ``tests/test_post.py``.
