@@ -41,6 +41,7 @@ LAYOUT_PNG := doc/wicorr_bank_layout.png
 .PHONY: layout layout-png
 
 layout:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p $(LAYOUT_DIR)
 	rm -f $(LAYOUT_DIR)/wicorr_bank.mag $(LAYOUT_DIR)/wicorr_bank.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/wicorr_bank.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1

@@ -13,7 +13,7 @@ apt-get install -y -qq make patch > /dev/null
 for tool in signoff ngspice python3 magic klayout; do
 	command -v "$tool" > /dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
-[ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "missing PDK: sky130A under PDK_ROOT" >&2; exit 1; }
+[ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "missing PDK: set PDK_ROOT to the folder that holds sky130A" >&2; exit 1; }
 
 # ---- Python packages -------------------------------------------------------
 python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt

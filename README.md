@@ -1,6 +1,6 @@
 # Wicorr
 
-Wicorr is a bandgap-derived bias-current IP for sensor-interface and body-control chips on SKY130. It sinks four 10 uA currents from 1.8 V devices over a 1.62 V to 1.98 V supply and -40 C to 125 C, and its temperature coefficient holds at the low supply edge. The core is a current-mode (Banba) bandgap. Each branch carries Vbe over R2 plus ΔVbe over R0, and a PMOS-input two-stage OTA holds the two branch nodes equal through taps at half the height of the R2 strings, so its inputs stay inside the common-mode range of a pfet_01v8_lvt pair when slow and cold. A copy of the branch current feeds a wide-swing cascoded NMOS bank with four outputs. A weak pull-down starts the core and lets go once it conducts.
+Wicorr is a bandgap-derived bias-current IP for sensor-interface and body-control chips on SKY130. It sinks four 10 uA currents from 1.8 V devices over a 1.62 V to 1.98 V supply and -40 C to 125 C, and its temperature coefficient holds at the low supply edge. The core is a current-mode (Banba) bandgap. Each branch carries Vbe over R2 plus ΔVbe over R0, and a PMOS-input two-stage OTA holds the two branch nodes equal through taps at three fifths of the height of the R2 strings, so its inputs stay inside the common-mode range of a pfet_01v8_lvt pair when slow and cold. A copy of the branch current feeds a wide-swing cascoded NMOS bank with four outputs. A weak pull-down starts the core and lets go once it conducts.
 
 ## 1. Block diagram
 
@@ -37,26 +37,60 @@ The IP has one supply and four sink outputs.
 
 ## 3. Results
 
-Every figure below is from the schematic (transistors with junction areas and wire-load estimates), untrimmed, from the whole `signoff run signoff/wicorr.toml` that `make check` makes (its table is `build/signoff/wicorr/spec/table.md`), run in a fresh clone of the committed project on 2026-12-25. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 125 C, low) and ss_hot (ss, 1.62 V, 125 C, low). The worst value over the four outputs is given.
+Every figure in the tables below comes from the whole sign-off run that `make check` makes (`signoff run` on each configuration in `signoff/`), run in a fresh clone of the committed project on 2026-12-25. A figure in the text names the make target that made it. The core, OTA and start-up are simulated as schematics, with junction areas and wire-load estimates, and the output bank as its extracted layout (capacitance only), so the source of every figure is the schematic with the extracted bank. Nothing is trimmed. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 125 C, low) and ss_hot (ss, 1.62 V, 125 C, low). The worst value over the four outputs is given.
 
-| Row              | Limit          | tt     | ss_cold | ff_hot | ss_hot | Unit  | Source    |
-|------------------|----------------|--------|---------|--------|--------|-------|-----------|
-| iout_typical     | 9.8 to 10.2    | 9.996  |         |        |        | uA    | schematic |
-| iout_corners     | 8.0 to 12.5    | 9.996  | 8.873   | 11.367 | 11.727 | uA    | schematic |
-| tc (1.62, 1.98 V)| at most 120    | 54.1   | 53.4    | 55.5   | 56.1   | ppm/C | schematic |
-| tc_stretch       | at most 60     | 54.1   | 53.4    | 55.5   | 56.1   | ppm/C | schematic |
-| regulation       | at most 1      | 0.064  | 0.062   | 0.065  | 0.054  | %     | schematic |
-| mismatch (sigma) | at most 1      | 0.357  |         |        |        | %     | schematic |
-| startup          | at most 20     | 8.36   | 8.58    | 7.77   | 5.66   | us    | schematic |
-| phase_margin     | at least 50    | 76.5   | 69.1    | 84.5   | 82.8   | deg   | schematic |
-| iq               | at most 60     | 33.8   |         |        |        | uA    | schematic |
-| model_agreement  | at most 1      |        |         |        |        | %     | not built |
+### 3.1 Specification rows
 
-The mismatch row is 30 fixed-seed samples at tt, and the worst of the four outputs is given (0.264% to 0.357%). In the same samples the mean of the four outputs, which is the untrimmed current, spans 9.08 uA to 10.63 uA with a sigma of 0.448 uA (4.5%). The start-up row is the worst of the supply-ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V. The bank is not drawn yet, so no figure is from an extracted layout, and the model is not built. Both stand in `signoff/pending`, which lists every row and part that is not met or not built.
+The rows of the specification are listed below (`signoff/wicorr.toml`, table `build/signoff/wicorr/spec/table.md`).
+
+| Row              | Limit          | tt     | ss_cold | ff_hot | ss_hot | Unit  | Source         |
+|------------------|----------------|--------|---------|--------|--------|-------|----------------|
+| iout_typical     | 9.8 to 10.2    | 10.061 |         |        |        | uA    | extracted bank |
+| iout_corners     | 8.0 to 12.5    | 10.061 | 8.873   | 11.516 | 11.700 | uA    | extracted bank |
+| tc (1.62, 1.98 V)| at most 120    | 55.9   | 57.2    | 53.6   | 52.9   | ppm/C | extracted bank |
+| tc_stretch       | at most 60     | 55.9   | 57.2    | 53.6   | 52.9   | ppm/C | extracted bank |
+| regulation       | at most 1      | 0.053  | 0.052   | 0.062  | 0.045  | %     | extracted bank |
+| mismatch (sigma) | at most 1      | 0.366  |         |        |        | %     | extracted bank |
+| startup          | at most 20     | 8.44   | 10.17   | 7.46   | 7.89   | us    | extracted bank |
+| phase_margin     | at least 50    | 75.7   | 71.6    | 77.8   | 76.4   | deg   | extracted bank |
+| iq               | at most 60     | 34.0   |         |        |        | uA    | extracted bank |
+| model_agreement  | at most 1      |        |         |        |        | %     | not built      |
+
+The start-up row is the worst of the supply-ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V. The zero-state start drives the outputs to 1.95 to 4.41 times their final value for a few hundred ns, and the ramp start to at most 1.51 times (`make peak`, `doc/records/startup_peak.txt`). The model is not built, so model_agreement stands in `signoff/pending`.
+
+### 3.2 Mismatch
+
+The project's own rows over 30 fixed-seed samples at tt are listed below (`signoff/wicorr.toml`).
+
+| Row         | Figure                                                   | Limit         | Result  |
+|-------------|----------------------------------------------------------|---------------|---------|
+| iout_spread | Sigma over mean of the untrimmed current                 | at most 0.025 | 0.0215  |
+| tc_yield    | Share of samples whose four outputs hold 120 ppm/C       | at least 0.9  | 1       |
+| tc_mean     | Mean of the worst output's TC                            | at most 80    | 71.2    |
+
+Over 200 fixed-seed samples at tt on the extracted bank (`make mismatch-records`), the worst output's TC has a median of 70.0 ppm/C, a 90th percentile of 88.2 ppm/C and a worst sample of 110.3 ppm/C, and every sample is within 120 ppm/C. The untrimmed current, the mean of the four outputs, has a mean of 10.079 uA, spans 9.502 uA to 10.629 uA and has a sigma of 2.21%. The contribution of each device group to both spreads is in `doc/records/mismatch_contributions_tt.txt`, and the block note `doc/notes/core_ota.md` explains the sizing that follows from it.
+
+### 3.3 Crossings
+
+The main rows are also judged at eleven crossings of process, supply, temperature and resistor corner (`signoff/crossings.toml`, corners in `signoff/include/crossing_corners.toml`). The worst figure over the crossings is given below.
+
+| Row          | Limit        | Worst           | Crossing                             | Unit  |
+|--------------|--------------|-----------------|--------------------------------------|-------|
+| iout_corners | 8.0 to 12.5  | 8.720 and 11.705 | ff_rhigh_hot and ss_rlow_cold       | uA    |
+| tc           | at most 120  | 60.3            | fs_cold, 1.62 V                      | ppm/C |
+| regulation   | at most 1    | 0.141           | fs_cold, 125 C                       | %     |
+| startup      | at most 20   | 10.84           | ff_rhigh_cold, -40 C, 1.98 V         | us    |
+| phase_margin | at least 50  | 61.5            | ss_rlow_cold                         | deg   |
+
+Every MOS outside the dummies and the start-up switches is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`). The least margins are 9.8 mV on the OTA input pair at fs, 1.62 V and 125 C, and 24.9 mV on the core mirror units at sf, 1.62 V and -40 C.
+
+### 3.4 Output bank
+
+The bank is drawn by `layout/wicorr_bank.tcl` in Magic from the kit's generators and signed off on its own (`signoff/bank.toml`): DRC clean in Magic's full rules and the kit's KLayout deck, LVS matched, and its row `compliance` (each output's change over 0.45 V to 1.5 V, at most 0.5%) met at 0.048% or less. Its area is 2,814 um² (85.2 um by 33.0 um), of which 1,430 um² is gate. The layout is shown in `doc/wicorr_bank_layout.png`.
 
 ## 4. Use
 
-The project needs these tools, all on the `chip` machine image: `signoff` (the project's sign-off command), ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 and GNU make. `signoff run` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools, all on the `chip` machine image: `signoff` (the project's sign-off command), ngspice, Magic, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 and GNU make. `signoff run` judges every row of a configuration at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The main job, the benches at the typical corner with a table of results:
 
@@ -64,13 +98,13 @@ The main job, the benches at the typical corner with a table of results:
 bash scripts/setup.sh && make typical
 ```
 
-The tests, which build everything, run the extractor tests, run `signoff run signoff/wicorr.toml` whole and print `signoff/pending`:
+The tests, which build everything (the bank layout included), run the extractor tests, run `signoff run` whole on `signoff/wicorr.toml`, `signoff/bank.toml` and `signoff/crossings.toml`, and print `signoff/pending`:
 
 ```
 bash scripts/setup.sh && make check
 ```
 
-`make records` makes the runs that CI does not (the OTA headroom bench at ss_cold, the start-up deck on 30 mismatch seeds at -40 C, and the `.dc temp` check against single-temperature operating points) and writes them to `doc/records`.
+The runs that CI does not make are make targets that write their results to `doc/records`, each headed by its command. `make records` runs the block benches (OTA headroom, core TC with R2/R0 stepped, start-up release at every corner, skewed-offset starts) and the start-up on 30 mismatch seeds at tt, ss_cold and ff_hot. `make peak` records the settling time and peak output current of every start-up at the four corners, `make saturation` the Vds less Vdsat of every MOS at every corner and crossing, and `make mismatch-records` the contribution table and the 200-sample TC and current statistics. `make layout-png` remakes the layout picture.
 
 ## 5. Contents
 
@@ -79,11 +113,13 @@ The files are laid out as below.
 | Path                | Contents                                                              |
 |---------------------|-----------------------------------------------------------------------|
 | circuits/           | Cell netlists. The core is typed out by `gen_core.py`, the rest are hand-written |
+| layout/             | Bank layout script for Magic and the script of its picture            |
 | benches/            | Sign-off decks, one for each bench, and their shared fixtures         |
-| benches/blocks/     | Short block benches, run with plain ngspice from that folder          |
-| wicorr/             | Box-TC, settling and mismatch extractors, run as the benches' post scripts |
+| benches/blocks/     | Block benches, run with `signoff sim benches/blocks/blocks.toml`      |
+| benches/mismatch/   | Mismatch contribution and headroom benches, with their own configuration |
+| wicorr/             | Box-TC, settling, peak, saturation and sample-statistics extractors   |
 | tests/              | Extractor tests, their cases, and the planted faults                  |
-| signoff/            | Sign-off configuration, the locked limits and the pending list        |
-| doc/                | Design review, block design notes and recorded runs                   |
+| signoff/            | Sign-off configurations, the locked limits and the pending list       |
+| doc/                | Design review, block design notes, recorded runs and the layout picture |
 
-The block notes in `doc/notes` name the runs behind their figures. A run called scratch there was made outside the repository and is not kept.
+The planted faults are `startup_pulldown_off` and `ota_inputs_swapped` (`signoff/wicorr.toml`, each must fail a row) and `bank_riser_via_missing` (`signoff/bank.toml`, must fail LVS). The block notes in `doc/notes` name the bench or make target behind each figure.
