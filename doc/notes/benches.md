@@ -102,3 +102,5 @@ The configuration includes no locked limits file of its own, and the sign-off's 
 **Block benches left behind by the resizing.** At k = 0.6 the OTA headroom bench still held the tap of 0.41 V and the vbp of 0.35 V of the first cut at ss_cold, against 0.492 V and 0.276 V in the loop now, and core_tc altered only the first 15 of the 30 R0 units, so its steps moved R2/R0 by half their stated size. The headroom bench now takes its levels from the top cell, and core_tc alters every R0 unit. The bank and isense stand-ins of core_tc were replaced by the bank cell and a copy of the sense string.
 
 **Device names cut by show.** ngspice's `show` cuts every column to 21 characters, so the saturation bench cannot take device names from its own table. The extractor pairs each cut name with exactly one instance of the netlist and stops when a name fits none or two.
+
+**Exemptions naming devices that were gone.** When the drawn bank's cascode units became two halves each, the saturation exemptions still named the whole dummies `xbank.xcd1` and `xbank.xcd2`, and the extractor stopped every corner with "exemption for a device that is not in the circuit". The exemptions now name the four dummy halves `xcd11` to `xcd22`, and the record was remade (`make saturation`). Because the extractor refuses a stale name instead of skipping it, a renamed device cannot drop out of the check silently.
