@@ -86,7 +86,7 @@ Every MOS outside the dummies and the start-up switches is saturated at the four
 
 ### 3.4 Output bank
 
-The bank is drawn by `layout/wicorr_bank.tcl` in Magic from the kit's generators and signed off on its own (`signoff/bank.toml`): DRC clean in Magic's full rules and the kit's KLayout deck, LVS matched, and its row `compliance` (each output's change over 0.45 V to 1.5 V, at most 0.5%) met at 0.048% or less. Its area is 2,814 um² (85.2 um by 33.0 um), of which 1,430 um² is gate. The layout is shown in `doc/wicorr_bank_layout.png`.
+The bank is drawn by `layout/wicorr_bank.tcl` in Magic from the kit's generators and signed off on its own (`signoff/bank.toml`): DRC clean in Magic's full rules and the kit's KLayout deck, LVS matched, and its row `compliance` (each output's change over 0.45 V to 1.5 V, at most 0.5%) met at 0.048% or less. Its area is 2,814 um² (85.2 um by 33.0 um), of which 1,430 um² is gate by the netlist's device sizes. The layout is shown in `doc/wicorr_bank_layout.png`.
 
 ## 4. Use
 
