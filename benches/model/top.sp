@@ -1,0 +1,23 @@
+Wicorr model, whole circuit at five temperatures
+* ----------------------------------------------------------------------------
+* top.sp  Transistor output current for the model comparison
+* ----------------------------------------------------------------------------
+
+.include header.spice
+.include cells.spice
+.include wicorr.spice
+.include fixture.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc temp -40 125 41.25
+let out1 = -i(vo1)
+let out2 = -i(vo2)
+let out3 = -i(vo3)
+let out4 = -i(vo4)
+wrdata top.dat out1 out2 out3 out4
+.endc
+
+.end
