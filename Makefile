@@ -183,5 +183,52 @@ mismatch-records: build
 	  for corner in tt ss_cold ff_hot ss_hot; do grep '^headroom' build/headroom_$$corner.log; done; } \
 	  > $(RECORDS)/mismatch_headroom_corners.txt
 
+# ---- datasheet records -----------------------------------------------------
+# Noise, supply rejection, output impedance, loop margins and area, on the
+# extracted bank. The noise and the loop are run at the four sign-off corners.
+DATASHEET := benches/datasheet/datasheet.toml
+SHEET_RUNS := build/datasheet
+SIGNOFF_CORNERS := tt,ss_cold,ff_hot,ss_hot
+
+.PHONY: datasheet-records
+
+datasheet-records: build
+	mkdir -p $(RECORDS) $(SHEET_RUNS)
+	signoff sim $(DATASHEET) resistor_noise --corner tt -j $(JOBS) --out $(SHEET_RUNS)/resistor_noise \
+		> $(SHEET_RUNS)/resistor_noise.log 2>&1
+	{ echo "# made by 'make datasheet-records': signoff sim $(DATASHEET) resistor_noise --corner tt"; \
+	  echo "# one res_high_po unit (w=1.41 l=1.98) alone, noise density at 1 kHz against 4kT/R of its own resistance"; \
+	  grep -E '^[a-z_0-9]+ = ' $(SHEET_RUNS)/resistor_noise/spec/resistor_noise/tt/run.log; } \
+	  > $(RECORDS)/datasheet_resistor_noise_tt.txt
+	signoff sim $(DATASHEET) noise --corner $(SIGNOFF_CORNERS) -j $(JOBS) --out $(SHEET_RUNS)/noise \
+		> $(SHEET_RUNS)/noise.log 2>&1
+	{ echo "# made by 'make datasheet-records': signoff sim $(DATASHEET) noise --corner $(SIGNOFF_CORNERS)"; \
+	  echo "# output 1 current noise, an estimate from .noise: density in pA/sqrt(Hz), integrated over 1 Hz to 1 MHz in nA rms,"; \
+	  echo "# and each device group's share of the integrated noise power in %"; \
+	  for corner in tt ss_cold ff_hot ss_hot; do \
+		echo "$$corner:"; \
+		grep -E '^[a-z_0-9]+ = ' $(SHEET_RUNS)/noise/spec/noise/$$corner/run.log; \
+		cat $(SHEET_RUNS)/noise/spec/noise/$$corner/post.log; \
+	  done; } > $(RECORDS)/datasheet_noise_corners.txt
+	signoff sim $(DATASHEET) psrr --corner tt -j $(JOBS) --out $(SHEET_RUNS)/psrr > $(SHEET_RUNS)/psrr.log 2>&1
+	{ echo "# made by 'make datasheet-records': signoff sim $(DATASHEET) psrr --corner tt"; \
+	  echo "# output 1 against ripple at the vdd pin: transfer in nA/V, relative in dB of (di/i)/(dvdd/vdd)"; \
+	  grep -E '^(transfer|relative)_[a-z_0-9]+ *= ' $(SHEET_RUNS)/psrr/spec/psrr/tt/run.log; } \
+	  > $(RECORDS)/datasheet_psrr_tt.txt
+	signoff sim $(DATASHEET) zout --corner tt -j $(JOBS) --out $(SHEET_RUNS)/zout > $(SHEET_RUNS)/zout.log 2>&1
+	{ echo "# made by 'make datasheet-records': signoff sim $(DATASHEET) zout --corner tt"; \
+	  echo "# output 1 resistance from the DC slope over 0.45 V to 1.5 V, and |Z| at 0.9 V, in Mohm"; \
+	  grep -E '^(rout|zout)_[a-z_0-9]+ = ' $(SHEET_RUNS)/zout/spec/zout/tt/run.log; } \
+	  > $(RECORDS)/datasheet_zout_tt.txt
+	signoff sim $(DATASHEET) loop_margin --corner $(SIGNOFF_CORNERS) -j $(JOBS) --out $(SHEET_RUNS)/loop_margin \
+		> $(SHEET_RUNS)/loop_margin.log 2>&1
+	{ echo "# made by 'make datasheet-records': signoff sim $(DATASHEET) loop_margin --corner $(SIGNOFF_CORNERS)"; \
+	  for corner in tt ss_cold ff_hot ss_hot; do \
+		echo "$$corner:"; \
+		grep -E '^(ugf_hz|dc_gain_db|pm_deg|phase_cross_hz|gm_db) = ' $(SHEET_RUNS)/loop_margin/spec/loop_margin/$$corner/run.log; \
+	  done; } > $(RECORDS)/datasheet_loop_margin_corners.txt
+	{ echo "# made by 'make datasheet-records': $(PYTHON) -m wicorr.area --layout wicorr_bank=$(LAYOUT_DIR)/wicorr_bank.gds"; \
+	  $(PYTHON) -m wicorr.area --layout wicorr_bank=$(LAYOUT_DIR)/wicorr_bank.gds; } > $(RECORDS)/datasheet_area.txt
+
 clean:
 	rm -rf build

@@ -44,10 +44,13 @@ let dc_gain_db = gain_db[0]
 echo "ugf_hz = $&ugf_hz"
 echo "dc_gain_db = $&dc_gain_db"
 echo "pm_deg = $&pm"
+
+* ---- gain margin -----------------------------------------------------------
 * first crossing of -180 degrees, where the loop gain has fallen well below 0 dB
-meas ac phase_cross_hz when phase_deg=-180 cross=1
+meas ac phase_cross when phase_deg=-180 cross=1
 meas ac gain_at_180 find gain_db when phase_deg=-180 cross=1
 let gm = -gain_at_180
+echo "phase_cross_hz = $&phase_cross"
 echo "gm_db = $&gm"
 .endc
 

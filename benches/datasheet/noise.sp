@@ -6,6 +6,8 @@ Wicorr noise bench
 .include circuits/wicorr.spice
 
 * ---- supply ----------------------------------------------------------------
+* vsup is the input of the noise analysis, which aborts if its input source
+* has no AC value. The output noise does not depend on that choice.
 vsup   supply 0      {vdd} ac 1
 rsup   supply vdd    1
 cdec   vdd    0      100n
@@ -32,8 +34,6 @@ set num_threads=1
 * With KLU this ngspice returns no noise vectors at all, so Sparse is set
 option sparse
 
-* The supply is only the nominal input of the analysis, and the output noise
-* does not depend on it.
 noise v(h1,o1) vsup dec 10 1 1meg 1
 
 * ---- densities -------------------------------------------------------------
