@@ -141,6 +141,36 @@ peak: build
 		echo "$$(basename $$run) peak_ratio: $$(grep '^peak_ratio' $$run/post.log | awk '{print $$3}' | tr '\n' ' ')"; \
 	  done; } > $(RECORDS)/startup_peak.txt
 
+# ---- datasheet plots -------------------------------------------------------
+# Benches at the sign-off corners and 30 fixed-seed samples at tt, drawn into
+# doc/plots. The runs stay in build/plots; only the PNGs are committed.
+PLOTS        := doc/plots
+PLOT_RUNS    := build/plots
+PLOT_BENCH   := benches/datasheet/plots.toml
+PLOT_CORNERS := tt ss_cold ff_hot ss_hot
+
+.PHONY: plots
+
+plots: build
+	mkdir -p $(PLOTS) $(PLOT_RUNS)
+	signoff sim $(PLOT_BENCH) tc_corner --corner tt,ss_cold,ff_hot,ss_hot -j $(JOBS) --out $(PLOT_RUNS)/tc \
+		> $(PLOT_RUNS)/tc.log 2>&1
+	$(PYTHON) -m wicorr.plots tc $(PLOTS)/output_tc.png \
+		$(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOT_RUNS)/tc/spec/tc_corner/$(corner))
+	signoff sim $(PLOT_BENCH) compliance --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(PLOT_RUNS)/compliance \
+		> $(PLOT_RUNS)/compliance.log 2>&1
+	$(PYTHON) -m wicorr.plots compliance $(PLOTS)/compliance.png \
+		$(foreach corner,tt ss_cold ff_hot,$(corner)=$(PLOT_RUNS)/compliance/spec/compliance/$(corner))
+	signoff sim $(PLOT_BENCH) startup_zero --corner tt -j $(JOBS) --out $(PLOT_RUNS)/startup \
+		> $(PLOT_RUNS)/startup.log 2>&1
+	$(PYTHON) -m wicorr.plots startup $(PLOTS)/startup_zero_tt.png $(PLOT_RUNS)/startup/spec/startup_zero/tt
+	signoff sim $(PLOT_BENCH) loop_bode --corner tt -j $(JOBS) --out $(PLOT_RUNS)/loop > $(PLOT_RUNS)/loop.log 2>&1
+	$(PYTHON) -m wicorr.plots loop $(PLOTS)/loop_gain_tt.png $(PLOT_RUNS)/loop/spec/loop_bode/tt
+	signoff sim $(CONFIG) tcyield mismatch --corner tt --samples 30 -j $(JOBS) --out $(PLOT_RUNS)/samples \
+		> $(PLOT_RUNS)/samples.log 2>&1
+	$(PYTHON) -m wicorr.plots mismatch $(PLOTS)/mismatch_tt.png \
+		$(PLOT_RUNS)/samples/spec/tcyield $(PLOT_RUNS)/samples/spec/mismatch
+
 # ---- saturation ------------------------------------------------------------
 # Runs on the schematic, because the deck reads devices by their instance names
 saturation: build
