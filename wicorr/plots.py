@@ -225,17 +225,18 @@ def plot_mismatch(tc_folder, current_folder, png, bins=12):
             raise MeasureError(f"{name}: at least two samples are needed, got {values.size}")
 
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE_IN, dpi=DPI)
+    figure.suptitle(f"{tcs.size} fixed-seed samples", fontsize=10)
     left.hist(tcs, bins=bins, color="0.6", edgecolor="black")
-    left.axvline(TC_LIMIT_PPM, color="tab:red", linestyle="--", linewidth=1)
+    left.axvline(TC_LIMIT_PPM, color="tab:red", linestyle="--", linewidth=1, label="limit")
     left.set_xlabel("Worst output's TC (ppm/C)")
     left.set_ylabel("Samples")
-    left.set_title(f"{tcs.size} samples, mean {tcs.mean():.1f}, worst {tcs.max():.1f}", fontsize=9)
+    left.set_title(f"mean {tcs.mean():.1f}, worst {tcs.max():.1f} ppm/C", fontsize=9)
+    left.legend(fontsize=8)
 
     spread = currents.std(ddof=1) / currents.mean() * 100
     right.hist(currents, bins=bins, color="0.6", edgecolor="black")
     right.set_xlabel("Untrimmed current (uA)")
-    right.set_title(f"{currents.size} samples, mean {currents.mean():.3f} uA, sigma {spread:.2f}%",
-                    fontsize=9)
+    right.set_title(f"mean {currents.mean():.3f} uA, sigma {spread:.2f}%", fontsize=9)
     for axis in (left, right):
         axis.grid(True, alpha=0.3)
     return _save(figure, png)
