@@ -142,25 +142,26 @@ peak: build
 	  done; } > $(RECORDS)/startup_peak.txt
 
 # ---- datasheet plots -------------------------------------------------------
-# Benches at the sign-off corners and 30 fixed-seed samples at tt, drawn into
-# doc/plots. The runs stay in build/plots; only the PNGs are committed.
-PLOTS        := doc/plots
-PLOT_RUNS    := build/plots
-PLOT_BENCH   := benches/datasheet/plots.toml
-PLOT_CORNERS := tt ss_cold ff_hot ss_hot
+# Benches at the four sign-off corners and at tt, and 30 fixed-seed samples
+# at tt. The runs stay in build/plots, and only the PNGs are committed.
+PLOTS            := doc/plots
+PLOT_RUNS        := build/plots
+PLOT_BENCH       := benches/datasheet/plots.toml
+PLOT_CORNERS     := tt ss_cold ff_hot ss_hot
+PLOT_CORNER_LIST := $(subst $(space),$(comma),$(PLOT_CORNERS))
 
 .PHONY: plots
 
 plots: build
 	mkdir -p $(PLOTS) $(PLOT_RUNS)
-	signoff sim $(PLOT_BENCH) tc_corner --corner tt,ss_cold,ff_hot,ss_hot -j $(JOBS) --out $(PLOT_RUNS)/tc \
+	signoff sim $(PLOT_BENCH) tc_corner --corner $(PLOT_CORNER_LIST) -j $(JOBS) --out $(PLOT_RUNS)/tc \
 		> $(PLOT_RUNS)/tc.log 2>&1
 	$(PYTHON) -m wicorr.plots tc $(PLOTS)/output_tc.png \
 		$(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOT_RUNS)/tc/spec/tc_corner/$(corner))
-	signoff sim $(PLOT_BENCH) compliance --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(PLOT_RUNS)/compliance \
-		> $(PLOT_RUNS)/compliance.log 2>&1
+	signoff sim $(PLOT_BENCH) compliance --corner $(PLOT_CORNER_LIST) -j $(JOBS) \
+		--out $(PLOT_RUNS)/compliance > $(PLOT_RUNS)/compliance.log 2>&1
 	$(PYTHON) -m wicorr.plots compliance $(PLOTS)/compliance.png \
-		$(foreach corner,tt ss_cold ff_hot,$(corner)=$(PLOT_RUNS)/compliance/spec/compliance/$(corner))
+		$(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOT_RUNS)/compliance/spec/compliance/$(corner))
 	signoff sim $(PLOT_BENCH) startup_zero --corner tt -j $(JOBS) --out $(PLOT_RUNS)/startup \
 		> $(PLOT_RUNS)/startup.log 2>&1
 	$(PYTHON) -m wicorr.plots startup $(PLOTS)/startup_zero_tt.png $(PLOT_RUNS)/startup/spec/startup_zero/tt

@@ -1,0 +1,47 @@
+# Wicorr datasheet plots
+
+The plots in this folder are drawn by `make plots`, which runs the benches through `signoff sim` and draws each PNG with `wicorr/plots.py` from the data files that the benches write. The core, OTA and start-up are simulated as schematics with junction areas and wire-load estimates, and the output bank as its extracted layout (capacitance only), so every plot is marked schematic with the extracted bank. The Python model is not built, so no plot comes from the model. Nothing is trimmed.
+
+## 1. Plots
+
+The plots and the runs that made them are listed below. The datasheet benches are in `benches/datasheet/plots.toml`, and the mismatch samples come from the sign-off configuration `signoff/wicorr.toml`.
+
+| Plot                  | Shows                                                                                  | Run                                                                                 | Source                   |
+|-----------------------|----------------------------------------------------------------------------------------|-------------------------------------------------------------------------------------|--------------------------|
+| output_tc.png         | Output current against temperature, -40 C to 125 C, worst output of each corner with its box TC | bench tc_corner (`benches/tc.sp`) at tt, ss_cold, ff_hot and ss_hot, each at its own supply | schematic, extracted bank |
+| compliance.png        | Output current against output voltage, 0 V to 1.8 V, worst output of each corner, the specified 0.45 V to 1.5 V shaded | bench compliance at tt, ss_cold, ff_hot and ss_hot                                  | schematic, extracted bank |
+| startup_zero_tt.png   | Zero-state start at tt, the four output currents with the 5% band about their DC value, and vbp | bench startup_zero at tt                                                            | schematic, extracted bank |
+| loop_gain_tt.png      | Loop gain magnitude and phase, 10 Hz to 1 GHz, unity-gain frequency and phase margin marked | bench loop_bode at tt                                                               | schematic, extracted bank |
+| mismatch_tt.png       | Histograms of the worst output's TC and of the untrimmed current over 30 fixed-seed samples | `signoff sim signoff/wicorr.toml tcyield mismatch --corner tt --samples 30`         | schematic, extracted bank |
+| ../wicorr_bank_layout.png | Output bank layout                                                                  | `make layout-png`                                                                   | drawn layout             |
+
+## 2. Conditions
+
+tc_corner is the sign-off tc deck under a bench name that no row uses, so it runs at each corner's own supply (1.8 V at tt, 1.62 V at ss_cold and ss_hot, 1.98 V at ff_hot). The tc row itself is judged at 1.62 V and 1.98 V, so the TC in the plot's legend at tt is the 1.8 V value. The worst output is the one with the largest box TC.
+
+The compliance bench sweeps the four outputs together from one source through separate ammeters in 10 mV steps, so each pin sees exactly the swept voltage, and the supply is fed through 1 ohm. The worst output is the one with the largest change over 0.45 V to 1.5 V from its value at 0.9 V, which the legend gives in percent.
+
+startup_zero is the zero-state case of `benches/startup.sp` alone, with vbp written beside the output currents. vbp is held at vdd for the operating point only, and each output is loaded by the diode-connected pfet_01v8_lvt of the start-up bench. The DC value is the deck's own solution with the hold ignored. The transient runs 60 us, of which the first 20 us are drawn. The supply-ramp start is not drawn.
+
+loop_bode is `benches/loop.sp` with the loop gain and phase written to a table. The probe, the circuit and the printed phase margin are the same as in the sign-off bench.
+
+The histograms come from 30 samples with the seeds 1 to 30 at tt and 1.8 V, not from the 200-sample run of `make mismatch-records`, whose records keep only statistics. The TC is that of the worst of the four outputs in each sample (bench tcyield, the tc deck), and the untrimmed current is the mean of the four outputs at 0.9 V (bench mismatch). The dashed line is the 120 ppm/C limit.
+
+## 3. Figures
+
+The figures that the plots show are listed below, each as the plot or the log of its run under `build/plots` prints it.
+
+| Plot                | Figure                                                  | tt      | ss_cold | ff_hot  | ss_hot  | Unit  |
+|---------------------|---------------------------------------------------------|---------|---------|---------|---------|-------|
+| output_tc.png       | Box TC of the worst output, at the corner's own supply  | 55.7    | 57.2    | 52.7    | 52.9    | ppm/C |
+| compliance.png      | Largest change of the worst output over 0.45 V to 1.5 V | 0.039   | 0.046   | 0.044   | 0.036   | %     |
+| compliance.png      | Output 1 at 0.45 V                                      | 10.057  | 8.869   | 11.511  | 11.695  | uA    |
+| compliance.png      | Output 1 at 1.5 V                                       | 10.065  | 8.877   | 11.520  | 11.703  | uA    |
+| loop_gain_tt.png    | Unity-gain frequency                                    | 656     |         |         |         | kHz   |
+| loop_gain_tt.png    | Phase margin                                            | 75.7    |         |         |         | deg   |
+| mismatch_tt.png     | Worst output's TC, mean of 30 samples                   | 71.2    |         |         |         | ppm/C |
+| mismatch_tt.png     | Worst output's TC, worst of 30 samples                  | 104.9   |         |         |         | ppm/C |
+| mismatch_tt.png     | Untrimmed current, mean of 30 samples                   | 10.070  |         |         |         | uA    |
+| mismatch_tt.png     | Untrimmed current, sigma over mean                      | 2.15    |         |         |         | %     |
+
+Every one of the 30 samples holds the 120 ppm/C limit. The start-up plot carries no printed figure. Its settling time and peak are recorded for the sign-off conditions by `make peak`.
