@@ -44,12 +44,13 @@ vo3    o3 0  0.9
 vo4    o4 0  0.9
 
 * ---- OTA -------------------------------------------------------------------
-* Inputs at 0.6 of the Q1 emitter, the tap level; output crossing the legs' vbp
+* Inputs at 0.6 of the Q1 emitter, the tap level. The fixture feeds the output
+* back to the + input with unity gain against the legs' vbp, so at the operating
+* point the output sits at vbp and the input difference is the OTA's offset.
 xota   vdd 0 inp inn out obias  wicorr_ota
 iobias vdd obias  2.5u
-einn   inn 0  e1 0  0.6
-vd     inp inn  0
-cout   out 0  1p
+einn   inn 0    e1  0    0.6
+einp   inp inn  vbp out  1
 
 vsup   vdd 0  {vdd}
 
@@ -61,11 +62,11 @@ option temp=27
 op
 let r2a = 1e-4/(-i(vra))
 let r2b = 1e-4/(-i(vrb))
+echo "r2a_kohm = $&r2a"
+echo "r2b_kohm = $&r2b"
 alter vre dc = 0
 op
 let r0 = 1e-4/i(vre)
-echo "r2a_kohm = $&r2a"
-echo "r2b_kohm = $&r2b"
 echo "r0_kohm = $&r0"
 
 * ---- cold ------------------------------------------------------------------
@@ -87,10 +88,8 @@ echo "out1_cold_ua = $&out1"
 echo "out2_cold_ua = $&out2"
 echo "out3_cold_ua = $&out3"
 echo "out4_cold_ua = $&out4"
-set level = $&v(vbp)
-dc vd -3m 3m 2u
 let offset = 1e3*(v(inp) - v(inn))
-meas dc offset_cold_mv find offset when v(out)=$level cross=1
+echo "offset_cold_mv = $&offset"
 
 * ---- room ------------------------------------------------------------------
 option temp=27
@@ -111,10 +110,8 @@ echo "out1_room_ua = $&out1"
 echo "out2_room_ua = $&out2"
 echo "out3_room_ua = $&out3"
 echo "out4_room_ua = $&out4"
-set level = $&v(vbp)
-dc vd -3m 3m 2u
 let offset = 1e3*(v(inp) - v(inn))
-meas dc offset_room_mv find offset when v(out)=$level cross=1
+echo "offset_room_mv = $&offset"
 
 * ---- hot -------------------------------------------------------------------
 option temp=125
@@ -135,10 +132,8 @@ echo "out1_hot_ua = $&out1"
 echo "out2_hot_ua = $&out2"
 echo "out3_hot_ua = $&out3"
 echo "out4_hot_ua = $&out4"
-set level = $&v(vbp)
-dc vd -3m 3m 2u
 let offset = 1e3*(v(inp) - v(inn))
-meas dc offset_hot_mv find offset when v(out)=$level cross=1
+echo "offset_hot_mv = $&offset"
 .endc
 
 .end
