@@ -263,3 +263,28 @@ datasheet-records: build
 
 clean:
 	rm -rf build
+
+# ---- model records ---------------------------------------------------------
+# The model bench at the four sign-off corners, then the block runs under
+# mismatch and the model's spread against the 200-sample transistor records
+MODEL        := benches/model/model.toml
+MODEL_RUNS   := build/model_runs
+SIGNOFF_FOUR := tt,ss_cold,ff_hot,ss_hot
+
+.PHONY: model-records
+
+model-records: build
+	mkdir -p $(RECORDS) $(MODEL_RUNS)
+	signoff sim $(CONFIG) model --corner $(SIGNOFF_FOUR) -j $(JOBS) --out $(MODEL_RUNS)/model > $(MODEL_RUNS)/model.log 2>&1
+	{ echo "# made by 'make model-records': signoff sim $(CONFIG) model --corner $(SIGNOFF_FOUR)"; \
+	  echo "# model against transistors, output current at five temperatures, each corner's own supply"; \
+	  for corner in tt ss_cold ff_hot ss_hot; do \
+		echo "corner = $$corner"; grep -E '^[a-z_0-9]+ = ' $(MODEL_RUNS)/model/spec/model/$$corner/command.log; \
+		cat $(MODEL_RUNS)/model/spec/model/$$corner/model.txt; \
+	  done; } > $(RECORDS)/model_agreement_corners.txt
+	signoff sim $(MODEL) blocks_mismatch --corner tt --samples 100 -j $(JOBS) --out $(MODEL_RUNS)/blocks \
+		> $(MODEL_RUNS)/blocks.log 2>&1
+	{ echo "# made by 'make model-records': signoff sim $(MODEL) blocks_mismatch --corner tt --samples 100,"; \
+	  echo "# then python3 -m wicorr.model_mismatch on the tt model run and the 200-sample records"; \
+	  $(PYTHON) -m wicorr.model_mismatch $(MODEL_RUNS)/model/spec/model/tt $(MODEL_RUNS)/blocks/spec/blocks_mismatch \
+		$(RECORDS)/mismatch_current_200_tt.txt $(RECORDS)/mismatch_tc_200_tt.txt; } > $(RECORDS)/model_mismatch_tt.txt

@@ -181,3 +181,22 @@ def test_prepare_needs_the_signoff_files(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(MeasureError):
         blockruns.prepare(tmp_path)
+
+
+def test_tap_error_acts_as_an_offset():
+    parameters = ideal_parameters()
+    nominal_a = model.core_current(parameters, 27.0)
+    va = model.vbe(parameters, 27.0, nominal_a - 0.7 / (model.UNITS_R2A * UNIT))
+    by_tap = model.core_current(parameters, 27.0, model.Mismatch(tap_a=1e-3))
+    by_offset = model.core_current(parameters, 27.0, model.Mismatch(offset=model.TAP * 1e-3 * va))
+    assert by_tap == pytest.approx(by_offset, rel=2e-4)
+    assert by_tap > nominal_a
+
+
+def test_errors_may_follow_temperature():
+    parameters = ideal_parameters()
+    growing = model.Mismatch(leg_ref=lambda temp: 1e-4 * (temp - 27.0))
+    assert model.output_current(parameters, 27.0, mismatch=growing) == \
+        pytest.approx(model.output_current(parameters, 27.0))
+    assert model.output_current(parameters, 127.0, mismatch=growing) == \
+        pytest.approx(model.output_current(parameters, 127.0) * 1.01)

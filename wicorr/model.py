@@ -41,17 +41,25 @@ class Parameters:
 
 @dataclass
 class Mismatch:
-    """One sample's errors, all zero for the nominal part."""
+    """One sample's errors, all zero for the nominal part.
 
-    offset:      float = 0.0   # OTA input offset, V(inb) - V(ina) at balance (V)
-    dvbe:        float = 0.0   # Q2 array Vbe error against Q1 (V)
-    r2a:         float = 0.0   # relative errors of the strings
-    r2b:         float = 0.0
-    r0:          float = 0.0
-    leg_ab:      float = 0.0   # a leg over b leg, relative
-    leg_ref:     float = 0.0   # ref leg over twice the b leg, relative, at 27 C
-    leg_ref_tc:  float = 0.0   # its change per C
-    bank:        np.ndarray = field(default_factory=lambda: np.zeros(4))   # each output over ref
+    Each error is a number or a function of temperature in C.
+    """
+
+    offset:   object = 0.0   # OTA input offset, V(inb) - V(ina) at balance (V)
+    dvbe:     object = 0.0   # Q2 array Vbe error against Q1 (V)
+    r2a:      object = 0.0   # relative errors of the strings
+    r2b:      object = 0.0
+    r0:       object = 0.0
+    tap_a:    object = 0.0   # relative errors of the tap shares
+    tap_b:    object = 0.0
+    leg_ab:   object = 0.0   # a leg over b leg, relative
+    leg_ref:  object = 0.0   # ref leg over twice the b leg, relative
+    bank:     object = field(default_factory=lambda: np.zeros(4))   # each output over ref
+
+    def at(self, name, temp_c):
+        value = getattr(self, name)
+        return value(temp_c) if callable(value) else value
 
 
 # ---- devices ---------------------------------------------------------------
@@ -78,8 +86,8 @@ def vbe(parameters, temp_c, current):
 
 
 # ---- core ------------------------------------------------------------------
-# With the OTA holding the taps together, node A sits at Vbe1 and node B at
-# Vbe1 plus the offset over the tap share. The b leg carries
+# With the OTA holding the taps together, node A sits at Vbe1 and node B where
+# its tap meets node A's tap plus the offset. The b leg carries
 #     Ib = VB / R2b + (VB - Vbe2) / R0
 # and the a leg, equal to it, feeds Q1 and R2a.
 
@@ -87,25 +95,34 @@ def core_current(parameters, temp_c, mismatch=None):
     """b-leg current (A) at temp_c."""
     mismatch = mismatch or Mismatch()
     unit = unit_resistance(parameters, temp_c)
-    r2a = UNITS_R2A * unit * (1 + mismatch.r2a)
-    r2b = UNITS_R2B * unit * (1 + mismatch.r2b)
-    r0 = UNITS_R0 * unit * (1 + mismatch.r0)
+    r2a = UNITS_R2A * unit * (1 + mismatch.at("r2a", temp_c))
+    r2b = UNITS_R2B * unit * (1 + mismatch.at("r2b", temp_c))
+    r0 = UNITS_R0 * unit * (1 + mismatch.at("r0", temp_c))
+    offset, dvbe, leg_ab, tap_a, tap_b = (mismatch.at(name, temp_c)
+                                          for name in ("offset", "dvbe", "leg_ab", "tap_a", "tap_b"))
 
     def node_a(leg_a):
         emitter = brentq(lambda ie1: vbe(parameters, temp_c, ie1) / r2a + ie1 - leg_a, 1e-15, leg_a)
         return vbe(parameters, temp_c, emitter)
 
     def residual(leg_b):
-        va = node_a(leg_b * (1 + mismatch.leg_ab))
-        vb = va + mismatch.offset / TAP
-        ie2 = brentq(lambda current: vbe(parameters, temp_c, current / Q2_CELLS) + mismatch.dvbe
+        va = node_a(leg_b * (1 + leg_ab))
+        vb = (TAP * (1 + tap_a) * va + offset) / (TAP * (1 + tap_b))
+        ie2 = brentq(lambda current: vbe(parameters, temp_c, current / Q2_CELLS) + dvbe
                      + current * r0 - vb, 1e-12, vb / r0)
         return vb / r2b + ie2 - leg_b
 
-    # Below this the a leg cannot feed R2a and leave Q1 a nanoamp, and the zero
-    # state of the core lies there, so the search starts just above it
-    lowest = (vbe(parameters, temp_c, 1e-9) / r2a + 1e-9) / (1 + mismatch.leg_ab)
-    return brentq(residual, lowest, 40e-6, xtol=1e-15)
+    # Below this the a leg cannot feed R2a and leave Q1 a nanoamp. With a
+    # mismatched a leg the core can have a second, degenerate root near there,
+    # so the operating point is taken as the highest root on a scan.
+    lowest = (vbe(parameters, temp_c, 1e-9) / r2a + 1e-9) / (1 + leg_ab)
+    scan = np.geomspace(lowest, 40e-6, 40)
+    signs = np.sign([residual(leg) for leg in scan])
+    falls = np.nonzero((signs[:-1] > 0) & (signs[1:] < 0))[0]
+    if not falls.size:
+        raise MeasureError(f"the core has no operating point at {temp_c:g} C")
+    last = falls[-1]
+    return brentq(residual, scan[last], scan[last + 1], xtol=1e-15)
 
 
 # ---- mirrors ---------------------------------------------------------------
@@ -144,8 +161,8 @@ def output_currents(parameters, temp_c, vdd=None, vout=0.9, mismatch=None):
     vdd = parameters.vdd if vdd is None else vdd
     leg_b = core_current(parameters, temp_c, mismatch)
     ref = REF_OVER_B * leg_b * chain_ratio(parameters, temp_c, leg_b, vdd, vout)
-    ref *= 1 + mismatch.leg_ref + mismatch.leg_ref_tc * (temp_c - 27.0)
-    return ref * (1 + np.asarray(mismatch.bank))
+    ref *= 1 + mismatch.at("leg_ref", temp_c)
+    return ref * (1 + np.asarray(mismatch.at("bank", temp_c)))
 
 
 def output_current(parameters, temp_c, vdd=None, vout=0.9, mismatch=None):

@@ -62,8 +62,12 @@ option temp=27
 op
 let r2a = 1e-4/(-i(vra))
 let r2b = 1e-4/(-i(vrb))
+let tapa = v(rina)/0.1
+let tapb = v(rinb)/0.1
 echo "r2a_kohm = $&r2a"
 echo "r2b_kohm = $&r2b"
+echo "tap_a = $&tapa"
+echo "tap_b = $&tapb"
 alter vre dc = 0
 op
 let r0 = 1e-4/i(vre)
