@@ -1,0 +1,246 @@
+# Wicorr datasheet
+
+## 1. Description
+
+Wicorr is a bandgap-derived bias-current IP on SKY130 1.8 V devices. It sinks four 10 uA currents over a 1.62 V to 1.98 V supply and -40 C to 125 C, and its temperature coefficient holds at the low supply edge. The core is a current-mode (Banba) bandgap. Each of its two branches carries Vbe over R2 plus ΔVbe over R0, with Q1 one pnp_05v5_W3p40L3p40 and Q2 eight of them in a 3x3 common-centroid array. The PTAT and CTAT weights absorb the first-order TC of the res_high_po resistors as well as that of Vbe, which leaves the Vbe curvature and the resistor's second-order term.
+
+A PMOS-input two-stage Miller OTA holds the two branch nodes equal. It reads them through taps at 0.6 of the height of the R2 strings, so its inputs sit at 0.6 of the node voltage, and its pfet_01v8_lvt input pair keeps its headroom at ss, 1.62 V and -40 C, where the error amplifier of a classic bandgap runs out of room. Cascoded PMOS legs on the OTA's output line vbp copy the branch current into a wide-swing cascoded nfet_01v8 bank, which repeats it to four 10 uA sinks. A weak pull-down on vbp starts the core and lets go once the core conducts. There is no trim, so every figure in this datasheet is untrimmed.
+
+Every figure is marked by its source. In every sign-off bench the core, OTA and start-up are simulated as schematics, with junction areas and wire-load estimates, and the output bank, which is drawn, as its extracted layout (capacitance only). A figure of the whole circuit is therefore marked schematic, extracted bank. A figure of the bank alone is marked extracted, and a block run on the schematic bank is marked schematic. No figure in sections 1 to 11 comes from the behavioural model.
+
+## 2. Block diagram
+
+The four leaf cells are joined by the top cell `wicorr` as shown below. Apart from the two taps, only currents pass from the core to the other cells, and each cell makes its own bias voltages from them.
+
+```
+ vdd ──┬──────────────────────┬───────────────────────────┬──────
+       │                      │                           │
+ ┌─────┴─────┐          ┌─────┴────────────┐   ina   ┌────┴──────┐
+ │ start-up  │◄─isense──┤ core             ├────────►│ inn  OTA  │
+ │ pull-down │          │ cascoded PMOS    │   inb   │           │
+ │           ├───vbp────┤ legs on vbp      ├────────►│ inp       │
+ └─────┬─────┘          │ Q1 ‖ R2a         │   iota  │           │
+       │                │ R0 + 8 Q2 ‖ R2b  ├────────►│ ibias     │
+       │                │                  │   vbp   │           │
+       │                │                  │◄────────┤ out       │
+       │                └───┬─────────┬────┘         └────┬──────┘
+       │               iref │    icas │                   │
+       │                ┌───┴─────────┴────┐              │
+       │                │ bank             ├──► iout1     │
+       │                │ wide-swing       ├──► iout2     │
+       │                │ cascoded NMOS    ├──► iout3     │
+       │                │                  ├──► iout4     │
+       │                └────────┬─────────┘              │
+ vss ──┴─────────────────────────┴────────────────────────┴──────
+```
+
+The nets between the cells are listed below.
+
+| Net    | From | To       | Function                                                      |
+|--------|------|----------|---------------------------------------------------------------|
+| vbp    | OTA  | core     | Gate line of the core's PMOS legs, pulled low by the start-up |
+| ina    | core | OTA      | Tap on R2a at 0.6 of node A, inverting input                  |
+| inb    | core | OTA      | Tap on R2b at 0.6 of node B, non-inverting input              |
+| iref   | core | bank     | Reference current, 10 uA at tt                                |
+| icas   | core | bank     | Cascode bias current, 2.5 uA at tt                            |
+| iota   | core | OTA      | OTA bias current, 2.5 uA at tt                                |
+| isense | core | start-up | Sense current that releases the pull-down, 2.5 uA at tt       |
+
+## 3. Ports and operating conditions
+
+The top cell has one supply and four sink outputs, as listed below.
+
+| Port           | Direction    | Range            | Description                          |
+|----------------|--------------|------------------|--------------------------------------|
+| vdd            | supply       | 1.62 V to 1.98 V | Supply                               |
+| vss            | ground       | 0 V              | Ground, substrate and PNP collectors |
+| iout1 to iout4 | output, sink | 0.45 V to 1.5 V  | 10 uA sink each                      |
+
+The IP is specified over the conditions below.
+
+| Condition                   | Min  | Max  | Unit |
+|-----------------------------|------|------|------|
+| Supply voltage (vdd)        | 1.62 | 1.98 | V    |
+| Temperature                 | -40  | 125  | C    |
+| Output voltage (compliance) | 0.45 | 1.5  | V    |
+
+## 4. Electrical characteristics
+
+The figures below are taken at the four sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 125 C, low) and ss_hot (ss, 1.62 V, 125 C, low). A row that sets its own supply or temperature overrides the corner's, as its conditions say. The crossings column is the worst over the eleven corners of `signoff/crossings.toml` (slow and cold at 1.98 V, fast at 1.62 V, each process against the opposite resistor corner, sf and fs), which judges the output current, TC, regulation, start-up and phase margin only. The benches feed the supply through 1 ohm with 100 nF of decoupling and hold each output at 0.9 V through 100 ohm unless the conditions say otherwise. Each figure is the worst of the four outputs.
+
+`make check` runs `signoff run` whole on `signoff/wicorr.toml`, which gives the four corners, and on `signoff/crossings.toml`. `make datasheet-records` runs the datasheet benches of `benches/datasheet/datasheet.toml`. Every figure in the table is schematic, extracted bank, and each limit is the specification's.
+
+| Parameter              | Conditions                                                    | tt     | Min             | Max             | Crossings             | Limit                          | Unit   | Run                      |
+|------------------------|---------------------------------------------------------------|--------|-----------------|-----------------|-----------------------|--------------------------------|--------|--------------------------|
+| Output current         | Each output at 0.9 V                                          | 10.061 | 8.873 (ss_cold) | 11.700 (ss_hot) | 8.720 to 11.705       | 9.8 to 10.2 at tt, 8.0 to 12.5 | uA     | `make check`             |
+| TC, box method         | -40 C to 125 C, 1.62 V and 1.98 V                             | 55.9   | 52.9 (ss_hot)   | 57.2 (ss_cold)  | 60.3 (fs_cold)        | at most 120, stretch 60        | ppm/C  | `make check`             |
+| Regulation             | 1.62 V to 1.98 V, 0.45 V to 1.5 V, -40 C and 125 C            | 0.053  | 0.045 (ss_hot)  | 0.062 (ff_hot)  | 0.141 (fs_cold)       | at most 1                      | %      | `make check`             |
+| Output matching, sigma | Against the mean of the four, 30 samples                      | 0.366  | not run         | not run         | not run               | at most 1                      | %      | `make check`             |
+| Start-up time          | 10 us ramp and zero state, -40 C and 125 C, 1.62 V and 1.98 V | 8.44   | 7.46 (ff_hot)   | 10.17 (ss_cold) | 10.84 (ff_rhigh_cold) | at most 20                     | us     | `make check`             |
+| Phase margin           | Loop opened at vbp                                            | 75.7   | 71.6 (ss_cold)  | 77.8 (ff_hot)   | 61.5 (ss_rlow_cold)   | at least 50                    | deg    | `make check`             |
+| Gain margin            | Loop opened at vbp                                            | 19.1   | 19.1 (tt)       | 20.3 (ss_cold)  | not run               | none                           | dB     | `make datasheet-records` |
+| Quiescent current      | Outputs excluded                                              | 34.0   | not run         | not run         | not run               | at most 60                     | uA     | `make check`             |
+| Output resistance      | Lowest DC slope, 0.45 V to 1.5 V                              | 74.9   | not run         | not run         | not run               | none                           | Mohm   | `make datasheet-records` |
+| Supply rejection       | (Δi/i)/(Δvdd/vdd) at 1 kHz                                    | -36.2  | not run         | not run         | not run               | none                           | dB     | `make datasheet-records` |
+| Output noise, estimate | Integrated, 1 Hz to 1 MHz                                     | 20.8   | 16.7 (ss_cold)  | 25.6 (ss_hot)   | not run               | none                           | nA rms | `make datasheet-records` |
+
+Over the crossings the output current spans 8.720 uA at ff_rhigh_hot to 11.705 uA at ss_rlow_cold. The TC, regulation and start-up rows set or sweep the temperature themselves, so they are run at the six cold crossings only. The worst crossing TC is found at 1.62 V, the worst regulation at 125 C and the slowest start-up at -40 C and 1.98 V. The specification's model_agreement row compares the behavioural model with the transistors and is given with the model in section 12.
+
+Every MOS outside the bank dummies and the start-up's detector and bias chain is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`, schematic). The least margins are 9.8 mV on the OTA input pair at fs, 1.62 V and 125 C, and 24.9 mV on the core mirror units at sf, 1.62 V and -40 C.
+
+## 5. Temperature coefficient
+
+The TC is the box TC, (Imax - Imin) / (Imean · 165 C), of a `.dc temp` sweep from -40 C to 125 C in 5 C steps with each output at 0.9 V. The specification's row takes it at 1.62 V and 1.98 V at every corner. The figures below are the worst of the four outputs, from the row at both supplies (`make check`) and from the same deck at each corner's own supply (bench tc_corner, `make plots`). Both are schematic, extracted bank.
+
+| Corner  | Worst at 1.62 V and 1.98 V (ppm/C) | At the corner's own supply (ppm/C) | Supply of the plot (V) |
+|---------|------------------------------------|------------------------------------|------------------------|
+| tt      | 55.9                               | 55.7                               | 1.8                    |
+| ss_cold | 57.2                               | 57.2                               | 1.62                   |
+| ff_hot  | 53.6                               | 52.7                               | 1.98                   |
+| ss_hot  | 52.9                               | 52.9                               | 1.62                   |
+
+The specification's limit is 120 ppm/C, and its stretch row of 60 ppm/C is met at the four corners. The stretch row is not judged at the crossings, where fs_cold at 1.62 V gives 60.3 ppm/C, just above it. The remaining TC is almost all curvature, as the plot below shows, and the process corners move it by a few ppm/C.
+
+![Output current against temperature at the four corners](plots/output_tc.png)
+
+R2/R0 is set by the unit counts of the resistor strings, and one step of the strings moves it by 1.3%. The block bench core_tc (`make records`, `doc/records/core_tc_tt.txt`, schematic, extracted bank) gives a TC of iref of 55.8 ppm/C for the drawn ratio at tt, 67.7 ppm/C one step below and 59.4 ppm/C one step above, so the drawn ratio is the lowest of the three. The TC under mismatch is given in section 7.
+
+## 6. Supply and output regulation
+
+### 6.1 Regulation
+
+The regulation row holds each output within 1% of its value at 1.8 V and 0.9 V over a grid of supply from 1.62 V to 1.98 V and output from 0.45 V to 1.5 V, at -40 C and 125 C. The worst change is listed below (`make check`, schematic, extracted bank).
+
+| Corner         | tt    | ss_cold | ff_hot | ss_hot | Worst crossing (fs_cold, 125 C) | Limit     |
+|----------------|-------|---------|--------|--------|---------------------------------|-----------|
+| Regulation (%) | 0.053 | 0.052   | 0.062  | 0.045  | 0.141                           | at most 1 |
+
+### 6.2 Output compliance
+
+The bench compliance of `benches/datasheet/plots.toml` sweeps the four outputs together from 0 V to 1.8 V at each corner's own supply and temperature. The plot and the figures below come from `make plots` (schematic, extracted bank). The change is the worst output's largest change over 0.45 V to 1.5 V from its value at 0.9 V.
+
+| Figure                      | tt     | ss_cold | ff_hot | ss_hot | Unit |
+|-----------------------------|--------|---------|--------|--------|------|
+| Change over 0.45 V to 1.5 V | 0.039  | 0.046   | 0.044  | 0.036  | %    |
+| Output 1 at 0.45 V          | 10.057 | 8.869   | 11.511 | 11.695 | uA   |
+| Output 1 at 1.5 V           | 10.065 | 8.877   | 11.520 | 11.703 | uA   |
+
+![Output current against output voltage at the four corners](plots/compliance.png)
+
+The bank alone, fed by current sources of 8.7 uA and 11.7 uA, changes by at most 0.048% over 0.45 V to 1.5 V at the four corners, against 0.5% (`make check`, `signoff/bank.toml`, extracted). That limit is the bank's own project row, its share of the specification's 1%.
+
+### 6.3 Output impedance
+
+The output resistance is the slope of a DC sweep of output 1 from 0.45 V to 1.5 V with the other outputs at 0.9 V, and the AC magnitude is taken at 0.9 V. It was run at tt only (`make datasheet-records`, `doc/records/datasheet_zout_tt.txt`, schematic, extracted bank), and the figures are listed below.
+
+| Figure                                       | Value | Unit |
+|----------------------------------------------|-------|------|
+| Lowest DC slope, 0.45 V to 1.5 V (at 0.45 V) | 74.9  | Mohm |
+| Highest DC slope, 0.45 V to 1.5 V            | 159   | Mohm |
+| \|Z\| at 1 kHz, 0.9 V                        | 140.6 | Mohm |
+| \|Z\| at 100 kHz, 0.9 V                      | 29.0  | Mohm |
+
+### 6.4 Supply rejection
+
+A small signal at the supply source reaches the IP through the 1 ohm and 100 nF of the fixture, and each figure is taken against the ripple at the vdd pin. The transfer is the change of output 1 in nA per volt at vdd, and the relative figure is (Δi/i)/(Δvdd/vdd). It was run at tt only (`make datasheet-records`, `doc/records/datasheet_psrr_tt.txt`, schematic, extracted bank), and the figures are listed below.
+
+| Frequency | Transfer (nA/V) | Relative (dB) |
+|-----------|-----------------|---------------|
+| 10 Hz     | 3.15            | -65.0         |
+| 1 kHz     | 86.2            | -36.2         |
+| 100 kHz   | 8,666           | +3.8          |
+| 1 MHz     | 60,640          | +20.7         |
+
+The rejection falls as the loop gain falls. The relative figure crosses 0 dB below 100 kHz, and above that a relative ripple at vdd appears larger at the outputs. A supply with ripple in that range needs filtering ahead of the IP.
+
+## 7. Mismatch
+
+The mismatch runs draw every device from the kit's mismatch models with fixed seeds at tt and 1.8 V. The 30-sample runs are those of `make check`, and the 200-sample runs those of `make mismatch-records` (`doc/records/mismatch_tc_200_tt.txt`, `doc/records/mismatch_current_200_tt.txt`). All are schematic, extracted bank. The untrimmed current is the mean of the four outputs at 0.9 V, and the TC of a sample is that of its worst output at 1.8 V. The rows marked as project rows are the project's own goals in `signoff/wicorr.toml`, not limits of the specification.
+
+| Figure                                              | Samples | Result          | Limit                     | Unit  |
+|-----------------------------------------------------|---------|-----------------|---------------------------|-------|
+| Output matching, sigma against the mean of the four | 30      | 0.366           | at most 1                 | %     |
+| Untrimmed current, sigma over mean                  | 30      | 2.15            | at most 2.5 (project row) | %     |
+| Untrimmed current, sigma over mean                  | 200     | 2.21            |                           | %     |
+| Untrimmed current, mean                             | 200     | 10.079          |                           | uA    |
+| Untrimmed current, span                             | 200     | 9.502 to 10.629 |                           | uA    |
+| TC, mean                                            | 30      | 71.2            | at most 80 (project row)  | ppm/C |
+| TC, share of samples within 120 ppm/C               | 30      | 100             | at least 90 (project row) | %     |
+| TC, worst sample                                    | 30      | 104.9           |                           | ppm/C |
+| TC, median                                          | 200     | 70.0            |                           | ppm/C |
+| TC, 90th percentile                                 | 200     | 88.2            |                           | ppm/C |
+| TC, mean                                            | 200     | 72.2            |                           | ppm/C |
+| TC, best and worst sample                           | 200     | 47.7 and 110.3  |                           | ppm/C |
+| TC, share of samples within 120 ppm/C               | 200     | 100             |                           | %     |
+
+The worst 30-sample TC and the plot are from `make plots`, which runs the same 30 seeds. Every sample of both runs holds 120 ppm/C. The mismatch of the core and OTA moves all four outputs together, as does the bank's reference leg, so they set the untrimmed spread. Only the mismatch of the bank's output legs sets the output matching.
+
+![Worst-output TC and untrimmed current over 30 samples at tt](plots/mismatch_tt.png)
+
+A contribution bench moves each device by its own 1-sigma error (`make mismatch-records`, `doc/records/mismatch_contributions_tt.txt`, schematic). The OTA input pair (29% of the variance) and the b-leg mirror units of the core (25%) lead the current spread. The contact heads of the R2 strings (40%) and the b-leg mirror units (28%) lead the TC spread. The bench's total current sigma of 2.23% agrees with the 2.21% of the 200 samples. Mismatch was run at tt only.
+
+## 8. Start-up
+
+The start-up bench runs two starts in one transient. The first follows a 10 us supply ramp from 0 V, and the second starts from the zero-current state, with vdd at its final value and vbp held at vdd for the operating point only. Each output is loaded by a diode-connected pfet_01v8_lvt and 200 fF, as a user's PMOS mirror would load it. The settling time is the last exit from a 5% band around the deck's own DC solution, counted from the end of the ramp or from the start of the zero-state case. The figures below are from `make peak` (`doc/records/startup_peak.txt`, schematic, extracted bank), the worst over -40 C and 125 C and 1.62 V and 1.98 V.
+
+| Corner  | Settling (us) | Condition     | Peak over final, zero state | Peak over final, ramp | Settling limit |
+|---------|---------------|---------------|-----------------------------|-----------------------|----------------|
+| tt      | 8.44          | -40 C, 1.98 V | 4.38                        | 1.37                  | at most 20 us  |
+| ss_cold | 10.17         | 125 C, 1.62 V | 4.41                        | 1.51                  | at most 20 us  |
+| ff_hot  | 7.46          | -40 C, 1.98 V | 4.31                        | 1.24                  | at most 20 us  |
+| ss_hot  | 7.89          | 125 C, 1.62 V | 3.89                        | 1.34                  | at most 20 us  |
+
+The zero-state start is the slower case under every condition at these corners. The worst crossing is ff_rhigh_cold at -40 C and 1.98 V with 10.84 us (`make check`). In the zero-state case the pull-down drives vbp low before the OTA takes over, and the outputs overshoot to 1.95 to 4.41 times their final value for a few hundred nanoseconds, the most at 1.98 V. After a ramp the peak is 1.01 to 1.51 times the final value. A load on an output must accept that peak.
+
+![Zero-state start at tt](plots/startup_zero_tt.png)
+
+The plot shows the zero-state start at tt and 1.8 V (`make plots`, schematic, extracted bank). After the first pull the core dwells below its final current for several microseconds while the start-up releases, which gives the OTA time to take the loop over.
+
+On 30 mismatch seeds at tt (-40 C), ss_cold and ff_hot (-40 C and 125 C), at both supplies, every seed starts (`make records`, `doc/records/startup_seeds_cold.txt`, `startup_seeds_ss_cold.txt` and `startup_seeds_ff_hot.txt`, schematic, extracted bank). The longest settling is 12.35 us and the highest zero-state peak 4.67 times the final value, both at ss_cold, -40 C and 1.98 V. The pull-down releases at 0.584 to 0.744 of the operating sense current at -40 C at every corner and crossing, and it sinks at least 1.59 times the most that the OTA can source into vbp (`make records`, `doc/records/startup_release.txt`, schematic). With an OTA offset of 5.65 mV either way at ss_cold and ss, 1.98 V and -40 C, the zero-state start settles within 14.2 us (`make records`, `doc/records/startup_skew_ss_cold.txt`, schematic, extracted bank).
+
+## 9. Regulation loop
+
+The OTA and the core's PMOS legs form one loop, compensated by a 0.81 pF cap_mim_m3_1 Miller capacitor with a 114 kohm res_high_po nulling resistor (values at tt). The loop is opened at vbp by Tian's method, so the operating point is that of the closed loop. The figures below are from `make datasheet-records` (`doc/records/datasheet_loop_margin_corners.txt`, schematic, extracted bank), and their phase margins equal those of the sign-off run.
+
+| Figure               | tt   | ss_cold | ff_hot | ss_hot | Limit       | Unit |
+|----------------------|------|---------|--------|--------|-------------|------|
+| Phase margin         | 75.7 | 71.6    | 77.8   | 76.4   | at least 50 | deg  |
+| Gain margin          | 19.1 | 20.3    | 19.2   | 19.5   |             | dB   |
+| Unity-gain frequency | 656  | 701     | 574    | 552    |             | kHz  |
+| DC loop gain         | 88.0 | 86.5    | 81.9   | 83.1   |             | dB   |
+| -180 degree crossing | 7.57 | 7.71    | 7.34   | 7.12   |             | MHz  |
+
+The least phase margin over the crossings is 61.5 degrees at ss_rlow_cold (`make check`). The gain margin and the unity-gain frequency were not run at the crossings.
+
+![Loop gain at tt](plots/loop_gain_tt.png)
+
+## 10. Noise
+
+The output noise is an estimate from `.noise` at the operating point. ngspice has no periodic noise analysis and its devices are silent in transient, so the small-signal noise at the operating point is the only noise figure. Output 1 is held at 0.9 V through a noiseless 100 ohm sense resistor, and the current noise is the noise voltage across it over 100 ohm. The figures below are from `make datasheet-records` (`doc/records/datasheet_noise_corners.txt`, schematic, extracted bank).
+
+| Figure                    | tt   | ss_cold | ff_hot | ss_hot | Unit   |
+|---------------------------|------|---------|--------|--------|--------|
+| Density at 1 Hz           | 718  | 639     | 785    | 747    | pA/√Hz |
+| Density at 1 kHz          | 38.3 | 33.1    | 44.1   | 43.8   | pA/√Hz |
+| Density at 100 kHz        | 19.8 | 15.4    | 25.7   | 26.0   | pA/√Hz |
+| Integrated, 1 Hz to 1 MHz | 20.8 | 16.7    | 25.6   | 25.6   | nA rms |
+
+At tt the integrated noise is 0.21% of the output current. The OTA sets about four fifths of the noise power (first-stage load 50%, input pair 15%, bias, tail, second stage and nulling resistor 14% at tt), because its input noise reaches the nodes scaled by the inverse of the tap fraction. The R2 strings add 15%. The noise of the core and the OTA is common to the four outputs, and only the bank's 2.9% is each output's own.
+
+The kit's res_high_po makes thermal noise in `.noise`. One unit of the core's strings (w = 1.41 um, l = 1.98 um, 733.9 ohm at tt) gives 3.488 nV/√Hz at 1 kHz against 3.488 nV/√Hz for 4kT/R, a ratio of 1.000 (`make datasheet-records`, `doc/records/datasheet_resistor_noise_tt.txt`, schematic). The resistor model has no flicker term, so the resistors' flicker noise is not in the estimate. Noise was run on output 1 alone, at the four corners, and not at the crossings or on mismatch samples.
+
+## 11. Area
+
+The bank's area is the outline of its drawn layout. The other blocks are not drawn, and their areas are estimates that sum the kit generators' footprint of each device in the cell netlists, with a MOS taken at twice its gate area as in the drawn bank. Wells, routing between blocks and pins are not counted. The areas are listed below (`make datasheet-records`, `doc/records/datasheet_area.txt`).
+
+| Block       | MOS (um²) | Resistors (um²) | Capacitors (um²) | PNPs (um²) | Area (um²) | Source                           |
+|-------------|-----------|-----------------|------------------|------------|------------|----------------------------------|
+| Core        | 720       | 11,941          | 0                | 373        | 13,034     | schematic, estimate              |
+| OTA         | 2,496     | 288             | 446              | 0          | 3,230      | schematic, estimate              |
+| Start-up    | 219       | 325             | 1,097            | 0          | 1,641      | schematic, estimate              |
+| Output bank |           |                 |                  |            | 2,814      | drawn layout, 85.2 um by 33.0 um |
+| Total       |           |                 |                  |            | 20,719     | drawn bank and estimate          |
+
+The same estimate gives 2,859 um² for the bank from its netlist, 1.6% above its layout. The core's 800 resistor units take most of its area, because each 1.98 um unit carries 5.82 um of contact heads. The whole IP comes to about 0.021 mm².
+
+![Output bank layout](wicorr_bank_layout.png)
