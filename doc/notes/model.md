@@ -1,0 +1,38 @@
+# Behavioural model
+
+## 1. Equations
+
+The model in `wicorr/model.py` solves the core as the OTA holds it. Node A sits at Vbe1 of Q1, and node B where its tap meets node A's tap plus the OTA offset. The a leg feeds Q1 and R2a, and the b leg carries
+
+    Ib = VB / R2b + (VB - Vbe2) / R0,    VB = (k (1 + ea) Vbe1 + Vos) / (k (1 + eb))
+
+with k = 0.6 the tap share, ea and eb the tap-share errors, Vos the OTA input offset, and Vbe2 the Vbe of one Q2 cell at an eighth of the R0 current. The a leg equals the b leg times its ratio error, so the split between Q1 and R2a sets Vbe1 and, with it, ΔVbe. The output is
+
+    Iout = 2 Ib · m(T, Ib, vdd, vout) · (1 + eref) · (1 + ebank)
+
+where m is the ratio of the mean output to twice the b leg, and eref and ebank are the ref-leg and bank errors of one sample. The root of Ib is searched on a scan from the least current at which Q1 still carries 1 nA up to 40 uA, and the highest falling root is taken, because a mismatched a leg can give the core a second, degenerate root near the bottom of the scan.
+
+## 2. Parameters
+
+Every parameter comes from block runs at the same corner, made by the model bench in its own run folder through the sign-off header and netlist. The decks are in `benches/model/`, and the table below lists them.
+
+| Deck        | Circuit                                              | Gives                                                    |
+|-------------|------------------------------------------------------|----------------------------------------------------------|
+| pnp.sp      | 13 PNP cells at 0.05 uA to 6.8 uA, -40 C to 125 C    | Vbe of one cell against current and temperature          |
+| resistor.sp | One res_high_po unit of the strings                  | Unit resistance against temperature                      |
+| legs.sp     | Core and bank with vbp held by a source, swept       | m against b-leg current, at 1.62, 1.8 and 1.98 V and at 0.45, 0.9 and 1.5 V out |
+| top.sp      | The whole circuit                                    | Transistor output current at five temperatures           |
+
+The b-leg current of legs.sp is taken from the node voltages of node B and the Q2 emitters with the unit resistance, so the ratio m is known at every b-leg current without closing the loop. The design values (unit counts, N = 8, tap share, leg counts) are the model's own constants, and a unit test holds them equal to the core generator's. A circuit slip that leaves the netlist is therefore seen as a disagreement. The planted fault `model_q2_cell_missing` types seven Q2 cells and fails the model_agreement row with 4.38% at 125 C.
+
+## 3. Mismatch
+
+The deck `blocks_mismatch.sp` (`benches/model/model.toml`) runs each block once a sample, as separate instances: the resistor strings and taps of one core with its legs off and its string nodes held at 0.1 V, a PNP pair (Q1 at 2.6 uA, eight Q2 cells at 2.5 uA), the core legs and bank with the isense unit wired as the diode of vbp, and the OTA with its output fed back against that vbp so that its input difference is its offset. Each error is the deviation from the sample mean. Its sigma is taken at 27 C, and its change with temperature as the slope of the error at -40 C and at 125 C against the same sample's error at 27 C. The legs give the sigma of one mirror unit from two single-unit legs, and the model scales it by unit count to the a-over-b and ref-over-b ratios. `wicorr/model_mismatch.py` draws every error from its sigma with a fixed seed and runs the model over each draw.
+
+## 4. Design failures met
+
+**Sweeps slowed by gmin stepping.** The legs deck first swept the gate drive from 0.5 V to 1.5 V upward. Under the sign-off's ngspice settings nearly every point of that sweep started gmin stepping, and the model bench took 95 s. Most of the sweep lay below the threshold of the legs, where the core nodes collapse. The sweep now runs downward over 1.62 V to 0.9 V only, which covers the legs' current at every corner, and the bench takes about 45 s.
+
+**Spread of the first mismatch model too low.** The first cut drew the OTA offset, the PNP pair, the three strings, the mirror units and the bank, and gave a current sigma of 1.75% against 2.21% for the 200 transistor samples, and a 90th-percentile TC of 75.9 ppm/C against 88.2. It left out the share error of the R2 taps. A tap-share error of 0.076% (one sigma) on R2a moves the tap by 0.32 mV, which the loop treats as an offset, so it adds to the current spread and tilts the TC by 8.4 ppm/C. The block run now prints both tap shares, and the model carries them.
+
+**Root search failed under mismatch.** With an a-leg error of -3.3% the core's residual was negative at the lower end of the first bracket, so the search had no sign change. The scan described in section 1 replaced the fixed bracket.
