@@ -54,9 +54,9 @@ The rows of the specification are listed below (`signoff/wicorr.toml`, table `bu
 | startup          | at most 20     | 8.44   | 10.17   | 7.46   | 7.89   | us    | extracted bank |
 | phase_margin     | at least 50    | 75.7   | 71.6    | 77.8   | 76.4   | deg   | extracted bank |
 | iq               | at most 60     | 34.0   |         |        |        | uA    | extracted bank |
-| model_agreement  | at most 1      |        |         |        |        | %     | not built      |
+| model_agreement  | at most 1      | 0.009  |         |        |        | %     | model          |
 
-The start-up row is the worst of the supply-ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V. The zero-state start drives the outputs to 1.95 to 4.41 times their final value for a few hundred ns, and the ramp start to at most 1.51 times (`make peak`, `doc/records/startup_peak.txt`). The model is not built, so model_agreement stands in `signoff/pending`.
+The start-up row is the worst of the supply-ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V. The zero-state start drives the outputs to 1.95 to 4.41 times their final value for a few hundred ns, and the ramp start to at most 1.51 times (`make peak`, `doc/records/startup_peak.txt`). The model_agreement row is the worst error of the behavioural model against the whole circuit at five temperatures from -40 C to 125 C. At the other three corners the same bench gives 0.019%, 0.011% and 0.020% (`make model-records`, `doc/records/model_agreement_corners.txt`).
 
 ### 3.2 Mismatch
 
@@ -68,7 +68,7 @@ The project's own rows over 30 fixed-seed samples at tt are listed below (`signo
 | tc_yield    | Share of samples whose four outputs hold 120 ppm/C       | at least 0.9  | 1       |
 | tc_mean     | Mean of the worst output's TC                            | at most 80    | 71.2    |
 
-Over 200 fixed-seed samples at tt on the extracted bank (`make mismatch-records`), the worst output's TC has a median of 70.0 ppm/C, a 90th percentile of 88.2 ppm/C and a worst sample of 110.3 ppm/C, and every sample is within 120 ppm/C. The untrimmed current, the mean of the four outputs, has a mean of 10.079 uA, spans 9.502 uA to 10.629 uA and has a sigma of 2.21%. The contribution of each device group to both spreads is in `doc/records/mismatch_contributions_tt.txt`, and the block note `doc/notes/core_ota.md` explains the sizing that follows from it.
+Over 200 fixed-seed samples at tt on the extracted bank (`make mismatch-records`), the worst output's TC has a median of 70.0 ppm/C, a 90th percentile of 88.2 ppm/C and a worst sample of 110.3 ppm/C, and every sample is within 120 ppm/C. The untrimmed current, the mean of the four outputs, has a mean of 10.079 uA, spans 9.502 uA to 10.629 uA and has a sigma of 2.21%. The contribution of each device group to both spreads is in `doc/records/mismatch_contributions_tt.txt`, and the block note `doc/notes/core_ota.md` explains the sizing that follows from it. The behavioural model, with each block's errors drawn from 100-sample block runs, predicts a current sigma of 1.97%, a median TC of 68.8 ppm/C, a 90th percentile of 85.1 ppm/C and a worst of 113.2 ppm/C over 400 draws (`make model-records`, `doc/records/model_mismatch_tt.txt`).
 
 ### 3.3 Crossings
 
@@ -82,11 +82,23 @@ The main rows are also judged at eleven crossings of process, supply, temperatur
 | startup      | at most 20   | 10.84           | ff_rhigh_cold, -40 C, 1.98 V         | us    |
 | phase_margin | at least 50  | 61.5            | ss_rlow_cold                         | deg   |
 
-Every MOS outside the dummies and the start-up switches is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`). The least margins are 9.8 mV on the OTA input pair at fs, 1.62 V and 125 C, and 24.9 mV on the core mirror units at sf, 1.62 V and -40 C.
+Every MOS outside the bank dummies and the start-up's detector and bias chain is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`). The least margins are 9.8 mV on the OTA input pair at fs, 1.62 V and 125 C, and 24.9 mV on the core mirror units at sf, 1.62 V and -40 C.
 
 ### 3.4 Output bank
 
 The bank is drawn by `layout/wicorr_bank.tcl` in Magic from the kit's generators and signed off on its own (`signoff/bank.toml`): DRC clean in Magic's full rules and the kit's KLayout deck, LVS matched, and its row `compliance` (each output's change over 0.45 V to 1.5 V, at most 0.5%) met at 0.048% or less. Its area is 2,814 um² (85.2 um by 33.0 um), of which 1,430 um² is gate by the netlist's device sizes. The layout is shown in `doc/wicorr_bank_layout.png`.
+
+### 3.5 Datasheet
+
+The datasheet, `doc/datasheet.md`, gathers these figures with the rest, each marked model, schematic or extracted and named by its run. The figures that only the datasheet runs give are listed below at tt (`make datasheet-records`, schematic with the extracted bank, area by estimate outside the drawn bank).
+
+| Figure                                          | tt     | Unit   |
+|-------------------------------------------------|--------|--------|
+| Gain margin (19.1 to 20.3 over the four corners) | 19.1   | dB     |
+| Output resistance, lowest over 0.45 V to 1.5 V  | 74.9   | Mohm   |
+| Supply rejection, (Δi/i)/(Δvdd/vdd) at 1 kHz    | -36.2  | dB     |
+| Output noise, 1 Hz to 1 MHz, estimate           | 20.8   | nA rms |
+| Area, drawn bank and estimate                   | 20,719 | um²    |
 
 ## 4. Use
 
@@ -104,7 +116,7 @@ The tests, which build everything (the bank layout included), run the extractor 
 bash scripts/setup.sh && make check
 ```
 
-The runs that CI does not make are make targets that write their results to `doc/records`, each headed by its command. `make records` runs the block benches (OTA headroom, core TC with R2/R0 stepped, start-up release at every corner, skewed-offset starts) and the start-up on 30 mismatch seeds at tt, ss_cold and ff_hot. `make peak` records the settling time and peak output current of every start-up at the four corners, `make saturation` the Vds less Vdsat of every MOS at every corner and crossing, and `make mismatch-records` the contribution table and the 200-sample TC and current statistics. `make layout-png` remakes the layout picture.
+The runs that CI does not make are make targets that write their results to `doc/records`, each headed by its command. `make records` runs the block benches (OTA headroom, core TC with R2/R0 stepped, start-up release at every corner, skewed-offset starts) and the start-up on 30 mismatch seeds at tt, ss_cold and ff_hot. `make peak` records the settling time and peak output current of every start-up at the four corners, `make saturation` the Vds less Vdsat of every MOS at every corner and crossing, and `make mismatch-records` the contribution table and the 200-sample TC and current statistics. `make layout-png` remakes the layout picture. `make model-records` runs the model bench at the four corners and the model's block runs under mismatch, `make datasheet-records` records the noise, loop margins, supply rejection, output impedance and area, and `make plots` draws the datasheet plots in `doc/plots`.
 
 ## 5. Contents
 
@@ -117,9 +129,11 @@ The files are laid out as below.
 | benches/            | Sign-off decks, one for each bench, and their shared fixtures         |
 | benches/blocks/     | Block benches, run with `signoff sim benches/blocks/blocks.toml`      |
 | benches/mismatch/   | Mismatch contribution and headroom benches, with their own configuration |
-| wicorr/             | Box-TC, settling, peak, saturation and sample-statistics extractors   |
+| benches/model/      | Block decks of the behavioural model, and its mismatch configuration  |
+| benches/datasheet/  | Datasheet benches (noise, supply rejection, output impedance, loop margins, plots) |
+| wicorr/             | Behavioural model, its bench and mismatch draws, and the extractors (box TC, settling, peak, saturation, samples, noise shares, area, plots) |
 | tests/              | Extractor tests, their cases, and the planted faults                  |
 | signoff/            | Sign-off configurations, the locked limits and the pending list       |
-| doc/                | Design review, block design notes, recorded runs and the layout picture |
+| doc/                | Datasheet (`doc/datasheet.md`), design review, block design notes, recorded runs, plots and the layout picture |
 
-The planted faults are `startup_pulldown_off` and `ota_inputs_swapped` (`signoff/wicorr.toml`, each must fail a row) and `bank_riser_via_missing` (`signoff/bank.toml`, must fail LVS). The block notes in `doc/notes` name the bench or make target behind each figure.
+The planted faults are `startup_pulldown_off`, `ota_inputs_swapped` and `model_q2_cell_missing` (`signoff/wicorr.toml`, each must fail a row) and `bank_riser_via_missing` (`signoff/bank.toml`, must fail LVS). The block notes in `doc/notes` name the bench or make target behind each figure.
