@@ -153,3 +153,29 @@ covers it. Where a covering run has not been made yet, the entry says so and the
        script prints the peak output current over its final value.
      - ``signoff run signoff/crossings.toml``. ``make peak`` (``doc/records/startup_peak.txt``).
        Peak tests in ``tests/test_measure.py`` and ``tests/test_post.py``.
+   * - N1
+     - The output noise was never estimated, and the kit's poly resistors might be silent in
+       ``.noise``, so an estimate could leave out their thermal noise.
+     - minor
+     - Output noise from ``.noise`` on the whole circuit at the four corners, read through a
+       noiseless sense resistor. A one-unit bench shows res_high_po noise at 1.000 of 4kT/R.
+     - ``make datasheet-records`` (``doc/records/datasheet_noise_corners.txt``,
+       ``doc/records/datasheet_resistor_noise_tt.txt``). Tests in ``tests/test_noise.py``.
+   * - D1
+     - A mismatch budget of device groups misses the share error of the R2 taps. One sigma of
+       R2a's tap share (0.076%) moves its tap by 0.32 mV, which the loop takes as an OTA offset,
+       and tilts the TC by 8.4 ppm/C, the largest single TC term. A model without it read the
+       current sigma as 1.75% against 2.21% on the transistors.
+     - minor
+     - None needed in the circuit, because the TC yield holds over 200 samples. The model's
+       block run prints both tap shares and the model carries them.
+     - ``make model-records`` (``doc/records/model_mismatch_tt.txt``): model 1.97% and a 90th
+       percentile TC of 85.1 ppm/C against 2.21% and 88.2 ppm/C on 200 transistor samples.
+   * - D2
+     - A behavioural model that takes the design values as its own cannot follow a netlist slip,
+       and one that reads them from the netlist cannot see one.
+     - minor
+     - The model keeps the design values as constants, and a unit test holds them equal to the
+       core generator's. The planted fault ``model_q2_cell_missing`` types seven Q2 cells.
+     - Row model_agreement, 0.009% at tt, and the fault, which fails it with 4.38%. The same
+       bench at the four corners gives 0.020% or less (``make model-records``).
