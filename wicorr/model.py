@@ -89,7 +89,7 @@ def vbe(parameters, temp_c, current):
 # With the OTA holding the taps together, node A sits at Vbe1 and node B where
 # its tap meets node A's tap plus the offset. The b leg carries
 #     Ib = VB / R2b + (VB - Vbe2) / R0
-# and the a leg, equal to it, feeds Q1 and R2a.
+# and the a leg, equal to it but for its mirror error, feeds Q1 and R2a.
 
 def core_current(parameters, temp_c, mismatch=None):
     """b-leg current (A) at temp_c."""
