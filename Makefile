@@ -185,3 +185,35 @@ mismatch-records: build
 
 clean:
 	rm -rf build
+
+# ---- worst case ------------------------------------------------------------
+# worst_case sweeps the model over supply and temperature and the transistors
+# at the model's candidates, and worst_edges sweeps the transistors alone at
+# the range edges. Both record every corner, a failed one too, and then fail.
+WORST := benches/worst/worst.toml
+
+.PHONY: worst-case worst-edges
+
+define worst_record
+	mkdir -p $(RECORDS) $(RUNS)
+	status=0; \
+	signoff sim $(WORST) $(1) --corner $(CORNER_LIST) -j $(JOBS) --out $(RUNS)/$(1) \
+		> $(RUNS)/$(1).log 2>&1 || status=$$?; \
+	{ echo "# made by 'make $(2)': signoff sim $(WORST) $(1) --corner $(CORNER_LIST) -j $(JOBS)"; \
+	  echo "# signoff sim exit status $$status, outputs at 0.9 V, transistor figures worst of the four outputs"; \
+	  grep -E '^$(1) ' $(RUNS)/$(1).log; \
+	  for corner in $(CORNERS); do \
+		table=$(RUNS)/$(1)/spec/$(1)/$$corner/worst_case.txt; \
+		if [ -f $$table ]; then \
+			echo; echo "$$corner:"; \
+			sed -n '/^# model worst and runner-up/,/^$$/p; /^# transistor worst/,$$p' $$table | grep -v '^$$'; \
+		fi; \
+	  done; } > $(RECORDS)/$(1).txt; \
+	exit $$status
+endef
+
+worst-case: build
+	$(call worst_record,worst_case,worst-case)
+
+worst-edges: build
+	$(call worst_record,worst_edges,worst-edges)

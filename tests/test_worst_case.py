@@ -251,6 +251,7 @@ def stub_model(monkeypatch):
     monkeypatch.setitem(sys.modules, "wicorr.model", model)
 
     def sweeps(folder, supplies, temps, header, netlist):
+        calls.append((supplies, temps))
         made = []
         for supply in supplies:
             made.append(Sweep("temp", supply, TEMPS, np.repeat(
@@ -280,7 +281,8 @@ def test_command_prints_transistor_and_model_figures(tmp_path, monkeypatch, caps
     signoff_environment(monkeypatch, tmp_path)
     assert worst_case.main([]) == 0
     values = printed(capsys)
-    assert stub_model == [tmp_path / "model"]
+    # tilted() is worst at 1.98 V and 125 C, and the low edges join the candidates
+    assert stub_model == [tmp_path / "model", ([1.62, 1.96, 1.98], [-40.0, 120.0, 125.0])]
     assert values["tc_worst_vdd"] == 1.98 and values["model_tc_worst_vdd"] == 1.98
     assert values["tc_worst_ppm"] == pytest.approx(linear_box_tc(110e-6), rel=1e-5)
     assert values["model_iout_diff_pct"] == pytest.approx(1 / 1.01 * 100 - 100, rel=1e-5)

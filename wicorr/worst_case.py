@@ -167,8 +167,9 @@ def search(evaluate, supplies, temperatures):
 # Transistor runs
 # ----------------------------------------------------------------------------
 
-# ngspice reads .spiceinit from its working directory before the deck, and
-# the kit's model cards parse only in HSPICE compatibility mode
+# signoff runs its own decks in HSPICE compatibility mode from a .spiceinit
+# in its simulator folder. ngspice reads .spiceinit from its working
+# directory, so the same settings are written into the run folder.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|doanalyses:", re.IGNORECASE)
@@ -383,7 +384,7 @@ def write_table(path, corner, result, sweeps, transistors):
     lines += ["", "# model worst and runner-up of each figure (value, vdd, temp)"]
     for name in ("iout_min", "iout_max", "tc", "reg"):
         for rank, point in (("worst", result.worst[name]), ("runner-up", result.runner_up[name])):
-            lines.append(f"{name:<9} {rank:<10} {point.value:>12.6g} {point.vdd:>7.3f} {point.temp:>7g}")
+            lines.append(f"{name:<9} {rank:<10} {_point_text(point)}")
     lines += _sweep_lines(sweeps, transistors)
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -397,8 +398,14 @@ def _sweep_lines(sweeps, transistors):
             lines.append(f"{value:>8g}" + "".join(f"{current * 1e6:>11.5f}" for current in row))
     lines += ["", "# transistor worst (value, vdd, temp)"]
     for name, point in transistors.items():
-        lines.append(f"{name:<9} {point.value:>12.6g} {point.vdd:>7.3f} {point.temp:>7g}")
+        lines.append(f"{name:<9} {_point_text(point)}")
     return lines
+
+
+def _point_text(point):
+    vdd = "-" if np.isnan(point.vdd) else f"{point.vdd:.3f}"
+    temp = "-" if np.isnan(point.temp) else f"{point.temp:g}"
+    return f"{point.value:>12.6g} {vdd:>7} {temp:>7}"
 
 
 # ----------------------------------------------------------------------------
@@ -441,11 +448,16 @@ def main(argv=None):
         evaluate = lambda temp, vdd: model.output_current(parameters, temp, vdd, vout=OUTPUT_VOLTAGE)
         result = search(evaluate, default_supplies(), default_temperatures())
         supplies, temperatures = result.candidates()
+
+        # The range edges are swept as well, so that a worst point which the
+        # model places away from an edge is still checked at the edge
+        supplies = sorted(set(supplies) | set(SUPPLY_RANGE))
+        temperatures = sorted(set(temperatures) | set(TEMPERATURE_RANGE))
         sweeps = transistor_sweeps(folder, supplies, temperatures, header, netlist)
         transistors = transistor_figures(sweeps)
         differences = model_differences(evaluate, sweeps)
         write_table(folder / "worst_case.txt", corner, result, sweeps, transistors)
-    except (MeasureError, WorstCaseError, RuntimeError, ImportError) as error:
+    except (MeasureError, WorstCaseError, RuntimeError, ImportError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
