@@ -197,6 +197,14 @@ def test_transistor_worst_in_both_orders_of_sweeps_and_outputs():
         assert tc.value == pytest.approx(linear_box_tc(-200e-6), rel=1e-6)
 
 
+def test_transistor_ties_go_to_the_lowest_supply():
+    base = worst_case.read_sweep(CASES / "worst_temp_sweep.dat", "temp-sweep", TEMPS)
+    sweeps = [Sweep("temp", 1.98, TEMPS, base), Sweep("temp", 1.62, TEMPS, base.copy())]
+    for ordered in (sweeps, sweeps[::-1]):
+        figures = worst_case.transistor_figures(ordered)
+        assert (figures["tc"].vdd, figures["iout_min"].vdd, figures["iout_max"].vdd) == (1.62, 1.62, 1.62)
+
+
 @pytest.mark.parametrize("case", ["worst_temp_short.dat", "worst_temp_garbled.dat", "no_such_table.dat"])
 def test_bad_temperature_table_fails(case):
     with pytest.raises(MeasureError):

@@ -291,7 +291,10 @@ def sweep_points(sweep):
 
 
 def transistor_figures(sweeps):
-    """Worst of the four outputs over every swept point, with ties kept in run order."""
+    """Worst of the four outputs over every swept point.
+
+    Equal values go to the lowest supply, then the lowest temperature, as in search().
+    """
     points = [(vdd, temp, row) for sweep in sweeps
               for (vdd, temp), row in zip(sweep_points(sweep), sweep.currents)]
     if not points:
