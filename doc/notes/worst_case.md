@@ -1,0 +1,44 @@
+# Wicorr worst-case search
+
+## 1. Design
+
+The worst-case search finds where, over 1.62 V to 1.98 V and -40 C to 125 C, each figure of the IP is worst at one corner. The behavioural model is evaluated on a grid first, because it is cheap, and the transistors are then swept only at the points that the grid picks. The search is `wicorr/worst_case.py`, run as the command bench `worst_case` of the design-time configuration `benches/worst/worst.toml`. That configuration includes the specification's limits and corners, the cells and simulator options of the sign-off, and the crossing corners, so the bench can run at any of the 15 corners. It holds no row and CI does not run it.
+
+The figures are listed in the table below. Every output is held at 0.9 V through 100 ohm, as in the sign-off benches.
+
+| Figure         | Definition                                                                   |
+|----------------|------------------------------------------------------------------------------|
+| iout_min       | Lowest output current over the grid, with its supply and temperature          |
+| iout_max       | Highest output current over the grid, with its supply and temperature         |
+| tc_worst       | Largest box TC over -40 C to 125 C, one TC for each supply                    |
+| reg_worst      | Largest change of the output from 1.62 V to 1.98 V, in % of its value at 1.62 V, one for each temperature, sign kept |
+
+The model grid has 19 supplies in 20 mV steps and 34 temperatures in 5 C steps, the steps of the tc bench. The search ranks each figure from worst to best and keeps the worst and the runner-up. The runner-up of a current extreme is the worst point at another supply, because the transistor sweep at the worst supply already holds every temperature there. A regulation figure is ranked by its magnitude. Equal values go to the lowest supply and then the lowest temperature, whatever the order in which the grid is given, because the grid is sorted before it is evaluated.
+
+## 2. Transistor sweeps
+
+Each candidate supply gets a `.dc temp` sweep from -40 C to 125 C in 5 C steps, and each candidate temperature a `.dc` sweep of the supply source from 1.62 V to 1.98 V in 20 mV steps. The decks include the corner's header and netlist from signoff, the top cell and the output fixture, and are written into the bench's run folder with their logs and tables. The transistor figures are the worst of the four outputs over every swept point. The model is compared with the mean of the four outputs, because it carries no mismatch, and the bench prints the largest differences, model less transistors: `model_iout_diff_pct` (% of the transistor current), `model_tc_diff_ppm` and `model_reg_diff_pct` (percentage points).
+
+A deck is run as `ngspice -b` in the run folder, one at a time, with a `.spiceinit` that selects the HSPICE compatibility mode in which signoff runs its own benches. ngspice reads that file from its working directory, and a command does not start in signoff's simulator folder. A non-zero exit, a log line that starts with `Error` or `Fatal`, an aborted sweep, a missing table, a short or garbled table, or a sweep column off the expected grid stops the command with a non-zero exit, and no figure is printed.
+
+The companion bench `worst_edges` sweeps the transistors alone at the range edges (temperature sweeps at 1.62 V and 1.98 V, supply sweeps at -40 C and 125 C) and needs no model.
+
+## 3. Results
+
+`make worst-edges` runs `worst_edges` at all 15 corners and writes `doc/records/worst_edges.txt`. Its figures on the schematic with the extracted bank are listed in the table below, as the worst of the four outputs. The bench sweeps both supply and temperature, so corners that differ only in those give equal figures and share a line.
+
+| Corners                              | Lowest current (uA) | Highest current (uA) | Worst TC (ppm/C) | Worst regulation (%) |
+|--------------------------------------|---------------------|----------------------|------------------|----------------------|
+| tt                                   | 9.969, 1.62 V, 125 C | 10.063, 1.98 V, 35 C | 55.9, 1.62 V     | +0.016, 125 C        |
+| ss_cold, ss_cold_198                 | 8.860, 1.62 V, 125 C | 8.945, 1.98 V, 35 C  | 57.2, 1.62 V     | +0.013, 125 C        |
+| ff_hot, ff_hot_162, ff_cold_162      | 11.512, 1.62 V, 125 C | 11.616, 1.98 V, 40 C | 53.6, 1.62 V    | +0.027, 125 C        |
+| ss_hot, ss_rlow_cold, ss_rlow_hot    | 11.700, 1.62 V, 125 C | 11.804, 1.98 V, 40 C | 52.9, 1.62 V    | +0.014, 125 C        |
+| ff_rhigh_cold, ff_rhigh_hot          | 8.719, 1.62 V, 125 C | 8.803, 1.98 V, 35 C  | 57.4, 1.62 V     | +0.020, 125 C        |
+| sf_cold, sf_hot                      | 9.954, 1.62 V, 125 C | 10.046, 1.98 V, 40 C | 54.7, 1.62 V     | +0.011, 125 C        |
+| fs_cold, fs_hot                      | 9.968, 1.62 V, 125 C | 10.070, 1.98 V, 35 C | 60.3, 1.62 V     | +0.120, 125 C        |
+
+Of the two supplies and two temperatures swept, every figure is worst at 1.62 V or at 125 C, and along each temperature sweep the current peaks between 35 C and 40 C. A worst point inside the supply range is not seen by this bench. The TC at 1.62 V equals the tc bench's figure at the same corners (55.9 ppm/C at tt, 60.3 ppm/C at fs). The current span stays within the iout_corners window of 8.0 uA to 12.5 uA and the TC within 120 ppm/C everywhere. The regulation figure here is the supply step alone at 0.9 V out, so it is smaller than the regulation row, which also sweeps the output voltage.
+
+Most points of every sweep log "Dynamic gmin stepping failed" before ngspice's source stepping finds the operating point. No sweep stops there, and the figures agree with the sign-off benches.
+
+`make worst-case` runs `worst_case` at every corner and writes `doc/records/worst_case.txt`. It needs the behavioural model, which the project does not hold yet, so that record is not made and `worst_case` stops with a non-zero exit at every corner until the model is added. Both targets record a failed corner too and then fail.
