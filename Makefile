@@ -141,6 +141,37 @@ peak: build
 		echo "$$(basename $$run) peak_ratio: $$(grep '^peak_ratio' $$run/post.log | awk '{print $$3}' | tr '\n' ' ')"; \
 	  done; } > $(RECORDS)/startup_peak.txt
 
+# ---- datasheet plots -------------------------------------------------------
+# Benches at the four sign-off corners and at tt, and 30 fixed-seed samples
+# at tt. The runs stay in build/plots, and only the PNGs are committed.
+PLOTS            := doc/plots
+PLOT_RUNS        := build/plots
+PLOT_BENCH       := benches/datasheet/plots.toml
+PLOT_CORNERS     := tt ss_cold ff_hot ss_hot
+PLOT_CORNER_LIST := $(subst $(space),$(comma),$(PLOT_CORNERS))
+
+.PHONY: plots
+
+plots: build
+	mkdir -p $(PLOTS) $(PLOT_RUNS)
+	signoff sim $(PLOT_BENCH) tc_corner --corner $(PLOT_CORNER_LIST) -j $(JOBS) --out $(PLOT_RUNS)/tc \
+		> $(PLOT_RUNS)/tc.log 2>&1
+	$(PYTHON) -m wicorr.plots tc $(PLOTS)/output_tc.png \
+		$(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOT_RUNS)/tc/spec/tc_corner/$(corner))
+	signoff sim $(PLOT_BENCH) compliance --corner $(PLOT_CORNER_LIST) -j $(JOBS) \
+		--out $(PLOT_RUNS)/compliance > $(PLOT_RUNS)/compliance.log 2>&1
+	$(PYTHON) -m wicorr.plots compliance $(PLOTS)/compliance.png \
+		$(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOT_RUNS)/compliance/spec/compliance/$(corner))
+	signoff sim $(PLOT_BENCH) startup_zero --corner tt -j $(JOBS) --out $(PLOT_RUNS)/startup \
+		> $(PLOT_RUNS)/startup.log 2>&1
+	$(PYTHON) -m wicorr.plots startup $(PLOTS)/startup_zero_tt.png $(PLOT_RUNS)/startup/spec/startup_zero/tt
+	signoff sim $(PLOT_BENCH) loop_bode --corner tt -j $(JOBS) --out $(PLOT_RUNS)/loop > $(PLOT_RUNS)/loop.log 2>&1
+	$(PYTHON) -m wicorr.plots loop $(PLOTS)/loop_gain_tt.png $(PLOT_RUNS)/loop/spec/loop_bode/tt
+	signoff sim $(CONFIG) tcyield mismatch --corner tt --samples 30 -j $(JOBS) --out $(PLOT_RUNS)/samples \
+		> $(PLOT_RUNS)/samples.log 2>&1
+	$(PYTHON) -m wicorr.plots mismatch $(PLOTS)/mismatch_tt.png \
+		$(PLOT_RUNS)/samples/spec/tcyield $(PLOT_RUNS)/samples/spec/mismatch
+
 # ---- saturation ------------------------------------------------------------
 # Runs on the schematic, because the deck reads devices by their instance names
 saturation: build
@@ -183,8 +214,80 @@ mismatch-records: build
 	  for corner in tt ss_cold ff_hot ss_hot; do grep '^headroom' build/headroom_$$corner.log; done; } \
 	  > $(RECORDS)/mismatch_headroom_corners.txt
 
+# ---- datasheet records -----------------------------------------------------
+# Noise, supply rejection, output impedance, loop margins and area, on the
+# extracted bank. The noise and the loop are run at the four sign-off corners.
+DATASHEET := benches/datasheet/datasheet.toml
+SHEET_RUNS := build/datasheet
+SIGNOFF_CORNERS := tt,ss_cold,ff_hot,ss_hot
+
+.PHONY: datasheet-records
+
+datasheet-records: build
+	mkdir -p $(RECORDS) $(SHEET_RUNS)
+	signoff sim $(DATASHEET) resistor_noise --corner tt -j $(JOBS) --out $(SHEET_RUNS)/resistor_noise \
+		> $(SHEET_RUNS)/resistor_noise.log 2>&1
+	{ echo "# made by 'make datasheet-records': signoff sim $(DATASHEET) resistor_noise --corner tt"; \
+	  echo "# one res_high_po unit (w=1.41 l=1.98) alone, noise density at 1 kHz against 4kT/R of its own resistance"; \
+	  grep -E '^[a-z_0-9]+ = ' $(SHEET_RUNS)/resistor_noise/spec/resistor_noise/tt/run.log; } \
+	  > $(RECORDS)/datasheet_resistor_noise_tt.txt
+	signoff sim $(DATASHEET) noise --corner $(SIGNOFF_CORNERS) -j $(JOBS) --out $(SHEET_RUNS)/noise \
+		> $(SHEET_RUNS)/noise.log 2>&1
+	{ echo "# made by 'make datasheet-records': signoff sim $(DATASHEET) noise --corner $(SIGNOFF_CORNERS)"; \
+	  echo "# output 1 current noise, an estimate from .noise: density in pA/sqrt(Hz), integrated over 1 Hz to 1 MHz in nA rms,"; \
+	  echo "# and each device group's share of the integrated noise power in %"; \
+	  for corner in tt ss_cold ff_hot ss_hot; do \
+		echo "$$corner:"; \
+		grep -E '^[a-z_0-9]+ = ' $(SHEET_RUNS)/noise/spec/noise/$$corner/run.log; \
+		cat $(SHEET_RUNS)/noise/spec/noise/$$corner/post.log; \
+	  done; } > $(RECORDS)/datasheet_noise_corners.txt
+	signoff sim $(DATASHEET) psrr --corner tt -j $(JOBS) --out $(SHEET_RUNS)/psrr > $(SHEET_RUNS)/psrr.log 2>&1
+	{ echo "# made by 'make datasheet-records': signoff sim $(DATASHEET) psrr --corner tt"; \
+	  echo "# output 1 against ripple at the vdd pin: transfer in nA/V, relative in dB of (di/i)/(dvdd/vdd)"; \
+	  grep -E '^(transfer|relative)_[a-z_0-9]+ *= ' $(SHEET_RUNS)/psrr/spec/psrr/tt/run.log; } \
+	  > $(RECORDS)/datasheet_psrr_tt.txt
+	signoff sim $(DATASHEET) zout --corner tt -j $(JOBS) --out $(SHEET_RUNS)/zout > $(SHEET_RUNS)/zout.log 2>&1
+	{ echo "# made by 'make datasheet-records': signoff sim $(DATASHEET) zout --corner tt"; \
+	  echo "# output 1 resistance from the DC slope over 0.45 V to 1.5 V, and |Z| at 0.9 V, in Mohm"; \
+	  grep -E '^(rout|zout)_[a-z_0-9]+ = ' $(SHEET_RUNS)/zout/spec/zout/tt/run.log; } \
+	  > $(RECORDS)/datasheet_zout_tt.txt
+	signoff sim $(DATASHEET) loop_margin --corner $(SIGNOFF_CORNERS) -j $(JOBS) --out $(SHEET_RUNS)/loop_margin \
+		> $(SHEET_RUNS)/loop_margin.log 2>&1
+	{ echo "# made by 'make datasheet-records': signoff sim $(DATASHEET) loop_margin --corner $(SIGNOFF_CORNERS)"; \
+	  for corner in tt ss_cold ff_hot ss_hot; do \
+		echo "$$corner:"; \
+		grep -E '^(ugf_hz|dc_gain_db|pm_deg|phase_cross_hz|gm_db) = ' $(SHEET_RUNS)/loop_margin/spec/loop_margin/$$corner/run.log; \
+	  done; } > $(RECORDS)/datasheet_loop_margin_corners.txt
+	{ echo "# made by 'make datasheet-records': $(PYTHON) -m wicorr.area --layout wicorr_bank=$(LAYOUT_DIR)/wicorr_bank.gds"; \
+	  $(PYTHON) -m wicorr.area --layout wicorr_bank=$(LAYOUT_DIR)/wicorr_bank.gds; } > $(RECORDS)/datasheet_area.txt
+
 clean:
 	rm -rf build
+
+# ---- model records ---------------------------------------------------------
+# The model bench at the four sign-off corners, then the block runs under
+# mismatch and the model's spread against the 200-sample transistor records
+MODEL        := benches/model/model.toml
+MODEL_RUNS   := build/model_runs
+SIGNOFF_FOUR := tt,ss_cold,ff_hot,ss_hot
+
+.PHONY: model-records
+
+model-records: build
+	mkdir -p $(RECORDS) $(MODEL_RUNS)
+	signoff sim $(CONFIG) model --corner $(SIGNOFF_FOUR) -j $(JOBS) --out $(MODEL_RUNS)/model > $(MODEL_RUNS)/model.log 2>&1
+	{ echo "# made by 'make model-records': signoff sim $(CONFIG) model --corner $(SIGNOFF_FOUR)"; \
+	  echo "# model against transistors, output current at five temperatures, each corner's own supply"; \
+	  for corner in tt ss_cold ff_hot ss_hot; do \
+		echo "corner = $$corner"; grep -E '^[a-z_0-9]+ = ' $(MODEL_RUNS)/model/spec/model/$$corner/command.log; \
+		cat $(MODEL_RUNS)/model/spec/model/$$corner/model.txt; \
+	  done; } > $(RECORDS)/model_agreement_corners.txt
+	signoff sim $(MODEL) blocks_mismatch --corner tt --samples 100 -j $(JOBS) --out $(MODEL_RUNS)/blocks \
+		> $(MODEL_RUNS)/blocks.log 2>&1
+	{ echo "# made by 'make model-records': signoff sim $(MODEL) blocks_mismatch --corner tt --samples 100,"; \
+	  echo "# then python3 -m wicorr.model_mismatch on the tt model run and the 200-sample records"; \
+	  $(PYTHON) -m wicorr.model_mismatch $(MODEL_RUNS)/model/spec/model/tt $(MODEL_RUNS)/blocks/spec/blocks_mismatch \
+		$(RECORDS)/mismatch_current_200_tt.txt $(RECORDS)/mismatch_tc_200_tt.txt; } > $(RECORDS)/model_mismatch_tt.txt
 
 # ---- worst case ------------------------------------------------------------
 # worst_case sweeps the model over supply and temperature and the transistors

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import wicorr
 from wicorr import worst_case
 from wicorr.measure import MeasureError
 from wicorr.worst_case import Sweep, WorstCaseError
@@ -257,6 +258,7 @@ def stub_model(monkeypatch):
     model.characterise = lambda folder: calls.append(Path(folder)) or {"scale": 1.0}
     model.output_current = lambda parameters, temp, vdd, vout=0.9: tilted(temp, vdd) * parameters["scale"]
     monkeypatch.setitem(sys.modules, "wicorr.model", model)
+    monkeypatch.setattr(wicorr, "model", model, raising=False)
 
     def sweeps(folder, supplies, temps, header, netlist):
         calls.append((supplies, temps))
