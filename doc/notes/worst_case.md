@@ -17,7 +17,7 @@ The model grid has 19 supplies in 20 mV steps and 34 temperatures in 5 C steps, 
 
 ## 2. Transistor sweeps
 
-Each candidate supply gets a `.dc temp` sweep from -40 C to 125 C in 5 C steps, and each candidate temperature a `.dc` sweep of the supply source from 1.62 V to 1.98 V in 20 mV steps. The decks include the corner's header and netlist from signoff, the top cell and the output fixture, and are written into the bench's run folder with their logs and tables. The transistor figures are the worst of the four outputs over every swept point. The model is compared with the mean of the four outputs, because it carries no mismatch, and the bench prints the largest differences, model less transistors: `model_iout_diff_pct` (% of the transistor current), `model_tc_diff_ppm` and `model_reg_diff_pct` (percentage points).
+The range edges, 1.62 V and 1.98 V and -40 C and 125 C, are always added to the candidates, so a worst point that the model places away from an edge is still checked there. Each candidate supply gets a `.dc temp` sweep from -40 C to 125 C in 5 C steps, and each candidate temperature a `.dc` sweep of the supply source from 1.62 V to 1.98 V in 20 mV steps. The decks include the corner's header and netlist from signoff, the top cell and the output fixture, and are written into the bench's run folder with their logs and tables. The transistor figures are the worst of the four outputs over every swept point. The model is compared with the mean of the four outputs, because it carries no mismatch, and the bench prints the largest differences, model less transistors: `model_iout_diff_pct` (% of the transistor current), `model_tc_diff_ppm` and `model_reg_diff_pct` (percentage points).
 
 A deck is run as `ngspice -b` in the run folder, one at a time, with a `.spiceinit` that selects the HSPICE compatibility mode in which signoff runs its own benches. ngspice reads that file from its working directory, and a command does not start in signoff's simulator folder. A non-zero exit, a log line that starts with `Error` or `Fatal`, an aborted sweep, a missing table, a short or garbled table, or a sweep column off the expected grid stops the command with a non-zero exit, and no figure is printed.
 
@@ -41,4 +41,18 @@ Of the two supplies and two temperatures swept, every figure is worst at 1.62 V 
 
 Most points of every sweep log "Dynamic gmin stepping failed" before ngspice's source stepping finds the operating point. No sweep stops there, and the figures agree with the sign-off benches.
 
-`make worst-case` runs `worst_case` at every corner and writes `doc/records/worst_case.txt`. It needs the behavioural model, which the project does not hold yet, so that record is not made and `worst_case` stops with a non-zero exit at every corner until the model is added. Both targets record a failed corner too and then fail.
+`make worst-case` runs `worst_case` at every corner and writes `doc/records/worst_case.txt`. Its transistor figures equal those of the table above at every corner, because the range edges are among its candidates. The model's worst points and its largest differences from the transistors at the candidates are listed below (model less transistors).
+
+| Corners                              | Model's worst TC (ppm/C) | Model's worst regulation (%) | Current (%) | TC (ppm/C) | Regulation (points) |
+|--------------------------------------|--------------------------|------------------------------|-------------|------------|---------------------|
+| tt                                   | 56.1, 1.62 V             | -0.007, -40 C                | +0.017      | +0.45      | -0.015              |
+| ss_cold, ss_cold_198                 | 57.6, 1.62 V             | -0.006, -40 C                | +0.019      | +0.38      | -0.015              |
+| ff_hot, ff_hot_162, ff_cold_162      | 53.4, 1.62 V             | -0.008, -40 C                | +0.016      | +0.64      | -0.026              |
+| ss_hot, ss_rlow_cold, ss_rlow_hot    | 53.2, 1.62 V             | -0.011, -40 C                | +0.021      | +0.34      | -0.015              |
+| ff_rhigh_cold, ff_rhigh_hot          | 57.7, 1.62 V             | -0.005, -40 C                | +0.015      | +0.68      | -0.019              |
+| sf_cold, sf_hot                      | 55.1, 1.62 V             | -0.020, -40 C                | +0.024      | +0.39      | -0.018              |
+| fs_cold, fs_hot                      | 56.6, 1.62 V             | -0.003, -40 C                | +0.074      | -3.65      | -0.119              |
+
+The model finds the supply of the worst TC, the point of the lowest current (1.62 V, 125 C) and the temperature of the highest current at every corner. Its supply dependence has the wrong sign, however. It puts the highest current at 1.62 V, where the transistors have it at 1.98 V, and its worst regulation is a fall at -40 C, where the transistors rise most at 125 C. The supply step moves the output by less than 0.12% at every corner, so this error changes no conclusion, but the regulation candidates of the model carry no information and only the range edges find the transistors' worst. At fs the model also reads the TC 3.65 ppm/C low.
+
+Both targets record a failed corner too and then fail.
