@@ -37,7 +37,7 @@ The companion bench `worst_edges` sweeps the transistors alone at the range edge
 | sf_cold, sf_hot                      | 9.954, 1.62 V, 125 C | 10.046, 1.98 V, 40 C | 54.7, 1.62 V     | +0.011, 125 C        |
 | fs_cold, fs_hot                      | 9.968, 1.62 V, 125 C | 10.070, 1.98 V, 35 C | 60.3, 1.62 V     | +0.120, 125 C        |
 
-Of the two supplies and two temperatures swept, every figure is worst at 1.62 V or at 125 C, and along each temperature sweep the current peaks between 35 C and 40 C. A worst point inside the supply range is not seen by this bench. The TC at 1.62 V equals the tc bench's figure at the same corners (55.9 ppm/C at tt, 60.3 ppm/C at fs). The current span stays within the iout_corners window of 8.0 uA to 12.5 uA and the TC within 120 ppm/C everywhere. The regulation figure here is the supply step alone at 0.9 V out, so it is smaller than the regulation row, which also sweeps the output voltage.
+Of the two supplies and two temperatures swept, every figure is worst at 1.62 V or at 125 C, and along each temperature sweep the current peaks between 35 C and 40 C. A worst point inside the supply range is not seen by this bench. The TC at 1.62 V equals the tc bench's figure at the same corners (55.9 ppm/C at tt, 60.3 ppm/C at fs). The current stays within the specification's iout_corners limits of 8.0 uA to 12.5 uA and the TC within its limit of 120 ppm/C everywhere. The regulation figure here is the supply step alone at 0.9 V out, so it is smaller than the regulation row, which also sweeps the output voltage.
 
 Most points of every sweep log "Dynamic gmin stepping failed" before ngspice's source stepping finds the operating point. No sweep stops there, and the figures agree with the sign-off benches.
 
