@@ -288,3 +288,35 @@ model-records: build
 	  echo "# then python3 -m wicorr.model_mismatch on the tt model run and the 200-sample records"; \
 	  $(PYTHON) -m wicorr.model_mismatch $(MODEL_RUNS)/model/spec/model/tt $(MODEL_RUNS)/blocks/spec/blocks_mismatch \
 		$(RECORDS)/mismatch_current_200_tt.txt $(RECORDS)/mismatch_tc_200_tt.txt; } > $(RECORDS)/model_mismatch_tt.txt
+
+# ---- worst case ------------------------------------------------------------
+# worst_case sweeps the model over supply and temperature and the transistors
+# at the model's candidates, and worst_edges sweeps the transistors alone at
+# the range edges. Both record every corner, a failed one too, and then fail.
+WORST := benches/worst/worst.toml
+
+.PHONY: worst-case worst-edges
+
+define worst_record
+	mkdir -p $(RECORDS) $(RUNS)
+	status=0; \
+	signoff sim $(WORST) $(1) --corner $(CORNER_LIST) -j $(JOBS) --out $(RUNS)/$(1) \
+		> $(RUNS)/$(1).log 2>&1 || status=$$?; \
+	{ echo "# made by 'make $(2)': signoff sim $(WORST) $(1) --corner $(CORNER_LIST) -j $(JOBS)"; \
+	  echo "# signoff sim exit status $$status, outputs at 0.9 V, transistor figures worst of the four outputs"; \
+	  grep -E '^$(1) ' $(RUNS)/$(1).log; \
+	  for corner in $(CORNERS); do \
+		table=$(RUNS)/$(1)/spec/$(1)/$$corner/worst_case.txt; \
+		if [ -f $$table ]; then \
+			echo; echo "$$corner:"; \
+			sed -n '/^# model worst and runner-up/,/^$$/p; /^# transistor worst/,$$p' $$table | grep -v '^$$'; \
+		fi; \
+	  done; } > $(RECORDS)/$(1).txt; \
+	exit $$status
+endef
+
+worst-case: build
+	$(call worst_record,worst_case,worst-case)
+
+worst-edges: build
+	$(call worst_record,worst_edges,worst-edges)
