@@ -18,7 +18,7 @@ UNIT = 735.0
 SATURATION = 1e-17
 
 
-def ideal_parameters(ratio=1.0, vdd_slope=0.0):
+def ideal_parameters(ratio=1.0, vdd_slope=0.0, offset_slope=0.0):
     """A PNP of one saturation current, a resistor unit with no TC, and flat mirrors."""
     temps = np.linspace(-40.0, 125.0, 34)
     currents = np.geomspace(0.05e-6, 6.8e-6, 13)
@@ -28,10 +28,10 @@ def ideal_parameters(ratio=1.0, vdd_slope=0.0):
     legs = np.linspace(1e-6, 20e-6, 40)
     runs = {}
     for supply in (1.62, 1.8, 1.98):
-        runs[(supply, 0.9)] = [(legs, np.full(legs.size, ratio + vdd_slope * (supply - 1.8)))
-                               for _ in ratio_temps]
+        runs[(supply, 0.9)] = [(legs, np.full(legs.size, ratio + vdd_slope * (supply - 1.8)),
+                                np.full(legs.size, offset_slope * (supply - 1.8))) for _ in ratio_temps]
     for level in (0.45, 1.5):
-        runs[(1.8, level)] = [(legs, np.full(legs.size, ratio)) for _ in ratio_temps]
+        runs[(1.8, level)] = [(legs, np.full(legs.size, ratio), np.zeros(legs.size)) for _ in ratio_temps]
     return model.Parameters(pnp_temps=temps, pnp_currents=currents, pnp_vbe=vbe,
                             unit_temps=temps, unit_ohm=np.full(temps.size, UNIT),
                             ratio_temps=ratio_temps, ratio_runs=runs)
@@ -79,6 +79,16 @@ def test_supply_moves_the_output_through_the_ratio():
     low = model.output_current(parameters, 27.0, vdd=1.62)
     high = model.output_current(parameters, 27.0, vdd=1.98)
     assert high / low == pytest.approx(1.0018 / 0.9982, rel=1e-9)
+
+
+def test_systematic_offset_follows_the_supply():
+    parameters = ideal_parameters(offset_slope=1e-3)
+    nominal = model.core_current(ideal_parameters(), 27.0)
+    high = model.core_current(parameters, 27.0, vdd=1.98)
+    by_hand = model.core_current(ideal_parameters(), 27.0, model.Mismatch(offset=0.18e-3))
+    assert high == pytest.approx(by_hand, rel=1e-9)
+    assert high > nominal
+    assert model.core_current(parameters, 27.0, vdd=1.8) == pytest.approx(nominal, rel=1e-12)
 
 
 def test_output_current_broadcasts():
@@ -153,9 +163,10 @@ def test_legs_table_gives_the_known_ratio():
     temp = lambda _: UNIT
     runs = blockruns.read_legs(CASES / "model_legs.dat", temp)
     assert len(runs) == len(blockruns.LEGS_TEMPS)
-    legs, ratios = runs[0]
+    legs, ratios, offsets = runs[0]
     assert np.all(np.diff(legs) > 0)
     assert ratios == pytest.approx(1.002, rel=1e-6)
+    assert offsets == pytest.approx(-0.2e-3, abs=1e-12)
 
 
 @pytest.mark.parametrize("case", ["model_legs_short.dat", "model_legs_garbled.dat", "no_such_file.dat"])

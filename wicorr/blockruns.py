@@ -19,7 +19,7 @@ SUPPLIES   = ("1.62", "1.8", "1.98")
 VOUT_ENDS  = ("0.45", "1.5")
 PNP_COLUMNS = [f"v(e{index:02d})" for index in range(1, 14)]
 PNP_CURRENTS = np.array([0.05, 0.08, 0.12, 0.18, 0.27, 0.40, 0.60, 0.90, 1.35, 2.00, 3.00, 4.50, 6.80]) * 1e-6
-LEGS_COLUMNS = ["v-sweep", "v(xcore.nb)", "v(xcore.e2)", "i(vo1)", "i(vo2)", "i(vo3)", "i(vo4)"]
+LEGS_COLUMNS = ["v-sweep", "v(xcore.nb)", "v(xcore.e2)", "v(inp)", "v(ina)", "i(vo1)", "i(vo2)", "i(vo3)", "i(vo4)"]
 LEGS_TEMPS = np.linspace(-40.0, 125.0, 9)
 LEAST_LEG  = 1e-6      # b-leg currents below this are left out of the ratio table
 
@@ -69,7 +69,7 @@ def read_unit(path):
 
 
 def read_legs(path, unit_of_temp):
-    """Per temperature, b-leg currents and output over 2 Ib, ascending in Ib."""
+    """Per temperature, b-leg currents, output over 2 Ib and OTA offset, ascending in Ib."""
     table = read_table(path, LEGS_COLUMNS)
     rows = len(table["v-sweep"])
     if rows % len(LEGS_TEMPS):
@@ -83,12 +83,14 @@ def read_legs(path, unit_of_temp):
         node_b, emitter = table["v(xcore.nb)"][part], table["v(xcore.e2)"][part]
         leg_b = node_b / (model.UNITS_R2B * unit) + (node_b - emitter) / (model.UNITS_R0 * unit)
         output = -np.mean([table[f"i(vo{number})"][part] for number in range(1, 5)], axis=0)
+        offset = table["v(inp)"][part] - table["v(ina)"][part]
         keep = leg_b > LEAST_LEG
         order = np.argsort(leg_b[keep])
-        leg_b, ratio = leg_b[keep][order], (output[keep] / (model.REF_OVER_B * leg_b[keep]))[order]
+        ratio = (output[keep] / (model.REF_OVER_B * leg_b[keep]))[order]
+        leg_b, offset = leg_b[keep][order], offset[keep][order]
         if len(leg_b) < 2 or np.any(np.diff(leg_b) <= 0):
             raise MeasureError(f"{path}: b-leg current at {temp:g} C is not a rising sweep")
-        runs.append((leg_b, ratio))
+        runs.append((leg_b, ratio, offset))
     return runs
 
 

@@ -31,7 +31,8 @@ class Parameters:
     unit_temps:    np.ndarray     # C
     unit_ohm:      np.ndarray     # ohm, one res_high_po unit
     ratio_temps:   np.ndarray     # C
-    ratio_runs:    dict           # (vdd, vout): per temperature, (b-leg currents, output over 2 Ib)
+    ratio_runs:    dict           # (vdd, vout): per temperature, (b-leg currents, output over 2 Ib,
+                                  #   OTA systematic offset)
     vdd:           float = 1.8
 
     def __post_init__(self):
@@ -91,9 +92,10 @@ def vbe(parameters, temp_c, current):
 #     Ib = VB / R2b + (VB - Vbe2) / R0
 # and the a leg, equal to it but for its mirror error, feeds Q1 and R2a.
 
-def core_current(parameters, temp_c, mismatch=None):
+def core_current(parameters, temp_c, mismatch=None, vdd=None):
     """b-leg current (A) at temp_c."""
     mismatch = mismatch or Mismatch()
+    legs, systematic = systematic_offset(parameters, temp_c, parameters.vdd if vdd is None else vdd)
     unit = unit_resistance(parameters, temp_c)
     r2a = UNITS_R2A * unit * (1 + mismatch.at("r2a", temp_c))
     r2b = UNITS_R2B * unit * (1 + mismatch.at("r2b", temp_c))
@@ -107,7 +109,8 @@ def core_current(parameters, temp_c, mismatch=None):
 
     def residual(leg_b):
         va = node_a(leg_b * (1 + leg_ab))
-        vb = (TAP * (1 + tap_a) * va + offset) / (TAP * (1 + tap_b))
+        total = offset + np.interp(leg_b, legs, systematic)
+        vb = (TAP * (1 + tap_a) * va + total) / (TAP * (1 + tap_b))
         ie2 = brentq(lambda current: vbe(parameters, temp_c, current / Q2_CELLS) + dvbe
                      + current * r0 - vb, 1e-12, vb / r0)
         return vb / r2b + ie2 - leg_b
@@ -128,8 +131,28 @@ def core_current(parameters, temp_c, mismatch=None):
 # ---- mirrors ---------------------------------------------------------------
 
 def _run_ratio(parameters, condition, temp_c, leg_b):
-    at_temps = [np.interp(leg_b, currents, ratios) for currents, ratios in parameters.ratio_runs[condition]]
+    at_temps = [np.interp(leg_b, currents, ratios) for currents, ratios, _ in parameters.ratio_runs[condition]]
     return float(CubicSpline(parameters.ratio_temps, at_temps)(temp_c))
+
+
+def systematic_offset(parameters, temp_c, vdd):
+    """OTA systematic offset (V) against b-leg current, from the legs-and-bank run.
+
+    It follows the OTA's gain and headroom, so it is what gives the output its
+    supply dependence. Returned on a grid of b-leg currents.
+    """
+    legs = np.geomspace(1e-6, 20e-6, 80)
+    per_supply = []
+    for (level, out), per_temp in parameters.ratio_runs.items():
+        if out != 0.9:
+            continue
+        rows = [np.interp(legs, currents, offsets) for currents, _, offsets in per_temp]
+        per_supply.append((level, CubicSpline(parameters.ratio_temps, rows, axis=0)(temp_c)))
+    per_supply.sort(key=lambda item: item[0])
+    supplies = [level for level, _ in per_supply]
+    values = np.array([row for _, row in per_supply])
+    coefficients = np.polyfit(supplies, values, min(2, len(supplies) - 1))
+    return legs, np.array([np.polyval(coefficients[:, index], vdd) for index in range(legs.size)])
 
 
 def _through(points, x):
@@ -159,7 +182,7 @@ def output_currents(parameters, temp_c, vdd=None, vout=0.9, mismatch=None):
     """The four sink currents (A) at one temperature."""
     mismatch = mismatch or Mismatch()
     vdd = parameters.vdd if vdd is None else vdd
-    leg_b = core_current(parameters, temp_c, mismatch)
+    leg_b = core_current(parameters, temp_c, mismatch, vdd)
     ref = REF_OVER_B * leg_b * chain_ratio(parameters, temp_c, leg_b, vdd, vout)
     ref *= 1 + mismatch.at("leg_ref", temp_c)
     return ref * (1 + np.asarray(mismatch.at("bank", temp_c)))
