@@ -173,10 +173,13 @@ covers it. Where a covering run has not been made yet, the entry says so and the
      - ``make model-records`` (``doc/records/model_mismatch_tt.txt``): model 1.97% and a 90th
        percentile TC of 85.1 ppm/C against 2.21% and 88.2 ppm/C on 200 transistor samples.
    * - D2
-     - A behavioural model that takes the design values as its own cannot follow a netlist slip,
-       and one that reads them from the netlist cannot see one.
+     - A model fitted to block runs of the netlist itself would follow a netlist slip, such as
+       one Q2 cell left out of the array, and still agree with the transistors, so the
+       agreement row would catch nothing.
      - minor
-     - The model keeps the design values as constants, and a unit test holds them equal to the
-       core generator's. The planted fault ``model_q2_cell_missing`` types seven Q2 cells.
-     - Row model_agreement, 0.009% at tt, and the fault, which fails it with 4.38%. The same
-       bench at the four corners gives 0.020% or less (``make model-records``).
+     - The model keeps the design values (unit counts, N = 8, tap share, leg counts) as its own
+       constants, and a unit test holds them equal to the core generator's. The planted fault
+       ``model_q2_cell_missing`` types seven Q2 cells.
+     - Row model_agreement, 0.0009% at tt, and the faults check of ``make check``, which holds
+       that the fault fails it. The same bench gives 0.0014% or less at the four corners
+       (``make model-records``).

@@ -54,9 +54,9 @@ The rows of the specification are listed below (`signoff/wicorr.toml`, table `bu
 | startup          | at most 20     | 8.44   | 10.17   | 7.46   | 7.89   | us    | extracted bank |
 | phase_margin     | at least 50    | 75.7   | 71.6    | 77.8   | 76.4   | deg   | extracted bank |
 | iq               | at most 60     | 34.0   |         |        |        | uA    | extracted bank |
-| model_agreement  | at most 1      | 0.009  |         |        |        | %     | model          |
+| model_agreement  | at most 1      | 0.0009 |         |        |        | %     | model          |
 
-The start-up row is the worst of the supply-ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V. The zero-state start drives the outputs to 1.95 to 4.41 times their final value for a few hundred ns, and the ramp start to at most 1.51 times (`make peak`, `doc/records/startup_peak.txt`). The model_agreement row is the worst error of the behavioural model against the whole circuit at five temperatures from -40 C to 125 C. At the other three corners the same bench gives 0.019%, 0.011% and 0.020% (`make model-records`, `doc/records/model_agreement_corners.txt`).
+The start-up row is the worst of the supply-ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V. The zero-state start drives the outputs to 1.95 to 4.41 times their final value for a few hundred ns, and the ramp start to at most 1.51 times (`make peak`, `doc/records/startup_peak.txt`). The model_agreement row is the worst error of the behavioural model against the whole circuit at five temperatures from -40 C to 125 C. At the other three corners the same bench gives 0.0011%, 0.0008% and 0.0014% (`make model-records`, `doc/records/model_agreement_corners.txt`).
 
 ### 3.2 Mismatch
 
@@ -68,7 +68,7 @@ The project's own rows over 30 fixed-seed samples at tt are listed below (`signo
 | tc_yield    | Share of samples whose four outputs hold 120 ppm/C       | at least 0.9  | 1       |
 | tc_mean     | Mean of the worst output's TC                            | at most 80    | 71.2    |
 
-Over 200 fixed-seed samples at tt on the extracted bank (`make mismatch-records`), the worst output's TC has a median of 70.0 ppm/C, a 90th percentile of 88.2 ppm/C and a worst sample of 110.3 ppm/C, and every sample is within 120 ppm/C. The untrimmed current, the mean of the four outputs, has a mean of 10.079 uA, spans 9.502 uA to 10.629 uA and has a sigma of 2.21%. The contribution of each device group to both spreads is in `doc/records/mismatch_contributions_tt.txt`, and the block note `doc/notes/core_ota.md` explains the sizing that follows from it. The behavioural model, with each block's errors drawn from 100-sample block runs, predicts a current sigma of 1.97%, a median TC of 68.8 ppm/C, a 90th percentile of 85.1 ppm/C and a worst of 113.2 ppm/C over 400 draws (`make model-records`, `doc/records/model_mismatch_tt.txt`).
+Over 200 fixed-seed samples at tt on the extracted bank (`make mismatch-records`), the worst output's TC has a median of 70.0 ppm/C, a 90th percentile of 88.2 ppm/C and a worst sample of 110.3 ppm/C, and every sample is within 120 ppm/C. The untrimmed current, the mean of the four outputs, has a mean of 10.079 uA, spans 9.502 uA to 10.629 uA and has a sigma of 2.21%. The contribution of each device group to both spreads is in `doc/records/mismatch_contributions_tt.txt`, and the block note `doc/notes/core_ota.md` explains the sizing that follows from it. The behavioural model, with each block's errors drawn from 100-sample block runs, predicts a current sigma of 1.97%, a median TC of 68.6 ppm/C, a 90th percentile of 85.1 ppm/C and a worst of 112.7 ppm/C over 400 draws (`make model-records`, `doc/records/model_mismatch_tt.txt`).
 
 ### 3.3 Crossings
 

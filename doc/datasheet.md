@@ -247,18 +247,18 @@ The same estimate gives 2,859 um² for the bank from its netlist, 1.6% above its
 
 ## 12. Behavioural model
 
-The behavioural model (`wicorr/model.py`) gives the output current against temperature, supply and output voltage, with mismatch. It solves the core as the OTA holds it. Node A sits at Vbe1, node B where its tap meets node A's tap plus the OTA offset, and the b leg carries VB/R2b plus (VB - Vbe2)/R0, with Vbe2 that of one Q2 cell at an eighth of the R0 current. The output is twice the b leg times the ratio of the legs and bank. Its parameters come from block runs at the same corner, made by the model bench through the sign-off's header and netlist: Vbe of a PNP cell over current and temperature, the res_high_po unit against temperature, and the ratio of the mean output to twice the b leg from the core legs and the extracted bank with vbp held by a source, at three supplies and three output voltages. `doc/notes/model.md` gives the equations and the decks.
+The behavioural model (`wicorr/model.py`) gives the output current against temperature, supply and output voltage, with mismatch. It solves the core as the OTA holds it. Node A sits at Vbe1, node B where its tap meets node A's tap plus the OTA offset, and the b leg carries VB/R2b plus (VB - Vbe2)/R0, with Vbe2 that of one Q2 cell at an eighth of the R0 current. The output is twice the b leg times the ratio of the legs and bank. Its parameters come from block runs at the same corner, made by the model bench through the sign-off's header and netlist: Vbe of a PNP cell over current and temperature, the res_high_po unit against temperature, and, from the core legs, the extracted bank and the OTA with vbp held by a source, the ratio of the mean output to twice the b leg and the OTA's systematic offset against b-leg current, at three supplies and three output voltages. `doc/notes/model.md` gives the equations and the decks.
 
 The specification's model_agreement row compares the model with the whole circuit at five temperatures from -40 C to 125 C. The bench `model` of `signoff/wicorr.toml` judges it at tt, and `make model-records` runs the same bench at the four sign-off corners (`doc/records/model_agreement_corners.txt`). The worst error over the five temperatures and four outputs is listed below, with the model's own output current at 27 C and its box TC over 34 temperatures.
 
 | Corner  | Worst error (%) | Limit     | Model current at 27 C (uA) | Model TC (ppm/C) | Source |
 |---------|-----------------|-----------|----------------------------|------------------|--------|
-| tt      | 0.009           | at most 1 | 10.062                     | 56.1             | model  |
-| ss_cold | 0.019           |           | 8.944                      | 57.6             | model  |
-| ff_hot  | 0.011           |           | 11.614                     | 53.3             | model  |
-| ss_hot  | 0.020           |           | 11.802                     | 53.2             | model  |
+| tt      | 0.0009          | at most 1 | 10.061                     | 55.7             | model  |
+| ss_cold | 0.0011          |           | 8.943                      | 57.2             | model  |
+| ff_hot  | 0.0008          |           | 11.614                     | 52.7             | model  |
+| ss_hot  | 0.0014          |           | 11.800                     | 53.0             | model  |
 
-The model's TC is taken at each corner's own supply, as in the plot of section 5, where the transistors give 55.7, 57.2, 52.7 and 52.9 ppm/C. The model's design values (unit counts, N = 8, tap share, leg counts) are its own constants, so a slip in the netlist is seen as a disagreement. The planted fault `model_q2_cell_missing` types seven Q2 cells in place of eight, and the row then fails with 4.38% at tt and 125 C.
+The model's TC is taken at each corner's own supply, as in the plot of section 5, where the transistors give 55.7, 57.2, 52.7 and 52.9 ppm/C. The model's design values (unit counts, N = 8, tap share, leg counts) are its own constants, so a slip in the netlist is seen as a disagreement. The planted fault `model_q2_cell_missing` types seven Q2 cells in place of eight, which lowers the PTAT share of the current by about 6%, and the faults check of `make check` holds that the row then fails.
 
 With mismatch, each block is run on 100 fixed-seed samples (`benches/model/model.toml`, bench blocks_mismatch): the R2 strings and their tap shares, R0, the PNP pair, one mirror unit of the core legs, the bank's outputs and the OTA offset, at -40 C, 27 C and 125 C. The model draws each error from its sigma, with its change over temperature, 400 times with a fixed seed (`make model-records`, `doc/records/model_mismatch_tt.txt`). Its prediction is compared below with the 200-sample transistor runs of section 7.
 
@@ -266,18 +266,18 @@ With mismatch, each block is run on 100 fixed-seed samples (`benches/model/model
 |-------------------------------------|-------------------|---------------------------|-------|
 | Untrimmed current, mean             | 10.07             | 10.08                     | uA    |
 | Untrimmed current, sigma over mean  | 1.97              | 2.21                      | %     |
-| Worst output's TC, median           | 68.8              | 70.0                      | ppm/C |
+| Worst output's TC, median           | 68.6              | 70.0                      | ppm/C |
 | Worst output's TC, 90th percentile  | 85.1              | 88.2                      | ppm/C |
-| Worst output's TC, worst            | 113.2             | 110.3                     | ppm/C |
+| Worst output's TC, worst            | 112.7             | 110.3                     | ppm/C |
 | Share within 120 ppm/C              | 100               | 100                       | %     |
 
-The model reads the current sigma 11% low and the TC percentiles within 4 ppm/C. The block runs give a sigma of 0.80 mV for the OTA offset and 1.06% for one mirror unit, and the model gives each error's share at one sigma, as listed below (same record). The OTA offset leads the current spread, and the tap share of R2a, the ref-leg mirror units and the bank lead the TC spread.
+The model reads the current sigma 11% low and the TC percentiles within 3 ppm/C. The block runs give a sigma of 0.80 mV for the OTA offset and 1.06% for one mirror unit, and the model gives each error's share at one sigma, as listed below (same record). The OTA offset leads the current spread, and the tap share of R2a, the ref-leg mirror units and the bank lead the TC spread.
 
 | Error, one sigma                 | Sigma       | Current (%) | Worst TC (ppm/C) |
 |----------------------------------|-------------|-------------|------------------|
 | OTA input offset                 | 0.80 mV     | +1.38       | +3.2             |
 | Tap share of R2a                 | 0.076%      | +0.56       | +8.4             |
-| Tap share of R2b                 | 0.072%      | -0.53       | 0.0              |
+| Tap share of R2b                 | 0.072%      | -0.53       | +0.7             |
 | a leg over b leg                 | 1.06%       | +0.54       | +3.0             |
 | ref leg over twice the b leg     | 0.92%       | +0.92       | +6.6             |
 | Bank, one output                 | 0.50%       | +0.13       | +4.8             |

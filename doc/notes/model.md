@@ -6,7 +6,7 @@ The model in `wicorr/model.py` solves the core as the OTA holds it. Node A sits 
 
     Ib = VB / R2b + (VB - Vbe2) / R0,    VB = (k (1 + ea) Vbe1 + Vos) / (k (1 + eb))
 
-with k = 0.6 the tap share, ea and eb the tap-share errors, Vos the OTA input offset, and Vbe2 the Vbe of one Q2 cell at an eighth of the R0 current. The a leg equals the b leg times its ratio error, so the split between Q1 and R2a sets Vbe1 and, with it, ΔVbe. The output is
+with k = 0.6 the tap share, ea and eb the tap-share errors, Vos the OTA input offset (its systematic part at the b-leg current, supply and temperature, plus a sample's random part), and Vbe2 the Vbe of one Q2 cell at an eighth of the R0 current. The a leg equals the b leg times its ratio error, so the split between Q1 and R2a sets Vbe1 and, with it, ΔVbe. The output is
 
     Iout = 2 Ib · m(T, Ib, vdd, vout) · (1 + eref) · (1 + ebank)
 
@@ -20,10 +20,10 @@ Every parameter comes from block runs at the same corner, made by the model benc
 |-------------|------------------------------------------------------|----------------------------------------------------------|
 | pnp.sp      | 13 PNP cells at 0.05 uA to 6.8 uA, -40 C to 125 C    | Vbe of one cell against current and temperature          |
 | resistor.sp | One res_high_po unit of the strings                  | Unit resistance against temperature                      |
-| legs.sp     | Core and bank with vbp held by a source, swept       | m against b-leg current, at 1.62, 1.8 and 1.98 V and at 0.45, 0.9 and 1.5 V out |
+| legs.sp     | Core, bank and OTA with vbp held by a source, swept  | m and the OTA's systematic offset against b-leg current, at 1.62, 1.8 and 1.98 V and at 0.45, 0.9 and 1.5 V out |
 | top.sp      | The whole circuit                                    | Transistor output current at five temperatures           |
 
-The b-leg current of legs.sp is taken from the node voltages of node B and the Q2 emitters with the unit resistance, so the ratio m is known at every b-leg current without closing the loop. The design values (unit counts, N = 8, tap share, leg counts) are the model's own constants, and a unit test holds them equal to the core generator's. A circuit slip that leaves the netlist is therefore seen as a disagreement. The planted fault `model_q2_cell_missing` types seven Q2 cells and fails the model_agreement row with 4.38% at 125 C.
+The b-leg current of legs.sp is taken from the node voltages of node B and the Q2 emitters with the unit resistance, so the ratio m is known at every b-leg current without closing the loop. The OTA in the same deck is biased from the iota leg with its inputs at the A tap, and a fixture feeds its output back to its + input against vbp with unity gain, so its input difference is the systematic offset at the operating level of vbp. The design values (unit counts, N = 8, tap share, leg counts) are the model's own constants, and a unit test holds them equal to the core generator's. A circuit slip that leaves the netlist is therefore seen as a disagreement. The planted fault `model_q2_cell_missing` types seven Q2 cells, and the faults check of `make check` holds that the model_agreement row then fails.
 
 ## 3. Mismatch
 
@@ -36,3 +36,5 @@ The deck `blocks_mismatch.sp` (`benches/model/model.toml`) runs each block once 
 **Spread of the first mismatch model too low.** The first cut drew the OTA offset, the PNP pair, the three strings, the mirror units and the bank, and gave a current sigma of 1.75% against 2.21% for the 200 transistor samples, and a 90th-percentile TC of 75.9 ppm/C against 88.2. It left out the share error of the R2 taps. A tap-share error of 0.076% (one sigma) on R2a moves the tap by 0.32 mV, which the loop treats as an offset, so it adds to the current spread and tilts the TC by 8.4 ppm/C. The block run now prints both tap shares, and the model carries them.
 
 **Root search failed under mismatch.** With an a-leg error of -3.3% the core's residual was negative at the lower end of the first bracket, so the search had no sign change. The scan described in section 1 replaced the fixed bracket.
+
+**Supply dependence with the wrong sign.** The first model took its supply dependence from the legs and bank alone. The worst-case search (`make worst-case`) then showed the model's output falling from 1.62 V to 1.98 V by up to 0.02%, where the transistors rise by 0.016% at tt and 0.120% at fs, both at 125 C, and the model read the TC at fs 3.65 ppm/C low. The transistors' supply dependence comes from the OTA. Its output follows vbp, which moves with the supply, and at fs, 1.62 V and 125 C its input pair keeps only 9.8 mV of saturation margin, so its gain and its systematic offset change with the supply. The OTA was added to the legs deck, and the model takes its systematic offset at the b-leg current, supply and temperature. The model then gives the regulation within 0.001 points and the fs TC within 0.4 ppm/C, and the error at tt falls from 0.009% to 0.001%.
