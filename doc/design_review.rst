@@ -7,8 +7,8 @@ Wicorr design review
 The plan was reviewed by reading and by arithmetic on the kit's model parameters, with no circuit
 simulation, before any design work. A second set of cases was found later in the same way. The
 first cut was then read as netlists, operating points and waveforms and run beyond the four
-sign-off corners, which gave the cases C1 to C5. The noise estimate and the behavioural model gave
-N1, D1 and D2. Each finding is listed below with its failing case, its severity, the fix, and the test or run that
+sign-off corners, which gave the cases C1 to C5. The noise estimate, the behavioural model and the worst-case search gave
+N1, D1, D2 and W1. Each finding is listed below with its failing case, its severity, the fix, and the test or run that
 covers it. Where a covering run has not been made yet, the entry says so and the item stands in
 ``signoff/pending``.
 
@@ -183,3 +183,13 @@ covers it. Where a covering run has not been made yet, the entry says so and the
      - Row model_agreement, 0.0009% at tt, and the faults check of ``make check``, which holds
        that the fault fails it. The same bench gives 0.0014% or less at the four corners
        (``make model-records``).
+   * - W1
+     - A worst-case search that checks the transistors only where the model points misses a
+       worst case that the model gets wrong. The first model took its supply dependence from the
+       legs and bank alone, put the highest current at 1.62 V and the worst supply step at
+       -40 C with the wrong sign, where the transistors rise most at 125 C (0.120% at fs).
+     - minor
+     - The range edges are always among the transistor candidates. The model carries the OTA's
+       systematic offset against supply, temperature and leg current from its legs run.
+     - ``make worst-case`` (``doc/records/worst_case.txt``): the model finds the transistors'
+       worst point of every figure at all 15 corners. Tests in ``tests/test_worst_case.py``.

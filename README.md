@@ -84,11 +84,15 @@ The main rows are also judged at eleven crossings of process, supply, temperatur
 
 Every MOS outside the bank dummies and the start-up's detector and bias chain is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`). The least margins are 9.8 mV on the OTA input pair at fs, 1.62 V and 125 C, and 24.9 mV on the core mirror units at sf, 1.62 V and -40 C.
 
-### 3.4 Output bank
+### 3.4 Worst case over supply and temperature
+
+The worst-case search sweeps the model over 1.62 V to 1.98 V and -40 C to 125 C at all 15 corners and the transistors at its candidates and at the range edges (`make worst-case`, `doc/records/worst_case.txt`). Every figure is worst at 1.62 V or at 125 C. The output spans 8.719 uA (ff, resistors high, 1.62 V, 125 C) to 11.804 uA (ss, resistors low, 1.98 V, 40 C), the worst TC is 60.3 ppm/C at fs and 1.62 V, and the supply step from 1.62 V to 1.98 V moves the output by at most 0.120% (fs, 125 C). The model finds the same worst points and differs from the transistors by at most 0.009% of current and 0.37 ppm/C of TC.
+
+### 3.5 Output bank
 
 The bank is drawn by `layout/wicorr_bank.tcl` in Magic from the kit's generators and signed off on its own (`signoff/bank.toml`): DRC clean in Magic's full rules and the kit's KLayout deck, LVS matched, and its row `compliance` (each output's change over 0.45 V to 1.5 V, at most 0.5%) met at 0.048% or less. Its area is 2,814 um² (85.2 um by 33.0 um), of which 1,430 um² is gate by the netlist's device sizes. The layout is shown in `doc/wicorr_bank_layout.png`.
 
-### 3.5 Datasheet
+### 3.6 Datasheet
 
 The datasheet, `doc/datasheet.md`, gathers these figures with the rest, each marked model, schematic or extracted and named by its run. The figures that only the datasheet runs give are listed below at tt (`make datasheet-records`, schematic with the extracted bank, area by estimate outside the drawn bank).
 
@@ -116,7 +120,7 @@ The tests, which build everything (the bank layout included), run the extractor 
 bash scripts/setup.sh && make check
 ```
 
-The runs that CI does not make are make targets that write their results to `doc/records`, each headed by its command. `make records` runs the block benches (OTA headroom, core TC with R2/R0 stepped, start-up release at every corner, skewed-offset starts) and the start-up on 30 mismatch seeds at tt, ss_cold and ff_hot. `make peak` records the settling time and peak output current of every start-up at the four corners, `make saturation` the Vds less Vdsat of every MOS at every corner and crossing, and `make mismatch-records` the contribution table and the 200-sample TC and current statistics. `make layout-png` remakes the layout picture. `make model-records` runs the model bench at the four corners and the model's block runs under mismatch, `make datasheet-records` records the noise, loop margins, supply rejection, output impedance and area, and `make plots` draws the datasheet plots in `doc/plots`.
+The runs that CI does not make are make targets that write their results to `doc/records`, each headed by its command. `make records` runs the block benches (OTA headroom, core TC with R2/R0 stepped, start-up release at every corner, skewed-offset starts) and the start-up on 30 mismatch seeds at tt, ss_cold and ff_hot. `make peak` records the settling time and peak output current of every start-up at the four corners, `make saturation` the Vds less Vdsat of every MOS at every corner and crossing, and `make mismatch-records` the contribution table and the 200-sample TC and current statistics. `make layout-png` remakes the layout picture. `make model-records` runs the model bench at the four corners and the model's block runs under mismatch, `make worst-case` the worst-case search at every corner, `make worst-edges` the transistors alone at the range edges, `make datasheet-records` records the noise, loop margins, supply rejection, output impedance and area, and `make plots` draws the datasheet plots in `doc/plots`.
 
 ## 5. Contents
 
@@ -131,6 +135,7 @@ The files are laid out as below.
 | benches/mismatch/   | Mismatch contribution and headroom benches, with their own configuration |
 | benches/model/      | Block decks of the behavioural model, and its mismatch configuration  |
 | benches/datasheet/  | Datasheet benches (noise, supply rejection, output impedance, loop margins, plots) |
+| benches/worst/      | Worst-case command benches, run with `signoff sim benches/worst/worst.toml` |
 | wicorr/             | Behavioural model, its bench and mismatch draws, and the extractors (box TC, settling, peak, saturation, samples, noise shares, area, plots) |
 | tests/              | Extractor tests, their cases, and the planted faults                  |
 | signoff/            | Sign-off configurations, the locked limits and the pending list       |

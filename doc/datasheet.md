@@ -6,7 +6,7 @@ Wicorr is a bandgap-derived bias-current IP on SKY130 1.8 V devices. It sinks fo
 
 A PMOS-input two-stage Miller OTA holds the two branch nodes equal. It reads them through taps at 0.6 of the height of the R2 strings, so its inputs sit at 0.6 of the node voltage, and its pfet_01v8_lvt input pair keeps its headroom at ss, 1.62 V and -40 C, where the error amplifier of a classic bandgap runs out of room. Cascoded PMOS legs on the OTA's output line vbp copy the branch current into a wide-swing cascoded nfet_01v8 bank, which repeats it to four 10 uA sinks. A weak pull-down on vbp starts the core and lets go once the core conducts. There is no trim, so every figure in this datasheet is untrimmed.
 
-Every figure is marked by its source. In every sign-off bench the core, OTA and start-up are simulated as schematics, with junction areas and wire-load estimates, and the output bank, which is drawn, as its extracted layout (capacitance only). A figure of the whole circuit is therefore marked schematic, extracted bank. A figure of the bank alone is marked extracted, and a block run on the schematic bank is marked schematic. Only section 12 holds figures of the behavioural model, and each is marked model.
+Every figure is marked by its source. In every sign-off bench the core, OTA and start-up are simulated as schematics, with junction areas and wire-load estimates, and the output bank, which is drawn, as its extracted layout (capacitance only). A figure of the whole circuit is therefore marked schematic, extracted bank. A figure of the bank alone is marked extracted, and a block run on the schematic bank is marked schematic. Only sections 12 and 13 hold figures of the behavioural model, and each is marked model.
 
 ## 2. Block diagram
 
@@ -285,3 +285,21 @@ The model reads the current sigma 11% low and the TC percentiles within 3 ppm/C.
 | R2a, R2b                         | 0.11%, 0.09%| +0.03, -0.07| +0.4, -1.0       |
 | Q2 array Vbe against Q1          | 0.077 mV    | -0.07       | +0.1             |
 
+
+## 13. Worst case over supply and temperature
+
+The worst-case search (`wicorr/worst_case.py`, command bench worst_case of `benches/worst/worst.toml`) evaluates the model on a grid of 19 supplies from 1.62 V to 1.98 V and 34 temperatures from -40 C to 125 C at each of the 15 corners, picks the worst point and the runner-up of each figure, and then sweeps the transistors at those points and at the range edges. The transistor figures below are the worst of the four outputs at 0.9 V (`make worst-case`, `doc/records/worst_case.txt`, schematic, extracted bank). The regulation here is the supply step from 1.62 V to 1.98 V alone, as a percentage of the current at 1.62 V.
+
+| Corners                           | Lowest current           | Highest current         | Worst TC           | Worst supply step |
+|-----------------------------------|--------------------------|-------------------------|--------------------|-------------------|
+| tt                                | 9.969 uA, 1.62 V, 125 C  | 10.063 uA, 1.98 V, 35 C | 55.9 ppm/C, 1.62 V | +0.016%, 125 C    |
+| ss_cold, ss_cold_198              | 8.860 uA, 1.62 V, 125 C  | 8.945 uA, 1.98 V, 35 C  | 57.2 ppm/C, 1.62 V | +0.013%, 125 C    |
+| ff_hot, ff_hot_162, ff_cold_162   | 11.512 uA, 1.62 V, 125 C | 11.616 uA, 1.98 V, 40 C | 53.6 ppm/C, 1.62 V | +0.027%, 125 C    |
+| ss_hot, ss_rlow_cold, ss_rlow_hot | 11.700 uA, 1.62 V, 125 C | 11.804 uA, 1.98 V, 40 C | 52.9 ppm/C, 1.62 V | +0.014%, 125 C    |
+| ff_rhigh_cold, ff_rhigh_hot       | 8.719 uA, 1.62 V, 125 C  | 8.803 uA, 1.98 V, 35 C  | 57.4 ppm/C, 1.62 V | +0.020%, 125 C    |
+| sf_cold, sf_hot                   | 9.954 uA, 1.62 V, 125 C  | 10.046 uA, 1.98 V, 40 C | 54.7 ppm/C, 1.62 V | +0.011%, 125 C    |
+| fs_cold, fs_hot                   | 9.968 uA, 1.62 V, 125 C  | 10.070 uA, 1.98 V, 35 C | 60.3 ppm/C, 1.62 V | +0.120%, 125 C    |
+
+Corners that differ only in supply and temperature share a row, because the search sweeps both. Every figure is worst at 1.62 V or at 125 C, and the current peaks between 35 C and 40 C. Over all 15 corners the current spans 8.719 uA to 11.804 uA, within the specification's 8.0 uA to 12.5 uA, and the TC is at most 60.3 ppm/C, within its 120 ppm/C. The supply step is largest at fs and 125 C, where the OTA's input pair keeps the least saturation margin.
+
+The model finds the same worst point of every figure at every corner. At the candidates it differs from the transistors by at most 0.009% of current, 0.37 ppm/C of TC and 0.003 points of supply step (model). `doc/notes/worst_case.md` describes the search and its tests.

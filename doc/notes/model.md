@@ -37,4 +37,4 @@ The deck `blocks_mismatch.sp` (`benches/model/model.toml`) runs each block once 
 
 **Root search failed under mismatch.** With an a-leg error of -3.3% the core's residual was negative at the lower end of the first bracket, so the search had no sign change. The scan described in section 1 replaced the fixed bracket.
 
-**Supply dependence with the wrong sign.** The first model took its supply dependence from the legs and bank alone. The worst-case search (`make worst-case`) then showed the model's output falling from 1.62 V to 1.98 V by up to 0.02%, where the transistors rise by 0.016% at tt and 0.120% at fs, both at 125 C, and the model read the TC at fs 3.65 ppm/C low. The transistors' supply dependence comes from the OTA. Its output follows vbp, which moves with the supply, and at fs, 1.62 V and 125 C its input pair keeps only 9.8 mV of saturation margin, so its gain and its systematic offset change with the supply. The OTA was added to the legs deck, and the model takes its systematic offset at the b-leg current, supply and temperature. The model then gives the regulation within 0.001 points and the fs TC within 0.4 ppm/C, and the error at tt falls from 0.009% to 0.001%.
+**Supply dependence with the wrong sign.** The first model took its supply dependence from the legs and bank alone. The worst-case search (`make worst-case`) then showed the model's output falling from 1.62 V to 1.98 V by up to 0.02%, where the transistors rise by 0.016% at tt and 0.120% at fs, both at 125 C, and the model read the TC at fs 3.65 ppm/C low. The transistors' supply dependence comes from the OTA. Its output follows vbp, which moves with the supply, and at fs, 1.62 V and 125 C its input pair keeps only 9.8 mV of saturation margin, so its gain and its systematic offset change with the supply. The OTA was added to the legs deck, and the model takes its systematic offset at the b-leg current, supply and temperature. The model then finds the transistors' worst point of every figure at every corner, within 0.0094% of current, 0.37 ppm/C of TC and 0.003 points of regulation (`make worst-case`, `doc/records/worst_case.txt`), and its error at tt fell from 0.009% to 0.0009% (`make model-records`).

@@ -45,14 +45,14 @@ Most points of every sweep log "Dynamic gmin stepping failed" before ngspice's s
 
 | Corners                              | Model's worst TC (ppm/C) | Model's worst regulation (%) | Current (%) | TC (ppm/C) | Regulation (points) |
 |--------------------------------------|--------------------------|------------------------------|-------------|------------|---------------------|
-| tt                                   | 56.1, 1.62 V             | -0.007, -40 C                | +0.017      | +0.45      | -0.015              |
-| ss_cold, ss_cold_198                 | 57.6, 1.62 V             | -0.006, -40 C                | +0.019      | +0.38      | -0.015              |
-| ff_hot, ff_hot_162, ff_cold_162      | 53.4, 1.62 V             | -0.008, -40 C                | +0.016      | +0.64      | -0.026              |
-| ss_hot, ss_rlow_cold, ss_rlow_hot    | 53.2, 1.62 V             | -0.011, -40 C                | +0.021      | +0.34      | -0.015              |
-| ff_rhigh_cold, ff_rhigh_hot          | 57.7, 1.62 V             | -0.005, -40 C                | +0.015      | +0.68      | -0.019              |
-| sf_cold, sf_hot                      | 55.1, 1.62 V             | -0.020, -40 C                | +0.024      | +0.39      | -0.018              |
-| fs_cold, fs_hot                      | 56.6, 1.62 V             | -0.003, -40 C                | +0.074      | -3.65      | -0.119              |
+| tt                                   | 55.9, 1.62 V             | +0.016, 125 C                | +0.002      | +0.07      | -0.001              |
+| ss_cold, ss_cold_198                 | 57.2, 1.62 V             | +0.013, 125 C                | +0.002      | +0.05      | -0.001              |
+| ff_hot, ff_hot_162, ff_cold_162      | 53.7, 1.62 V             | +0.027, 125 C                | +0.002      | +0.08      | +0.000              |
+| ss_hot, ss_rlow_cold, ss_rlow_hot    | 53.0, 1.62 V             | +0.014, 125 C                | +0.003      | +0.06      | -0.001              |
+| ff_rhigh_cold, ff_rhigh_hot          | 57.5, 1.62 V             | +0.020, 125 C                | +0.001      | +0.07      | -0.000              |
+| sf_cold, sf_hot                      | 54.7, 1.62 V             | +0.011, 125 C                | +0.006      | +0.05      | -0.003              |
+| fs_cold, fs_hot                      | 60.3, 1.62 V             | +0.120, 125 C                | -0.009      | +0.37      | +0.001              |
 
-The model finds the supply of the worst TC, the point of the lowest current (1.62 V, 125 C) and the temperature of the highest current at every corner. Its supply dependence has the wrong sign, however. It puts the highest current at 1.62 V, where the transistors have it at 1.98 V, and its worst regulation is a fall at -40 C, where the transistors rise most at 125 C. The supply step moves the output by less than 0.12% at every corner, so this error changes no conclusion, but the regulation candidates of the model carry no information and only the range edges find the transistors' worst. At fs the model also reads the TC 3.65 ppm/C low.
+The model finds the point of the lowest and the highest current, the supply of the worst TC and the temperature of the worst regulation at every corner, the same as the transistors. A first run, with a model that took its supply dependence from the legs and bank alone, put the highest current at 1.62 V and the worst regulation at -40 C with the wrong sign, and read the TC at fs 3.65 ppm/C low, so only the range edges found the transistors' worst regulation. The model now carries the OTA's systematic offset against supply, and the edges stay among the candidates (`doc/notes/model.md`, section 4).
 
 Both targets record a failed corner too and then fail.
