@@ -5,12 +5,12 @@ Wicorr design review
 -----------
 
 The plan was reviewed by reading and by arithmetic on the kit's model parameters, with no circuit
-simulation, before any design work. A second set of cases was found later in the same way. The
-first cut was then read as netlists, operating points and waveforms and run beyond the four
-sign-off corners, which gave the cases C1 to C5. The noise estimate, the behavioural model and the worst-case search gave
-N1, D1, D2 and W1. Each finding is listed below with its failing case, its severity, the fix, and the test or run that
-covers it. Where a covering run has not been made yet, the entry says so and the item stands in
-``signoff/pending``.
+simulation, before any design work. A second set of cases was found later in the same way. The first
+cut was then read as netlists, operating points and waveforms and run beyond the four sign-off
+corners, which gave the cases C1 to C5. The noise estimate, the behavioural model and the worst-case
+search gave N1, D1, D2 and W1. Each finding is listed below with its failing case, its severity, the
+fix, and the test or run that covers it. Where a covering run has not been made yet, the entry says
+so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 # Wicorr datasheet plots
 
-The plots in this folder are drawn by `make plots`, which runs the benches through `signoff sim` and draws each PNG with `wicorr/plots.py` from the data files that the benches write. The core, OTA and start-up are simulated as schematics with junction areas and wire-load estimates, and the output bank as its extracted layout (capacitance only), so every plot is marked schematic with the extracted bank. The Python model is not built, so no plot comes from the model. Nothing is trimmed.
+The plots in this folder are drawn by `make plots`, which runs the benches through `signoff sim` and draws each PNG with `wicorr/plots.py` from the data files that the benches write. The core, OTA and start-up are simulated as schematics with junction areas and wire-load estimates, and the output bank as its extracted layout (capacitance only), so every plot is marked schematic with the extracted bank. No plot comes from the behavioural model. Nothing is trimmed.
 
 ## 1. Plots
 
