@@ -13,14 +13,6 @@ from wicorr.measure import MeasureError
 CASES = Path(__file__).parent / "cases"
 
 
-def figures(capsys):
-    values = {}
-    for line in capsys.readouterr().out.splitlines():
-        key, _, value = line.partition(" = ")
-        values[key] = float(value)
-    return values
-
-
 def place(tmp_path, case):
     shutil.copy(CASES / case, tmp_path / "contrib.txt")
     return str(tmp_path)
@@ -28,9 +20,9 @@ def place(tmp_path, case):
 
 # ---- known answers ---------------------------------------------------------
 
-def test_known_groups(tmp_path, capsys):
+def test_known_groups(tmp_path, printed):
     assert contrib.main([place(tmp_path, "contrib_known.txt")]) == 0
-    values = figures(capsys)
+    values = printed()
     assert values["mirror_b_spread_pct"] == pytest.approx(5.0)
     assert values["mirror_b_tilt_ppm"] == pytest.approx(5.0)
     assert values["ota_pair_spread_pct"] == pytest.approx(2.0)

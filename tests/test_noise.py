@@ -13,14 +13,6 @@ from wicorr.measure import MeasureError
 CASES = Path(__file__).parent / "cases"
 
 
-def figures(capsys):
-    values = {}
-    for line in capsys.readouterr().out.splitlines():
-        key, _, value = line.partition(" = ")
-        values[key] = float(value)
-    return values
-
-
 def place(tmp_path, case):
     shutil.copy(CASES / case, tmp_path / "noise_totals.txt")
     return str(tmp_path)
@@ -28,9 +20,9 @@ def place(tmp_path, case):
 
 # ---- known answers ---------------------------------------------------------
 
-def test_known_shares(tmp_path, capsys):
+def test_known_shares(tmp_path, printed):
     assert noise.main([place(tmp_path, "noise_totals_known.txt")]) == 0
-    values = figures(capsys)
+    values = printed()
     assert values["share_ota_load_pct"] == pytest.approx(36.0)
     assert values["share_r2_pct"] == pytest.approx(32.0)
     assert values["share_pnp_pct"] == pytest.approx(16.0)
@@ -39,9 +31,9 @@ def test_known_shares(tmp_path, capsys):
     assert values["share_ota_pair_pct"] == 0.0
 
 
-def test_shares_print_largest_first(tmp_path, capsys):
+def test_shares_print_largest_first(tmp_path, printed):
     noise.main([place(tmp_path, "noise_totals_known.txt")])
-    shares = list(figures(capsys).values())
+    shares = list(printed().values())
     assert shares == sorted(shares, reverse=True)
 
 

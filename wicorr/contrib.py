@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from wicorr.measure import MeasureError
+from wicorr.measure import MeasureError, group_of as measure_group_of
 
 # First match wins, so the catch-all patterns of a cell come last
 GROUPS = (
@@ -32,10 +32,7 @@ GROUPS = (
 
 
 def group_of(device):
-    for key, _, pattern in GROUPS:
-        if re.fullmatch(pattern, device):
-            return key
-    raise MeasureError(f"device {device} belongs to no group")
+    return measure_group_of(device, GROUPS)
 
 
 def read_rows(path):

@@ -2,6 +2,8 @@
 # measure.py  Box TC, settling time and output mismatch
 # ----------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 
 
@@ -113,3 +115,13 @@ def deviation_from_mean_pct(currents):
         raise MeasureError("mismatch needs at least two outputs")
     mean = current.mean()
     return (current - mean) / mean * 100.0
+
+
+# ---- device groups ---------------------------------------------------------
+
+def group_of(name, groups):
+    """Key of the first (key, label, pattern) group whose pattern matches name whole."""
+    for key, _, pattern in groups:
+        if re.fullmatch(pattern, name):
+            return key
+    raise MeasureError(f"device {name} belongs to no group")

@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from wicorr.measure import MeasureError
+from wicorr.measure import MeasureError, group_of as measure_group_of
 
 TOTAL = "onoise_total"
 
@@ -84,10 +84,7 @@ def instance_path(name):
 
 
 def group_of(path):
-    for key, _, pattern in GROUPS:
-        if re.fullmatch(pattern, path):
-            return key
-    raise MeasureError(f"device {path} belongs to no group")
+    return measure_group_of(path, GROUPS)
 
 
 def shares(totals):
