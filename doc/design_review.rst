@@ -166,7 +166,7 @@ so and the item stands in ``signoff/pending``.
      - A mismatch budget of device groups misses the share error of the R2 taps. One sigma of
        R2a's tap share (0.076%) moves its tap by 0.32 mV, which the loop takes as an OTA offset,
        and tilts the TC by 8.4 ppm/C, the largest single TC term. A model without it read the
-       current sigma as 1.75% against 2.21% on the transistors.
+       current spread well below the 2.21% of the transistors in trial runs that are not kept.
      - minor
      - None needed in the circuit, because the TC yield holds over 200 samples. The model's
        block run prints both tap shares and the model carries them.

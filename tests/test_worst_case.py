@@ -11,8 +11,9 @@ import numpy as np
 import pytest
 
 import wicorr
-from wicorr import worst_case
+from wicorr import ngspice, worst_case
 from wicorr.measure import MeasureError
+from wicorr.ngspice import SimulationError
 from wicorr.worst_case import Sweep, WorstCaseError
 
 CASES = Path(__file__).parent / "cases"
@@ -218,8 +219,8 @@ def test_supply_table_read_as_a_temperature_sweep_fails():
 
 
 def test_error_in_an_ngspice_log_fails():
-    with pytest.raises(WorstCaseError, match="no such vector|invalid"):
-        worst_case.check_log(CASES / "worst_error.log")
+    with pytest.raises(SimulationError, match="no such vector|invalid"):
+        ngspice.check_log(CASES / "worst_error.log")
 
 
 # ---- ngspice runs ----------------------------------------------------------
@@ -233,7 +234,7 @@ def test_ngspice_run_and_table(tmp_path):
 
 
 def test_ngspice_error_with_a_zero_exit_fails(tmp_path):
-    with pytest.raises(WorstCaseError, match="ngspice reports"):
+    with pytest.raises(SimulationError, match="ngspice reports"):
         worst_case.run_ngspice(tmp_path, "worst_error", (CASES / "worst_error.sp").read_text())
 
 

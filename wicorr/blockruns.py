@@ -4,12 +4,11 @@
 
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from wicorr import model
+from wicorr import model, ngspice
 from wicorr.measure import MeasureError
 from wicorr.spicedata import read_table
 
@@ -40,19 +39,6 @@ def prepare(run_dir):
                                                ROOT / "benches" / "fixture.spice"]:
         shutil.copyfile(source, run_dir / source.name)
     return run_dir
-
-
-def run_deck(run_dir, deck):
-    """Run one deck with ngspice in run_dir; an error or a non-zero exit raises."""
-    log = Path(run_dir) / (Path(deck).stem + ".log")
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=stream,
-                                stderr=subprocess.STDOUT, check=False)
-    text = log.read_text(errors="replace")
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise RuntimeError(f"{deck} failed (exit {result.returncode}): {'; '.join(failed[:3])}")
 
 
 # ---- tables ----------------------------------------------------------------
@@ -99,7 +85,7 @@ def read_legs(path, unit_of_temp):
 def characterise(run_dir):
     run_dir = prepare(run_dir)
     for deck in ("pnp.sp", "resistor.sp", "legs.sp"):
-        run_deck(run_dir, deck)
+        ngspice.run_deck(run_dir, deck)
     return fit(run_dir)
 
 

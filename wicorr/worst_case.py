@@ -4,14 +4,13 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from wicorr import ngspice
 from wicorr.measure import MeasureError, box_tc_ppm
 from wicorr.spicedata import read_table
 
@@ -167,14 +166,6 @@ def search(evaluate, supplies, temperatures):
 # Transistor runs
 # ----------------------------------------------------------------------------
 
-# signoff runs its own decks in HSPICE compatibility mode from a .spiceinit
-# in its simulator folder. ngspice reads .spiceinit from its working
-# directory, so the same settings are written into the run folder.
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|doanalyses:", re.IGNORECASE)
-
-
 def _name(value):
     return f"{value:g}".replace("-", "m").replace(".", "p")
 
@@ -217,29 +208,11 @@ def supply_sweep(temperature, header, netlist):
                            header, netlist)
 
 
-def check_log(path):
-    text = Path(path).read_text(errors="replace") if Path(path).is_file() else ""
-    for number, line in enumerate(text.splitlines(), start=1):
-        if ERROR_LINE.search(line):
-            raise WorstCaseError(f"{path}:{number}: ngspice reports: {line.strip()}")
-
-
 def run_ngspice(folder, stem, text):
     folder = Path(folder)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    deck = folder / f"{stem}.sp"
-    log = folder / f"{stem}.log"
-    deck.write_text(text)
+    (folder / f"{stem}.sp").write_text(text)
     (folder / f"{stem}.dat").unlink(missing_ok=True)
-    try:
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                    stdout=handle, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise WorstCaseError("ngspice is not installed") from None
-    if result.returncode != 0:
-        raise WorstCaseError(f"{deck}: ngspice exited with {result.returncode}, see {log}")
-    check_log(log)
+    ngspice.run_deck(folder, f"{stem}.sp")
     return folder / f"{stem}.dat"
 
 

@@ -136,7 +136,7 @@ The files are laid out as below.
 | benches/model/      | Block decks of the behavioural model, and its mismatch configuration  |
 | benches/datasheet/  | Datasheet benches (noise, supply rejection, output impedance, loop margins, plots) |
 | benches/worst/      | Worst-case command benches, run with `signoff sim benches/worst/worst.toml` |
-| wicorr/             | Behavioural model, its bench and mismatch draws, and the extractors (box TC, settling, peak, saturation, samples, noise shares, area, plots) |
+| wicorr/             | Behavioural model, its bench and mismatch draws, the worst-case search, the ngspice runner, and the extractors (box TC, settling, peak, saturation, samples, noise shares, area, plots) |
 | tests/              | Extractor tests, their cases, and the planted faults                  |
 | signoff/            | Sign-off configurations, the locked limits and the pending list       |
 | doc/                | Datasheet (`doc/datasheet.md`), design review, block design notes, recorded runs, plots and the layout picture |

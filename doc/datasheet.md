@@ -258,7 +258,7 @@ The specification's model_agreement row compares the model with the whole circui
 | ff_hot  | 0.0008          |           | 11.614                     | 52.7             | model  |
 | ss_hot  | 0.0014          |           | 11.800                     | 53.0             | model  |
 
-The model's TC is taken at each corner's own supply, as in the plot of section 5, where the transistors give 55.7, 57.2, 52.7 and 52.9 ppm/C. The model's design values (unit counts, N = 8, tap share, leg counts) are its own constants, so a slip in the netlist is seen as a disagreement. The planted fault `model_q2_cell_missing` types seven Q2 cells in place of eight, which lowers the PTAT share of the current by about 6%, and the faults check of `make check` holds that the row then fails.
+The model's TC is taken at each corner's own supply, as in the plot of section 5, where the transistors give 55.7, 57.2, 52.7 and 52.9 ppm/C. The model's design values (unit counts, N = 8, tap share, leg counts) are its own constants, so a slip in the netlist is seen as a disagreement. The planted fault `model_q2_cell_missing` types seven Q2 cells in place of eight, which lowers ΔVbe, and with it the PTAT part of the current, by about 6% (ln 7 over ln 8), and the faults check of `make check` holds that the row then fails.
 
 With mismatch, each block is run on 100 fixed-seed samples (`benches/model/model.toml`, bench blocks_mismatch): the R2 strings and their tap shares, R0, the PNP pair, one mirror unit of the core legs, the bank's outputs and the OTA offset, at -40 C, 27 C and 125 C. The model draws each error from its sigma, with its change over temperature, 400 times with a fixed seed (`make model-records`, `doc/records/model_mismatch_tt.txt`). Its prediction is compared below with the 200-sample transistor runs of section 7.
 

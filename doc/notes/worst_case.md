@@ -19,7 +19,7 @@ The model grid has 19 supplies in 20 mV steps and 34 temperatures in 5 C steps, 
 
 The range edges, 1.62 V and 1.98 V and -40 C and 125 C, are always added to the candidates, so a worst point that the model places away from an edge is still checked there. Each candidate supply gets a `.dc temp` sweep from -40 C to 125 C in 5 C steps, and each candidate temperature a `.dc` sweep of the supply source from 1.62 V to 1.98 V in 20 mV steps. The decks include the corner's header and netlist from signoff, the top cell and the output fixture, and are written into the bench's run folder with their logs and tables. The transistor figures are the worst of the four outputs over every swept point. The model is compared with the mean of the four outputs, because it carries no mismatch, and the bench prints the largest differences, model less transistors: `model_iout_diff_pct` (% of the transistor current), `model_tc_diff_ppm` and `model_reg_diff_pct` (percentage points).
 
-A deck is run as `ngspice -b` in the run folder, one at a time, with a `.spiceinit` that selects the HSPICE compatibility mode in which signoff runs its own benches. ngspice reads that file from its working directory, and a command does not start in signoff's simulator folder. A non-zero exit, a log line that starts with `Error` or `Fatal`, an aborted sweep, a missing table, a short or garbled table, or a sweep column off the expected grid stops the command with a non-zero exit, and no figure is printed.
+A deck is run as `ngspice -b` in the run folder, one at a time, by `wicorr/ngspice.py`, which the model bench uses too. Under signoff, SPICE_USERINIT_DIR points ngspice at the sign-off's own settings, so the sweeps run in the mode of its benches. A non-zero exit, a log line that starts with `Error` or `Fatal`, an aborted sweep, a missing table, a short or garbled table, or a sweep column off the expected grid stops the command with a non-zero exit, and no figure is printed.
 
 The companion bench `worst_edges` sweeps the transistors alone at the range edges (temperature sweeps at 1.62 V and 1.98 V, supply sweeps at -40 C and 125 C) and needs no model.
 
