@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import ast
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -127,6 +130,26 @@ def test_design_values_follow_the_core_generator():
     assert legs["ref"] / legs["b"] == model.REF_OVER_B
     netlist = (ROOT / "circuits" / "wicorr_core.spice").read_text()
     assert netlist.count(" e2     sky130_fd_pr__pnp") == model.Q2_CELLS
+
+
+# ---- imports ---------------------------------------------------------------
+
+def test_model_loads_without_the_block_runs():
+    script = "import sys, wicorr.model; print('wicorr.blockruns' in sys.modules)"
+    result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, check=True)
+    assert result.stdout.strip() == "False"
+
+
+def test_model_source_names_no_block_runs():
+    tree = ast.parse((ROOT / "wicorr" / "model.py").read_text())
+    imported = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            imported.update(alias.name for alias in node.names)
+        elif isinstance(node, ast.ImportFrom):
+            imported.update(f"{node.module}.{alias.name}" for alias in node.names)
+            imported.add(node.module or "")
+    assert not [name for name in imported if "blockruns" in name]
 
 
 # ---- comparison ------------------------------------------------------------

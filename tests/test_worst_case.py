@@ -253,13 +253,15 @@ def test_deck_holds_its_includes_and_sweeps():
 
 @pytest.fixture
 def stub_model(monkeypatch):
-    """A model of tilted() standing in for wicorr.model, and simulated sweeps of it."""
+    """A model of tilted() standing in for wicorr.model and its block runs, and simulated sweeps of it."""
     calls = []
+    blockruns = types.ModuleType("wicorr.blockruns")
+    blockruns.characterise = lambda folder: calls.append(Path(folder)) or {"scale": 1.0}
     model = types.ModuleType("wicorr.model")
-    model.characterise = lambda folder: calls.append(Path(folder)) or {"scale": 1.0}
     model.output_current = lambda parameters, temp, vdd, vout=0.9: tilted(temp, vdd) * parameters["scale"]
-    monkeypatch.setitem(sys.modules, "wicorr.model", model)
-    monkeypatch.setattr(wicorr, "model", model, raising=False)
+    for name, stub in (("blockruns", blockruns), ("model", model)):
+        monkeypatch.setitem(sys.modules, f"wicorr.{name}", stub)
+        monkeypatch.setattr(wicorr, name, stub, raising=False)
 
     def sweeps(folder, supplies, temps, header, netlist):
         calls.append((supplies, temps))
@@ -304,7 +306,7 @@ def test_command_prints_transistor_and_model_figures(tmp_path, monkeypatch, caps
 def test_command_fails_when_the_model_fails(tmp_path, monkeypatch, capsys, stub_model):
     def broken(folder):
         raise RuntimeError("block deck failed")
-    monkeypatch.setattr(sys.modules["wicorr.model"], "characterise", broken)
+    monkeypatch.setattr(sys.modules["wicorr.blockruns"], "characterise", broken)
     signoff_environment(monkeypatch, tmp_path)
     assert worst_case.main([]) == 1
     assert "block deck failed" in capsys.readouterr().err

@@ -83,6 +83,7 @@ def read_legs(path, unit_of_temp):
 # ---- fit -------------------------------------------------------------------
 
 def characterise(run_dir):
+    """Write and run the block decks in run_dir, and fit the parameters."""
     run_dir = prepare(run_dir)
     for deck in ("pnp.sp", "resistor.sp", "legs.sp"):
         ngspice.run_deck(run_dir, deck)
@@ -107,5 +108,18 @@ def fit(run_dir):
         unit_temps=unit_temps, unit_ohm=unit_ohm,
         ratio_temps=LEGS_TEMPS.copy(), ratio_runs=runs,
         vdd=float(os.environ.get("SIGNOFF_VDD", "1.8")))
-    model.check_parameters(parameters)
+    check_parameters(parameters)
     return parameters
+
+
+def check_parameters(parameters):
+    """Refuse a fit that cannot describe the core."""
+    if np.any(np.diff(parameters.pnp_vbe, axis=1) <= 0):
+        raise MeasureError("PNP Vbe does not rise with current")
+    if np.any(parameters.unit_ohm <= 0):
+        raise MeasureError("resistor unit is not positive")
+    if (1.8, 0.9) not in parameters.ratio_runs:
+        raise MeasureError("legs run at 1.8 V and 0.9 V is missing")
+    for condition, per_temp in parameters.ratio_runs.items():
+        if len(per_temp) != len(parameters.ratio_temps):
+            raise MeasureError(f"legs run {condition} does not cover every temperature")

@@ -197,22 +197,3 @@ def output_current(parameters, temp_c, vdd=None, vout=0.9, mismatch=None):
         result[index] = np.mean(output_currents(parameters, float(temps[index]), float(supplies[index]),
                                                 vout, mismatch))
     return result if result.shape else float(result)
-
-
-def characterise(run_dir):
-    """Write and run the block decks in run_dir, and fit the parameters."""
-    from wicorr import blockruns
-    return blockruns.characterise(run_dir)
-
-
-def check_parameters(parameters):
-    """Refuse a fit that cannot describe the core."""
-    if np.any(np.diff(parameters.pnp_vbe, axis=1) <= 0):
-        raise MeasureError("PNP Vbe does not rise with current")
-    if np.any(parameters.unit_ohm <= 0):
-        raise MeasureError("resistor unit is not positive")
-    if (1.8, 0.9) not in parameters.ratio_runs:
-        raise MeasureError("legs run at 1.8 V and 0.9 V is missing")
-    for condition, per_temp in parameters.ratio_runs.items():
-        if len(per_temp) != len(parameters.ratio_temps):
-            raise MeasureError(f"legs run {condition} does not cover every temperature")

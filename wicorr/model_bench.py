@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wicorr import model, ngspice
+from wicorr import blockruns, model, ngspice
 from wicorr.measure import MeasureError, box_tc_ppm
 from wicorr.post import figure
 from wicorr.spicedata import read_table
@@ -34,7 +34,7 @@ def agreement(temps, transistor, predicted):
 
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    parameters = model.characterise(run_dir)
+    parameters = blockruns.characterise(run_dir)
     ngspice.run_deck(run_dir, "top.sp")
     table = read_table(run_dir / "top.dat", ["temp-sweep"] + OUTPUTS)
     temps = table["temp-sweep"]

@@ -418,9 +418,9 @@ def main(argv=None):
                 print_point("", name, point)
             return 0
 
-        from wicorr import model
+        from wicorr import blockruns, model
         (folder / "model").mkdir(exist_ok=True)
-        parameters = model.characterise(folder / "model")
+        parameters = blockruns.characterise(folder / "model")
         evaluate = lambda temp, vdd: model.output_current(parameters, temp, vdd, vout=OUTPUT_VOLTAGE)
         result = search(evaluate, default_supplies(), default_temperatures())
         supplies, temperatures = result.candidates()

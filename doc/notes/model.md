@@ -14,7 +14,7 @@ where m is the ratio of the mean output to twice the b leg, and eref and ebank a
 
 ## 2. Parameters
 
-Every parameter comes from block runs at the same corner, made by the model bench in its own run folder through the sign-off header and netlist. The decks are in `benches/model/`, and the table below lists them.
+Every parameter comes from block runs at the same corner, made by the model bench in its own run folder through the sign-off header and netlist. `wicorr/blockruns.py` writes and runs the decks and fits the parameters, and `wicorr/model.py` holds the equations alone. The decks are in `benches/model/`, and the table below lists them.
 
 | Deck        | Circuit                                              | Gives                                                    |
 |-------------|------------------------------------------------------|----------------------------------------------------------|
