@@ -2,8 +2,8 @@
 # test_model.py  Behavioural model, its fit and its comparison
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import ast
+import importlib.util
 import subprocess
 import sys
 from pathlib import Path
