@@ -241,10 +241,10 @@ datasheet-records: build
 		grep -E '^[a-z_0-9]+ = ' $(SHEET_RUNS)/noise/spec/noise/$$corner/run.log; \
 		cat $(SHEET_RUNS)/noise/spec/noise/$$corner/post.log; \
 	  done; } > $(RECORDS)/datasheet_noise_corners.txt
-	signoff sim $(DATASHEET) psrr --corner tt -j $(JOBS) --out $(SHEET_RUNS)/psrr > $(SHEET_RUNS)/psrr.log 2>&1
-	{ echo "# made by 'make datasheet-records': signoff sim $(DATASHEET) psrr --corner tt"; \
+	signoff sim $(DATASHEET) psrr_points --corner tt -j $(JOBS) --out $(SHEET_RUNS)/psrr > $(SHEET_RUNS)/psrr.log 2>&1
+	{ echo "# made by 'make datasheet-records': signoff sim $(DATASHEET) psrr_points --corner tt"; \
 	  echo "# output 1 against ripple at the vdd pin: transfer in nA/V, relative in dB of (di/i)/(dvdd/vdd)"; \
-	  grep -E '^(transfer|relative)_[a-z_0-9]+ *= ' $(SHEET_RUNS)/psrr/spec/psrr/tt/run.log; } \
+	  grep -E '^(transfer|relative)_[a-z_0-9]+ *= ' $(SHEET_RUNS)/psrr/spec/psrr_points/tt/run.log; } \
 	  > $(RECORDS)/datasheet_psrr_tt.txt
 	signoff sim $(DATASHEET) zout --corner tt -j $(JOBS) --out $(SHEET_RUNS)/zout > $(SHEET_RUNS)/zout.log 2>&1
 	{ echo "# made by 'make datasheet-records': signoff sim $(DATASHEET) zout --corner tt"; \

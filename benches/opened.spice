@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* opened.spice  Top-cell wiring with the OTA's input and output brought out
+* opened.spice  Top-cell wiring with inner pins brought out
 * ----------------------------------------------------------------------------
 
 * Joins the leaves and wire loads exactly as the top cell does, except that the
@@ -23,3 +23,25 @@ cw_iota   iota   vss  15f
 cw_isense isense vss  15f
 
 .ends wicorr_opened
+
+* Joins the leaves and wire loads exactly as the top cell does, except that the
+* start-up's vbp pin is a separate pin, vbp_start, so that a bench can read the
+* pull-down's current through a 0 V source from vbp.
+.subckt wicorr_metered vdd vss iout1 iout2 iout3 iout4 vbp vbp_start
+
+* ---- leaf blocks -----------------------------------------------------------
+xcore  vdd vss vbp ina inb iref icas iota isense  wicorr_core
+xota   vdd vss inb ina vbp iota                   wicorr_ota
+xstart vdd vss vbp_start isense                   wicorr_startup
+xbank  vss iref icas iout1 iout2 iout3 iout4      wicorr_bank
+
+* ---- wire-load estimates, as in the top cell -------------------------------
+cw_vbp    vbp    vss  40f
+cw_ina    ina    vss  10f
+cw_inb    inb    vss  10f
+cw_iref   iref   vss  20f
+cw_icas   icas   vss  20f
+cw_iota   iota   vss  15f
+cw_isense isense vss  15f
+
+.ends wicorr_metered

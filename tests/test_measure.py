@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from wicorr.measure import (MeasureError, box_tc_ppm, deviation_from_mean_pct,
-                            peak_ratio, settle_time_us)
+                            line_step, peak_ratio, settle_time_us, supply_edges)
 
 CASES = Path(__file__).parent / "cases"
 TEMPS = np.arange(-40.0, 125.0 + 1e-9, 5.0)
@@ -142,6 +142,114 @@ def test_peak_ratio_refuses_nan():
     current[3] = np.nan
     with pytest.raises(MeasureError, match="finite"):
         peak_ratio(current, 10e-6)
+
+
+# ---- supply steps ----------------------------------------------------------
+
+STEP_TIMES_US = np.round(np.arange(0.0, 56.0 + 1e-9, 0.01), 6)
+
+
+def supply_pin(rise_us=1.25, fall_us=1.25, end_us=56.0):
+    times = STEP_TIMES_US[STEP_TIMES_US <= end_us + 1e-9]
+    pin = np.interp(times, [0, 5, 5 + rise_us, 30, 30 + fall_us, 56], [1.62, 1.62, 1.98, 1.98, 1.62, 1.62])
+    return times * 1e-6, pin
+
+
+def step_response(times, rise_pct, rise_tau_us, fall_pct, fall_tau_us, low=10e-6, high=10.5e-6):
+    # jumps at 6.2 us and 31.2 us, 0.075 us after each edge's end, and decays back
+    t = times * 1e6
+    current = np.full(t.size, low)
+    up = (t > 6.2 - 1e-6) & (t < 31.2 - 1e-6)
+    down = t > 31.2 - 1e-6
+    current[up] = high * (1 + rise_pct / 100 * np.exp(-(t[up] - 6.2) / rise_tau_us))
+    current[down] = low * (1 + fall_pct / 100 * np.exp(-(t[down] - 31.2) / fall_tau_us))
+    return current
+
+
+def test_supply_edges_known_answer():
+    times, pin = supply_pin(rise_us=1.25, fall_us=2.5)
+    edges = supply_edges(times, pin, 1.62, 1.98)
+    assert np.array(edges) * 1e6 == pytest.approx([5.125, 6.125, 30.25, 32.25], abs=1e-9)
+    assert edges.fall_onset * 1e6 == pytest.approx(30.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("corners, reason", [
+    ([(0, 1.62), (56, 1.62)], "0 times"),
+    ([(0, 1.62), (5, 1.62), (6.25, 1.98), (56, 1.98)], "start and end"),
+    ([(0, 1.62), (5, 1.62), (6, 1.98), (10, 1.98), (11, 1.62), (20, 1.62), (21, 1.98), (30, 1.98),
+      (31, 1.62), (56, 1.62)], "4 times"),
+    ([(0, 1.62), (5, 1.62), (6.25, 1.9), (30, 1.9), (31.25, 1.62), (56, 1.62)], "does not reach 90%"),
+], ids=["flat", "no_return", "two_pulses", "short_of_90"])
+def test_supply_edges_refuses_a_pin_without_two_edges(corners, reason):
+    times_us, volts = zip(*corners)
+    pin = np.interp(STEP_TIMES_US, times_us, volts)
+    with pytest.raises(MeasureError, match=reason):
+        supply_edges(STEP_TIMES_US * 1e-6, pin, 1.62, 1.98)
+
+
+def test_supply_edges_refuses_levels_that_make_no_step():
+    times, pin = supply_pin()
+    with pytest.raises(MeasureError, match="no step"):
+        supply_edges(times, pin, 1.98, 1.62)
+
+
+def test_line_step_known_answer():
+    times, pin = supply_pin()
+    edges = supply_edges(times, pin, 1.62, 1.98)
+    current = step_response(times, 30.0, 1.0, -60.0, 2.0)
+    change, (rise, fall) = line_step(times, current, edges, 10e-6, 10.5e-6)
+    assert change == pytest.approx(60.0, abs=1e-6)
+    assert rise == pytest.approx(0.075 + np.log(30.0), abs=0.01)
+    assert fall == pytest.approx(0.075 + 2.0 * np.log(60.0), abs=0.01)
+
+
+def test_line_step_catches_a_factor_of_two_and_a_swapped_edge():
+    times, pin = supply_pin()
+    edges = supply_edges(times, pin, 1.62, 1.98)
+    _, (rise, fall) = line_step(times, step_response(times, 30.0, 2.0, -30.0, 0.5), edges, 10e-6, 10.5e-6)
+    assert rise == pytest.approx(0.075 + 2.0 * np.log(30.0), abs=0.01)
+    assert fall == pytest.approx(0.075 + 0.5 * np.log(30.0), abs=0.01)
+
+
+def test_line_step_uses_the_final_of_each_supply():
+    # an output that sits exactly on each DC solution never leaves its band
+    times, pin = supply_pin()
+    edges = supply_edges(times, pin, 1.62, 1.98)
+    current = np.where((times >= edges.rise_start) & (times < edges.fall_end), 10.5e-6, 10e-6)
+    change, recovery = line_step(times, current, edges, 10e-6, 10.5e-6)
+    assert change == pytest.approx(0.0, abs=1e-9)
+    assert recovery == pytest.approx((0.0, 0.0), abs=1e-9)
+    swapped, _ = line_step(times, current, edges, 10.5e-6, 10e-6)
+    assert swapped == pytest.approx(5.0, abs=1e-6)
+
+
+def test_line_step_never_returning_gets_the_span():
+    times, pin = supply_pin()
+    edges = supply_edges(times, pin, 1.62, 1.98)
+    current = step_response(times, 30.0, 1.0, -60.0, 2.0)
+    current[times >= edges.fall_end] = 9.5e-6
+    _, (rise, fall) = line_step(times, current, edges, 10e-6, 10.5e-6)
+    assert rise == pytest.approx(0.075 + np.log(30.0), abs=0.01)
+    assert fall == pytest.approx(56.0 - edges.fall_end * 1e6, abs=1e-6)
+
+
+@pytest.mark.parametrize("after_us, accepted", [(15.0, False), (19.9, False), (20.1, True)])
+def test_line_step_needs_20_us_after_the_last_edge(after_us, accepted):
+    times, pin = supply_pin(end_us=31.125 + after_us)
+    edges = supply_edges(times, pin, 1.62, 1.98)
+    current = step_response(times, 30.0, 1.0, -60.0, 2.0)
+    if accepted:
+        line_step(times, current, edges, 10e-6, 10.5e-6)
+    else:
+        with pytest.raises(MeasureError, match="at least 20"):
+            line_step(times, current, edges, 10e-6, 10.5e-6)
+
+
+def test_line_step_refuses_a_missing_final_value():
+    times, pin = supply_pin()
+    edges = supply_edges(times, pin, 1.62, 1.98)
+    with pytest.raises(MeasureError, match="final value"):
+        line_step(times, np.full(times.size, 10e-6), edges, float("nan"), 10e-6)
 
 
 # ---- mismatch --------------------------------------------------------------

@@ -173,3 +173,96 @@ def test_startup_missing_wave_prints_no_peak(tmp_path, capsys):
     (tables / "startup.dat").unlink()
     assert post.main(["startup", str(tables)]) == 1
     assert figures(capsys, "peak_ratio") == []
+
+
+# ---- line steps ------------------------------------------------------------
+# line_known.dat: the large case has a 1 us rising and a 2 us falling edge at
+# the pin, the small case 100 ns and 200 ns. The DC finals are 10 uA at the
+# low supply and 9.8 uA (small case 9.9 uA) at the high one. Each output peaks
+# at the first sample after an edge's end and then decays exponentially:
+# out1 +30% (1 us) and -20% (0.5 us), out2 +10% (0.5 us) and -40% (2 us),
+# out3 holds 5% high until the falling edge and then dips -10% (1 us), out4
+# +20% (0.5 us) and then holds 5% low. The peaks come 0.075 us after the
+# rising edge's end and 0.15 us after the falling edge's.
+
+LINE_EDGES_NS = {"large_edge_ns": [1000.0, 2000.0], "small_edge_ns": [100.0, 200.0]}
+LINE_STEP_PCT = [30.0, 40.0, 10.0, 50.0]
+LINE_SMALL_PCT = [8.0, 6.0, 4.0, 5.0]
+LINE_RECOVERY_US = [0.075 + np.log(30), 0.075 + 0.5 * np.log(10), 29.8 - 6.125, 0.075 + 0.5 * np.log(20),
+                    0.15 + 0.5 * np.log(20), 0.15 + 2 * np.log(40), 0.15 + np.log(10), 56.0 - 32.25]
+LINE_PULLDOWN_NA = [30.0, 8.0]
+
+
+def line_tables(tmp_path, wave="line_known.dat"):
+    for case, name in ((wave, "line.dat"), ("line_low.dat", "line_low.dat"),
+                       ("line_high.dat", "line_high.dat")):
+        shutil.copy(CASES / case, tmp_path / name)
+    return tmp_path
+
+
+def all_figures(capsys):
+    values = {}
+    for line in capsys.readouterr().out.splitlines():
+        key, _, value = line.partition(" = ")
+        values.setdefault(key, []).append(float(value))
+    return values
+
+
+def test_line_known_answer(tmp_path, capsys):
+    assert post.main(["line", str(line_tables(tmp_path))]) == 0
+    values = all_figures(capsys)
+    for name, edges in LINE_EDGES_NS.items():
+        assert values[name] == pytest.approx(edges, abs=0.01)
+    assert values["step_pct"] == pytest.approx(LINE_STEP_PCT, abs=1e-6)
+    assert values["small_pct"] == pytest.approx(LINE_SMALL_PCT, abs=1e-6)
+    assert values["recovery_us"] == pytest.approx(LINE_RECOVERY_US, abs=0.02)
+    assert values["pulldown_na"] == pytest.approx(LINE_PULLDOWN_NA, abs=1e-6)
+
+
+def test_line_worst_edge_in_either_order(tmp_path, capsys):
+    # out1 is worst on the rising edge and out2 on the falling one, the large
+    # pull-down peaks on the rising edge, past a negative spike, and the small
+    # one on the falling edge
+    assert post.main(["line", str(line_tables(tmp_path))]) == 0
+    values = all_figures(capsys)
+    assert values["step_pct"][:2] == pytest.approx([30.0, 40.0], abs=1e-6)
+    assert values["pulldown_na"] == pytest.approx([30.0, 8.0], abs=1e-6)
+
+
+def test_line_output_that_never_returns_gets_the_span(tmp_path, capsys):
+    assert post.main(["line", str(line_tables(tmp_path))]) == 0
+    recovery = all_figures(capsys)["recovery_us"]
+    # out3 up to the falling edge's onset, out4 to the end of the run
+    assert recovery[2] == pytest.approx(29.8 - 6.125, abs=1e-6)
+    assert recovery[7] == pytest.approx(56.0 - 32.25, abs=1e-6)
+
+
+@pytest.mark.parametrize("wave, reason", [("line_ends_early.dat", "only 15 us simulated"),
+                                          ("line_garbled.dat", "could not convert"),
+                                          ("line_no_edge.dat", "50% level 0 times")])
+def test_line_bad_wave_prints_nothing(tmp_path, capsys, wave, reason):
+    assert post.main(["line", str(line_tables(tmp_path, wave))]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert reason in captured.err
+
+
+@pytest.mark.parametrize("table", ["line.dat", "line_low.dat", "line_high.dat"])
+def test_line_missing_table_prints_nothing(tmp_path, capsys, table):
+    tables = line_tables(tmp_path)
+    (tables / table).unlink()
+    assert post.main(["line", str(tables)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "missing" in captured.err
+
+
+def test_line_missing_column_prints_nothing(tmp_path, capsys):
+    tables = line_tables(tmp_path)
+    lines = (tables / "line_high.dat").read_text().splitlines()
+    (tables / "line_high.dat").write_text(
+        "\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    assert post.main(["line", str(tables)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "small_out4 is missing" in captured.err

@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# measure.py  Box TC, settling time and output mismatch
+# measure.py  Box TC, settling, line steps and output mismatch
 # ----------------------------------------------------------------------------
 
 import re
+from typing import NamedTuple
 
 import numpy as np
 
@@ -104,6 +105,100 @@ def peak_ratio(current, final):
     if not np.isfinite(final) or final <= 0:
         raise MeasureError(f"final value must be a positive current, got {final!r}")
     return float(y.max() / final)
+
+
+# ---- supply steps ----------------------------------------------------------
+
+class SupplyEdges(NamedTuple):
+    """Times in s of the 10% and 90% crossings of one rising and one falling edge."""
+    rise_start: float
+    rise_end: float
+    fall_start: float
+    fall_end: float
+
+    @property
+    def fall_onset(self):
+        """Where a straight edge through the falling crossings would leave the high level."""
+        return self.fall_start - (self.fall_end - self.fall_start) / 8
+
+
+def _crossing(t, y, level, index):
+    t0, t1, y0, y1 = t[index], t[index + 1], y[index], y[index + 1]
+    return t0 if y1 == y0 else t0 + (level - y0) * (t1 - t0) / (y1 - y0)
+
+
+def supply_edges(times, pin, low, high):
+    """The rising and then falling edge of a supply step, seen at the pin.
+
+    low and high are the pin's levels before and during the step. The pin
+    must start and end below its 10% level and cross its 50% level exactly
+    once each way.
+    """
+    t = _finite_array(times, "time")
+    v = _finite_array(pin, "pin voltage")
+    if t.size != v.size:
+        raise MeasureError("time and pin voltage differ in length")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time does not increase")
+    if not (np.isfinite(low) and np.isfinite(high)) or high - low < 1e-3:
+        raise MeasureError(f"supply levels {low!r} V and {high!r} V make no step")
+
+    step = high - low
+    level10, level50, level90 = low + 0.1 * step, low + 0.5 * step, low + 0.9 * step
+    if v[0] >= level10 or v[-1] >= level10:
+        raise MeasureError("pin does not start and end at the low supply")
+    above = v > level50
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    if changes.size != 2:
+        raise MeasureError(f"pin crosses its 50% level {changes.size} times, expected one rising and one falling edge")
+    up, down = changes
+
+    below10 = np.nonzero(v[:up + 1] <= level10)[0][-1]
+    reach90 = np.nonzero(v[up + 1:down + 1] >= level90)[0]
+    if reach90.size == 0:
+        raise MeasureError("pin does not reach 90% of the step between the edges")
+    first90 = up + 1 + reach90[0]
+    last90 = up + 1 + reach90[-1]
+    after10 = np.nonzero(v[down + 1:] <= level10)[0][0] + down + 1
+
+    return SupplyEdges(rise_start=_crossing(t, v, level10, below10),
+                       rise_end=_crossing(t, v, level90, first90 - 1),
+                       fall_start=_crossing(t, v, level90, last90),
+                       fall_end=_crossing(t, v, level10, after10 - 1))
+
+
+def line_step(times, current, edges, low_final, high_final, band=0.01, end_error=0.01,
+              min_span=20e-6):
+    """Largest change in % and the recovery after each edge in us.
+
+    The change is |i - final| / final, where final is high_final from the
+    rising edge's start to the falling edge's end and low_final elsewhere.
+    Each recovery is settle_time_us from the end of its edge, over the span
+    up to the next edge or the end of the run, so an output that never
+    returns gets that whole span.
+    """
+    t = _finite_array(times, "time")
+    y = _finite_array(current, "current")
+    if t.size != y.size:
+        raise MeasureError("time and current differ in length")
+    for final in (low_final, high_final):
+        if not np.isfinite(final) or final <= 0:
+            raise MeasureError(f"final value must be a positive current, got {final!r}")
+
+    stepped = (t >= edges.rise_start) & (t < edges.fall_end)
+    final = np.where(stepped, high_final, low_final)
+    change_pct = float(np.max(np.abs(y - final) / final) * 100.0)
+
+    # The rising edge's span ends where the falling edge leaves the high level,
+    # not at its 90% crossing, because an output can leave its band within the
+    # first tenth of that edge.
+    between = (t >= edges.rise_end) & (t <= edges.fall_onset)
+    after = t >= edges.fall_end
+    rise = settle_time_us(t[between], y[between], high_final, edges.rise_end,
+                          band=band, end_error=end_error, min_span=min_span)
+    fall = settle_time_us(t[after], y[after], low_final, edges.fall_end,
+                          band=band, end_error=end_error, min_span=min_span)
+    return change_pct, (rise, fall)
 
 
 # ---- output mismatch -------------------------------------------------------

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from wicorr.measure import (MeasureError, box_tc_ppm, deviation_from_mean_pct,
-                            peak_ratio, settle_time_us)
+                            line_step, peak_ratio, settle_time_us, supply_edges)
 from wicorr.spicedata import read_table
 
 OUTPUTS = ("out1", "out2", "out3", "out4")
@@ -16,6 +16,8 @@ OUTPUTS = ("out1", "out2", "out3", "out4")
 # Window of iout_corners: a DC reference outside it is taken as a stuck state
 DC_REFERENCE_UA = (8.0, 12.5)
 RAMP_END_S = 10e-6
+
+LINE_CASES = ("large", "small")
 
 
 def figure(name, value):
@@ -67,7 +69,44 @@ def startup(folder):
         figure("peak_ratio", peak)
 
 
-BENCHES = {"tc": tc, "mismatch": mismatch, "startup": startup}
+def line(folder):
+    outputs = {case: tuple(f"{case}_{output}" for output in OUTPUTS) for case in LINE_CASES}
+    levels = tuple(f"{case}_vdd" for case in LINE_CASES) + outputs["large"] + outputs["small"]
+    low = read_table(folder / "line_low.dat", levels)
+    high = read_table(folder / "line_high.dat", levels)
+    pulldowns = tuple(f"{case}_pulldown" for case in LINE_CASES)
+    wave = read_table(folder / "line.dat", ("time",) + levels + pulldowns)
+
+    edges, changes, recoveries = {}, {}, {}
+    for case in LINE_CASES:
+        pin = f"{case}_vdd"
+        edges[case] = supply_edges(wave["time"], wave[pin], low[pin][-1], high[pin][-1])
+        changes[case], recoveries[case] = [], []
+        for name in outputs[case]:
+            change, recovery = line_step(wave["time"], wave[name], edges[case],
+                                         low[name][-1], high[name][-1])
+            changes[case].append(change)
+            recoveries[case].append(recovery)
+    peaks = [float(wave[name].max()) * 1e9 for name in pulldowns]
+
+    # every figure is checked before any is printed, so a bad table prints none
+    for case in LINE_CASES:
+        edge = edges[case]
+        figure(f"{case}_edge_ns", (edge.rise_end - edge.rise_start) * 1e9)
+        figure(f"{case}_edge_ns", (edge.fall_end - edge.fall_start) * 1e9)
+    for change in changes["large"]:
+        figure("step_pct", change)
+    for change in changes["small"]:
+        figure("small_pct", change)
+    # rising edge first, then falling
+    for edge in (0, 1):
+        for recovery in recoveries["large"]:
+            figure("recovery_us", recovery[edge])
+    for peak in peaks:
+        figure("pulldown_na", peak)
+
+
+BENCHES = {"tc": tc, "mismatch": mismatch, "startup": startup, "line": line}
 
 
 def main(argv=None):

@@ -8,7 +8,7 @@ The datasheet figures of noise, supply rejection, output impedance, loop margins
 |----------------|-----------------------------------------------------|---------------------------------------------------------------|
 | noise          | Top cell, output 1 read through a noiseless 100 ohm | Current noise density, integrated noise, share of each device group |
 | resistor_noise | One res_high_po unit (w=1.41 l=1.98) alone          | Noise density against 4kT/R of the unit's own resistance      |
-| psrr           | Top cell in the sign-off fixture                    | Output 1 against ripple at the vdd pin                        |
+| psrr_points    | Top cell in the sign-off fixture                    | Output 1 against ripple at the vdd pin                        |
 | zout           | Top cell in the sign-off fixture                    | Output 1 resistance from the DC slope, and its AC magnitude    |
 | loop_margin    | Top cell opened at vbp, as the loop bench           | Phase margin, unity-gain frequency, DC gain and gain margin    |
 
