@@ -19,7 +19,8 @@ xrl4   ramp_vdd ramp_o4  startup_load
 
 * ---- zero-state case -------------------------------------------------------
 * Supply at its final value and vbp held at vdd for the operating point only
-* (no uic), so the transient starts from the zero-current state.
+* (no uic), so the transient starts from the zero-current state. The OTA's sink
+* reference is held at zero as well, so it must start too.
 vzero  zero_supply 0  {vdd}
 rzero  zero_supply zero_vdd 1
 czero  zero_vdd 0 100n
@@ -28,7 +29,7 @@ xzl1   zero_vdd zero_o1  startup_load
 xzl2   zero_vdd zero_o2  startup_load
 xzl3   zero_vdd zero_o3  startup_load
 xzl4   zero_vdd zero_o4  startup_load
-.ic v(xzero.vbp)={vdd}
+.ic v(xzero.vbp)={vdd} v(xzero.xota.nr)=0 v(xzero.xota.sb)=0
 
 * Trapezoidal integration rings on the output currents at the DC point, by
 * more than the 5% band, so the deck integrates with gear

@@ -1,43 +1,116 @@
 * ----------------------------------------------------------------------------
-* wicorr_ota.spice  Two-stage Miller OTA, PMOS input, drives vbp
+* wicorr_ota.spice  Folded-cascode Miller OTA, PMOS input, drives vbp
 * ----------------------------------------------------------------------------
 
 .subckt wicorr_ota vdd vss inp inn out ibias
 
 * ---- bias from ibias -------------------------------------------------------
-* iota into four NMOS units, one unit mirrors a quarter of it to the PMOS bias diode
-xmnb1     ibias  ibias  vss    vss   sky130_fd_pr__nfet_01v8  w=2     l=4    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ iota diode, four units
-xmnb2     ibias  ibias  vss    vss   sky130_fd_pr__nfet_01v8  w=2     l=4    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ iota diode, four units
-xmnb3     ibias  ibias  vss    vss   sky130_fd_pr__nfet_01v8  w=2     l=4    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ iota diode, four units
-xmnb4     ibias  ibias  vss    vss   sky130_fd_pr__nfet_01v8  w=2     l=4    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ iota diode, four units
-xmns      pb     ibias  vss    vss   sky130_fd_pr__nfet_01v8  w=2     l=4    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ quarter of iota
-xmpb      pb     pb     vdd    vdd   sky130_fd_pr__pfet_01v8  w=2     l=4    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ bias diode, the unit of tail and load
+* iota into four NMOS units, which every NMOS source of the first stage repeats
+xmnb1     ibias  ibias  vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ iota diode unit, long for a low gm/Id, wide for the sinks' Vdsat
+xmnb2     ibias  ibias  vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ iota diode unit
+xmnb3     ibias  ibias  vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ iota diode unit
+xmnb4     ibias  ibias  vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ iota diode unit
+xmns      pb     ibias  vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ quarter of iota into the tail diode
+xmpb      pb     pb     vdd    vdd   sky130_fd_pr__pfet_01v8      w=2  l=4   nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ tail diode
+
+* ---- cascode gate ---------------------------------------------------------
+xmpc      vcn    pb     vdd    vdd   sky130_fd_pr__pfet_01v8      w=2  l=4   nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ quarter of iota
+xmnc      vcn    vcn    vss    vss   sky130_fd_pr__nfet_01v8      w=1  l=16  nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ W/L 1/16 puts the folding nodes 60 mV or more above the sinks' Vdsat
 
 * ---- first stage -----------------------------------------------------------
-xmt1      tail   pb     vdd    vdd   sky130_fd_pr__pfet_01v8  w=2     l=4    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ tail unit, 1.25 uA for two
-xmt2      tail   pb     vdd    vdd   sky130_fd_pr__pfet_01v8  w=2     l=4    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ tail unit, 1.25 uA for two
-xmi1      d1     inn    tail   vdd   sky130_fd_pr__pfet_01v8_lvt w=40    l=10   nf=1 ad=11.600 as=11.600 pd=80.58 ps=80.58  $ 400 um2 for offset, body on vdd for room at 125 C
-xmi2      d2     inp    tail   vdd   sky130_fd_pr__pfet_01v8_lvt w=40    l=10   nf=1 ad=11.600 as=11.600 pd=80.58 ps=80.58  $ 400 um2 for offset, body on vdd for room at 125 C
-xmn1      d1     d1     vss    vss   sky130_fd_pr__nfet_01v8  w=6     l=12   nf=1 ad=1.740 as=1.740 pd=12.58 ps=12.58  $ W/L 0.5 lowers gm/Id and the offset it adds, Vgs still low at 125 C
-xmn2      d2     d1     vss    vss   sky130_fd_pr__nfet_01v8  w=6     l=12   nf=1 ad=1.740 as=1.740 pd=12.58 ps=12.58  $ W/L 0.5 lowers gm/Id and the offset it adds, Vgs still low at 125 C
+xmt1      tail   pb     vdd    vdd   sky130_fd_pr__pfet_01v8      w=2  l=4   nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ tail unit, 2.5 uA for four
+xmt2      tail   pb     vdd    vdd   sky130_fd_pr__pfet_01v8      w=2  l=4   nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ tail unit, four in all
+xmt3      tail   pb     vdd    vdd   sky130_fd_pr__pfet_01v8      w=2  l=4   nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ tail unit, four in all
+xmt4      tail   pb     vdd    vdd   sky130_fd_pr__pfet_01v8      w=2  l=4   nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ tail unit, four in all
+xmi1      f1     inn    tail   vdd   sky130_fd_pr__pfet_01v8_lvt  w=40 l=10  nf=1 ad=11.600 as=11.600 pd=80.58 ps=80.58  $ 400 um2 for offset, body on vdd
+xmi2      f2     inp    tail   vdd   sky130_fd_pr__pfet_01v8_lvt  w=40 l=10  nf=1 ad=11.600 as=11.600 pd=80.58 ps=80.58  $ 400 um2 for offset, body on vdd
+
+* Folding sinks, three units a side: half the tail plus the folded current
+xmf1      f1     ibias  vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ sink unit
+xmf2      f1     ibias  vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ sink unit
+xmf3      f1     ibias  vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ sink unit
+xmf4      f2     ibias  vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ sink unit
+xmf5      f2     ibias  vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ sink unit
+xmf6      f2     ibias  vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ sink unit
+xmc1      g1     vcn    f1     vss   sky130_fd_pr__nfet_01v8      w=4  l=1   nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ cascode, weak inversion
+xmc2      o1     vcn    f2     vss   sky130_fd_pr__nfet_01v8      w=4  l=1   nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ cascode, weak inversion
+
+* PMOS mirror load, so o1 sits one Vsg below vdd
+xmp1      g1     g1     vdd    vdd   sky130_fd_pr__pfet_01v8      w=10 l=16  nf=1 ad=2.900 as=2.900 pd=20.58 ps=20.58  $ W/L 0.6 keeps its Vsg low enough for the cascode at sf, 1.62 V, -40 C
+xmp2      o1     g1     vdd    vdd   sky130_fd_pr__pfet_01v8      w=10 l=16  nf=1 ad=2.900 as=2.900 pd=20.58 ps=20.58  $ load
+
+* ---- starved-bias keeper --------------------------------------------------
+* k is high while iota is below about a fifth of its operating value (the chain
+* against a quarter of iota), and the capacitor lifts k with a supply ramp. The
+* keeper then holds o1 at vdd and the switch turns the sink reference off, so
+* the OTA neither sources into vbp nor pulls it down while it has no bias to
+* steer it, and the start-up alone starts the core.
+xmw1      kc1    vss    vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5/120 in all, 50 to 180 nA
+xmw2      kc2    vss    kc1    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ keeper chain
+xmw3      kc3    vss    kc2    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ keeper chain
+xmw4      kc4    vss    kc3    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ keeper chain
+xmw5      kc5    vss    kc4    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ keeper chain
+xmw6      k      vss    kc5    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ keeper chain
+xmnk      k      ibias  vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ quarter of iota against the chain
+xck       k      vdd    sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, k follows a supply ramp
+xmvp      kb     k      vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=1  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ inverter
+xmvn      kb     k      vss    vss   sky130_fd_pr__nfet_01v8      w=0.5 l=1  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ inverter
+xmkp      o1     kb     vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=4  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ keeper, lvt so it holds o1 early in a ramp, long for little leakage at 125 C
+
+* ---- sink bias -----------------------------------------------------------
+* The sink has a reference of its own. A sink that follows iota lets vbp run
+* away while the loop has no direction near half current at -40 C, and one fed
+* by a resistor from vdd follows the supply. The beta multiplier (8:1, 120 kohm)
+* gives about 0.6 uA, and the chain starts it once the switch is on.
+xmsw      ps     k      vdd    vdd   sky130_fd_pr__pfet_01v8      w=2  l=0.5 nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ reference switch
+xmr1      pr     pr     ps     vdd   sky130_fd_pr__pfet_01v8      w=2  l=4   nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ reference mirror diode
+xmr2      nr     pr     ps     vdd   sky130_fd_pr__pfet_01v8      w=2  l=4   nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ reference mirror
+xmr3      sb     pr     ps     vdd   sky130_fd_pr__pfet_01v8      w=2  l=4   nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ copy to the sink diode
+xmq1      nr     nr     vss    vss   sky130_fd_pr__nfet_01v8      w=4  l=4   nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ reference unit
+xmq2a     pr     nr     qs     vss   sky130_fd_pr__nfet_01v8      w=4  l=4   nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ eight units of the reference unit
+xmq2b     pr     nr     qs     vss   sky130_fd_pr__nfet_01v8      w=4  l=4   nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ reference, eight units
+xmq2c     pr     nr     qs     vss   sky130_fd_pr__nfet_01v8      w=4  l=4   nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ reference, eight units
+xmq2d     pr     nr     qs     vss   sky130_fd_pr__nfet_01v8      w=4  l=4   nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ reference, eight units
+xmq2e     pr     nr     qs     vss   sky130_fd_pr__nfet_01v8      w=4  l=4   nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ reference, eight units
+xmq2f     pr     nr     qs     vss   sky130_fd_pr__nfet_01v8      w=4  l=4   nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ reference, eight units
+xmq2g     pr     nr     qs     vss   sky130_fd_pr__nfet_01v8      w=4  l=4   nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ reference, eight units
+xmq2h     pr     nr     qs     vss   sky130_fd_pr__nfet_01v8      w=4  l=4   nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ reference, eight units
+xrq1      qs     qm     vss   sky130_fd_pr__res_high_po w=0.35 l=60  $ 120 kohm in all
+xrq2      qm     vss    vss   sky130_fd_pr__res_high_po w=0.35 l=60  $ reference resistor
+xmj1      qc1    vss    ps     vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ start chain, 0.5/80 in all
+xmj2      qc2    vss    qc1    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ start chain
+xmj3      qc3    vss    qc2    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ start chain
+xmj4      nr     vss    qc3    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ start chain
+xmsd1     sb     sb     vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ sink diode, one unit
 
 * ---- second stage ----------------------------------------------------------
-* Three mirror-load units at three times the half-tail current, so d2 sits at d1
-xmo1      out    d2     vss    vss   sky130_fd_pr__nfet_01v8  w=6     l=12   nf=1 ad=1.740 as=1.740 pd=12.58 ps=12.58  $ CS unit, same as the load
-xmo2      out    d2     vss    vss   sky130_fd_pr__nfet_01v8  w=6     l=12   nf=1 ad=1.740 as=1.740 pd=12.58 ps=12.58  $ CS unit, same as the load
-xmo3      out    d2     vss    vss   sky130_fd_pr__nfet_01v8  w=6     l=12   nf=1 ad=1.740 as=1.740 pd=12.58 ps=12.58  $ CS unit, same as the load
-xml1      out    pb     vdd    vdd   sky130_fd_pr__pfet_01v8  w=2     l=4    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ load unit, sets the most sourced into vbp
-xml2      out    pb     vdd    vdd   sky130_fd_pr__pfet_01v8  w=2     l=4    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ load unit, sets the most sourced into vbp
-xml3      out    pb     vdd    vdd   sky130_fd_pr__pfet_01v8  w=2     l=4    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ load unit, sets the most sourced into vbp
+* The output device has its source on vdd and the Miller capacitor closes
+* around it, so above the crossover vbp is held to vdd, and the capacitor to
+* vdd carries it past the output's own reach.
+xmo1      out    o1     vdd    vdd   sky130_fd_pr__pfet_01v8      w=10 l=1   nf=1 ad=2.900 as=2.900 pd=20.58 ps=20.58  $ output unit, weak inversion for the most gm
+xmo2      out    o1     vdd    vdd   sky130_fd_pr__pfet_01v8      w=10 l=1   nf=1 ad=2.900 as=2.900 pd=20.58 ps=20.58  $ output unit
+xmo3      out    o1     vdd    vdd   sky130_fd_pr__pfet_01v8      w=10 l=1   nf=1 ad=2.900 as=2.900 pd=20.58 ps=20.58  $ output unit
+xmo4      out    o1     vdd    vdd   sky130_fd_pr__pfet_01v8      w=10 l=1   nf=1 ad=2.900 as=2.900 pd=20.58 ps=20.58  $ output unit
+xml1      out    sb     vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ sink unit, eight times the reference
+xml2      out    sb     vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ sink unit
+xml3      out    sb     vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ sink unit
+xml4      out    sb     vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ sink unit
+xml5      out    sb     vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ sink unit
+xml6      out    sb     vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ sink unit
+xml7      out    sb     vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ sink unit
+xml8      out    sb     vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ sink unit
+
+xcv       out    vdd    sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, bottom plate on vdd
 
 * ---- compensation ----------------------------------------------------------
-xrz       d2     cz     vss   sky130_fd_pr__res_high_po w=0.69 l=240  $ nulling resistor, 114 kohm at tt
-xcc       cz     out    sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.81 pF, 71 degrees or more at every corner
+xrz       o1     cz     vss   sky130_fd_pr__res_high_po w=0.69 l=80  $ nulling resistor, 38 kohm at tt, 85 degrees or more
+xcc       cz     out    sky130_fd_pr__cap_mim_m3_1 w=40 l=40  $ 3.2 pF, slow enough for the core nodes through a start
 
 * ---- wire-load estimates ---------------------------------------------------
 cw_tail   tail   vss  5f
-cw_d1     d1     vss  5f
-cw_d2     d2     vss  5f
+cw_f1     f1     vss  5f
+cw_f2     f2     vss  5f
+cw_o1     o1     vss  5f
 cw_pb     pb     vss  8f
 
 .ends wicorr_ota

@@ -48,7 +48,7 @@ def test_groups_are_matched_in_order():
     assert contrib.group_of("xcore.xmref3") == "mirror_ref"
     assert contrib.group_of("xcore.xmcas1") == "mirror_other"
     assert contrib.group_of("xcore.xcref3") == "cascode"
-    assert contrib.group_of("xota.xmn2") == "ota_load"
+    assert contrib.group_of("xota.xmf2") == "ota_load"
     assert contrib.group_of("xota.xmnb2") == "ota_other"
     assert contrib.group_of("xcore.xr0_001.body") == "r0"
 

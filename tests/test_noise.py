@@ -50,12 +50,12 @@ def test_generators_are_not_devices():
     totals = noise.read_totals(CASES / "noise_totals_known.txt")
     devices = noise.device_totals(totals)
     assert len(devices) == 6
-    assert "onoise_total.m.xdut.xota.xmn1.msky130_fd_pr__nfet_01v8.1overf" not in devices
+    assert "onoise_total.m.xdut.xota.xmf1.msky130_fd_pr__nfet_01v8.1overf" not in devices
     assert "onoise_total_r.xdut.xcore.xr2a001.rbody_thermal" not in devices
 
 
 def test_instance_paths():
-    assert noise.instance_path("onoise_total.m.xdut.xota.xmn2.msky130_fd_pr__nfet_01v8") == "xdut.xota.xmn2"
+    assert noise.instance_path("onoise_total.m.xdut.xota.xmf2.msky130_fd_pr__nfet_01v8") == "xdut.xota.xmf2"
     assert noise.instance_path("onoise_total_q.xdut.xcore.xq2_1.qsky130_fd_pr__pnp_05v5_w3p40l3p40") \
         == "xdut.xcore.xq2_1"
     assert noise.instance_path("onoise_total_r.xdut.xcore.xr0_001.rhead") == "xdut.xcore.xr0_001.rhead"
@@ -63,7 +63,7 @@ def test_instance_paths():
 
 
 def test_groups_are_matched_in_order():
-    assert noise.group_of("xdut.xota.xmn2") == "ota_load"
+    assert noise.group_of("xdut.xota.xmf2") == "ota_load"
     assert noise.group_of("xdut.xota.xmnb2") == "ota_other"
     assert noise.group_of("xdut.xcore.xmref3") == "core_mirror"
     assert noise.group_of("xdut.xcore.xcref3") == "core_cascode"

@@ -266,3 +266,12 @@ def test_line_missing_column_prints_nothing(tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "small_out4 is missing" in captured.err
+
+
+def test_line_stuck_dc_solution_prints_nothing(tmp_path, capsys):
+    tables = line_tables(tmp_path)
+    shutil.copy(CASES / "line_low_stuck.dat", tables / "line_low.dat")
+    assert post.main(["line", str(tables)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "large_out1 DC solution 0.05 uA lies outside" in captured.err

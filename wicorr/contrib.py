@@ -19,7 +19,7 @@ GROUPS = (
     ("mirror_other", "core mirror units, other legs",     r"xcore\.xm[a-z]+\d+"),
     ("cascode",      "core cascodes",                     r"xcore\.xc[a-z]+\d+"),
     ("ota_pair",     "OTA input pair",                    r"xota\.xmi\d+"),
-    ("ota_load",     "OTA first-stage load",              r"xota\.xmn\d+"),
+    ("ota_load",     "OTA folding sinks, cascodes, load", r"xota\.xm[fcp]\d+"),
     ("ota_other",    "OTA bias, tail and second stage",   r"xota\.\w+"),
     ("r2_body",      "R2a and R2b, bodies",               r"xcore\.xr2[ab]\d+\.body"),
     ("r2_head",      "R2a and R2b, heads",                r"xcore\.xr2[ab]\d+\.head"),

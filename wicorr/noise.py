@@ -16,7 +16,7 @@ TOTAL = "onoise_total"
 # Instance paths with the device type and model name taken off.
 # First match wins, so the catch-all patterns of a cell come last.
 GROUPS = (
-    ("ota_load",     "OTA first-stage load",             r"xdut\.xota\.xmn\d+"),
+    ("ota_load",     "OTA folding sinks, cascodes, load", r"xdut\.xota\.xm[fcp]\d+"),
     ("ota_pair",     "OTA input pair",                   r"xdut\.xota\.xmi\d+"),
     ("ota_other",    "OTA bias, tail, second stage, Rz", r"xdut\.xota\..+"),
     ("core_mirror",  "core mirror units",                r"xdut\.xcore\.xm[a-z]+\d+"),

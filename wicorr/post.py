@@ -77,6 +77,15 @@ def line(folder):
     pulldowns = tuple(f"{case}_pulldown" for case in LINE_CASES)
     wave = read_table(folder / "line.dat", ("time",) + levels + pulldowns)
 
+    # a DC solution outside the output range is a stuck state, not a final value
+    low_limit, high_limit = DC_REFERENCE_UA
+    for table in (low, high):
+        for name in outputs["large"] + outputs["small"]:
+            final = float(table[name][-1]) * 1e6
+            if not low_limit <= final <= high_limit:
+                raise MeasureError(f"{name} DC solution {final:.4g} uA lies outside "
+                                   f"{low_limit:g} to {high_limit:g} uA")
+
     edges, changes, recoveries = {}, {}, {}
     for case in LINE_CASES:
         pin = f"{case}_vdd"

@@ -40,7 +40,7 @@ alter vsup dc = 0
 op
 
 * ---- margins, Vsd minus Vdsat ----------------------------------------------
-foreach dev xmt1 xmt2 xml1 xml2 xml3 xmpb
+foreach dev xmt1 xmt2 xmt3 xmt4 xmp1 xmp2 xmo1 xmo2 xmo3 xmo4 xmpb xmpc
   let vsd = abs(@m.xota.{$dev}.msky130_fd_pr__pfet_01v8[vds])
   let vsat = abs(@m.xota.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
   let margin = vsd - vsat
@@ -52,7 +52,7 @@ foreach dev xmi1 xmi2
   let margin = vsd - vsat
   echo "margin_v_$dev = $&margin"
 end
-foreach dev xmn1 xmn2 xmo1 xmo2 xmo3 xmns
+foreach dev xmf1 xmf2 xmf3 xmf4 xmf5 xmf6 xmc1 xmc2 xml1 xml2 xml3 xml4 xml5 xml6 xml7 xml8 xmns
   let vds = @m.xota.{$dev}.msky130_fd_pr__nfet_01v8[vds]
   let vsat = @m.xota.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
   let margin = vds - vsat
@@ -61,20 +61,24 @@ end
 
 * ---- operating point -------------------------------------------------------
 let offset_mv = (v(inp) - v(inn))*1e3
-let load_ua = abs(@m.xota.xml1.msky130_fd_pr__pfet_01v8[id] + @m.xota.xml2.msky130_fd_pr__pfet_01v8[id] + @m.xota.xml3.msky130_fd_pr__pfet_01v8[id])*1e6
-let tail_ua = abs(@m.xota.xmt1.msky130_fd_pr__pfet_01v8[id] + @m.xota.xmt2.msky130_fd_pr__pfet_01v8[id])*1e6
+let stage_ua = abs(@m.xota.xmo1.msky130_fd_pr__pfet_01v8[id] + @m.xota.xmo2.msky130_fd_pr__pfet_01v8[id] + @m.xota.xmo3.msky130_fd_pr__pfet_01v8[id] + @m.xota.xmo4.msky130_fd_pr__pfet_01v8[id])*1e6
+let tail_ua = abs(@m.xota.xmt1.msky130_fd_pr__pfet_01v8[id] + @m.xota.xmt2.msky130_fd_pr__pfet_01v8[id] + @m.xota.xmt3.msky130_fd_pr__pfet_01v8[id] + @m.xota.xmt4.msky130_fd_pr__pfet_01v8[id])*1e6
 let supply_ua = -i(vota)*1e6
 let vtail = v(xota.tail)
-let vd1 = v(xota.d1)
-let vd2 = v(xota.d2)
+let vf1 = v(xota.f1)
+let vf2 = v(xota.f2)
+let vg1 = v(xota.g1)
+let vo1 = v(xota.o1)
 let vo = v(out)
 echo "offset_mv = $&offset_mv"
-echo "load_ua = $&load_ua"
+echo "stage_ua = $&stage_ua"
 echo "tail_ua = $&tail_ua"
 echo "supply_ua = $&supply_ua"
 echo "v_tail = $&vtail"
-echo "v_d1 = $&vd1"
-echo "v_d2 = $&vd2"
+echo "v_f1 = $&vf1"
+echo "v_f2 = $&vf2"
+echo "v_g1 = $&vg1"
+echo "v_o1 = $&vo1"
 echo "v_out = $&vo"
 .endc
 

@@ -31,7 +31,7 @@ set num_threads=1
 * Needs --schematic, because the leg and load currents are read by device name.
 op
 let isense_op = abs(@m.xdut.xcore.xcsns1.msky130_fd_pr__pfet_01v8[id])
-let source = abs(@m.xdut.xota.xml1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xota.xml2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xota.xml3.msky130_fd_pr__pfet_01v8[id])
+let source = abs(@m.xdut.xota.xmo1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xota.xmo2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xota.xmo3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xota.xmo4.msky130_fd_pr__pfet_01v8[id])
 let isense_op_ua  = isense_op*1e6
 let isense_op_v   = v(xdut.isense)
 let ota_source_ua = source*1e6

@@ -16,12 +16,16 @@ set pfets = ( $pfets xcore.xmcas1 xcore.xmota1 xcore.xmsns1 xcore.xmcp1 )
 set pfets = ( $pfets xcore.xca1 xcore.xca2 xcore.xcb1 xcore.xcb2 )
 set pfets = ( $pfets xcore.xcref1 xcore.xcref2 xcore.xcref3 xcore.xcref4 )
 set pfets = ( $pfets xcore.xccas1 xcore.xcota1 xcore.xcsns1 xcore.xccp1 )
-set pfets = ( $pfets xota.xmpb xota.xmt1 xota.xmt2 xota.xml1 xota.xml2 xota.xml3 )
+set pfets = ( $pfets xota.xmpb xota.xmpc xota.xmt1 xota.xmt2 xota.xmt3 xota.xmt4 )
+set pfets = ( $pfets xota.xmp1 xota.xmp2 )
+set pfets = ( $pfets xota.xmo1 xota.xmo2 xota.xmo3 xota.xmo4 )
 set pfets = ( $pfets xstart.xpu1 xstart.xpu2 xstart.xpu3 xstart.xpu4 xstart.xpu5 )
 set pfets = ( $pfets xstart.xpu6 xstart.xpu7 xstart.xpu8 xstart.xpu9 xstart.xpu10 )
 set lvts = ( xota.xmi1 xota.xmi2 )
-set nfets = ( xota.xmnb1 xota.xmnb2 xota.xmnb3 xota.xmnb4 xota.xmns xota.xmn1 xota.xmn2 )
-set nfets = ( $nfets xota.xmo1 xota.xmo2 xota.xmo3 xstart.xpd xbank.xd )
+set nfets = ( xota.xmnb1 xota.xmnb2 xota.xmnb3 xota.xmnb4 xota.xmns xota.xmnc xota.xmnk )
+set nfets = ( $nfets xota.xmf1 xota.xmf2 xota.xmf3 xota.xmf4 xota.xmf5 xota.xmf6 )
+set nfets = ( $nfets xota.xmc1 xota.xmc2 )
+set nfets = ( $nfets xota.xml1 xota.xml2 xota.xml3 xota.xml4 xstart.xpd xbank.xd )
 set nfets = ( $nfets xbank.xbra xbank.xbrb xbank.xb1a xbank.xb1b xbank.xb2a xbank.xb2b )
 set nfets = ( $nfets xbank.xb3a xbank.xb3b xbank.xb4a xbank.xb4b )
 set nfets = ( $nfets xbank.xcra1 xbank.xcra2 xbank.xcrb1 xbank.xcrb2 )

@@ -23,7 +23,7 @@ let margin = abs(@m.xdut.xcore.xcsns1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd
 echo "sense_cascode_margin_v = $&margin"
 
 * ---- OTA -------------------------------------------------------------------
-foreach dev xmt1 xmt2
+foreach dev xmt1 xmt2 xmt3 xmt4
   let margin = abs(@m.xdut.xota.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xota.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
   echo "tail_margin_v = $&margin"
 end
@@ -31,9 +31,21 @@ foreach dev xmi1 xmi2
   let margin = abs(@m.xdut.xota.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xota.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   echo "pair_margin_v = $&margin"
 end
-foreach dev xmo1 xmo2 xmo3
+foreach dev xmf1 xmf2 xmf3 xmf4 xmf5 xmf6 xmc1 xmc2
   let margin = @m.xdut.xota.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  echo "fold_margin_v = $&margin"
+end
+foreach dev xmp1 xmp2
+  let margin = abs(@m.xdut.xota.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xota.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
+  echo "load_margin_v = $&margin"
+end
+foreach dev xmo1 xmo2 xmo3 xmo4
+  let margin = abs(@m.xdut.xota.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xota.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
   echo "stage_margin_v = $&margin"
+end
+foreach dev xml1 xml2 xml3 xml4 xml5 xml6 xml7 xml8
+  let margin = @m.xdut.xota.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  echo "sink_margin_v = $&margin"
 end
 
 * ---- bias levels -----------------------------------------------------------
