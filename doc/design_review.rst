@@ -8,7 +8,10 @@ The plan was reviewed by reading and by arithmetic on the kit's model parameters
 simulation, before any design work. A second set of cases was found later in the same way. The first
 cut was then read as netlists, operating points and waveforms and run beyond the four sign-off
 corners, which gave the cases C1 to C5. The noise estimate, the behavioural model and the worst-case
-search gave N1, D1, D2 and W1. Each finding is listed below with its failing case, its severity, the
+search gave N1, D1, D2 and W1. The supply-step plan was read against the requirements by one
+reviewer, which gave L3 to L5, and the plan of the vdd-referred OTA was then worked through by one
+reviewer with short ngspice runs of its own before any design work, which gave O1 to O6. Each finding
+is listed below with its failing case, its severity, the
 fix, and the test or run that covers it. Where a covering run has not been made yet, the entry says
 so and the item stands in ``signoff/pending``.
 
@@ -193,3 +196,71 @@ so and the item stands in ``signoff/pending``.
        systematic offset against supply, temperature and leg current from its legs run.
      - ``make worst-case`` (``doc/records/worst_case.txt``): the model finds the transistors'
        worst point of every figure at all 15 corners. Tests in ``tests/test_worst_case.py``.
+   * - L3
+     - A vbp target stated as a settling time is met by a 40 ns follower that lags 36 mV at the
+       end of a 100 mV, 100 ns edge, about +40% at the outputs.
+     - serious
+     - The target is a tracking ratio, (vdd - vbp)'s change over vdd's change at every frequency
+       up to 10 MHz, and only a vdd-referred output device and Miller path can meet it.
+     - Block bench ``vbp_tracking.sp`` at every corner (``make line-records``,
+       ``doc/records/vbp_tracking_corners.txt``). Rows psrr_worst and line_small.
+   * - L4
+     - A capacitor from vbp to vdd large enough for the 10% goal (about 51 pF) moves the vbp pole
+       to about 75 kHz, needs a 9 pF Miller capacitor and a 12 us recovery, and slows the
+       zero-state start.
+     - serious
+     - Not the remedy. The OTA's output is referred to vdd, and a 2 pF capacitor from vbp to vdd
+       only carries the tracking past the output's own reach.
+     - Rows phase_margin and startup at every corner and crossing.
+   * - L5
+     - The start-up releases at 0.58 to 0.74 of the operating isense at -40 C, so a dip to half
+       the current re-arms it, and its 2 pF gate needs 11 us to 35 us to act.
+     - serious
+     - The start-up is no part of the remedy. The full step is held to a change of 20%.
+     - Row pulldown_peak at every corner and crossing. The 1 us case on 30 fixed seeds at ss_cold
+       (``make line-records``, ``doc/records/line_seeds_ss_cold.txt``).
+   * - O1
+     - The planned OTA sank its second-stage current from iota, which vbp sets, so a rise of vbp
+       lowered the sink and raised vbp further: -42 degrees of phase margin at tt, and a 200 nA
+       kick grew into a collapse of the core. Its 1.875 uA output could not reach the planned
+       15 kohm either.
+     - serious
+     - The sink has a reference of its own, a beta multiplier that vbp does not set, and the
+       output is four wide units in weak inversion at about 4.8 uA.
+     - Row phase_margin, 84 degrees or more at every corner and crossing. Row startup.
+   * - O2
+     - With iota at zero nothing holds the first stage's output, and the Miller capacitor drags
+       it low when the pull-down pulls vbp, so the PMOS output sources more than the pull-down
+       can sink and the core stays off.
+     - serious
+     - A keeper holds o1 at vdd and turns the sink reference off while iota is below about a
+       fifth of its operating value, and a capacitor lifts its flag with a supply ramp.
+     - Row startup, ramp and zero-state cases, with the sink reference held at zero as well.
+   * - O3
+     - Three current mirrors in place of one raise the current sigma from 2.23% to about 3.9%,
+       above the 2.5% goal.
+     - serious
+     - A folded-cascode first stage with one PMOS mirror load and long NMOS sinks, in place of
+       the three-mirror stage.
+     - Row iout_spread. ``make mismatch-records``: the OTA's share of the current sigma is
+       1.52%, and the whole is 2.22% (``doc/records/mismatch_contributions_tt.txt``).
+   * - O4
+     - The input pair keeps 10 mV of Vsd less Vdsat at fs, 1.62 V and 125 C, because its drains
+       sit one NMOS Vgs above vss.
+     - minor
+     - In the folded stage the pair drains sit at the folding nodes, near 0.25 V.
+     - ``make saturation``: every OTA device outside the exemptions keeps 50 mV or more at the 15
+       corners, the pair 278 mV or more (``doc/records/saturation.txt``).
+   * - O5
+     - The legs' own supply sensitivity of 33%/V measured with 1 nF from vbp to vdd includes the
+       present OTA acting through its Miller path. With vbp following vdd exactly the 1 us step
+       moves the outputs 1.7% at ss_cold.
+     - minor
+     - The step budget leans on vbp tracking, not on the loop.
+     - Rows line_step and line_small at every corner and crossing.
+   * - O6
+     - A failed operating point can leave a deck's DC solution in the zero-current state, and a
+       line-step row would then take an off part as settled.
+     - minor
+     - The line-step extractor refuses a DC solution outside 8.0 uA to 12.5 uA.
+     - ``test_line_stuck_dc_solution_prints_nothing``.

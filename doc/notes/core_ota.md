@@ -32,7 +32,9 @@ The mirror unit has W/L 1.25, half that of the first cut's 5/2 unit, which lower
 
 The cascode gate vcp is the current of its own leg in a 57 kohm res_high_po resistor, so it tracks the unit resistors over corner and temperature. The vcp leg's cascode is tied gate to drain.
 
-## 3. OTA
+## 3. First OTA
+
+The OTA described in this section had an NMOS output stage and was replaced by an OTA whose output device and Miller path are referred to vdd, so that the outputs hold through supply steps. The new OTA is described in the OTA design notes. The OTA figures of sections 4, 5 and 7 below are those of this first OTA, and the OTA design notes give the new ones.
 
 The OTA takes iota into four nfet_01v8 diode units, and one more unit mirrors a quarter of it into a pfet_01v8 bias diode. The tail (two units) and the second-stage load (three units) copy that diode, so nothing in the OTA is biased from vbp. The devices are listed below.
 
@@ -239,7 +241,7 @@ The zero-state start is set mostly by the gate load on vbp, which the start-up's
 
 ## 9. Open items
 
-The OTA input pair keeps only 9.8 mV of saturation margin at fs_hot, and the core mirror units 24.9 mV at sf_cold (`make saturation`, `doc/records/saturation.txt`). Both are saturated, but at fs, 1.62 V and 125 C the loop gain falls to 58.6 dB and the TC of the crossing fs_cold at 1.62 V rises to 60.3 ppm/C (Sign-off benches, section 4), just above the stretch row.
+With the first OTA the input pair kept only 9.8 mV of saturation margin at fs_hot, and the TC of the crossing fs_cold at 1.62 V rose to 60.3 ppm/C, just above the stretch row. With the vdd-referred OTA the pair keeps 278 mV or more and the worst crossing reads 58.8 ppm/C (OTA design notes). The core mirror units keep only 25.9 mV at sf_cold (`make saturation`, `doc/records/saturation.txt`), and there the supply rejection misses its goal (OTA design notes, section 4).
 
 A 3-bit TC trim would remove most of the remaining spread, of which the resistor heads and the b-leg mirror units are the largest parts. The bank's own share (10.5 ppm/C of tilt) is taken from the contribution bench on the schematic bank. The extraction adds only capacitance, so the DC share is the same, but the 200-sample records are the figures that include the extracted bank.
 
