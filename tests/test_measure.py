@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wicorr.measure import (MeasureError, box_tc_ppm, deviation_from_mean_pct,
-                            line_step, peak_ratio, settle_time_us, supply_edges)
+from wicorr.measure import (MeasureError, box_tc_ppm, deviation_from_mean_pct, edge_extremes_pct,
+                            line_step, peak_ratio, settle_time_us, step_change_pct, supply_edges)
 
 CASES = Path(__file__).parent / "cases"
 TEMPS = np.arange(-40.0, 125.0 + 1e-9, 5.0)
@@ -201,6 +201,15 @@ def test_line_step_known_answer():
     assert change == pytest.approx(60.0, abs=1e-6)
     assert rise == pytest.approx(0.075 + np.log(30.0), abs=0.01)
     assert fall == pytest.approx(0.075 + 2.0 * np.log(60.0), abs=0.01)
+
+
+def test_edge_extremes_keep_their_sign():
+    times, pin = supply_pin()
+    edges = supply_edges(times, pin, 1.62, 1.98)
+    current = step_response(times, 30.0, 1.0, -60.0, 2.0)
+    change = step_change_pct(times, current, edges, 10e-6, 10.5e-6)
+    assert edge_extremes_pct(times, change, edges) == pytest.approx((30.0, -60.0), abs=1e-6)
+    assert edge_extremes_pct(times, -change, edges) == pytest.approx((-30.0, 60.0), abs=1e-6)
 
 
 def test_line_step_catches_a_factor_of_two_and_a_swapped_edge():

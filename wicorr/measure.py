@@ -167,15 +167,11 @@ def supply_edges(times, pin, low, high):
                        fall_end=_crossing(t, v, level10, after10 - 1))
 
 
-def line_step(times, current, edges, low_final, high_final, band=0.01, end_error=0.01,
-              min_span=20e-6):
-    """Largest change in % and the recovery after each edge in us.
+def step_change_pct(times, current, edges, low_final, high_final):
+    """Signed change in % from the DC value at the supply of the moment.
 
-    The change is |i - final| / final, where final is high_final from the
-    rising edge's start to the falling edge's end and low_final elsewhere.
-    Each recovery is settle_time_us from the end of its edge, over the span
-    up to the next edge or the end of the run, so an output that never
-    returns gets that whole span.
+    That value is high_final from the rising edge's start to the falling
+    edge's end and low_final elsewhere.
     """
     t = _finite_array(times, "time")
     y = _finite_array(current, "current")
@@ -187,7 +183,41 @@ def line_step(times, current, edges, low_final, high_final, band=0.01, end_error
 
     stepped = (t >= edges.rise_start) & (t < edges.fall_end)
     final = np.where(stepped, high_final, low_final)
-    change_pct = float(np.max(np.abs(y - final) / final) * 100.0)
+    return (y - final) / final * 100.0
+
+
+def edge_extremes_pct(times, change, edges):
+    """Signed change of largest size through the rising edge, then through the falling one.
+
+    The rising edge's span runs from its start to the falling edge's onset,
+    and the falling edge's span from there to the end of the run.
+    """
+    t = _finite_array(times, "time")
+    change = _finite_array(change, "change")
+    if t.size != change.size:
+        raise MeasureError("time and change differ in length")
+    extremes = []
+    for span in ((t >= edges.rise_start) & (t < edges.fall_onset), t >= edges.fall_onset):
+        if not span.any():
+            raise MeasureError("no sample lies in an edge's span")
+        values = change[span]
+        extremes.append(float(values[np.argmax(np.abs(values))]))
+    return tuple(extremes)
+
+
+def line_step(times, current, edges, low_final, high_final, band=0.01, end_error=0.01,
+              min_span=20e-6):
+    """Largest change in % and the recovery after each edge in us.
+
+    The change is the largest size of step_change_pct. Each recovery is
+    settle_time_us from the end of its edge, over the span up to the next
+    edge or the end of the run, so an output that never returns gets that
+    whole span.
+    """
+    change_pct = float(np.max(np.abs(step_change_pct(times, current, edges,
+                                                      low_final, high_final))))
+    t = np.asarray(times, dtype=float)
+    y = np.asarray(current, dtype=float)
 
     # The rising edge's span ends where the falling edge leaves the high level,
     # not at its 90% crossing, because an output can leave its band within the

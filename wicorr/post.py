@@ -6,9 +6,10 @@ import argparse
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
-from wicorr.measure import (MeasureError, box_tc_ppm, deviation_from_mean_pct,
-                            line_step, peak_ratio, settle_time_us, supply_edges)
+from wicorr.measure import (MeasureError, box_tc_ppm, deviation_from_mean_pct, line_step,
+                            peak_ratio, settle_time_us, step_change_pct, supply_edges)
 from wicorr.spicedata import read_table
 
 OUTPUTS = ("out1", "out2", "out3", "out4")
@@ -69,9 +70,18 @@ def startup(folder):
         figure("peak_ratio", peak)
 
 
-def line(folder):
-    outputs = {case: tuple(f"{case}_{output}" for output in OUTPUTS) for case in LINE_CASES}
-    levels = tuple(f"{case}_vdd" for case in LINE_CASES) + outputs["large"] + outputs["small"]
+class LineRun(NamedTuple):
+    low: dict
+    high: dict
+    wave: dict
+    edges: dict
+
+
+def read_line_run(folder):
+    """DC tables, transient and supply edges of one line run."""
+    folder = Path(folder)
+    outputs = tuple(f"{case}_{output}" for case in LINE_CASES for output in OUTPUTS)
+    levels = tuple(f"{case}_vdd" for case in LINE_CASES) + outputs
     low = read_table(folder / "line_low.dat", levels)
     high = read_table(folder / "line_high.dat", levels)
     pulldowns = tuple(f"{case}_pulldown" for case in LINE_CASES)
@@ -80,27 +90,42 @@ def line(folder):
     # a DC solution outside the output range is a stuck state, not a final value
     low_limit, high_limit = DC_REFERENCE_UA
     for table in (low, high):
-        for name in outputs["large"] + outputs["small"]:
+        for name in outputs:
             final = float(table[name][-1]) * 1e6
             if not low_limit <= final <= high_limit:
                 raise MeasureError(f"{name} DC solution {final:.4g} uA lies outside "
                                    f"{low_limit:g} to {high_limit:g} uA")
 
-    edges, changes, recoveries = {}, {}, {}
+    edges = {}
     for case in LINE_CASES:
         pin = f"{case}_vdd"
         edges[case] = supply_edges(wave["time"], wave[pin], low[pin][-1], high[pin][-1])
+    return LineRun(low, high, wave, edges)
+
+
+def line_change_pct(run, case, output):
+    """One output's signed change from its DC value at the supply of the moment, in %."""
+    name = f"{case}_{output}"
+    return step_change_pct(run.wave["time"], run.wave[name], run.edges[case],
+                           run.low[name][-1], run.high[name][-1])
+
+
+def line(folder):
+    run = read_line_run(folder)
+    changes, recoveries = {}, {}
+    for case in LINE_CASES:
         changes[case], recoveries[case] = [], []
-        for name in outputs[case]:
-            change, recovery = line_step(wave["time"], wave[name], edges[case],
-                                         low[name][-1], high[name][-1])
+        for output in OUTPUTS:
+            name = f"{case}_{output}"
+            change, recovery = line_step(run.wave["time"], run.wave[name], run.edges[case],
+                                         run.low[name][-1], run.high[name][-1])
             changes[case].append(change)
             recoveries[case].append(recovery)
-    peaks = [float(wave[name].max()) * 1e9 for name in pulldowns]
+    peaks = [float(run.wave[f"{case}_pulldown"].max()) * 1e9 for case in LINE_CASES]
 
     # every figure is checked before any is printed, so a bad table prints none
     for case in LINE_CASES:
-        edge = edges[case]
+        edge = run.edges[case]
         figure(f"{case}_edge_ns", (edge.rise_end - edge.rise_start) * 1e9)
         figure(f"{case}_edge_ns", (edge.fall_end - edge.fall_start) * 1e9)
     for change in changes["large"]:
