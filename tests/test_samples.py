@@ -160,3 +160,52 @@ def test_within_bad_table_fails(tmp_path, capsys, case):
 
 def test_within_missing_table_fails(tmp_path):
     assert samples.main(["within", str(tmp_path)]) == 1
+
+
+# ---- line steps ------------------------------------------------------------
+# line_samples: three ss_cold samples whose worst figures come from different
+# outputs, edges and samples
+
+LINE_WORST = [
+    {"step_pct": 2.3, "recovery_us": 0.23, "small_pct": 2.05, "pulldown_na": 0.18},
+    {"step_pct": 2.5, "recovery_us": 0.3, "small_pct": 1.95, "pulldown_na": 0.2},
+    {"step_pct": 2.0, "recovery_us": 0.4, "small_pct": 2.2, "pulldown_na": 0.3},
+]
+
+
+def line_samples(tmp_path):
+    return Path(shutil.copytree(CASES / "line_samples", tmp_path / "line"))
+
+
+def test_line_worst_known_answer():
+    assert samples.line_worst(CASES / "line_samples", 3) == LINE_WORST
+
+
+def test_line_table_ends_with_the_worst(capsys):
+    assert samples.main(["line", str(CASES / "line_samples"), "--samples", "3"]) == 0
+    rows = [row.split() for row in capsys.readouterr().out.splitlines()]
+    assert rows[0] == ["sample", "step_pct", "recovery_us", "small_pct", "pulldown_na"]
+    assert [float(value) for value in rows[2][1:]] == [2.5, 0.3, 1.95, 0.2]
+    assert rows[-1][0] == "worst"
+    assert [float(value) for value in rows[-1][1:]] == [2.5, 0.4, 2.2, 0.3]
+
+
+def test_line_missing_sample_fails(tmp_path, capsys):
+    folder = line_samples(tmp_path)
+    shutil.rmtree(folder / "ss_cold_sample_2")
+    assert samples.main(["line", str(folder)]) == 1
+    assert "sample 2 is missing" in capsys.readouterr().err
+
+
+def test_line_fewer_samples_than_asked_fails(capsys):
+    assert samples.main(["line", str(CASES / "line_samples"), "--samples", "4"]) == 1
+    assert "3 samples, expected 4" in capsys.readouterr().err
+
+
+def test_line_garbled_log_fails(tmp_path, capsys):
+    folder = line_samples(tmp_path)
+    shutil.copy(CASES / "line_post_garbled.log", folder / "ss_cold_sample_3" / "post.log")
+    assert samples.main(["line", str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "small_pct is not a number" in captured.err

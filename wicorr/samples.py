@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# samples.py  Statistics of the tc and mismatch benches over samples
+# samples.py  Sample statistics of the tc, mismatch and line benches
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -16,6 +16,9 @@ OUTPUTS = ("out1", "out2", "out3", "out4")
 
 TC_LIMIT_PPM = 120.0
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# Figures of the line bench and how many each run prints
+LINE_FIGURES = {"step_pct": 4, "recovery_us": 8, "small_pct": 4, "pulldown_na": 2}
 
 
 # ---- statistics ------------------------------------------------------------
@@ -88,7 +91,8 @@ def read_figures(path, name, count):
     return values
 
 
-def sample_folders(folder):
+def sample_folders(folder, count=None):
+    """Sample folders in number order, which must run from 1 without a gap, and to count if given."""
     folder = Path(folder)
     numbered = {}
     for path in folder.glob("*_sample_*"):
@@ -100,16 +104,36 @@ def sample_folders(folder):
     missing = sorted(set(range(1, max(numbered) + 1)) - set(numbered))
     if missing:
         raise MeasureError(f"{folder}: sample {missing[0]} is missing")
+    if count is not None and len(numbered) != count:
+        raise MeasureError(f"{folder}: {len(numbered)} samples, expected {count}")
     return [numbered[number] for number in sorted(numbered)]
 
 
-def worst_tc(folder):
+def worst_tc(folder, count=None):
     """Largest of the four outputs' box TC in each sample."""
-    return [max(read_figures(path / "post.log", "tc_ppm", 4)) for path in sample_folders(folder)]
+    return [max(read_figures(path / "post.log", "tc_ppm", 4)) for path in sample_folders(folder, count)]
 
 
-def mean_currents(folder):
-    return [read_figures(path / "post.log", "mean_ua", 1)[0] for path in sample_folders(folder)]
+def mean_currents(folder, count=None):
+    return [read_figures(path / "post.log", "mean_ua", 1)[0] for path in sample_folders(folder, count)]
+
+
+def line_worst(folder, count=None):
+    """Worst value of each line figure in every sample."""
+    return [{name: max(read_figures(path / "post.log", name, number))
+             for name, number in LINE_FIGURES.items()}
+            for path in sample_folders(folder, count)]
+
+
+def line_table(worst):
+    """One row a sample, then the worst over all samples."""
+    width = max(len(name) for name in LINE_FIGURES) + 2
+    rows = [f"{'sample':<8}" + "".join(f"{name:>{width}}" for name in LINE_FIGURES)]
+    for number, figures in enumerate(worst, start=1):
+        rows.append(f"{number:<8}" + "".join(f"{figures[name]:>{width}.6g}" for name in LINE_FIGURES))
+    rows.append(f"{'worst':<8}" + "".join(f"{max(figures[name] for figures in worst):>{width}.6g}"
+                                         for name in LINE_FIGURES))
+    return "\n".join(rows)
 
 
 # ---- one sample -------------------------------------------------------------
@@ -123,20 +147,24 @@ def within(folder, limit=TC_LIMIT_PPM):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Statistics of a bench's mismatch samples")
-    parser.add_argument("bench", choices=("tc", "mismatch", "within"),
-                        help="tc or mismatch over a run folder's samples, or within for one tc run")
+    parser.add_argument("bench", choices=("tc", "mismatch", "line", "within"),
+                        help="tc, mismatch or line over a run folder's samples, or within for one tc run")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="the bench's run folder (for within, the run's own folder)")
+    parser.add_argument("--samples", type=int, help="the number of samples that the run must hold")
     arguments = parser.parse_args(argv)
     if not arguments.folder:
         parser.error("no run folder: give one or set SIGNOFF_DIR")
     try:
+        if arguments.bench == "line":
+            print(line_table(line_worst(arguments.folder, arguments.samples)))
+            return 0
         if arguments.bench == "within":
             summary = within(arguments.folder)
         elif arguments.bench == "tc":
-            summary = tc_summary(worst_tc(arguments.folder))
+            summary = tc_summary(worst_tc(arguments.folder, arguments.samples))
         else:
-            summary = current_summary(mean_currents(arguments.folder))
+            summary = current_summary(mean_currents(arguments.folder, arguments.samples))
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
