@@ -2,7 +2,12 @@
 # conftest.py  Shared test fixtures
 # ----------------------------------------------------------------------------
 
+import shutil
+from pathlib import Path
+
 import pytest
+
+CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture
@@ -15,3 +20,16 @@ def printed(capsys):
             values[key] = float(value)
         return values
     return read
+
+
+@pytest.fixture
+def line_folder(tmp_path):
+    """Makes a line run folder of the given name from the synthetic tables in tests/cases."""
+    def make(name, wave="line_known.dat"):
+        folder = tmp_path / name
+        folder.mkdir()
+        for case, table in ((wave, "line.dat"), ("line_low.dat", "line_low.dat"),
+                            ("line_high.dat", "line_high.dat")):
+            shutil.copy(CASES / case, folder / table)
+        return folder
+    return make

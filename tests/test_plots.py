@@ -208,8 +208,43 @@ def test_mismatch_garbled_log_fails(tmp_path):
         plots.plot_mismatch(tcs, currents, tmp_path / "mismatch.png")
 
 
+# ---- line steps ------------------------------------------------------------
+# line_known.dat is the line bench's synthetic case of the post tests: output 1
+# of the 1 us case rises 30% at the rising edge and falls 20% at the falling one
+
+def test_line_draws(tmp_path, line_folder):
+    runs = {(version, corner): line_folder(f"{version}_{corner}")
+            for version in ("before", "after") for corner in ("tt", "ss_cold")}
+    png = plots.plot_line(runs, tmp_path / "line.png", title="Output 1")
+    assert png_size(png) == (800, 560)
+    assert png.stat().st_size < 150_000
+
+
+def test_line_change_known_answer(line_folder):
+    run = plots.read_line_run(line_folder("tt"))
+    change = plots.line_change_pct(run, "large", "out1")
+    assert change.max() == pytest.approx(30.0, abs=1e-6)
+    assert change.min() == pytest.approx(-20.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("wave, reason", [("line_garbled.dat", "could not convert"),
+                                          ("line_ends_early.dat", "time covers")])
+def test_line_bad_table_fails(tmp_path, line_folder, wave, reason):
+    runs = {("before", "tt"): line_folder("before"), ("after", "tt"): line_folder("after", wave)}
+    with pytest.raises(MeasureError, match=reason):
+        plots.plot_line(runs, tmp_path / "line.png")
+    assert not (tmp_path / "line.png").exists()
+
+
+def test_line_run_without_a_version_fails(tmp_path, capsys, line_folder):
+    folder = line_folder("tt")
+    assert plots.main(["line", str(tmp_path / "line.png"), f"tt={folder}"]) == 1
+    assert "VERSION:CORNER=FOLDER" in capsys.readouterr().err
+
+
 # ---- command line ----------------------------------------------------------
 
 def test_command_line_missing_file_exits_nonzero(tmp_path, capsys):
     assert plots.main(["loop", str(tmp_path / "loop.png"), str(tmp_path)]) == 1
     assert "missing" in capsys.readouterr().err
+

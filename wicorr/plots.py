@@ -15,8 +15,10 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from wicorr.measure import MeasureError, box_tc_ppm
+from wicorr.post import LINE_CASES, line_change_pct, read_line_run
 from wicorr.samples import TC_LIMIT_PPM, mean_currents, sample_folders, read_figures
 from wicorr.spicedata import read_table
+from wicorr.steps import parse_runs
 
 OUTPUTS = ("out1", "out2", "out3", "out4")
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "wicorr.limits.toml"
@@ -24,6 +26,10 @@ LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "wicorr.limits.tom
 # 640 by 420 pixels
 SIZE_IN = (6.4, 4.2)
 DPI = 100
+
+# 800 by 560 pixels for the four panels of the line steps
+LINE_SIZE_IN = (8.0, 5.6)
+LINE_TITLES = {"large": "1.62 V to 1.98 V, 1 us edges", "small": "1.75 V to 1.85 V, 100 ns edges"}
 
 COMPLIANCE_RANGE_V = (0.45, 1.5)
 COMPLIANCE_REFERENCE_V = 0.9
@@ -242,6 +248,49 @@ def plot_mismatch(tc_folder, current_folder, png, bins=12):
     return _save(figure, png)
 
 
+def plot_line(runs, png, title=None, simulated_us=56.0):
+    """Output 1 through both supply steps, a column for each version and a curve for each corner.
+
+    runs maps (version, corner) to the line bench's run folder. The change is
+    taken from output 1's DC value at the supply of the moment. Every
+    transient must reach simulated_us, the end of the bench's run.
+    """
+    versions = list(dict.fromkeys(version for version, _ in runs))
+    corners = list(dict.fromkeys(corner for _, corner in runs))
+    colours = {corner: f"C{index}" for index, corner in enumerate(corners)}
+    lines = {}
+    for key, folder in runs.items():
+        lines[key] = read_line_run(folder)
+        _spans(lines[key].wave["time"], 0.0, simulated_us * 1e-6, "time", Path(folder) / "line.dat")
+
+    figure, axes = plt.subplots(len(LINE_CASES), len(versions), figsize=LINE_SIZE_IN, dpi=DPI,
+                                sharex=True, squeeze=False)
+    for column, version in enumerate(versions):
+        column_runs = {corner: run for (name, corner), run in lines.items() if name == version}
+        for row, case in enumerate(LINE_CASES):
+            axis = axes[row][column]
+            for corner, run in column_runs.items():
+                change = line_change_pct(run, case, "out1")
+                axis.plot(run.wave["time"] * 1e6, change, color=colours[corner], linewidth=1,
+                          label=f"{corner}, {np.abs(change).max():.2f}% at most")
+
+            # the deck sets the edges, so any run's will do
+            edges = next(iter(column_runs.values())).edges[case]
+            for start, end in ((edges.rise_start, edges.rise_end), (edges.fall_start, edges.fall_end)):
+                axis.axvspan(start * 1e6, end * 1e6, color="0.85", linewidth=0)
+            axis.axhline(0, color="0.5", linewidth=0.8)
+            axis.set_title(f"{version}, {LINE_TITLES[case]}", fontsize=9)
+            axis.grid(True, alpha=0.3)
+            axis.legend(fontsize=7, loc="upper right")
+        axes[-1][column].set_xlabel("Time (us)")
+    for row in axes:
+        row[0].set_ylabel("Output 1 change (%)")
+    axes[0][0].set_xlim(0, simulated_us)
+    if title:
+        figure.suptitle(title, fontsize=10)
+    return _save(figure, png)
+
+
 # ---- command line ----------------------------------------------------------
 
 def _corner_folders(pairs):
@@ -266,6 +315,10 @@ def main(argv=None):
         command = commands.add_parser(name)
         command.add_argument("png")
         command.add_argument("folder")
+    command = commands.add_parser("line")
+    command.add_argument("png")
+    command.add_argument("runs", nargs="+", metavar="VERSION:CORNER=FOLDER")
+    command.add_argument("--title")
     command = commands.add_parser("mismatch")
     command.add_argument("png")
     command.add_argument("tc_folder", help="run folder of the tcyield bench's samples")
@@ -281,6 +334,8 @@ def main(argv=None):
             png = plot_startup(arguments.folder, arguments.png)
         elif arguments.plot == "loop":
             png = plot_loop(arguments.folder, arguments.png)
+        elif arguments.plot == "line":
+            png = plot_line(parse_runs(arguments.runs), arguments.png, arguments.title)
         else:
             png = plot_mismatch(arguments.tc_folder, arguments.current_folder, arguments.png)
     except (MeasureError, OSError) as error:
