@@ -320,3 +320,63 @@ worst-case: build
 
 worst-edges: build
 	$(call worst_record,worst_edges,worst-edges)
+
+# ---- line records ----------------------------------------------------------
+# The line bench over 30 fixed-seed samples at ss_cold, vbp tracking at every
+# corner, and the line bench at tt and ss_cold with the present OTA (after)
+# and the first one (before), drawn in doc/plots/line_steps.png. The before
+# runs are made in a copy of the tracked files and the built layout, so the
+# working tree's own circuits are never changed. signoff sim exits 1 when a
+# row is missed, as the first OTA does, so each line run's exit status is
+# recorded, and only a higher status stops the target.
+LINE_RUNS     ?= $(RUNS)/line
+BEFORE        := build/before
+FIRST_OTA     := benches/steps/wicorr_ota_first.spice
+LINE_CORNERS  := tt ss_cold
+LINE_VERSIONS := before after
+LINE_LIST     := $(subst $(space),$(comma),$(LINE_CORNERS))
+LINE_ARGS     := $(foreach version,$(LINE_VERSIONS),\
+                   $(foreach corner,$(LINE_CORNERS),$(version):$(corner)=$(LINE_RUNS)/$(version)/spec/line/$(corner)))
+
+.PHONY: line-records
+
+line-records: build
+	mkdir -p $(RECORDS) $(PLOTS) $(LINE_RUNS)
+	status=0; \
+	signoff sim $(CONFIG) line --corner ss_cold --samples 30 -j $(JOBS) --out $(LINE_RUNS)/seeds \
+		> $(LINE_RUNS)/seeds.log 2>&1 || status=$$?; \
+	test $$status -le 1 || exit $$status; \
+	{ echo "# made by 'make line-records': signoff sim $(CONFIG) line --corner ss_cold --samples 30"; \
+	  echo "# signoff sim exit status $$status. Its summary and rows come first, then the worst output and edge"; \
+	  echo "# of each sample, and last the worst over the samples"; \
+	  grep -E '^(line|row) ' $(LINE_RUNS)/seeds.log; \
+	  $(PYTHON) -m wicorr.samples line $(LINE_RUNS)/seeds/spec/line --samples 30; } \
+	  > $(RECORDS)/line_seeds_ss_cold.txt
+	signoff sim $(BLOCKS) vbp_tracking --corner $(CORNER_LIST) -j $(JOBS) --out $(LINE_RUNS)/vbp_tracking \
+		> $(LINE_RUNS)/vbp_tracking.log 2>&1
+	{ echo "# made by 'make line-records': signoff sim $(BLOCKS) vbp_tracking --corner (every corner)"; \
+	  echo "# |(vdd - vbp) / vdd| for ripple at the vdd pin, 0 where vbp follows vdd exactly"; \
+	  for corner in $(CORNERS); do \
+		echo "$$corner:"; \
+		grep -E '^tracking_[a-z0-9]+ += ' $(LINE_RUNS)/vbp_tracking/spec/vbp_tracking/$$corner/run.log || exit 1; \
+	  done; } > $(RECORDS)/vbp_tracking_corners.txt
+	rm -rf $(BEFORE)
+	mkdir -p $(BEFORE)/build
+	git ls-files -z | xargs -0 cp --parents -t $(BEFORE)
+	cp -r $(LAYOUT_DIR) $(BEFORE)/build/
+	cp $(FIRST_OTA) $(BEFORE)/circuits/wicorr_ota.spice
+	after=0; before=0; \
+	signoff sim $(CONFIG) line --corner $(LINE_LIST) -j $(JOBS) --out $(LINE_RUNS)/after \
+		> $(LINE_RUNS)/after.log 2>&1 || after=$$?; \
+	(cd $(BEFORE) && signoff sim $(CONFIG) line --corner $(LINE_LIST) -j $(JOBS) --out $(abspath $(LINE_RUNS))/before \
+		> $(abspath $(LINE_RUNS))/before.log 2>&1) || before=$$?; \
+	test $$after -le 1 && test $$before -le 1 || exit 1; \
+	{ echo "# made by 'make line-records': signoff sim $(CONFIG) line --corner $(LINE_LIST) (after), and the same in $(BEFORE) (before)"; \
+	  echo "# $(BEFORE) is a copy of the tracked files and the built layout with $(FIRST_OTA) as circuits/wicorr_ota.spice"; \
+	  echo "# signoff sim exit status: after $$after, before $$before"; \
+	  echo "# step_pct, small_pct and recovery_us are the worst of the four outputs, recovery over both edges."; \
+	  echo "# The out1 columns give output 1's signed extreme through the rising and the falling edge of each"; \
+	  echo "# case, in % of its DC value at the new supply"; \
+	  $(PYTHON) -m wicorr.steps $(LINE_ARGS); } > $(RECORDS)/line_before_after.txt
+	$(PYTHON) -m wicorr.plots line $(PLOTS)/line_steps.png $(LINE_ARGS) \
+		--title "Output 1 through the supply steps, first OTA (before) and OTA output on vdd (after)"
