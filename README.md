@@ -120,7 +120,7 @@ The tests, which build everything (the bank layout included), run the extractor 
 bash scripts/setup.sh && make check
 ```
 
-The runs that CI does not make are make targets that write their results to `doc/records`, each headed by its command. `make records` runs the block benches (OTA headroom, core TC with R2/R0 stepped, start-up release at every corner, skewed-offset starts) and the start-up on 30 mismatch seeds at tt, ss_cold and ff_hot. `make peak` records the settling time and peak output current of every start-up at the four corners, `make saturation` the Vds less Vdsat of every MOS at every corner and crossing, and `make mismatch-records` the contribution table and the 200-sample TC and current statistics. `make layout-png` remakes the layout picture. `make model-records` runs the model bench at the four corners and the model's block runs under mismatch, `make worst-case` the worst-case search at every corner, `make worst-edges` the transistors alone at the range edges, `make datasheet-records` records the noise, loop margins, supply rejection, output impedance and area, and `make plots` draws the datasheet plots in `doc/plots`.
+The runs that CI does not make are make targets that write their results to `doc/records`, each headed by its command. `make records` runs the block benches (OTA headroom, core TC with R2/R0 stepped, start-up release at every corner, skewed-offset starts) and the start-up on 30 mismatch seeds at tt, ss_cold and ff_hot. `make peak` records the settling time and peak output current of every start-up at the four corners, `make saturation` the Vds less Vdsat of every MOS at every corner and crossing, and `make mismatch-records` the contribution table and the 200-sample TC and current statistics. `make layout-png` remakes the layout picture. `make model-records` runs the model bench at the four corners and the model's block runs under mismatch, `make worst-case` the worst-case search at every corner, `make worst-edges` the transistors alone at the range edges, `make datasheet-records` records the noise, loop margins, supply rejection, output impedance and area, and `make plots` draws the datasheet plots in `doc/plots`. `make line-records` runs the line bench on 30 fixed-seed samples at ss_cold, the vbp tracking bench at every corner, and the line bench at tt and ss_cold with the first OTA and with the present one, and draws `doc/plots/line_steps.png` from the last four runs.
 
 ## 5. Contents
 
@@ -136,7 +136,8 @@ The files are laid out as below.
 | benches/model/      | Block decks of the behavioural model, and its mismatch configuration  |
 | benches/datasheet/  | Datasheet benches (noise, supply rejection, output impedance, loop margins, plots) |
 | benches/worst/      | Worst-case command benches, run with `signoff sim benches/worst/worst.toml` |
-| wicorr/             | Behavioural model, its bench and mismatch draws, the worst-case search, the ngspice runner, and the extractors (box TC, settling, peak, saturation, samples, noise shares, area, plots) |
+| benches/steps/      | The first OTA (NMOS output), kept for the before-and-after line records |
+| wicorr/             | Behavioural model, its bench and mismatch draws, the worst-case search, the ngspice runner, and the extractors (box TC, settling, line steps, peak, saturation, samples, noise shares, area, plots) |
 | tests/              | Extractor tests, their cases, and the planted faults                  |
 | signoff/            | Sign-off configurations, the locked limits and the pending list       |
 | doc/                | Datasheet (`doc/datasheet.md`), design review, block design notes, recorded runs, plots and the layout picture |

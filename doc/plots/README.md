@@ -1,6 +1,6 @@
 # Wicorr datasheet plots
 
-The plots in this folder are drawn by `make plots`, which runs the benches through `signoff sim` and draws each PNG with `wicorr/plots.py` from the data files that the benches write. The core, OTA and start-up are simulated as schematics with junction areas and wire-load estimates, and the output bank as its extracted layout (capacitance only), so every plot is marked schematic with the extracted bank. No plot comes from the behavioural model. Nothing is trimmed.
+The plots in this folder are drawn by `make plots`, which runs the benches through `signoff sim` and draws each PNG with `wicorr/plots.py` from the data files that the benches write. The line-step plot is drawn in the same way by `make line-records`. The core, OTA and start-up are simulated as schematics with junction areas and wire-load estimates, and the output bank as its extracted layout (capacitance only), so every plot is marked schematic with the extracted bank. No plot comes from the behavioural model. Nothing is trimmed.
 
 ## 1. Plots
 
@@ -13,6 +13,7 @@ The plots and the runs that made them are listed below. The datasheet benches ar
 | startup_zero_tt.png   | Zero-state start at tt, the four output currents with the 5% band about their DC value, and vbp | bench startup_zero at tt                                                            | schematic, extracted bank |
 | loop_gain_tt.png      | Loop gain magnitude and phase, 10 Hz to 1 GHz, unity-gain frequency and phase margin marked | bench loop_bode at tt                                                               | schematic, extracted bank |
 | mismatch_tt.png       | Histograms of the worst output's TC and of the untrimmed current over 30 fixed-seed samples | `signoff sim signoff/wicorr.toml tcyield mismatch --corner tt --samples 30`         | schematic, extracted bank |
+| line_steps.png        | Output 1 through the 1 us and 100 ns supply steps at tt and ss_cold, in % of its DC value at the new supply, the first OTA beside the present one | bench line (`benches/line.sp`) at tt and ss_cold, `make line-records` | schematic, extracted bank |
 | ../wicorr_bank_layout.png | Output bank layout                                                                  | `make layout-png`                                                                   | drawn layout             |
 
 ## 2. Conditions
@@ -27,21 +28,27 @@ loop_bode is `benches/loop.sp` with the loop gain and phase written to a table. 
 
 The histograms come from 30 samples with the seeds 1 to 30 at tt and 1.8 V, not from the 200-sample run of `make mismatch-records`, whose records keep only statistics. The TC is that of the worst of the four outputs in each sample (bench tcyield, the tc deck), and the untrimmed current is the mean of the four outputs at 0.9 V (bench mismatch). The dashed line is the 120 ppm/C limit.
 
+line_steps.png is drawn from the line bench, which steps the supply at the IP's pin from 1.62 V to 1.98 V and back with 1 us edges, and in a second copy of the IP from 1.75 V to 1.85 V and back with 100 ns edges, while every output is held at 0.9 V. The change of output 1 is taken from its DC solution at the supply of the moment, which is the high supply's from the start of the rising edge to the end of the falling one. The left column is the first OTA, whose output stage is an NMOS common source (`benches/steps/wicorr_ota_first.spice`), and the right column is the present OTA with its output referred to vdd. The first OTA is run in a copy of the project's tracked files under `build/before` with that netlist in place of `circuits/wicorr_ota.spice`, and no sign-off bench uses it. The two columns have scales of their own, and the grey bands mark the supply edges at the pin from 10% to 90%.
+
 ## 3. Figures
 
-The figures that the plots show are listed below, each as the plot or the log of its run under `build/plots` prints it.
+The figures that the plots show are listed below, each as the plot or the log of its run under `build/plots` prints it. The line-step figures are the plot's legends, and `doc/records/line_before_after.txt` gives them with the other outputs and the recovery times.
 
-| Plot                | Figure                                                  | tt      | ss_cold | ff_hot  | ss_hot  | Unit  |
-|---------------------|---------------------------------------------------------|---------|---------|---------|---------|-------|
-| output_tc.png       | Box TC of the worst output, at the corner's own supply  | 55.7    | 57.2    | 52.7    | 52.9    | ppm/C |
-| compliance.png      | Largest change of the worst output over 0.45 V to 1.5 V | 0.039   | 0.046   | 0.044   | 0.036   | %     |
-| compliance.png      | Output 1 at 0.45 V                                      | 10.057  | 8.869   | 11.511  | 11.695  | uA    |
-| compliance.png      | Output 1 at 1.5 V                                       | 10.065  | 8.877   | 11.520  | 11.703  | uA    |
-| loop_gain_tt.png    | Unity-gain frequency                                    | 656     |         |         |         | kHz   |
-| loop_gain_tt.png    | Phase margin                                            | 75.7    |         |         |         | deg   |
-| mismatch_tt.png     | Worst output's TC, mean of 30 samples                   | 71.2    |         |         |         | ppm/C |
-| mismatch_tt.png     | Worst output's TC, worst of 30 samples                  | 104.9   |         |         |         | ppm/C |
-| mismatch_tt.png     | Untrimmed current, mean of 30 samples                   | 10.070  |         |         |         | uA    |
-| mismatch_tt.png     | Untrimmed current, sigma over mean                      | 2.15    |         |         |         | %     |
+| Plot             | Figure                                                         | tt     | ss_cold | ff_hot | ss_hot | Unit  |
+|------------------|----------------------------------------------------------------|--------|---------|--------|--------|-------|
+| output_tc.png    | Box TC of the worst output, at the corner's own supply         | 55.7   | 57.2    | 52.7   | 52.9   | ppm/C |
+| compliance.png   | Largest change of the worst output over 0.45 V to 1.5 V        | 0.039  | 0.046   | 0.044  | 0.036  | %     |
+| compliance.png   | Output 1 at 0.45 V                                             | 10.057 | 8.869   | 11.511 | 11.695 | uA    |
+| compliance.png   | Output 1 at 1.5 V                                              | 10.065 | 8.877   | 11.520 | 11.703 | uA    |
+| loop_gain_tt.png | Unity-gain frequency                                           | 656    |         |        |        | kHz   |
+| loop_gain_tt.png | Phase margin                                                   | 75.7   |         |        |        | deg   |
+| mismatch_tt.png  | Worst output's TC, mean of 30 samples                          | 71.2   |         |        |        | ppm/C |
+| mismatch_tt.png  | Worst output's TC, worst of 30 samples                         | 104.9  |         |        |        | ppm/C |
+| mismatch_tt.png  | Untrimmed current, mean of 30 samples                          | 10.070 |         |        |        | uA    |
+| mismatch_tt.png  | Untrimmed current, sigma over mean                             | 2.15   |         |        |        | %     |
+| line_steps.png   | Output 1, largest change through the 1 us steps, first OTA     | 70.30  | 90.51   |        |        | %     |
+| line_steps.png   | Output 1, largest change through the 1 us steps, present OTA   | 1.48   | 2.08    |        |        | %     |
+| line_steps.png   | Output 1, largest change through the 100 ns steps, first OTA   | 41.63  | 51.44   |        |        | %     |
+| line_steps.png   | Output 1, largest change through the 100 ns steps, present OTA | 1.60   | 2.00    |        |        | %     |
 
 Every one of the 30 samples holds the 120 ppm/C limit. The start-up plot carries no printed figure. Its settling time and peak are recorded for the sign-off conditions by `make peak`.
