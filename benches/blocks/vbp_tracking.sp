@@ -23,7 +23,10 @@ meas ac tracking_100khz find tracking at=1e5
 meas ac tracking_1mhz   find tracking at=1e6
 meas ac tracking_3mhz   find tracking at=3e6
 meas ac tracking_10mhz  find tracking at=1e7
-meas ac tracking_worst  max  tracking from=1e4 to=1e7
+* The sweep covers 10 kHz to 10 MHz and no more, so vecmax is the worst over
+* it, end points included
+let worst = vecmax(tracking)
+echo "tracking_worst = $&worst"
 .endc
 
 .end
