@@ -9,8 +9,8 @@
 
 * ---- leaf blocks -----------------------------------------------------------
 xcore  vdd vss vbp ina inb iref icas iota isense  wicorr_core
-xota   vdd vss inb_ota ina vbp_ota iota           wicorr_ota
-xstart vdd vss vbp isense                         wicorr_startup
+xota   vdd vss inb_ota ina vbp_ota iota hold      wicorr_ota
+xstart vdd vss vbp isense hold                    wicorr_startup
 xbank  vss iref icas iout1 iout2 iout3 iout4      wicorr_bank
 
 * ---- wire-load estimates, as in the top cell -------------------------------
@@ -21,6 +21,7 @@ cw_iref   iref   vss  20f
 cw_icas   icas   vss  20f
 cw_iota   iota   vss  15f
 cw_isense isense vss  15f
+cw_hold   hold   vss  15f
 
 .ends wicorr_opened
 
@@ -31,8 +32,8 @@ cw_isense isense vss  15f
 
 * ---- leaf blocks -----------------------------------------------------------
 xcore  vdd vss vbp ina inb iref icas iota isense  wicorr_core
-xota   vdd vss inb ina vbp iota                   wicorr_ota
-xstart vdd vss vbp_start isense                   wicorr_startup
+xota   vdd vss inb ina vbp iota hold              wicorr_ota
+xstart vdd vss vbp_start isense hold              wicorr_startup
 xbank  vss iref icas iout1 iout2 iout3 iout4      wicorr_bank
 
 * ---- wire-load estimates, as in the top cell -------------------------------
@@ -43,5 +44,6 @@ cw_iref   iref   vss  20f
 cw_icas   icas   vss  20f
 cw_iota   iota   vss  15f
 cw_isense isense vss  15f
+cw_hold   hold   vss  15f
 
 .ends wicorr_metered

@@ -6,8 +6,8 @@
 
 * ---- leaf blocks -----------------------------------------------------------
 xcore  vdd vss vbp ina inb iref icas iota isense  wicorr_core
-xota   vdd vss inb ina vbp iota                   wicorr_ota
-xstart vdd vss vbp isense                         wicorr_startup
+xota   vdd vss inb ina vbp iota hold              wicorr_ota
+xstart vdd vss vbp isense hold                    wicorr_startup
 xbank  vss iref icas iout1 iout2 iout3 iout4      wicorr_bank
 
 * ---- wire-load estimates ---------------------------------------------------
@@ -19,5 +19,6 @@ cw_iref   iref   vss  20f
 cw_icas   icas   vss  20f
 cw_iota   iota   vss  15f
 cw_isense isense vss  15f
+cw_hold   hold   vss  15f
 
 .ends wicorr

@@ -2,7 +2,7 @@
 * wicorr_ota.spice  Folded-cascode Miller OTA, PMOS input, drives vbp
 * ----------------------------------------------------------------------------
 
-.subckt wicorr_ota vdd vss inp inn out ibias
+.subckt wicorr_ota vdd vss inp inn out ibias hold
 
 * ---- bias from ibias -------------------------------------------------------
 * iota into four NMOS units, which every NMOS source of the first stage repeats
@@ -39,30 +39,21 @@ xmc2      o1     vcn    f2     vss   sky130_fd_pr__nfet_01v8      w=4  l=1   nf=
 xmp1      g1     g1     vdd    vdd   sky130_fd_pr__pfet_01v8      w=10 l=16  nf=1 ad=2.900 as=2.900 pd=20.58 ps=20.58  $ W/L 0.6 keeps its Vsg low enough for the cascode at sf, 1.62 V, -40 C
 xmp2      o1     g1     vdd    vdd   sky130_fd_pr__pfet_01v8      w=10 l=16  nf=1 ad=2.900 as=2.900 pd=20.58 ps=20.58  $ load
 
-* ---- starved-bias keeper --------------------------------------------------
-* k is high while iota is below about a fifth of its operating value (the chain
-* against a quarter of iota), and the capacitor lifts k with a supply ramp. The
-* keeper then holds o1 at vdd and the switch turns the sink reference off, so
-* the OTA neither sources into vbp nor pulls it down while it has no bias to
-* steer it, and the start-up alone starts the core.
-xmw1      kc1    vss    vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5/120 in all, 50 to 180 nA
-xmw2      kc2    vss    kc1    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ keeper chain
-xmw3      kc3    vss    kc2    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ keeper chain
-xmw4      kc4    vss    kc3    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ keeper chain
-xmw5      kc5    vss    kc4    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ keeper chain
-xmw6      k      vss    kc5    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ keeper chain
-xmnk      k      ibias  vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ quarter of iota against the chain
-xck       k      vdd    sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, k follows a supply ramp
-xmvp      kb     k      vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=1  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ inverter
-xmvn      kb     k      vss    vss   sky130_fd_pr__nfet_01v8      w=0.5 l=1  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ inverter
+* ---- output hold ---------------------------------------------------------
+* hold is the start-up's pull-down gate. While it is high the keeper holds o1
+* at vdd and the sink reference is off, so the OTA neither sources into vbp
+* against the pull-down nor pulls vbp down, and the start-up alone starts the
+* core up to its release point, where the loop has its direction.
+xmvp      kb     hold   vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=1  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ inverter
+xmvn      kb     hold   vss    vss   sky130_fd_pr__nfet_01v8      w=0.5 l=1  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ inverter
 xmkp      o1     kb     vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=4  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ keeper, lvt so it holds o1 early in a ramp, long for little leakage at 125 C
 
 * ---- sink bias -----------------------------------------------------------
 * The sink has a reference of its own. A sink that follows iota lets vbp run
 * away while the loop has no direction near half current at -40 C, and one fed
 * by a resistor from vdd follows the supply. The beta multiplier (8:1, 120 kohm)
-* gives about 0.6 uA, and the chain starts it once the switch is on.
-xmsw      ps     k      vdd    vdd   sky130_fd_pr__pfet_01v8      w=2  l=0.5 nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ reference switch
+* gives about 0.6 uA, and the chain starts it once hold has fallen.
+xmsw      ps     hold   vdd    vdd   sky130_fd_pr__pfet_01v8      w=2  l=0.5 nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ reference switch
 xmr1      pr     pr     ps     vdd   sky130_fd_pr__pfet_01v8      w=2  l=4   nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ reference mirror diode
 xmr2      nr     pr     ps     vdd   sky130_fd_pr__pfet_01v8      w=2  l=4   nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ reference mirror
 xmr3      sb     pr     ps     vdd   sky130_fd_pr__pfet_01v8      w=2  l=4   nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ copy to the sink diode

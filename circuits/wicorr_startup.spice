@@ -2,7 +2,7 @@
 * wicorr_startup.spice  Core start-up pull-down on vbp
 * ----------------------------------------------------------------------------
 
-.subckt wicorr_startup vdd vss vbp isense
+.subckt wicorr_startup vdd vss vbp isense gate
 
 * ---- sense resistor --------------------------------------------------------
 * The same res_high_po as the core resistors, so isense times this string

@@ -10,7 +10,7 @@ core_tc  Reference current against temperature, R2/R0 stepped
 * ---- core and OTA ----------------------------------------------------------
 vdd   vdd   0     {vdd}
 xcore vdd 0 vbp ina inb iref_c icas iota isense  wicorr_core
-xota  vdd 0 inb ina vbp iota                     wicorr_ota
+xota  vdd 0 inb ina vbp iota 0                   wicorr_ota
 vref  iref_c iref 0
 
 * ---- bank and sense string -------------------------------------------------

@@ -14,7 +14,7 @@ vota  vdd_ota 0       {vdd}
 vinn  inn     0       0.5
 vvbp  vout    0       0.5
 ibias vdd_ota bias    2.5u
-xota  vdd_ota 0 inp inn out bias  wicorr_ota
+xota  vdd_ota 0 inp inn out bias 0  wicorr_ota
 cload out     0       0.5p
 eserv inp     0       vol='v(inn) + 0.05*(v(vout) - v(out))'
 

@@ -20,9 +20,9 @@ fhigh cell_vdd isense_high vsw 1
 vlow  vbp_low  0 0.3
 vmid  vbp_mid  0 {vdd/2}
 vhigh vbp_high 0 {vdd}
-xlow  cell_vdd 0 vbp_low  isense_low  wicorr_startup
-xmid  cell_vdd 0 vbp_mid  isense_mid  wicorr_startup
-xhigh cell_vdd 0 vbp_high isense_high wicorr_startup
+xlow  cell_vdd 0 vbp_low  isense_low  gate_low  wicorr_startup
+xmid  cell_vdd 0 vbp_mid  isense_mid  gate_mid  wicorr_startup
+xhigh cell_vdd 0 vbp_high isense_high gate_high wicorr_startup
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ set pfets = ( $pfets xota.xmo1 xota.xmo2 xota.xmo3 xota.xmo4 )
 set pfets = ( $pfets xstart.xpu1 xstart.xpu2 xstart.xpu3 xstart.xpu4 xstart.xpu5 )
 set pfets = ( $pfets xstart.xpu6 xstart.xpu7 xstart.xpu8 xstart.xpu9 xstart.xpu10 )
 set lvts = ( xota.xmi1 xota.xmi2 )
-set nfets = ( xota.xmnb1 xota.xmnb2 xota.xmnb3 xota.xmnb4 xota.xmns xota.xmnc xota.xmnk )
+set nfets = ( xota.xmnb1 xota.xmnb2 xota.xmnb3 xota.xmnb4 xota.xmns xota.xmnc )
 set nfets = ( $nfets xota.xmf1 xota.xmf2 xota.xmf3 xota.xmf4 xota.xmf5 xota.xmf6 )
 set nfets = ( $nfets xota.xmc1 xota.xmc2 )
 set nfets = ( $nfets xota.xml1 xota.xml2 xota.xml3 xota.xml4 xstart.xpd xbank.xd )

@@ -47,7 +47,7 @@ vo4    o4 0  0.9
 * Inputs at 0.6 of the Q1 emitter, the tap level. The fixture feeds the output
 * back to the + input with unity gain against the legs' vbp, so at the operating
 * point the output sits at vbp and the input difference is the OTA's offset.
-xota   vdd 0 inp inn out obias  wicorr_ota
+xota   vdd 0 inp inn out obias 0  wicorr_ota
 iobias vdd obias  2.5u
 einn   inn 0    e1  0    0.6
 einp   inp inn  vbp out  1

@@ -24,7 +24,7 @@ vsg    vdd  vbp  dc 0.9
 * feeds its output back to the + input against vbp with unity gain, so at every
 * point its output sits at vbp and its input difference is its systematic offset
 * at that supply, temperature and leg current.
-xota   vdd 0 inp ina out iota  wicorr_ota
+xota   vdd 0 inp ina out iota 0  wicorr_ota
 einp   inp ina  vbp out  1
 
 * ---- start-up sense leg ----------------------------------------------------
