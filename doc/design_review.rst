@@ -104,9 +104,12 @@ so and the item stands in ``signoff/pending``.
      - serious
      - The pull-down must sink more than the OTA can source, up to its release point, at every
        corner.
-     - Block bench ``startup_release.sp`` (pull-down 1.59 times the OTA's largest source current
-       at ss_hot and 125 C, more elsewhere, ``doc/records/startup_release.txt``). Zero-state starts
-       at ss_cold with 5.65 mV of OTA offset each way (``doc/records/startup_skew_ss_cold.txt``).
+     - With the first OTA, block bench ``startup_release.sp`` showed the pull-down at 1.59 times
+       the OTA's largest source current or more. The vdd-referred OTA's output is held off by the
+       start-up's pull-down gate (O2), so it cannot source against the pull-down at all. Zero-state
+       starts at ss_cold with 5.65 mV of OTA offset each way (``make records``,
+       ``doc/records/startup_skew_ss_cold.txt``). Rows tc_yield, tc_mean and iout_spread over 30
+       samples.
    * - S2
      - A deck that ends at 30 us lets an unsettled output print 20 us and pass. A stuck state
        found by the DC solver matches its own transient.
@@ -233,9 +236,10 @@ so and the item stands in ``signoff/pending``.
        it low when the pull-down pulls vbp, so the PMOS output sources more than the pull-down
        can sink and the core stays off.
      - serious
-     - A keeper holds o1 at vdd and turns the sink reference off while iota is below about a
-       fifth of its operating value, and a capacitor lifts its flag with a supply ramp.
+     - The start-up's pull-down gate is the OTA's hold input. While it is high a keeper holds o1
+       at vdd and the sink reference is off, so the output never sources against the pull-down.
      - Row startup, ramp and zero-state cases, with the sink reference held at zero as well.
+       Planted fault ``startup_pulldown_off`` must still fail row startup.
    * - O3
      - Three current mirrors in place of one raise the current sigma from 2.23% to about 3.9%,
        above the 2.5% goal.

@@ -1,6 +1,6 @@
 # Wicorr
 
-Wicorr is a bandgap-derived bias-current IP for sensor-interface and body-control chips on SKY130. It sinks four 10 uA currents from 1.8 V devices over a 1.62 V to 1.98 V supply and -40 C to 125 C, and its temperature coefficient holds at the low supply edge. The core is a current-mode (Banba) bandgap. Each branch carries Vbe over R2 plus ΔVbe over R0, and a PMOS-input two-stage OTA holds the two branch nodes equal through taps at three fifths of the height of the R2 strings, so its inputs stay inside the common-mode range of a pfet_01v8_lvt pair when slow and cold. A copy of the branch current feeds a wide-swing cascoded NMOS bank with four outputs. A weak pull-down starts the core and lets go once it conducts.
+Wicorr is a bandgap-derived bias-current IP for sensor-interface and body-control chips on SKY130. It sinks four 10 uA currents from 1.8 V devices over a 1.62 V to 1.98 V supply and -40 C to 125 C, and its temperature coefficient holds at the low supply edge. The core is a current-mode (Banba) bandgap. Each branch carries Vbe over R2 plus ΔVbe over R0, and a PMOS-input two-stage Miller OTA holds the two branch nodes equal through taps at three fifths of the height of the R2 strings, so its inputs stay inside the common-mode range of a pfet_01v8_lvt pair when slow and cold. The OTA's output device and its Miller path are referred to vdd, so the gate line of the PMOS legs follows the supply and the outputs hold through supply steps. A copy of the branch current feeds a wide-swing cascoded NMOS bank with four outputs. A weak pull-down starts the core, holds the OTA's output off meanwhile, and lets go once the core conducts.
 
 ## 1. Block diagram
 
@@ -12,7 +12,8 @@ The four leaf cells are joined by the top cell `wicorr`, as below.
   ┌────┴─────┐  vbp   │              ┌───────┴───────┐
   │ startup  ├────────┤              │ ota           │
   │ pull-down│◄─isense┤         inb ─► inp  two-stage│
-  └──────────┘  ┌─────┴──────────┐   │     Miller    │
+  │     gate ├─hold───┼──────────────► hold   Miller │
+  └──────────┘  ┌─────┴──────────┐   │ output on vdd │
                 │ core           ├───► inn           │
                 │ Q1 ‖ R2a       │ina└───────▲───────┘
                 │ R0 + 8 Q2 ‖ R2b│           │ iota
@@ -142,4 +143,4 @@ The files are laid out as below.
 | signoff/            | Sign-off configurations, the locked limits and the pending list       |
 | doc/                | Datasheet (`doc/datasheet.md`), design review, block design notes, recorded runs, plots and the layout picture |
 
-The planted faults are `startup_pulldown_off`, `ota_inputs_swapped` and `model_q2_cell_missing` (`signoff/wicorr.toml`, each must fail a row) and `bank_riser_via_missing` (`signoff/bank.toml`, must fail LVS). The block notes in `doc/notes` name the bench or make target behind each figure.
+The planted faults are `startup_pulldown_off`, `ota_inputs_swapped`, `model_q2_cell_missing` and `ota_miller_to_vss` (`signoff/wicorr.toml`, each must fail a row) and `bank_riser_via_missing` (`signoff/bank.toml`, must fail LVS). The block notes in `doc/notes` name the bench or make target behind each figure.

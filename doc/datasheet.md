@@ -10,7 +10,7 @@ Every figure is marked by its source. In every sign-off bench the core, OTA and 
 
 ## 2. Block diagram
 
-The four leaf cells are joined by the top cell `wicorr` as shown below. Apart from the two taps, only currents pass from the core to the other cells, and each cell makes its own bias voltages from them.
+The four leaf cells are joined by the top cell `wicorr` as shown below. Apart from the two taps, only currents pass from the core to the other cells, and each cell makes its own bias voltages from them. The start-up's pull-down gate also holds the OTA's output off until the start-up releases.
 
 ```
  vdd ──┬──────────────────────┬───────────────────────────┬──────
@@ -19,12 +19,13 @@ The four leaf cells are joined by the top cell `wicorr` as shown below. Apart fr
  │ start-up  │◄─isense──┤ core             ├────────►│ inn  OTA  │
  │ pull-down │          │ cascoded PMOS    │   inb   │           │
  │           ├───vbp────┤ legs on vbp      ├────────►│ inp       │
- └─────┬─────┘          │ Q1 ‖ R2a         │   iota  │           │
-       │                │ R0 + 8 Q2 ‖ R2b  ├────────►│ ibias     │
-       │                │                  │   vbp   │           │
-       │                │                  │◄────────┤ out       │
-       │                └───┬─────────┬────┘         └────┬──────┘
-       │               iref │    icas │                   │
+ │           │          │ Q1 ‖ R2a         │   iota  │           │
+ │           │          │ R0 + 8 Q2 ‖ R2b  ├────────►│ ibias     │
+ │           │          │                  │   vbp   │           │
+ │      gate ├──hold──┐ │                  │◄────────┤ out       │
+ └─────┬─────┘        │ └───┬─────────┬────┘         │           │
+       │              └─────┼─────────┼─────────────►│ hold      │
+       │               iref │    icas │              └────┬──────┘
        │                ┌───┴─────────┴────┐              │
        │                │ bank             ├──► iout1     │
        │                │ wide-swing       ├──► iout2     │
@@ -45,6 +46,7 @@ The nets between the cells are listed below.
 | icas   | core | bank     | Cascode bias current, 2.5 uA at tt                            |
 | iota   | core | OTA      | OTA bias current, 2.5 uA at tt                                |
 | isense | core | start-up | Sense current that releases the pull-down, 2.5 uA at tt       |
+| hold   | start-up | OTA  | Pull-down gate, high until release, holds the OTA's output off |
 
 ## 3. Ports and operating conditions
 
@@ -142,16 +144,33 @@ The output resistance is the slope of a DC sweep of output 1 from 0.45 V to 1.5 
 
 ### 6.4 Supply rejection
 
-A small signal at the supply source reaches the IP through the 1 ohm and 100 nF of the fixture, and each figure is taken against the ripple at the vdd pin. The transfer is the change of output 1 in nA per volt at vdd, and the relative figure is (Δi/i)/(Δvdd/vdd). It was run at tt only (`make datasheet-records`, `doc/records/datasheet_psrr_tt.txt`, schematic, extracted bank), and the figures are listed below.
+A small signal at the supply source reaches the IP through the 1 ohm and 100 nF of the fixture, and each figure is taken against the ripple at the vdd pin. The transfer is the change of output 1 in nA per volt at vdd, and the relative figure is (Δi/i)/(Δvdd/vdd). The points below were run at tt (`make datasheet-records`, `doc/records/datasheet_psrr_tt.txt`, schematic, extracted bank).
 
 | Frequency | Transfer (nA/V) | Relative (dB) |
 |-----------|-----------------|---------------|
-| 10 Hz     | 3.15            | -65.0         |
-| 1 kHz     | 86.2            | -36.2         |
-| 100 kHz   | 8,666           | +3.8          |
-| 1 MHz     | 60,640          | +20.7         |
+| 10 Hz     | 15.5            | -51.1         |
+| 1 kHz     | 15.6            | -51.1         |
+| 100 kHz   | 143             | -31.8         |
+| 1 MHz     | 2,486           | -7.0          |
 
-The rejection falls as the loop gain falls. The relative figure crosses 0 dB below 100 kHz, and above that a relative ripple at vdd appears larger at the outputs. A supply with ripple in that range needs filtering ahead of the IP.
+The project's row psrr_worst takes the worst relative figure of each output from 10 kHz to 10 MHz at every corner and crossing (`make check`, schematic, extracted bank). Its goal of 0 dB is met at tt (-5.8 dB), ff_hot (-8.1 dB) and ss_hot (-5.5 dB) and missed at ss_cold (+0.9 dB), and among the crossings at sf_cold (+4.5 dB), ss_rlow_cold (+3.6 dB) and ff_cold_162 (+1.1 dB). The worst lies between 0.5 MHz and 2 MHz, just above the loop's crossover. At those corners the core's mirror units are close to triode and their cascode gate is referred to vss, so a supply ripple moves their Vsd. The row stands in `signoff/pending` with that reason. A supply with ripple in that band at those corners needs filtering ahead of the IP.
+
+### 6.5 Supply steps
+
+The gate line vbp of the core's PMOS legs is held to vdd by the OTA's output stage above the loop's crossover, so the outputs hold through supply steps. The line bench feeds the supply through 1 ohm with 10 nF at the vdd pin, times each edge from 10% to 90% at the pin, holds each output at 0.9 V through 100 ohm, and takes each final value from the deck's own DC solution at the new supply. The rows below are the project's own goals, judged at the four corners and at the crossings (`make check`, schematic, extracted bank).
+
+| Figure                                                      | tt    | ss_cold | ff_hot | ss_hot | Worst crossing   | Goal        | Unit |
+|-------------------------------------------------------------|-------|---------|--------|--------|------------------|-------------|------|
+| Change through 1.62 V to 1.98 V and back, 1 us edges         | 1.48  | 2.08    | 1.14   | 1.25   | 2.91 (sf_cold)   | at most 20  | %    |
+| Recovery to within 1% after each 1 us edge                   | 0.17  | 0.21    | 0      | 0      | 0.28 (sf_cold)   | at most 5   | us   |
+| Change through 1.75 V to 1.85 V and back, 100 ns edges       | 1.60  | 2.00    | 1.23   | 1.34   | 2.10 (sf_cold)   | at most 10  | %    |
+| Start-up pull-down current through both steps                | 0.12  | 0.19    | 0.41   | 0.37   | 0.62 (sf_hot)    | at most 50  | nA   |
+
+A recovery of 0 means that no output left the 1% band after the end of the edge. The plot below shows output 1 through both steps at tt and ss_cold with the first OTA, whose output stage was an NMOS device to vss, and with the present one (`make line-records`, `doc/records/line_before_after.txt`, schematic, extracted bank). The first OTA let the outputs fall by 70% at tt and 91% at ss_cold through the 1 us falling edge, and at ss_cold they needed 24.8 us to return within 1%.
+
+![Output 1 through the supply steps, before and after](plots/line_steps.png)
+
+On 30 fixed-seed mismatch samples at ss_cold, where the start-up's release point is highest, the 1 us case changes the outputs by at most 2.30% and they return within 1% in 0.23 us, and the pull-down carries at most 0.19 nA (`make line-records`, `doc/records/line_seeds_ss_cold.txt`). The block bench vbp_tracking gives the change of (vdd - vbp) over the change of vdd from 10 kHz to 10 MHz with the loop closed. Its worst is 0.042 at tt and 0.087 at sf_cold and ss_rlow_cold, the highest over every corner and crossing (`make line-records`, `doc/records/vbp_tracking_corners.txt`, schematic, extracted bank).
 
 ## 7. Mismatch
 
@@ -200,17 +219,17 @@ On 30 mismatch seeds at tt (-40 C), ss_cold and ff_hot (-40 C and 125 C), at bot
 
 ## 9. Regulation loop
 
-The OTA and the core's PMOS legs form one loop, compensated by a 0.81 pF cap_mim_m3_1 Miller capacitor with a 114 kohm res_high_po nulling resistor (values at tt). The loop is opened at vbp by Tian's method, so the operating point is that of the closed loop. The figures below are from `make datasheet-records` (`doc/records/datasheet_loop_margin_corners.txt`, schematic, extracted bank), and their phase margins equal those of the sign-off run.
+The OTA and the core's PMOS legs form one loop, compensated by a 3.2 pF cap_mim_m3_1 Miller capacitor with a 38 kohm res_high_po nulling resistor (values at tt) around the OTA's PMOS output stage. The loop is opened at vbp by Tian's method, so the operating point is that of the closed loop. The figures below are from `make datasheet-records` (`doc/records/datasheet_loop_margin_corners.txt`, schematic, extracted bank), and their phase margins equal those of the sign-off run.
 
 | Figure               | tt   | ss_cold | ff_hot | ss_hot | Limit       | Unit |
 |----------------------|------|---------|--------|--------|-------------|------|
-| Phase margin         | 75.7 | 71.6    | 77.8   | 76.4   | at least 50 | deg  |
-| Gain margin          | 19.1 | 20.3    | 19.2   | 19.5   |             | dB   |
-| Unity-gain frequency | 656  | 701     | 574    | 552    |             | kHz  |
-| DC loop gain         | 88.0 | 86.5    | 81.9   | 83.1   |             | dB   |
-| -180 degree crossing | 7.57 | 7.71    | 7.34   | 7.12   |             | MHz  |
+| Phase margin         | 88.2 | 85.1    | 91.3   | 90.8   | at least 50 | deg  |
+| Gain margin          | 16.3 | 16.5    | 16.5   | 17.1   |             | dB   |
+| Unity-gain frequency | 351  | 372     | 317    | 309    |             | kHz  |
+| DC loop gain         | 91.0 | 91.3    | 89.9   | 89.2   |             | dB   |
+| -180 degree crossing | 4.86 | 4.67    | 4.87   | 4.81   |             | MHz  |
 
-The least phase margin over the crossings is 61.5 degrees at ss_rlow_cold (`make check`). The gain margin and the unity-gain frequency were not run at the crossings.
+The least phase margin over the crossings is 84.3 degrees at sf_cold (`make check`). The gain margin and the unity-gain frequency were not run at the crossings.
 
 ![Loop gain at tt](plots/loop_gain_tt.png)
 

@@ -6,7 +6,14 @@ The OTA holds the two tap voltages of the core equal by driving vbp, the common 
 
 The first stage is a folded cascode behind the pfet_01v8_lvt input pair. The pair's drains sit at the folding nodes f1 and f2, near 0.2 V to 0.35 V, which gives the pair room at 125 C, where the taps fall to 0.31 V. A pfet_01v8 mirror load puts the first-stage output o1 one Vsg below vdd, so o1 is referred to vdd as well. The ports and the top cell's wiring are unchanged: inb drives inp, ina drives inn, and a rise of node B against node A raises vbp.
 
-The second stage sinks its current through eight NMOS units whose bias comes from a reference of the OTA's own, a beta multiplier. Every other current of the OTA is a copy of iota, the core leg that biases it. A keeper holds o1 at vdd and turns the sink reference off while iota is below about a fifth of its operating value, so the OTA neither sources into vbp nor pulls it down while it has no bias to steer it, and the start-up block alone starts the core.
+The second stage sinks its current through eight NMOS units whose bias comes from a reference of the OTA's own, a beta multiplier. Every other current of the OTA is a copy of iota, the core leg that biases it. The start-up's pull-down gate is brought out as hold and drives the OTA. While hold is high a keeper holds o1 at vdd and the sink reference is off, so the OTA neither sources into vbp against the pull-down nor pulls vbp down, and the start-up alone starts the core up to its release point, where the loop has its direction. The ports of the OTA and the start-up each gain this one pin, listed below.
+
+| Cell           | Ports (in order)                            |
+|----------------|---------------------------------------------|
+| wicorr_ota     | vdd vss inp inn out ibias hold              |
+| wicorr_startup | vdd vss vbp isense gate                     |
+
+The top cell joins the start-up's gate to the OTA's hold on the net hold.
 
 ## 2. Devices
 
@@ -23,7 +30,7 @@ The devices are listed below. The NMOS current sources of the first stage repeat
 | Output             | pfet_01v8       | 4         | 10     | 1      | Weak inversion for the most gm at its current                       |
 | Sink               | nfet_01v8       | 8         | 3      | 16     | Eight times the reference, about 4 uA to 5 uA                       |
 | Sink reference     | nfet_01v8, pfet_01v8, res_high_po | 1 + 8, 3, 2 | 4, 2, 0.35 | 4, 4, 60 | Beta multiplier, 8:1 with 120 kohm, about 0.6 uA     |
-| Keeper             | pfet_01v8_lvt   | 1         | 0.5    | 4      | Holds o1 early in a ramp, long for little leakage at 125 C          |
+| Keeper             | pfet_01v8_lvt   | 1         | 0.5    | 4      | Holds o1 at vdd while hold is high, long for little leakage at 125 C |
 | Miller capacitor   | cap_mim_m3_1    | 1         | 40     | 40     | 3.2 pF, top plate on cz                                             |
 | Nulling resistor   | res_high_po     | 1         | 0.69   | 80     | 38 kohm at tt                                                       |
 | vbp capacitor      | cap_mim_m3_1    | 1         | 32     | 32     | 2 pF from vbp to vdd, bottom plate on vdd                           |
@@ -78,6 +85,8 @@ The contribution bench (`make mismatch-records`, `doc/records/mismatch_contribut
 
 **Run-away in the dead zone.** With the sink biased from iota, the startup bench settled only after 27 us to 60 us at several corners. Near half current at -40 C the loop has no direction, the output's current is held by o1 on the Miller capacitor, and the sink falls with iota, so vbp rises and the core collapses. The sink got a bias of its own. A resistor from vdd served first, but it followed the supply and cost 2 dB to 3 dB of supply rejection, so it became a beta multiplier.
 
-**Keeper.** A keeper driven from a chain of long pfets could not lift its flag during a supply ramp, so the output sourced against the pull-down until 9 us. A capacitor from the flag to vdd lifts it with the ramp. A short lvt keeper leaked enough at ff and 125 C to move the DC output to 13.1 uA, so it is 0.5/4. A switch in the output's source in place of the keeper kicked vbp through the Miller capacitor as it closed.
+**Keeper.** A keeper driven from a chain of long pfets could not lift its flag during a supply ramp, so the output sourced against the pull-down until 9 us. A capacitor from the flag to vdd lifted it with the ramp. A short lvt keeper leaked enough at ff and 125 C to move the DC output to 13.1 uA, so it is 0.5/4. A switch in the output's source in place of the keeper kicked vbp through the Miller capacitor as it closed.
+
+**Second operating point.** The keeper first took its flag from a chain of long pfets against a quarter of iota, so it let go near a fifth of the operating current. The 200-sample tc run then gave 15 samples with a box TC near 5,000 ppm/C, because a `.dc temp` point settled at about 1.6 uA. That is a second operating point: in a sample whose OTA offset favours less current, the loop has the wrong direction well below half current, and the output, with the keeper half on, sourced exactly what the start-up's pull-down sank. The first OTA could not do this, because its sourcing device was a current source bounded at 0.75 of iota. The keeper now takes the start-up's own pull-down gate as hold, so the output is off whenever the pull-down is on, and the 30-sample rows of `make check` hold every sample again.
 
 **Bench name.** The sign-off supply-rejection bench and the datasheet's bench had the same name, and signoff refuses two benches of one name in one configuration. The datasheet bench is `psrr_points`.
