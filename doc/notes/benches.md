@@ -4,6 +4,8 @@
 
 Each bench is a plain ngspice deck in `benches/` that instantiates the top cell `wicorr`, except `loop.sp`, which uses `opened.spice`. That subcircuit joins the leaves and wire loads as the top cell does but brings the OTA's output and non-inverting input out as pins, so the loop bench can place its probe between the OTA output and vbp, and the block bench `startup_skew.sp` an offset source at the OTA input. The supply is fed through 1 ohm with 100 nF of board decoupling. The dc, tc, mismatch and quiescent benches hold each output at 0.9 V through 100 ohm (`fixture.spice`). The regulation bench holds all four outputs from one swept source through separate ammeters, so the pins see exactly 0.45 V to 1.5 V. The start-up bench loads each output with a diode-connected pfet_01v8_lvt, as a user's PMOS mirror input would, and 200 fF of routing.
 
+The line bench also runs two copies in one transient, each with its own supply behind 1 ohm and 10 nF at the vdd pin: one steps from 1.62 V to 1.98 V and back with 1 us edges, the other from 1.75 V to 1.85 V and back with 100 ns edges, both timed 10% to 90% at the pin. It uses `wicorr_metered` from `opened.spice`, which brings the start-up's vbp pin out so that a 0 V source reads the pull-down's current. The extractor refuses a run that ends less than 20 us after the last edge, or whose DC solution of an output lies outside 8.0 uA to 12.5 uA. The psrr bench uses the fixture and takes every figure against the ripple at the vdd pin.
+
 The start-up bench runs two copies of the circuit in one transient. The ramp copy sees a 10 us supply ramp from 0 V. The zero-state copy has its supply at the final value, and vbp is held at vdd by `.ic` for the transient's operating point only, so it starts from the zero-current state. The settled value of each output is the deck's own DC solution of the same circuit at the final supply, which `op` finds with `.ic` ignored. The transient runs 50 us past the ramp.
 
 No deck names the kit. `signoff` supplies the models of each corner from `$PDK_ROOT`, the temperature, the supply parameter `vdd` and the cells, for the sign-off benches and the block benches alike.
@@ -23,6 +25,10 @@ The sign-off benches print the figures in the table below. The box TC, the settl
 | startup    | peak_ratio      | post          | Highest output current of the transient over the output's DC value, each case and output |
 | loop       | pm_deg          | deck          | Tian's probe, 180 degrees plus the loop-gain phase at 0 dB                   |
 | quiescent  | iq_ua           | deck          | Mean supply current from 10 us to 20 us of a transient                     |
+| line       | step_pct, small_pct | post      | Largest change of each output through the 1 us and the 100 ns supply steps, against its DC value at the new supply |
+| line       | recovery_us     | post          | Time from the end of each 1 us edge to the last exit from the 1% band      |
+| line       | pulldown_na     | post          | Highest current into the start-up's pull-down, each case                   |
+| psrr       | psrr_db         | deck          | Largest (Δi/i)/(Δvdd/vdd) of each output from 10 kHz to 10 MHz             |
 
 An output whose last sample lies more than 2% from its DC value, or whose DC value lies outside 8.0 uA to 12.5 uA, is given the whole span after the start as its settling time, so a stuck or slow start fails the row. The extractor refuses a transient shorter than 40 us after the start. The peak ratio gates nothing and is recorded for the datasheet.
 
@@ -38,6 +44,7 @@ The block benches in `benches/blocks/` are run with `signoff sim benches/blocks/
 | startup_release | Start-up cell beside the top cell | every corner at -40 C and 125 C (`make records`) | Pull-down strength, hold, release and re-engage points against the operating isense |
 | startup_skew    | Top cell with an OTA offset source | ss_cold, ss_cold_198 (`make records`) | Zero-state start with the offset skewed by 5.65 mV each way |
 | saturation      | Top cell, outputs at 0.9 V       | every corner (`make saturation`) | Vds less Vdsat of every MOS, through `wicorr/saturation.py`   |
+| vbp_tracking    | Top cell, supply ripple at the pin | every corner (`make line-records`) | \|(vdd - vbp)/vdd\| at five frequencies and its worst from 10 kHz to 10 MHz |
 
 The startup_release and saturation benches read devices of the bank or read the whole netlist by instance name, so they are run with `--schematic`. The ota_headroom bench reads only core devices and runs on the extracted bank. It takes the tap voltage (ina), vbp and the iota leg current from the operating point of the top cell, applies them to a separate copy of the OTA, and switches the top cell off before it solves that copy again, so it needs no levels typed in and runs at any corner. For the sweeps of the start-up cells, startup_release switches the joined circuit off in the same way.
 
