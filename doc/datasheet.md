@@ -153,7 +153,7 @@ A small signal at the supply source reaches the IP through the 1 ohm and 100 nF 
 | 100 kHz   | 143             | -31.8         |
 | 1 MHz     | 2,486           | -7.0          |
 
-The project's row psrr_worst takes the worst relative figure of each output from 10 kHz to 10 MHz at every corner and crossing (`make check`, schematic, extracted bank). Its goal of 0 dB is met at tt (-5.8 dB), ff_hot (-8.1 dB) and ss_hot (-5.5 dB) and missed at ss_cold (+0.9 dB), and among the crossings at sf_cold (+4.5 dB), ss_rlow_cold (+3.6 dB) and ff_cold_162 (+1.1 dB). The worst lies between 0.5 MHz and 2 MHz, just above the loop's crossover. At those corners the core's mirror units are close to triode and their cascode gate is referred to vss, so a supply ripple moves their Vsd. The row stands in `signoff/pending` with that reason. A supply with ripple in that band at those corners needs filtering ahead of the IP.
+The project's row psrr_worst takes the worst relative figure of each output from 10 kHz to 10 MHz at every corner and crossing (`make check`, schematic, extracted bank). Its goal of 0 dB is met at tt (-5.0 dB), ff_hot (-7.0 dB) and ss_hot (-5.1 dB) and missed at ss_cold (+1.4 dB), and among the crossings at sf_cold (+4.8 dB), ss_rlow_cold (+3.9 dB) and ff_cold_162 (+1.6 dB). The worst lies between 0.5 MHz and 2 MHz, just above the loop's crossover. At those corners the core's mirror units are close to triode and their cascode gate is referred to vss, so a supply ripple moves their Vsd. The row stands in `signoff/pending` with that reason. A supply with ripple in that band at those corners needs filtering ahead of the IP.
 
 ### 6.5 Supply steps
 
@@ -161,9 +161,9 @@ The gate line vbp of the core's PMOS legs is held to vdd by the OTA's output sta
 
 | Figure                                                      | tt    | ss_cold | ff_hot | ss_hot | Worst crossing   | Goal        | Unit |
 |-------------------------------------------------------------|-------|---------|--------|--------|------------------|-------------|------|
-| Change through 1.62 V to 1.98 V and back, 1 us edges         | 1.48  | 2.08    | 1.14   | 1.25   | 2.91 (sf_cold)   | at most 20  | %    |
-| Recovery to within 1% after each 1 us edge                   | 0.17  | 0.21    | 0      | 0      | 0.28 (sf_cold)   | at most 5   | us   |
-| Change through 1.75 V to 1.85 V and back, 100 ns edges       | 1.60  | 2.00    | 1.23   | 1.34   | 2.10 (sf_cold)   | at most 10  | %    |
+| Change through 1.62 V to 1.98 V and back, 1 us edges         | 1.45  | 2.06    | 1.11   | 1.22   | 2.89 (sf_cold)   | at most 20  | %    |
+| Recovery to within 1% after each 1 us edge                   | 0.17  | 0.21    | 0      | 0      | 0.27 (sf_cold)   | at most 5   | us   |
+| Change through 1.75 V to 1.85 V and back, 100 ns edges       | 1.88  | 2.33    | 1.48   | 1.58   | 2.37 (sf_cold)   | at most 10  | %    |
 | Start-up pull-down current through both steps                | 0.12  | 0.19    | 0.41   | 0.37   | 0.62 (sf_hot)    | at most 50  | nA   |
 
 A recovery of 0 means that no output left the 1% band after the end of the edge. The plot below shows output 1 through both steps at tt and ss_cold with the first OTA, whose output stage was an NMOS device to vss, and with the present one (`make line-records`, `doc/records/line_before_after.txt`, schematic, extracted bank). The first OTA let the outputs fall by 70% at tt and 91% at ss_cold through the 1 us falling edge, and at ss_cold they needed 24.8 us to return within 1%.
@@ -229,7 +229,7 @@ The OTA and the core's PMOS legs form one loop, compensated by a 3.2 pF cap_mim_
 | DC loop gain         | 91.0 | 91.3    | 89.9   | 89.2   |             | dB   |
 | -180 degree crossing | 4.86 | 4.67    | 4.87   | 4.81   |             | MHz  |
 
-The least phase margin over the crossings is 84.3 degrees at sf_cold (`make check`). The gain margin and the unity-gain frequency were not run at the crossings.
+The least phase margin over the crossings is 84.6 degrees at sf_cold (`make check`). The gain margin and the unity-gain frequency were not run at the crossings.
 
 ![Loop gain at tt](plots/loop_gain_tt.png)
 

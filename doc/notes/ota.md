@@ -39,20 +39,20 @@ The output units are not sized at the mirror load's current density, so o1 and g
 
 ## 3. Supply steps
 
-The figures below are from the line bench (`benches/line.sp`) in the sign-off runs of `signoff/wicorr.toml` and `signoff/crossings.toml`. The supply is fed through 1 ohm with 10 nF at the vdd pin, each edge is timed 10% to 90% at the pin, and each output is held at 0.9 V through 100 ohm.
+The figures below are from the line bench (`benches/line.sp`) in the sign-off runs of `signoff/wicorr.toml` and `signoff/crossings.toml` (`make check`). The supply is fed through 1 ohm with 10 nF at the vdd pin, each edge is timed 10% to 90% at the pin, and each output is held at 0.9 V through 100 ohm.
 
 | Figure                                                      | Goal          | Worst, four corners | Worst, crossings |
 |-------------------------------------------------------------|---------------|---------------------|------------------|
-| Change through 1.62 V to 1.98 V and back, 1 us edges (%)    | at most 20    | 2.08                | 2.91             |
-| Recovery to within 1% after each 1 us edge (us)             | at most 5     | 0.21                | 0.28             |
-| Change through 1.75 V to 1.85 V and back, 100 ns edges (%)  | at most 10    | 2.00                | 2.10             |
+| Change through 1.62 V to 1.98 V and back, 1 us edges (%)    | at most 20    | 2.06                | 2.89             |
+| Recovery to within 1% after each 1 us edge (us)             | at most 5     | 0.21                | 0.27             |
+| Change through 1.75 V to 1.85 V and back, 100 ns edges (%)  | at most 10    | 2.33                | 2.37             |
 | Pull-down current through both steps (nA)                   | at most 50    | 0.41                | 0.62             |
 
 The before-and-after record and the 30-seed record at ss_cold are made by `make line-records` (`doc/records/line_before_after.txt`, `doc/records/line_seeds_ss_cold.txt`), and the tracking of vbp at every corner by the same target (`doc/records/vbp_tracking_corners.txt`).
 
 ## 4. Supply rejection
 
-The supply rejection, (Δi/i)/(Δvdd/vdd), is worst between 0.5 MHz and 2 MHz, just above the loop's crossover. It meets the goal of 0 dB at tt, ff_hot and ss_hot (-5.8 dB to -8.1 dB) but not at ss_cold (+0.92 dB) or at the cold crossings with slow PMOS at 1.62 V: sf_cold +4.48 dB, ss_rlow_cold about +4.0 dB and ff_cold_162 about +1.4 dB (psrr bench, sign-off runs). These are the corners where the core's mirror units keep the least Vsd (26 mV to 66 mV, `make saturation`). The cascode gate vcp is made from a leg current into a resistor to vss, so a supply ripple moves the mirror units' Vsd one for one, and near triode their current follows it. Holding vcp to vdd with a large capacitor in a test run brought ss_cold to -1.8 dB, which places the cause in the core's cascode bias rather than in the OTA.
+The supply rejection, (Δi/i)/(Δvdd/vdd), is worst between 0.5 MHz and 2 MHz, just above the loop's crossover. It meets the goal of 0 dB at tt, ff_hot and ss_hot (-5.0 dB to -7.0 dB) but not at ss_cold (+1.43 dB) or at the cold crossings with slow PMOS at 1.62 V, sf_cold (+4.83 dB), ss_rlow_cold (+3.94 dB) and ff_cold_162 (+1.60 dB) (psrr bench in `make check`). These are the corners where the core's mirror units keep the least Vsd (26 mV to 66 mV, `make saturation`). The cascode gate vcp is made from a leg current into a resistor to vss, so a supply ripple moves the mirror units' Vsd one for one, and near triode their current follows it. Holding vcp to vdd with a large capacitor in a test run brought ss_cold to -1.8 dB, which places the cause in the core's cascode bias rather than in the OTA.
 
 Three attempts inside the OTA are recorded below, each run with the psrr bench at ss_cold.
 
@@ -61,13 +61,14 @@ Three attempts inside the OTA are recorded below, each run with the psrr bench a
 | Sink biased from a resistor to vdd, Cc 3.2 pF, Rz 72 kohm           | +3.13                 |
 | Sink reference of its own (vdd-independent), 2 pF from vbp to vdd  | +1.17                 |
 | Rz from 19 kohm to 72 kohm and Cc from 1.6 pF to 4.8 pF             | +0.49 best, at 4.8 pF |
-| Drawn design: Cc 3.2 pF, Rz 38 kohm                                 | +0.92                 |
+| Drawn design before the hold input: Cc 3.2 pF, Rz 38 kohm           | +0.92                 |
+| Drawn design with the hold input                                    | +1.43                 |
 
 The row psrr_worst stays in `signoff/pending` with its best figure. A vdd-referred cascode bias in the core is the remedy that the test run points to, and it changes the core's headroom at every corner, so it is left to a change of the core.
 
 ## 5. Loop
 
-The phase margin is 84 degrees or more at the four corners and the crossings, with a unity-gain frequency of 310 kHz to 360 kHz (loop bench, sign-off runs). The Miller capacitor was raised from 0.81 pF to 3.2 pF for the start-up (section 7), and the nulling resistor was set at 38 kohm for gain margin, which is about 16 dB.
+The phase margin is 84.6 degrees or more at the four corners and the crossings (loop bench in `make check`), with a unity-gain frequency of 309 kHz to 372 kHz at the four corners (`make datasheet-records`). The Miller capacitor was raised from 0.81 pF to 3.2 pF for the start-up (section 7), and the nulling resistor was set at 38 kohm for gain margin, which is about 16 dB.
 
 ## 6. Mismatch
 
