@@ -46,18 +46,18 @@ The rows of the specification are listed below (`signoff/wicorr.toml`, table `bu
 
 | Row              | Limit          | tt     | ss_cold | ff_hot | ss_hot | Unit  | Source         |
 |------------------|----------------|--------|---------|--------|--------|-------|----------------|
-| iout_typical     | 9.8 to 10.2    | 10.061 |         |        |        | uA    | extracted bank |
-| iout_corners     | 8.0 to 12.5    | 10.061 | 8.873   | 11.516 | 11.700 | uA    | extracted bank |
-| tc (1.62, 1.98 V)| at most 120    | 55.9   | 57.2    | 53.6   | 52.9   | ppm/C | extracted bank |
-| tc_stretch       | at most 60     | 55.9   | 57.2    | 53.6   | 52.9   | ppm/C | extracted bank |
-| regulation       | at most 1      | 0.053  | 0.052   | 0.062  | 0.045  | %     | extracted bank |
-| mismatch (sigma) | at most 1      | 0.366  |         |        |        | %     | extracted bank |
-| startup          | at most 20     | 8.44   | 10.17   | 7.46   | 7.89   | us    | extracted bank |
-| phase_margin     | at least 50    | 75.7   | 71.6    | 77.8   | 76.4   | deg   | extracted bank |
-| iq               | at most 60     | 34.0   |         |        |        | uA    | extracted bank |
-| model_agreement  | at most 1      | 0.0009 |         |        |        | %     | model          |
+| iout_typical     | 9.8 to 10.2    | 10.027 |         |        |        | uA    | extracted bank |
+| iout_corners     | 8.0 to 12.5    | 10.027 | 8.845   | 11.486 | 11.655 | uA    | extracted bank |
+| tc (1.62, 1.98 V)| at most 120    | 56.3   | 58.8    | 48.1   | 54.5   | ppm/C | extracted bank |
+| tc_stretch       | at most 60     | 56.3   | 58.8    | 48.1   | 54.5   | ppm/C | extracted bank |
+| regulation       | at most 1      | 0.087  | 0.083   | 0.093  | 0.092  | %     | extracted bank |
+| mismatch (sigma) | at most 1      | 0.362  |         |        |        | %     | extracted bank |
+| startup          | at most 20     | 6.75   | 7.76    | 5.88   | 7.01   | us    | extracted bank |
+| phase_margin     | at least 50    | 88.4   | 85.3    | 91.6   | 91.1   | deg   | extracted bank |
+| iq               | at most 60     | 43.0   |         |        |        | uA    | extracted bank |
+| model_agreement  | at most 1      | 0.0016 |         |        |        | %     | model          |
 
-The start-up row is the worst of the supply-ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V. The zero-state start drives the outputs to 1.95 to 4.41 times their final value for a few hundred ns, and the ramp start to at most 1.51 times (`make peak`, `doc/records/startup_peak.txt`). The model_agreement row is the worst error of the behavioural model against the whole circuit at five temperatures from -40 C to 125 C. At the other three corners the same bench gives 0.0011%, 0.0008% and 0.0014% (`make model-records`, `doc/records/model_agreement_corners.txt`).
+The start-up row is the worst of the supply-ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V. The zero-state start drives the outputs to 2.06 to 4.31 times their final value for a few hundred ns, and the ramp start to 2.11 to 3.19 times (`make peak`, `doc/records/startup_peak.txt`). The model_agreement row is the worst error of the behavioural model against the whole circuit at five temperatures from -40 C to 125 C.
 
 ### 3.2 Mismatch
 
@@ -65,9 +65,9 @@ The project's own rows over 30 fixed-seed samples at tt are listed below (`signo
 
 | Row         | Figure                                                   | Limit         | Result  |
 |-------------|----------------------------------------------------------|---------------|---------|
-| iout_spread | Sigma over mean of the untrimmed current                 | at most 0.025 | 0.0215  |
+| iout_spread | Sigma over mean of the untrimmed current                 | at most 0.025 | 0.0220  |
 | tc_yield    | Share of samples whose four outputs hold 120 ppm/C       | at least 0.9  | 1       |
-| tc_mean     | Mean of the worst output's TC                            | at most 80    | 71.2    |
+| tc_mean     | Mean of the worst output's TC                            | at most 80    | 69.4    |
 
 Over 200 fixed-seed samples at tt on the extracted bank (`make mismatch-records`), the worst output's TC has a median of 70.0 ppm/C, a 90th percentile of 88.2 ppm/C and a worst sample of 110.3 ppm/C, and every sample is within 120 ppm/C. The untrimmed current, the mean of the four outputs, has a mean of 10.079 uA, spans 9.502 uA to 10.629 uA and has a sigma of 2.21%. The contribution of each device group to both spreads is in `doc/records/mismatch_contributions_tt.txt`, and the block note `doc/notes/core_ota.md` explains the sizing that follows from it. The behavioural model, with each block's errors drawn from 100-sample block runs, predicts a current sigma of 1.97%, a median TC of 68.6 ppm/C, a 90th percentile of 85.1 ppm/C and a worst of 112.7 ppm/C over 400 draws (`make model-records`, `doc/records/model_mismatch_tt.txt`).
 
@@ -77,13 +77,21 @@ The main rows are also judged at eleven crossings of process, supply, temperatur
 
 | Row          | Limit        | Worst           | Crossing                             | Unit  |
 |--------------|--------------|-----------------|--------------------------------------|-------|
-| iout_corners | 8.0 to 12.5  | 8.720 and 11.705 | ff_rhigh_hot and ss_rlow_cold       | uA    |
-| tc           | at most 120  | 60.3            | fs_cold, 1.62 V                      | ppm/C |
-| regulation   | at most 1    | 0.141           | fs_cold, 125 C                       | %     |
-| startup      | at most 20   | 10.84           | ff_rhigh_cold, -40 C, 1.98 V         | us    |
-| phase_margin | at least 50  | 61.5            | ss_rlow_cold                         | deg   |
+| iout_corners | 8.0 to 12.5  | 8.702 and 11.660 | ff_rhigh_hot and ss_rlow_cold       | uA    |
+| tc           | at most 120  | 58.8            | ss_cold_198, 1.98 V                  | ppm/C |
+| tc_stretch   | at most 60   | 58.8            | ss_cold_198, 1.98 V                  | ppm/C |
+| regulation   | at most 1    | 0.100           | sf_cold, -40 C                       | %     |
+| startup      | at most 20   | 7.76            | ss_cold_198, -40 C, 1.62 V           | us    |
+| phase_margin | at least 50  | 84.6            | sf_cold                              | deg   |
+| line_step    | at most 20   | 2.89            | sf_cold                              | %     |
+| line_recovery| at most 5    | 0.27            | sf_cold                              | us    |
+| line_small   | at most 10   | 2.37            | sf_cold                              | %     |
+| pulldown_peak| at most 50   | 0.62            | sf_hot                               | nA    |
+| psrr_worst   | at most 0    | +4.83 (unmet, pending) | sf_cold                       | dB    |
 
-Every MOS outside the bank dummies and the start-up's detector and bias chain is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`). The least margins are 9.8 mV on the OTA input pair at fs, 1.62 V and 125 C, and 24.9 mV on the core mirror units at sf, 1.62 V and -40 C.
+The TC, regulation and start-up rows set or sweep the temperature themselves and run at the six cold crossings, and the supply-step rows set their own supply and skip the two crossings that differ from a sign-off corner only in supply.
+
+Every MOS outside the bank dummies, the start-up's detector and bias chain and the OTA's hold switches is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`). The least margins are 25.8 mV on the core mirror units at sf, 1.62 V and -40 C, 38.6 mV on the isense cascode at fs, 1.62 V and 125 C, and 50.1 mV on the OTA (a first-stage cascode at ss_rlow_cold). The OTA's input pair keeps 278 mV or more.
 
 ### 3.4 Worst case over supply and temperature
 
@@ -104,6 +112,20 @@ The datasheet, `doc/datasheet.md`, gathers these figures with the rest, each mar
 | Supply rejection, (Δi/i)/(Δvdd/vdd) at 1 kHz    | -36.2  | dB     |
 | Output noise, 1 Hz to 1 MHz, estimate           | 20.8   | nA rms |
 | Area, drawn bank and estimate                   | 20,719 | um²    |
+
+### 3.7 Supply steps
+
+The project's supply-step rows are listed below (`signoff/wicorr.toml`). The line bench steps the supply behind 1 ohm, times each edge 10% to 90% at the vdd pin and takes each final value from its own DC solution at the new supply. The supply rejection row misses its goal at ss_cold and at three cold crossings, and it stands in `signoff/pending` with its reason.
+
+| Row           | Figure                                                   | Goal        | tt    | ss_cold | ff_hot | ss_hot | Unit |
+|---------------|----------------------------------------------------------|-------------|-------|---------|--------|--------|------|
+| line_step     | Largest change, 1.62 V to 1.98 V and back, 1 us edges     | at most 20  | 1.45  | 2.06    | 1.11   | 1.22   | %    |
+| line_recovery | Back within 1% after the end of each 1 us edge            | at most 5   | 0.17  | 0.21    | 0      | 0      | us   |
+| line_small    | Largest change, 1.75 V to 1.85 V and back, 100 ns edges   | at most 10  | 1.88  | 2.33    | 1.48   | 1.58   | %    |
+| pulldown_peak | Start-up pull-down current through both steps            | at most 50  | 0.12  | 0.19    | 0.41   | 0.37   | nA   |
+| psrr_worst    | (Δi/i)/(Δvdd/vdd), worst from 10 kHz to 10 MHz            | at most 0   | -4.95 | +1.43   | -6.96  | -5.11  | dB   |
+
+With the first OTA, whose output stage was an NMOS device to vss, the 1 us step moved the outputs by 70.3% at tt and 90.5% at ss_cold, and the 100 ns step by 41.6% and 51.4% (`make line-records`, `doc/records/line_before_after.txt`). The design is described in the OTA design notes (`doc/notes/ota.md`).
 
 ## 4. Use
 

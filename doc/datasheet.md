@@ -68,27 +68,29 @@ The IP is specified over the conditions below.
 
 ## 4. Electrical characteristics
 
-The figures below are taken at the four sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 125 C, low) and ss_hot (ss, 1.62 V, 125 C, low). A row that sets its own supply or temperature overrides the corner's, as its conditions say. The crossings column is the worst over the eleven corners of `signoff/crossings.toml` (slow and cold at 1.98 V, fast at 1.62 V, each process against the opposite resistor corner, sf and fs), which judges the output current, TC, regulation, start-up and phase margin only. The benches feed the supply through 1 ohm with 100 nF of decoupling and hold each output at 0.9 V through 100 ohm unless the conditions say otherwise. Each figure is the worst of the four outputs.
+The figures below are taken at the four sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 125 C, low) and ss_hot (ss, 1.62 V, 125 C, low). A row that sets its own supply or temperature overrides the corner's, as its conditions say. The crossings column is the worst over the eleven corners of `signoff/crossings.toml` (slow and cold at 1.98 V, fast at 1.62 V, each process against the opposite resistor corner, sf and fs), which judges the output current, TC, regulation, start-up, phase margin and the supply-step rows only. The benches feed the supply through 1 ohm with 100 nF of decoupling and hold each output at 0.9 V through 100 ohm unless the conditions say otherwise. Each figure is the worst of the four outputs.
 
 `make check` runs `signoff run` whole on `signoff/wicorr.toml`, which gives the four corners, and on `signoff/crossings.toml`. `make datasheet-records` runs the datasheet benches of `benches/datasheet/datasheet.toml`. Every figure in the table is schematic, extracted bank, and each limit is the specification's.
 
 | Parameter              | Conditions                                                    | tt     | Min             | Max             | Crossings             | Limit                          | Unit   | Run                      |
 |------------------------|---------------------------------------------------------------|--------|-----------------|-----------------|-----------------------|--------------------------------|--------|--------------------------|
-| Output current         | Each output at 0.9 V                                          | 10.061 | 8.873 (ss_cold) | 11.700 (ss_hot) | 8.720 to 11.705       | 9.8 to 10.2 at tt, 8.0 to 12.5 | uA     | `make check`             |
-| TC, box method         | -40 C to 125 C, 1.62 V and 1.98 V                             | 55.9   | 52.9 (ss_hot)   | 57.2 (ss_cold)  | 60.3 (fs_cold)        | at most 120, stretch 60        | ppm/C  | `make check`             |
-| Regulation             | 1.62 V to 1.98 V, 0.45 V to 1.5 V, -40 C and 125 C            | 0.053  | 0.045 (ss_hot)  | 0.062 (ff_hot)  | 0.141 (fs_cold)       | at most 1                      | %      | `make check`             |
-| Output matching, sigma | Against the mean of the four, 30 samples                      | 0.366  | not run         | not run         | not run               | at most 1                      | %      | `make check`             |
-| Start-up time          | 10 us ramp and zero state, -40 C and 125 C, 1.62 V and 1.98 V | 8.44   | 7.46 (ff_hot)   | 10.17 (ss_cold) | 10.84 (ff_rhigh_cold) | at most 20                     | us     | `make check`             |
-| Phase margin           | Loop opened at vbp                                            | 75.7   | 71.6 (ss_cold)  | 77.8 (ff_hot)   | 61.5 (ss_rlow_cold)   | at least 50                    | deg    | `make check`             |
+| Output current         | Each output at 0.9 V                                          | 10.027 | 8.845 (ss_cold) | 11.655 (ss_hot) | 8.702 to 11.660       | 9.8 to 10.2 at tt, 8.0 to 12.5 | uA     | `make check`             |
+| TC, box method         | -40 C to 125 C, 1.62 V and 1.98 V                             | 56.3   | 48.1 (ff_hot)   | 58.8 (ss_cold)  | 58.8 (ss_cold_198)    | at most 120, stretch 60        | ppm/C  | `make check`             |
+| Regulation             | 1.62 V to 1.98 V, 0.45 V to 1.5 V, -40 C and 125 C            | 0.087  | 0.083 (ss_cold) | 0.093 (ff_hot)  | 0.100 (sf_cold)       | at most 1                      | %      | `make check`             |
+| Output matching, sigma | Against the mean of the four, 30 samples                      | 0.362  | not run         | not run         | not run               | at most 1                      | %      | `make check`             |
+| Start-up time          | 10 us ramp and zero state, -40 C and 125 C, 1.62 V and 1.98 V | 6.75   | 5.88 (ff_hot)   | 7.76 (ss_cold)  | 7.76 (ss_cold_198)    | at most 20                     | us     | `make check`             |
+| Phase margin           | Loop opened at vbp                                            | 88.4   | 85.3 (ss_cold)  | 91.6 (ff_hot)   | 84.6 (sf_cold)        | at least 50                    | deg    | `make check`             |
+| Supply step            | 1.62 V to 1.98 V and back, 1 us edges, largest change         | 1.45   | 1.11 (ff_hot)   | 2.06 (ss_cold)  | 2.89 (sf_cold)        | project goal at most 20        | %      | `make check`             |
+| Supply rejection       | Worst from 10 kHz to 10 MHz                                   | -4.95  | -6.96 (ff_hot)  | +1.43 (ss_cold) | +4.83 (sf_cold)       | project goal at most 0, unmet  | dB     | `make check`             |
 | Gain margin            | Loop opened at vbp                                            | 19.1   | 19.1 (tt)       | 20.3 (ss_cold)  | not run               | none                           | dB     | `make datasheet-records` |
-| Quiescent current      | Outputs excluded                                              | 34.0   | not run         | not run         | not run               | at most 60                     | uA     | `make check`             |
+| Quiescent current      | Outputs excluded                                              | 43.0   | not run         | not run         | not run               | at most 60                     | uA     | `make check`             |
 | Output resistance      | Lowest DC slope, 0.45 V to 1.5 V                              | 74.9   | not run         | not run         | not run               | none                           | Mohm   | `make datasheet-records` |
 | Supply rejection       | (Δi/i)/(Δvdd/vdd) at 1 kHz                                    | -36.2  | not run         | not run         | not run               | none                           | dB     | `make datasheet-records` |
 | Output noise, estimate | Integrated, 1 Hz to 1 MHz                                     | 20.8   | 16.7 (ss_cold)  | 25.6 (ss_hot)   | not run               | none                           | nA rms | `make datasheet-records` |
 
-Over the crossings the output current spans 8.720 uA at ff_rhigh_hot to 11.705 uA at ss_rlow_cold. The TC, regulation and start-up rows set or sweep the temperature themselves, so they are run at the six cold crossings only. The worst crossing TC is found at 1.62 V, the worst regulation at 125 C and the slowest start-up at -40 C and 1.98 V. The specification's model_agreement row compares the behavioural model with the transistors and is given with the model in section 12.
+Over the crossings the output current spans 8.702 uA at ff_rhigh_hot to 11.660 uA at ss_rlow_cold. The TC, regulation and start-up rows set or sweep the temperature themselves, so they are run at the six cold crossings only. The worst crossing TC is found at 1.98 V, the worst regulation at -40 C and the slowest start-up at -40 C and 1.62 V. The specification's model_agreement row compares the behavioural model with the transistors and is given with the model in section 12.
 
-Every MOS outside the bank dummies and the start-up's detector and bias chain is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`, schematic). The least margins are 9.8 mV on the OTA input pair at fs, 1.62 V and 125 C, and 24.9 mV on the core mirror units at sf, 1.62 V and -40 C.
+Every MOS outside the bank dummies, the start-up's detector and bias chain and the OTA's hold switches is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`, schematic). The least margins are 25.8 mV on the core mirror units at sf, 1.62 V and -40 C, and 38.6 mV on the isense cascode at fs, 1.62 V and 125 C. Every OTA device keeps 50 mV or more, and its input pair 278 mV or more.
 
 ## 5. Temperature coefficient
 
@@ -204,12 +206,12 @@ The start-up bench runs two starts in one transient. The first follows a 10 us s
 
 | Corner  | Settling (us) | Condition     | Peak over final, zero state | Peak over final, ramp | Settling limit |
 |---------|---------------|---------------|-----------------------------|-----------------------|----------------|
-| tt      | 8.44          | -40 C, 1.98 V | 4.38                        | 1.37                  | at most 20 us  |
-| ss_cold | 10.17         | 125 C, 1.62 V | 4.41                        | 1.51                  | at most 20 us  |
-| ff_hot  | 7.46          | -40 C, 1.98 V | 4.31                        | 1.24                  | at most 20 us  |
-| ss_hot  | 7.89          | 125 C, 1.62 V | 3.89                        | 1.34                  | at most 20 us  |
+| tt      | 6.75          | -40 C, 1.62 V | 4.22                        | 2.93                  | at most 20 us  |
+| ss_cold | 7.76          | -40 C, 1.62 V | 4.31                        | 3.19                  | at most 20 us  |
+| ff_hot  | 5.88          | -40 C, 1.62 V | 4.08                        | 2.67                  | at most 20 us  |
+| ss_hot  | 7.01          | -40 C, 1.62 V | 3.97                        | 2.80                  | at most 20 us  |
 
-The zero-state start is the slower case under every condition at these corners. The worst crossing is ff_rhigh_cold at -40 C and 1.98 V with 10.84 us (`make check`). In the zero-state case the pull-down drives vbp low before the OTA takes over, and the outputs overshoot to 1.95 to 4.41 times their final value for a few hundred nanoseconds, the most at 1.98 V. After a ramp the peak is 1.01 to 1.51 times the final value. A load on an output must accept that peak.
+The zero-state start is the slower case under every condition at these corners. The worst crossing is ss_cold_198 at -40 C and 1.62 V with 7.76 us (`make check`). In the zero-state case the pull-down drives vbp low before the OTA takes over, and the outputs overshoot to 2.06 to 4.31 times their final value for a few hundred nanoseconds, the most at 1.98 V. After a ramp the peak is 2.11 to 3.19 times the final value, because the OTA's output is held off until the start-up releases. A load on an output must accept that peak.
 
 ![Zero-state start at tt](plots/startup_zero_tt.png)
 
