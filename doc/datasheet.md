@@ -107,7 +107,7 @@ The specification's limit is 120 ppm/C, and its stretch row of 60 ppm/C is met a
 
 ![Output current against temperature at the four corners](plots/output_tc.png)
 
-R2/R0 is set by the unit counts of the resistor strings, and one step of the strings moves it by 1.3%. The block bench core_tc (`make records`, `doc/records/core_tc_tt.txt`, schematic, extracted bank) gives a TC of iref of 55.8 ppm/C for the drawn ratio at tt, 67.7 ppm/C one step below and 59.4 ppm/C one step above, so the drawn ratio is the lowest of the three. The TC under mismatch is given in section 7.
+R2/R0 is set by the unit counts of the resistor strings, and one step of the strings moves it by 1.3%. The block bench core_tc (`make records`, `doc/records/core_tc_tt.txt`, schematic, extracted bank) gives a TC of iref of 56.3 ppm/C for the drawn ratio at tt, 68.3 ppm/C one step below and 55.9 ppm/C one step above. The ratio was set with the first OTA, whose TC was lowest at the drawn ratio, and the present OTA's systematic offset moves the best ratio about 1% higher. The 0.4 ppm/C that one step would gain at tt was not taken. The TC under mismatch is given in section 7.
 
 ## 6. Supply and output regulation
 
@@ -217,7 +217,7 @@ The zero-state start is the slower case under every condition at these corners. 
 
 The plot shows the zero-state start at tt and 1.8 V (`make plots`, schematic, extracted bank). After the first pull the core dwells below its final current for several microseconds while the start-up releases, which gives the OTA time to take the loop over.
 
-On 30 mismatch seeds at tt (-40 C), ss_cold and ff_hot (-40 C and 125 C), at both supplies, every seed starts (`make records`, `doc/records/startup_seeds_cold.txt`, `startup_seeds_ss_cold.txt` and `startup_seeds_ff_hot.txt`, schematic, extracted bank). The longest settling is 12.35 us and the highest zero-state peak 4.67 times the final value, both at ss_cold, -40 C and 1.98 V. The pull-down releases at 0.584 to 0.744 of the operating sense current at -40 C at every corner and crossing, and it sinks at least 1.59 times the most that the OTA can source into vbp (`make records`, `doc/records/startup_release.txt`, schematic). With an OTA offset of 5.65 mV either way at ss_cold and ss, 1.98 V and -40 C, the zero-state start settles within 14.2 us (`make records`, `doc/records/startup_skew_ss_cold.txt`, schematic, extracted bank).
+On 30 mismatch seeds at tt, -40 C and both supplies, every seed starts within 6.91 us (`make records`, `doc/records/startup_seeds_cold.txt`, schematic, extracted bank). The records of 30 seeds at ss_cold and ff_hot (`startup_seeds_ss_cold.txt` and `startup_seeds_ff_hot.txt`) were made with the first OTA and have not been run again with the present one. The pull-down releases at 0.586 to 0.746 of the operating sense current at -40 C at every corner and crossing (`make records`, `doc/records/startup_release.txt`, schematic). Until it releases, its gate holds the OTA's output off, so the OTA never sources into vbp against it. With an OTA offset of 5.65 mV either way at ss_cold and at ss, 1.98 V and -40 C, the zero-state start settles within 6.1 us (`make records`, `doc/records/startup_skew_ss_cold.txt`, schematic, extracted bank).
 
 ## 9. Regulation loop
 
