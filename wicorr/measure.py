@@ -23,6 +23,17 @@ def _finite_array(values, name):
     return array
 
 
+def _waveform(times, values, name, increasing=False):
+    """Time and values of one waveform, checked to be finite and of one length."""
+    t = _finite_array(times, "time")
+    y = _finite_array(values, name)
+    if t.size != y.size:
+        raise MeasureError(f"time and {name} differ in length")
+    if increasing and np.any(np.diff(t) < 0):
+        raise MeasureError("time does not increase")
+    return t, y
+
+
 def _sink_currents(values, name):
     array = _finite_array(values, name)
     if np.any(array <= 0):
@@ -66,12 +77,7 @@ def settle_time_us(times, current, final, start, band=0.05, end_error=0.02,
     end_error from final, or that never enters the band, gets the whole span
     simulated after start, so a stuck or slow start fails its row.
     """
-    t = _finite_array(times, "time")
-    y = _finite_array(current, "current")
-    if t.size != y.size:
-        raise MeasureError("time and current differ in length")
-    if np.any(np.diff(t) < 0):
-        raise MeasureError("time does not increase")
+    t, y = _waveform(times, current, "current", increasing=True)
     if not np.isfinite(final) or final <= 0:
         raise MeasureError(f"final value must be a positive current, got {final!r}")
     span = t[-1] - start
@@ -134,12 +140,7 @@ def supply_edges(times, pin, low, high):
     must start and end below its 10% level and cross its 50% level exactly
     once each way.
     """
-    t = _finite_array(times, "time")
-    v = _finite_array(pin, "pin voltage")
-    if t.size != v.size:
-        raise MeasureError("time and pin voltage differ in length")
-    if np.any(np.diff(t) < 0):
-        raise MeasureError("time does not increase")
+    t, v = _waveform(times, pin, "pin voltage", increasing=True)
     if not (np.isfinite(low) and np.isfinite(high)) or high - low < 1e-3:
         raise MeasureError(f"supply levels {low!r} V and {high!r} V make no step")
 
@@ -173,10 +174,7 @@ def step_change_pct(times, current, edges, low_final, high_final):
     That value is high_final from the rising edge's start to the falling
     edge's end and low_final elsewhere.
     """
-    t = _finite_array(times, "time")
-    y = _finite_array(current, "current")
-    if t.size != y.size:
-        raise MeasureError("time and current differ in length")
+    t, y = _waveform(times, current, "current")
     for final in (low_final, high_final):
         if not np.isfinite(final) or final <= 0:
             raise MeasureError(f"final value must be a positive current, got {final!r}")
@@ -192,10 +190,7 @@ def edge_extremes_pct(times, change, edges):
     The rising edge's span runs from its start to the falling edge's onset,
     and the falling edge's span from there to the end of the run.
     """
-    t = _finite_array(times, "time")
-    change = _finite_array(change, "change")
-    if t.size != change.size:
-        raise MeasureError("time and change differ in length")
+    t, change = _waveform(times, change, "change")
     extremes = []
     for span in ((t >= edges.rise_start) & (t < edges.fall_onset), t >= edges.fall_onset):
         if not span.any():
