@@ -5,7 +5,9 @@
 * Kept only to show the supply steps of the IP before the output stage was
 * referred to vdd. No sign-off bench includes it.
 
-.subckt wicorr_ota vdd vss inp inn out ibias
+* hold is the start-up's gate, which the present top cell joins to the OTA.
+* The first OTA had no such input, so the pin is left unconnected inside.
+.subckt wicorr_ota vdd vss inp inn out ibias hold
 
 * ---- bias from ibias -------------------------------------------------------
 * iota into four NMOS units, one unit mirrors a quarter of it to the PMOS bias diode
