@@ -205,8 +205,8 @@ so and the item stands in ``signoff/pending``.
      - serious
      - The target is a tracking ratio, (vdd - vbp)'s change over vdd's change at every frequency
        up to 10 MHz, and only a vdd-referred output device and Miller path can meet it.
-     - Block bench ``vbp_tracking.sp`` at every corner (``make line-records``,
-       ``doc/records/vbp_tracking_corners.txt``). Rows psrr_worst and line_small.
+     - Block bench ``vbp_tracking.sp`` at every corner, worst 0.097 at sf_cold (``make
+       line-records``, ``doc/records/vbp_tracking_corners.txt``). Rows psrr_worst and line_small.
    * - L4
      - A capacitor from vbp to vdd large enough for the 10% goal (about 51 pF) moves the vbp pole
        to about 75 kHz, needs a 9 pF Miller capacitor and a 12 us recovery, and slows the

@@ -172,7 +172,7 @@ A recovery of 0 means that no output left the 1% band after the end of the edge.
 
 ![Output 1 through the supply steps, before and after](plots/line_steps.png)
 
-On 30 fixed-seed mismatch samples at ss_cold, where the start-up's release point is highest, the 1 us case changes the outputs by at most 2.30% and they return within 1% in 0.23 us, and the pull-down carries at most 0.19 nA (`make line-records`, `doc/records/line_seeds_ss_cold.txt`). The block bench vbp_tracking gives the change of (vdd - vbp) over the change of vdd from 10 kHz to 10 MHz with the loop closed. Its worst is 0.042 at tt and 0.087 at sf_cold and ss_rlow_cold, the highest over every corner and crossing (`make line-records`, `doc/records/vbp_tracking_corners.txt`, schematic, extracted bank).
+On 30 fixed-seed mismatch samples at ss_cold, where the start-up's release point is highest, the 1 us case changes the outputs by at most 2.28% and they return within 1% in 0.39 us, the 100 ns case changes them by at most 2.40%, and the pull-down carries at most 0.19 nA (`make line-records`, `doc/records/line_seeds_ss_cold.txt`, schematic, extracted bank). The block bench vbp_tracking gives the change of (vdd - vbp) over the change of vdd from 10 kHz to 10 MHz with the loop closed. Its worst is 0.038 at tt and 0.097 at sf_cold, the highest over every corner and crossing (`make line-records`, `doc/records/vbp_tracking_corners.txt`, schematic, extracted bank).
 
 ## 7. Mismatch
 
