@@ -53,7 +53,7 @@ The rows of the specification are listed below (`signoff/wicorr.toml`, table `bu
 | regulation       | at most 1      | 0.087  | 0.083   | 0.093  | 0.092  | %     | extracted bank |
 | mismatch (sigma) | at most 1      | 0.362  |         |        |        | %     | extracted bank |
 | startup          | at most 20     | 6.75   | 7.76    | 5.88   | 7.01   | us    | extracted bank |
-| phase_margin     | at least 50    | 88.4   | 85.3    | 91.6   | 91.1   | deg   | extracted bank |
+| phase_margin     | at least 50    | 88.4   | 85.3    | 91.6   | 91.0   | deg   | extracted bank |
 | iq               | at most 60     | 43.0   |         |        |        | uA    | extracted bank |
 | model_agreement  | at most 1      | 0.0016 |         |        |        | %     | model          |
 
@@ -69,7 +69,7 @@ The project's own rows over 30 fixed-seed samples at tt are listed below (`signo
 | tc_yield    | Share of samples whose four outputs hold 120 ppm/C       | at least 0.9  | 1       |
 | tc_mean     | Mean of the worst output's TC                            | at most 80    | 69.4    |
 
-Over 200 fixed-seed samples at tt on the extracted bank (`make mismatch-records`), the worst output's TC has a median of 70.0 ppm/C, a 90th percentile of 88.2 ppm/C and a worst sample of 110.3 ppm/C, and every sample is within 120 ppm/C. The untrimmed current, the mean of the four outputs, has a mean of 10.079 uA, spans 9.502 uA to 10.629 uA and has a sigma of 2.21%. The contribution of each device group to both spreads is in `doc/records/mismatch_contributions_tt.txt`, and the block note `doc/notes/core_ota.md` explains the sizing that follows from it. The behavioural model, with each block's errors drawn from 100-sample block runs, predicts a current sigma of 1.97%, a median TC of 68.6 ppm/C, a 90th percentile of 85.1 ppm/C and a worst of 112.7 ppm/C over 400 draws (`make model-records`, `doc/records/model_mismatch_tt.txt`).
+Over 200 fixed-seed samples at tt on the extracted bank (`make mismatch-records`), the worst output's TC has a median of 68.5 ppm/C, a 90th percentile of 90.6 ppm/C and a worst sample of 114.3 ppm/C, and every sample is within 120 ppm/C. The untrimmed current, the mean of the four outputs, has a mean of 10.032 uA, spans 9.469 uA to 10.768 uA and has a sigma of 2.26%. The contribution of each device group to both spreads is in `doc/records/mismatch_contributions_tt.txt`, and the block note `doc/notes/core_ota.md` explains the sizing that follows from it. The behavioural model, with each block's errors drawn from 100-sample block runs, predicts a current sigma of 2.13%, a median TC of 67.8 ppm/C, a 90th percentile of 85.1 ppm/C and a worst of 114.6 ppm/C over 400 draws (`make model-records`, `doc/records/model_mismatch_tt.txt`).
 
 ### 3.3 Crossings
 
@@ -77,7 +77,7 @@ The main rows are also judged at eleven crossings of process, supply, temperatur
 
 | Row          | Limit        | Worst           | Crossing                             | Unit  |
 |--------------|--------------|-----------------|--------------------------------------|-------|
-| iout_corners | 8.0 to 12.5  | 8.702 and 11.660 | ff_rhigh_hot and ss_rlow_cold       | uA    |
+| iout_corners | 8.0 to 12.5  | 8.702 and 11.665 | ff_rhigh_hot and ss_rlow_cold       | uA    |
 | tc           | at most 120  | 58.8            | ss_cold_198, 1.98 V                  | ppm/C |
 | tc_stretch   | at most 60   | 58.8            | ss_cold_198, 1.98 V                  | ppm/C |
 | regulation   | at most 1    | 0.100           | sf_cold, -40 C                       | %     |
@@ -91,11 +91,11 @@ The main rows are also judged at eleven crossings of process, supply, temperatur
 
 The TC, regulation and start-up rows set or sweep the temperature themselves and run at the six cold crossings, and the supply-step rows set their own supply and skip the two crossings that differ from a sign-off corner only in supply.
 
-Every MOS outside the bank dummies, the start-up's detector and bias chain and the OTA's hold switches is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`). The least margins are 25.8 mV on the core mirror units at sf, 1.62 V and -40 C, 38.6 mV on the isense cascode at fs, 1.62 V and 125 C, and 50.1 mV on the OTA (a first-stage cascode at ss_rlow_cold). The OTA's input pair keeps 278 mV or more.
+Every MOS outside the bank dummies, the start-up's detector and bias chain and the OTA's hold switches is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`). The least margins are 25.8 mV on the core mirror units at sf, 1.62 V and -40 C, 38.6 mV on the isense cascode at fs, 1.62 V and 125 C, and 50.1 mV on the OTA (a first-stage cascode at ss_rlow_cold). The OTA's input pair keeps 329 mV or more.
 
 ### 3.4 Worst case over supply and temperature
 
-The worst-case search sweeps the model over 1.62 V to 1.98 V and -40 C to 125 C at all 15 corners and the transistors at its candidates and at the range edges (`make worst-case`, `doc/records/worst_case.txt`). Every figure is worst at 1.62 V or at 125 C. The output spans 8.719 uA (ff, resistors high, 1.62 V, 125 C) to 11.804 uA (ss, resistors low, 1.98 V, 40 C), the worst TC is 60.3 ppm/C at fs and 1.62 V, and the supply step from 1.62 V to 1.98 V moves the output by at most 0.120% (fs, 125 C). The model finds the same worst points and differs from the transistors by at most 0.009% of current and 0.37 ppm/C of TC.
+The worst-case search sweeps the model over 1.62 V to 1.98 V and -40 C to 125 C at all 15 corners and the transistors at its candidates and at the range edges (`make worst-case`, `doc/records/worst_case.txt`). The output is lowest at 1.62 V and highest at 1.98 V and 35 C at every corner, and the supply step is largest at -40 C or -35 C. The output spans 8.697 uA (ff, resistors high, 1.62 V, 125 C) to 11.767 uA (ss, resistors low, 1.98 V, 35 C), the worst TC is 58.8 ppm/C at ss, resistors high, and 1.98 V, and the supply step from 1.62 V to 1.98 V moves the output by at most 0.081% (ss, resistors low, -40 C). The model finds the same points of lowest and highest current and differs from the transistors by at most 0.0085% of current and 0.11 ppm/C of TC.
 
 ### 3.5 Output bank
 
@@ -107,11 +107,11 @@ The datasheet, `doc/datasheet.md`, gathers these figures with the rest, each mar
 
 | Figure                                          | tt     | Unit   |
 |-------------------------------------------------|--------|--------|
-| Gain margin (19.1 to 20.3 over the four corners) | 19.1   | dB     |
-| Output resistance, lowest over 0.45 V to 1.5 V  | 74.9   | Mohm   |
-| Supply rejection, (Δi/i)/(Δvdd/vdd) at 1 kHz    | -36.2  | dB     |
-| Output noise, 1 Hz to 1 MHz, estimate           | 20.8   | nA rms |
-| Area, drawn bank and estimate                   | 20,719 | um²    |
+| Gain margin (15.7 to 16.5 over the four corners) | 15.7   | dB     |
+| Output resistance, lowest over 0.45 V to 1.5 V  | 75.1   | Mohm   |
+| Supply rejection, (Δi/i)/(Δvdd/vdd) at 1 kHz    | -51.1  | dB     |
+| Output noise, 1 Hz to 1 MHz, estimate           | 13.2   | nA rms |
+| Area, drawn bank and estimate                   | 25,295 | um²    |
 
 ### 3.7 Supply steps
 

@@ -74,7 +74,7 @@ The figures below are taken at the four sign-off corners: tt (1.8 V, 27 C), ss_c
 
 | Parameter              | Conditions                                                    | tt     | Min             | Max             | Crossings             | Limit                          | Unit   | Run                      |
 |------------------------|---------------------------------------------------------------|--------|-----------------|-----------------|-----------------------|--------------------------------|--------|--------------------------|
-| Output current         | Each output at 0.9 V                                          | 10.027 | 8.845 (ss_cold) | 11.655 (ss_hot) | 8.702 to 11.660       | 9.8 to 10.2 at tt, 8.0 to 12.5 | uA     | `make check`             |
+| Output current         | Each output at 0.9 V                                          | 10.027 | 8.845 (ss_cold) | 11.655 (ss_hot) | 8.702 to 11.665       | 9.8 to 10.2 at tt, 8.0 to 12.5 | uA     | `make check`             |
 | TC, box method         | -40 C to 125 C, 1.62 V and 1.98 V                             | 56.3   | 48.1 (ff_hot)   | 58.8 (ss_cold)  | 58.8 (ss_cold_198)    | at most 120, stretch 60        | ppm/C  | `make check`             |
 | Regulation             | 1.62 V to 1.98 V, 0.45 V to 1.5 V, -40 C and 125 C            | 0.087  | 0.083 (ss_cold) | 0.093 (ff_hot)  | 0.100 (sf_cold)       | at most 1                      | %      | `make check`             |
 | Output matching, sigma | Against the mean of the four, 30 samples                      | 0.362  | not run         | not run         | not run               | at most 1                      | %      | `make check`             |
@@ -82,15 +82,15 @@ The figures below are taken at the four sign-off corners: tt (1.8 V, 27 C), ss_c
 | Phase margin           | Loop opened at vbp                                            | 88.4   | 85.3 (ss_cold)  | 91.6 (ff_hot)   | 84.6 (sf_cold)        | at least 50                    | deg    | `make check`             |
 | Supply step            | 1.62 V to 1.98 V and back, 1 us edges, largest change         | 1.45   | 1.11 (ff_hot)   | 2.06 (ss_cold)  | 2.89 (sf_cold)        | project goal at most 20        | %      | `make check`             |
 | Supply rejection       | Worst from 10 kHz to 10 MHz                                   | -4.95  | -6.96 (ff_hot)  | +1.43 (ss_cold) | +4.83 (sf_cold)       | project goal at most 0, unmet  | dB     | `make check`             |
-| Gain margin            | Loop opened at vbp                                            | 19.1   | 19.1 (tt)       | 20.3 (ss_cold)  | not run               | none                           | dB     | `make datasheet-records` |
+| Gain margin            | Loop opened at vbp                                            | 15.7   | 15.7 (tt)       | 16.5 (ss_hot)   | not run               | none                           | dB     | `make datasheet-records` |
 | Quiescent current      | Outputs excluded                                              | 43.0   | not run         | not run         | not run               | at most 60                     | uA     | `make check`             |
-| Output resistance      | Lowest DC slope, 0.45 V to 1.5 V                              | 74.9   | not run         | not run         | not run               | none                           | Mohm   | `make datasheet-records` |
-| Supply rejection       | (Δi/i)/(Δvdd/vdd) at 1 kHz                                    | -36.2  | not run         | not run         | not run               | none                           | dB     | `make datasheet-records` |
-| Output noise, estimate | Integrated, 1 Hz to 1 MHz                                     | 20.8   | 16.7 (ss_cold)  | 25.6 (ss_hot)   | not run               | none                           | nA rms | `make datasheet-records` |
+| Output resistance      | Lowest DC slope, 0.45 V to 1.5 V                              | 75.1   | not run         | not run         | not run               | none                           | Mohm   | `make datasheet-records` |
+| Supply rejection       | (Δi/i)/(Δvdd/vdd) at 1 kHz                                    | -51.1  | not run         | not run         | not run               | none                           | dB     | `make datasheet-records` |
+| Output noise, estimate | Integrated, 1 Hz to 1 MHz                                     | 13.2   | 11.0 (ss_cold)  | 15.8 (ff_hot)   | not run               | none                           | nA rms | `make datasheet-records` |
 
-Over the crossings the output current spans 8.702 uA at ff_rhigh_hot to 11.660 uA at ss_rlow_cold. The TC, regulation and start-up rows set or sweep the temperature themselves, so they are run at the six cold crossings only. The worst crossing TC is found at 1.98 V, the worst regulation at -40 C and the slowest start-up at -40 C and 1.62 V. The specification's model_agreement row compares the behavioural model with the transistors and is given with the model in section 12.
+Over the crossings the output current spans 8.702 uA at ff_rhigh_hot to 11.665 uA at ss_rlow_cold. The TC, regulation and start-up rows set or sweep the temperature themselves, so they are run at the six cold crossings only. The worst crossing TC is found at 1.98 V, the worst regulation at -40 C and the slowest start-up at -40 C and 1.62 V. The specification's model_agreement row compares the behavioural model with the transistors and is given with the model in section 12.
 
-Every MOS outside the bank dummies, the start-up's detector and bias chain and the OTA's hold switches is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`, schematic). The least margins are 25.8 mV on the core mirror units at sf, 1.62 V and -40 C, and 38.6 mV on the isense cascode at fs, 1.62 V and 125 C. Every OTA device keeps 50 mV or more, and its input pair 278 mV or more.
+Every MOS outside the bank dummies, the start-up's detector and bias chain and the OTA's hold switches is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`, schematic). The least margins are 25.8 mV on the core mirror units at sf, 1.62 V and -40 C, and 38.6 mV on the isense cascode at fs, 1.62 V and 125 C. Every OTA device keeps 50 mV or more, and its input pair 329 mV or more.
 
 ## 5. Temperature coefficient
 
@@ -98,12 +98,12 @@ The TC is the box TC, (Imax - Imin) / (Imean · 165 C), of a `.dc temp` sweep fr
 
 | Corner  | Worst at 1.62 V and 1.98 V (ppm/C) | At the corner's own supply (ppm/C) | Supply of the plot (V) |
 |---------|------------------------------------|------------------------------------|------------------------|
-| tt      | 55.9                               | 55.7                               | 1.8                    |
-| ss_cold | 57.2                               | 57.2                               | 1.62                   |
-| ff_hot  | 53.6                               | 52.7                               | 1.98                   |
-| ss_hot  | 52.9                               | 52.9                               | 1.62                   |
+| tt      | 56.3                               | 56.1                               | 1.8                    |
+| ss_cold | 58.8                               | 58.3                               | 1.62                   |
+| ff_hot  | 48.1                               | 47.6                               | 1.98                   |
+| ss_hot  | 54.5                               | 53.7                               | 1.62                   |
 
-The specification's limit is 120 ppm/C, and its stretch row of 60 ppm/C is met at the four corners. The stretch row is not judged at the crossings, where fs_cold at 1.62 V gives 60.3 ppm/C, just above it. The remaining TC is almost all curvature, as the plot below shows, and the process corners move it by a few ppm/C.
+The specification's limit is 120 ppm/C, and its stretch row of 60 ppm/C is met at the four corners and at the crossings, whose worst is 58.8 ppm/C at ss_cold_198 and 1.98 V (`make check`). With the first OTA, fs_cold at 1.62 V gave 60.3 ppm/C, just above the stretch row. The remaining TC is almost all curvature, as the plot below shows, and the process corners move it by about 11 ppm/C.
 
 ![Output current against temperature at the four corners](plots/output_tc.png)
 
@@ -153,7 +153,7 @@ A small signal at the supply source reaches the IP through the 1 ohm and 100 nF 
 | 10 Hz     | 15.5            | -51.1         |
 | 1 kHz     | 15.6            | -51.1         |
 | 100 kHz   | 143             | -31.8         |
-| 1 MHz     | 2,486           | -7.0          |
+| 1 MHz     | 2,465           | -7.1          |
 
 The project's row psrr_worst takes the worst relative figure of each output from 10 kHz to 10 MHz at every corner and crossing (`make check`, schematic, extracted bank). Its goal of 0 dB is met at tt (-5.0 dB), ff_hot (-7.0 dB) and ss_hot (-5.1 dB) and missed at ss_cold (+1.4 dB), and among the crossings at sf_cold (+4.8 dB), ss_rlow_cold (+3.9 dB) and ff_cold_162 (+1.6 dB). The worst lies between 0.5 MHz and 2 MHz, just above the loop's crossover. At those corners the core's mirror units are close to triode and their cascode gate is referred to vss, so a supply ripple moves their Vsd. The row stands in `signoff/pending` with that reason. A supply with ripple in that band at those corners needs filtering ahead of the IP.
 
@@ -180,25 +180,25 @@ The mismatch runs draw every device from the kit's mismatch models with fixed se
 
 | Figure                                              | Samples | Result          | Limit                     | Unit  |
 |-----------------------------------------------------|---------|-----------------|---------------------------|-------|
-| Output matching, sigma against the mean of the four | 30      | 0.366           | at most 1                 | %     |
-| Untrimmed current, sigma over mean                  | 30      | 2.15            | at most 2.5 (project row) | %     |
-| Untrimmed current, sigma over mean                  | 200     | 2.21            |                           | %     |
-| Untrimmed current, mean                             | 200     | 10.079          |                           | uA    |
-| Untrimmed current, span                             | 200     | 9.502 to 10.629 |                           | uA    |
-| TC, mean                                            | 30      | 71.2            | at most 80 (project row)  | ppm/C |
+| Output matching, sigma against the mean of the four | 30      | 0.362           | at most 1                 | %     |
+| Untrimmed current, sigma over mean                  | 30      | 2.20            | at most 2.5 (project row) | %     |
+| Untrimmed current, sigma over mean                  | 200     | 2.26            |                           | %     |
+| Untrimmed current, mean                             | 200     | 10.032          |                           | uA    |
+| Untrimmed current, span                             | 200     | 9.469 to 10.768 |                           | uA    |
+| TC, mean                                            | 30      | 69.4            | at most 80 (project row)  | ppm/C |
 | TC, share of samples within 120 ppm/C               | 30      | 100             | at least 90 (project row) | %     |
-| TC, worst sample                                    | 30      | 104.9           |                           | ppm/C |
-| TC, median                                          | 200     | 70.0            |                           | ppm/C |
-| TC, 90th percentile                                 | 200     | 88.2            |                           | ppm/C |
-| TC, mean                                            | 200     | 72.2            |                           | ppm/C |
-| TC, best and worst sample                           | 200     | 47.7 and 110.3  |                           | ppm/C |
+| TC, worst sample                                    | 30      | 92.9            |                           | ppm/C |
+| TC, median                                          | 200     | 68.5            |                           | ppm/C |
+| TC, 90th percentile                                 | 200     | 90.6            |                           | ppm/C |
+| TC, mean                                            | 200     | 70.6            |                           | ppm/C |
+| TC, best and worst sample                           | 200     | 47.1 and 114.3  |                           | ppm/C |
 | TC, share of samples within 120 ppm/C               | 200     | 100             |                           | %     |
 
 The worst 30-sample TC and the plot are from `make plots`, which runs the same 30 seeds. Every sample of both runs holds 120 ppm/C. The mismatch of the core and OTA moves all four outputs together, as does the bank's reference leg, so they set the untrimmed spread. Only the mismatch of the bank's output legs sets the output matching.
 
 ![Worst-output TC and untrimmed current over 30 samples at tt](plots/mismatch_tt.png)
 
-A contribution bench moves each device by its own 1-sigma error (`make mismatch-records`, `doc/records/mismatch_contributions_tt.txt`, schematic). The OTA input pair (29% of the variance) and the b-leg mirror units of the core (25%) lead the current spread. The contact heads of the R2 strings (40%) and the b-leg mirror units (28%) lead the TC spread. The bench's total current sigma of 2.23% agrees with the 2.21% of the 200 samples. Mismatch was run at tt only.
+A contribution bench moves each device by its own 1-sigma error (`make mismatch-records`, `doc/records/mismatch_contributions_tt.txt`, schematic). The OTA input pair (29% of the variance) and the b-leg mirror units of the core (26%) lead the current spread. The contact heads of the R2 strings (41%) and the b-leg mirror units (28%) lead the TC spread. The bench's total current sigma of 2.22% agrees with the 2.26% of the 200 samples. Mismatch was run at tt only.
 
 ## 8. Start-up
 
@@ -225,11 +225,11 @@ The OTA and the core's PMOS legs form one loop, compensated by a 3.2 pF cap_mim_
 
 | Figure               | tt   | ss_cold | ff_hot | ss_hot | Limit       | Unit |
 |----------------------|------|---------|--------|--------|-------------|------|
-| Phase margin         | 88.2 | 85.1    | 91.3   | 90.8   | at least 50 | deg  |
-| Gain margin          | 16.3 | 16.5    | 16.5   | 17.1   |             | dB   |
-| Unity-gain frequency | 351  | 372     | 317    | 309    |             | kHz  |
+| Phase margin         | 88.4 | 85.3    | 91.6   | 91.0   | at least 50 | deg  |
+| Gain margin          | 15.7 | 16.0    | 15.9   | 16.5   |             | dB   |
+| Unity-gain frequency | 348  | 369     | 314    | 307    |             | kHz  |
 | DC loop gain         | 91.0 | 91.3    | 89.9   | 89.2   |             | dB   |
-| -180 degree crossing | 4.86 | 4.67    | 4.87   | 4.81   |             | MHz  |
+| -180 degree crossing | 4.90 | 4.72    | 4.91   | 4.85   |             | MHz  |
 
 The least phase margin over the crossings is 84.6 degrees at sf_cold (`make check`). The gain margin and the unity-gain frequency were not run at the crossings.
 
@@ -241,12 +241,12 @@ The output noise is an estimate from `.noise` at the operating point. ngspice ha
 
 | Figure                    | tt   | ss_cold | ff_hot | ss_hot | Unit   |
 |---------------------------|------|---------|--------|--------|--------|
-| Density at 1 Hz           | 718  | 639     | 785    | 747    | pA/√Hz |
-| Density at 1 kHz          | 38.3 | 33.1    | 44.1   | 43.8   | pA/√Hz |
-| Density at 100 kHz        | 19.8 | 15.4    | 25.7   | 26.0   | pA/√Hz |
-| Integrated, 1 Hz to 1 MHz | 20.8 | 16.7    | 25.6   | 25.6   | nA rms |
+| Density at 1 Hz           | 669  | 594     | 733    | 696    | pA/√Hz |
+| Density at 1 kHz          | 34.1 | 29.6    | 39.4   | 39.1   | pA/√Hz |
+| Density at 100 kHz        | 17.3 | 13.7    | 22.2   | 22.3   | pA/√Hz |
+| Integrated, 1 Hz to 1 MHz | 13.2 | 11.0    | 15.8   | 15.7   | nA rms |
 
-At tt the integrated noise is 0.21% of the output current. The OTA sets about four fifths of the noise power (first-stage load 50%, input pair 15%, bias, tail, second stage and nulling resistor 14% at tt), because its input noise reaches the nodes scaled by the inverse of the tap fraction. The R2 strings add 15%. The noise of the core and the OTA is common to the four outputs, and only the bank's 2.9% is each output's own.
+At tt the integrated noise is 0.13% of the output current. The OTA sets about seven tenths of the noise power (folding sinks, cascodes and mirror load 44%, bias, tail, output stage, sink and nulling resistor 18%, input pair 10% at tt), because its input noise reaches the nodes scaled by the inverse of the tap fraction. The R2 strings add 16%. The noise of the core and the OTA is common to the four outputs, and only the bank's 7.0% is each output's own.
 
 The kit's res_high_po makes thermal noise in `.noise`. One unit of the core's strings (w = 1.41 um, l = 1.98 um, 733.9 ohm at tt) gives 3.488 nV/√Hz at 1 kHz against 3.488 nV/√Hz for 4kT/R, a ratio of 1.000 (`make datasheet-records`, `doc/records/datasheet_resistor_noise_tt.txt`, schematic). The resistor model has no flicker term, so the resistors' flicker noise is not in the estimate. Noise was run on output 1 alone, at the four corners, and not at the crossings or on mismatch samples.
 
@@ -257,12 +257,12 @@ The bank's area is the outline of its drawn layout. The other blocks are not dra
 | Block       | MOS (um²) | Resistors (um²) | Capacitors (um²) | PNPs (um²) | Area (um²) | Source                           |
 |-------------|-----------|-----------------|------------------|------------|------------|----------------------------------|
 | Core        | 720       | 11,941          | 0                | 373        | 13,034     | schematic, estimate              |
-| OTA         | 2,496     | 288             | 446              | 0          | 3,230      | schematic, estimate              |
+| OTA         | 4,808     | 210             | 2,788            | 0          | 7,806      | schematic, estimate              |
 | Start-up    | 219       | 325             | 1,097            | 0          | 1,641      | schematic, estimate              |
 | Output bank |           |                 |                  |            | 2,814      | drawn layout, 85.2 um by 33.0 um |
-| Total       |           |                 |                  |            | 20,719     | drawn bank and estimate          |
+| Total       |           |                 |                  |            | 25,295     | drawn bank and estimate          |
 
-The same estimate gives 2,859 um² for the bank from its netlist, 1.6% above its layout. The core's 800 resistor units take most of its area, because each 1.98 um unit carries 5.82 um of contact heads. The whole IP comes to about 0.021 mm².
+The same estimate gives 2,859 um² for the bank from its netlist, 1.6% above its layout. The core's 800 resistor units take most of its area, because each 1.98 um unit carries 5.82 um of contact heads. The whole IP comes to about 0.025 mm².
 
 ![Output bank layout](wicorr_bank_layout.png)
 
@@ -274,36 +274,36 @@ The specification's model_agreement row compares the model with the whole circui
 
 | Corner  | Worst error (%) | Limit     | Model current at 27 C (uA) | Model TC (ppm/C) | Source |
 |---------|-----------------|-----------|----------------------------|------------------|--------|
-| tt      | 0.0009          | at most 1 | 10.061                     | 55.7             | model  |
-| ss_cold | 0.0011          |           | 8.943                      | 57.2             | model  |
-| ff_hot  | 0.0008          |           | 11.614                     | 52.7             | model  |
-| ss_hot  | 0.0014          |           | 11.800                     | 53.0             | model  |
+| tt      | 0.0016          | at most 1 | 10.027                     | 56.2             | model  |
+| ss_cold | 0.0013          |           | 8.911                      | 58.3             | model  |
+| ff_hot  | 0.0014          |           | 11.574                     | 47.7             | model  |
+| ss_hot  | 0.0015          |           | 11.757                     | 53.7             | model  |
 
-The model's TC is taken at each corner's own supply, as in the plot of section 5, where the transistors give 55.7, 57.2, 52.7 and 52.9 ppm/C. The model's design values (unit counts, N = 8, tap share, leg counts) are its own constants, so a slip in the netlist is seen as a disagreement. The planted fault `model_q2_cell_missing` types seven Q2 cells in place of eight, which lowers ΔVbe, and with it the PTAT part of the current, by about 6% (ln 7 over ln 8), and the faults check of `make check` holds that the row then fails.
+The model's TC is taken at each corner's own supply, as in the plot of section 5, where the transistors give 56.1, 58.3, 47.6 and 53.7 ppm/C. The model's design values (unit counts, N = 8, tap share, leg counts) are its own constants, so a slip in the netlist is seen as a disagreement. The planted fault `model_q2_cell_missing` types seven Q2 cells in place of eight, which lowers ΔVbe, and with it the PTAT part of the current, by about 6% (ln 7 over ln 8), and the faults check of `make check` holds that the row then fails.
 
 With mismatch, each block is run on 100 fixed-seed samples (`benches/model/model.toml`, bench blocks_mismatch): the R2 strings and their tap shares, R0, the PNP pair, one mirror unit of the core legs, the bank's outputs and the OTA offset, at -40 C, 27 C and 125 C. The model draws each error from its sigma, with its change over temperature, 400 times with a fixed seed (`make model-records`, `doc/records/model_mismatch_tt.txt`). Its prediction is compared below with the 200-sample transistor runs of section 7.
 
 | Figure                              | Model (400 draws) | Transistors (200 samples) | Unit  |
 |-------------------------------------|-------------------|---------------------------|-------|
-| Untrimmed current, mean             | 10.07             | 10.08                     | uA    |
-| Untrimmed current, sigma over mean  | 1.97              | 2.21                      | %     |
-| Worst output's TC, median           | 68.6              | 70.0                      | ppm/C |
-| Worst output's TC, 90th percentile  | 85.1              | 88.2                      | ppm/C |
-| Worst output's TC, worst            | 112.7             | 110.3                     | ppm/C |
+| Untrimmed current, mean             | 10.03             | 10.03                     | uA    |
+| Untrimmed current, sigma over mean  | 2.13              | 2.26                      | %     |
+| Worst output's TC, median           | 67.8              | 68.5                      | ppm/C |
+| Worst output's TC, 90th percentile  | 85.1              | 90.6                      | ppm/C |
+| Worst output's TC, worst            | 114.6             | 114.3                     | ppm/C |
 | Share within 120 ppm/C              | 100               | 100                       | %     |
 
-The model reads the current sigma 11% low and the TC percentiles within 3 ppm/C. The block runs give a sigma of 0.80 mV for the OTA offset and 1.06% for one mirror unit, and the model gives each error's share at one sigma, as listed below (same record). The OTA offset leads the current spread, and the tap share of R2a, the ref-leg mirror units and the bank lead the TC spread.
+The model reads the current sigma 6% low, the median TC within 1 ppm/C and the 90th percentile 5.5 ppm/C low. The block runs give a sigma of 0.92 mV for the OTA offset and 1.06% for one mirror unit, and the model gives each error's share at one sigma, as listed below (same record). The OTA offset leads the current spread, and the tap share of R2a, the ref-leg mirror units and the bank lead the TC spread.
 
 | Error, one sigma                 | Sigma       | Current (%) | Worst TC (ppm/C) |
 |----------------------------------|-------------|-------------|------------------|
-| OTA input offset                 | 0.80 mV     | +1.38       | +3.2             |
-| Tap share of R2a                 | 0.076%      | +0.56       | +8.4             |
-| Tap share of R2b                 | 0.072%      | -0.53       | +0.7             |
-| a leg over b leg                 | 1.06%       | +0.54       | +3.0             |
-| ref leg over twice the b leg     | 0.92%       | +0.92       | +6.6             |
-| Bank, one output                 | 0.50%       | +0.13       | +4.8             |
+| OTA input offset                 | 0.92 mV     | +1.59       | +2.7             |
+| Tap share of R2a                 | 0.076%      | +0.56       | +8.6             |
+| Tap share of R2b                 | 0.072%      | -0.53       | -3.3             |
+| a leg over b leg                 | 1.06%       | +0.54       | +3.1             |
+| ref leg over twice the b leg     | 0.92%       | +0.92       | +6.8             |
+| Bank, one output                 | 0.50%       | +0.13       | +5.0             |
 | R0                               | 0.33%       | -0.17       | +2.7             |
-| R2a, R2b                         | 0.11%, 0.09%| +0.03, -0.07| +0.4, -1.0       |
+| R2a, R2b                         | 0.11%, 0.09%| +0.03, -0.07| +0.4, -1.1       |
 | Q2 array Vbe against Q1          | 0.077 mV    | -0.07       | +0.1             |
 
 
@@ -313,14 +313,14 @@ The worst-case search (`wicorr/worst_case.py`, command bench worst_case of `benc
 
 | Corners                           | Lowest current           | Highest current         | Worst TC           | Worst supply step |
 |-----------------------------------|--------------------------|-------------------------|--------------------|-------------------|
-| tt                                | 9.969 uA, 1.62 V, 125 C  | 10.063 uA, 1.98 V, 35 C | 55.9 ppm/C, 1.62 V | +0.016%, 125 C    |
-| ss_cold, ss_cold_198              | 8.860 uA, 1.62 V, 125 C  | 8.945 uA, 1.98 V, 35 C  | 57.2 ppm/C, 1.62 V | +0.013%, 125 C    |
-| ff_hot, ff_hot_162, ff_cold_162   | 11.512 uA, 1.62 V, 125 C | 11.616 uA, 1.98 V, 40 C | 53.6 ppm/C, 1.62 V | +0.027%, 125 C    |
-| ss_hot, ss_rlow_cold, ss_rlow_hot | 11.700 uA, 1.62 V, 125 C | 11.804 uA, 1.98 V, 40 C | 52.9 ppm/C, 1.62 V | +0.014%, 125 C    |
-| ff_rhigh_cold, ff_rhigh_hot       | 8.719 uA, 1.62 V, 125 C  | 8.803 uA, 1.98 V, 35 C  | 57.4 ppm/C, 1.62 V | +0.020%, 125 C    |
-| sf_cold, sf_hot                   | 9.954 uA, 1.62 V, 125 C  | 10.046 uA, 1.98 V, 40 C | 54.7 ppm/C, 1.62 V | +0.011%, 125 C    |
-| fs_cold, fs_hot                   | 9.968 uA, 1.62 V, 125 C  | 10.070 uA, 1.98 V, 35 C | 60.3 ppm/C, 1.62 V | +0.120%, 125 C    |
+| tt                                | 9.932 uA, 1.62 V, 125 C  | 10.030 uA, 1.98 V, 35 C | 56.3 ppm/C, 1.98 V | +0.068%, -40 C    |
+| ss_cold, ss_cold_198              | 8.826 uA, 1.62 V, 125 C  | 8.917 uA, 1.98 V, 35 C  | 58.8 ppm/C, 1.98 V | +0.063%, -40 C    |
+| ff_hot, ff_hot_162, ff_cold_162   | 11.476 uA, 1.62 V, -40 C | 11.576 uA, 1.98 V, 35 C | 48.1 ppm/C, 1.62 V | +0.076%, -40 C    |
+| ss_hot, ss_rlow_cold, ss_rlow_hot | 11.655 uA, 1.62 V, 125 C | 11.767 uA, 1.98 V, 35 C | 54.5 ppm/C, 1.98 V | +0.081%, -40 C    |
+| ff_rhigh_cold, ff_rhigh_hot       | 8.697 uA, 1.62 V, 125 C  | 8.773 uA, 1.98 V, 35 C  | 49.3 ppm/C, 1.98 V | +0.069%, -40 C    |
+| sf_cold, sf_hot                   | 9.916 uA, 1.62 V, 125 C  | 10.014 uA, 1.98 V, 35 C | 56.4 ppm/C, 1.98 V | +0.077%, -35 C    |
+| fs_cold, fs_hot                   | 9.953 uA, 1.62 V, -40 C  | 10.035 uA, 1.98 V, 35 C | 46.0 ppm/C, 1.62 V | +0.065%, -40 C    |
 
-Corners that differ only in supply and temperature share a row, because the search sweeps both. Every figure is worst at 1.62 V or at 125 C, and the current peaks between 35 C and 40 C. Over all 15 corners the current spans 8.719 uA to 11.804 uA, within the specification's 8.0 uA to 12.5 uA, and the TC is at most 60.3 ppm/C, within its 120 ppm/C. The supply step is largest at fs and 125 C, where the OTA's input pair keeps the least saturation margin.
+Corners that differ only in supply and temperature share a row, because the search sweeps both. The current is lowest at 1.62 V, at 125 C except at ff with resistors low and at fs, where it is lowest at -40 C, and it peaks at 1.98 V and 35 C at every corner. The worst TC lies at 1.98 V except at those two, where it lies at 1.62 V, and the supply step is largest at -40 C or -35 C. Over all 15 corners the current spans 8.697 uA to 11.767 uA, within the specification's 8.0 uA to 12.5 uA, and the TC is at most 58.8 ppm/C, within its 120 ppm/C. The supply step is at most +0.081%, at ss with resistors low and -40 C.
 
-The model finds the same worst point of every figure at every corner. At the candidates it differs from the transistors by at most 0.009% of current, 0.37 ppm/C of TC and 0.003 points of supply step (model). `doc/notes/worst_case.md` describes the search and its tests.
+The model finds the transistors' points of lowest and highest current at every corner. It puts the worst TC at 1.94 V at ss with resistors low and at 1.96 V at sf, where the transistors' lies at 1.98 V, and the worst supply step at sf at -40 C, where the transistors' lies at -35 C. At the candidates it differs from the transistors by at most 0.0085% of current, 0.11 ppm/C of TC and 0.0012 points of supply step (model). `doc/notes/worst_case.md` describes the search and its tests.

@@ -100,39 +100,39 @@ The statistics below are from `make mismatch-records` over 200 fixed-seed sample
 
 | Figure                           | Goal          | Result           | Unit  |
 |----------------------------------|---------------|------------------|-------|
-| TC, median                       | at most 80    | 70.0             | ppm/C |
-| TC, 90th percentile              | at most 120   | 88.2             | ppm/C |
-| TC, worst sample                 |               | 110.3            | ppm/C |
-| TC, mean                         |               | 72.2             | ppm/C |
+| TC, median                       | at most 80    | 68.5             | ppm/C |
+| TC, 90th percentile              | at most 120   | 90.6             | ppm/C |
+| TC, worst sample                 |               | 114.3            | ppm/C |
+| TC, mean                         |               | 70.6             | ppm/C |
 | Samples within 120 ppm/C         |               | 100              | %     |
-| Untrimmed current, mean          |               | 10.079           | uA    |
-| Untrimmed current, span          |               | 9.502 to 10.629  | uA    |
-| Untrimmed current, sigma/mean    | at most 2.5   | 2.21             | %     |
+| Untrimmed current, mean          |               | 10.032           | uA    |
+| Untrimmed current, span          |               | 9.469 to 10.768  | uA    |
+| Untrimmed current, sigma/mean    | at most 2.5   | 2.26             | %     |
 
-Both goals are met. At the first-cut sizes the tc bench on 30 samples gave a median of 98.0 ppm/C, a 90th percentile of 150.8 ppm/C and 10 samples above 120 ppm/C (commit d1e97f1, `signoff sim signoff/wicorr.toml tc --corner tt --samples 30 -j 3`), and the README gives the first cut's current spread as 4.5%.
+Both goals are met with the present OTA. With the first OTA the same run gave a median of 70.0 ppm/C, a 90th percentile of 88.2 ppm/C, a worst sample of 110.3 ppm/C and a current sigma of 2.21%. At the first-cut sizes the tc bench on 30 samples gave a median of 98.0 ppm/C, a 90th percentile of 150.8 ppm/C and 10 samples above 120 ppm/C (commit d1e97f1, `signoff sim signoff/wicorr.toml tc --corner tt --samples 30 -j 3`), and the README gives the first cut's current spread as 4.5%.
 
-The goals are kept as rows of `signoff/wicorr.toml` over the 30 samples that CI runs. `iout_spread` holds the sigma over mean of the untrimmed current (the mismatch bench's mean of the four outputs) at 0.025. `tc_yield` holds the share of samples whose four outputs are all within 120 ppm/C at 0.9 or more, which is the 90th-percentile goal stated as a yield. It was chosen over a row that every sample must meet, because the goal allows one sample in ten above 120 ppm/C, and the worst sample (110.3 ppm/C over the 200) leaves little room. `tc_mean` holds the mean of the worst-output TC at 80 ppm/C. The spread is skewed towards high TC, so its mean lies above its median (72.2 against 70.0 ppm/C over 200 samples), and the row is a conservative stand-in for the median goal, for which signoff has no statistic. Over the 30 samples, `signoff sim signoff/wicorr.toml tcyield --corner tt -j 4` gives a yield of 1, a mean of 71.2 ppm/C and a worst sample of 104.9 ppm/C, and the mismatch bench gives a sigma over mean of 0.0215.
+The goals are kept as rows of `signoff/wicorr.toml` over the 30 samples that CI runs. `iout_spread` holds the sigma over mean of the untrimmed current (the mismatch bench's mean of the four outputs) at 0.025. `tc_yield` holds the share of samples whose four outputs are all within 120 ppm/C at 0.9 or more, which is the 90th-percentile goal stated as a yield. It was chosen over a row that every sample must meet, because the goal allows one sample in ten above 120 ppm/C, and the worst sample (114.3 ppm/C over the 200) leaves little room. `tc_mean` holds the mean of the worst-output TC at 80 ppm/C. The spread is skewed towards high TC, so its mean lies above its median (70.6 against 68.5 ppm/C over 200 samples), and the row is a conservative stand-in for the median goal, for which signoff has no statistic. Over the 30 samples the sign-off run of `make check` gives a yield of 1, a mean of 69.4 ppm/C and a sigma over mean of 0.0220, and `make plots`, on the same seeds, a worst sample of 92.9 ppm/C.
 
 ### 5.2 Specification rows
 
-Every row of `signoff/wicorr.toml` was run on the merged circuit, with the extracted bank, by `signoff sim signoff/wicorr.toml BENCH --corner C -j 4`, one bench at a time. The start-up row is taken from `make peak`. The worst value over the outputs and the `at` points is given below.
+The rows of `signoff/wicorr.toml` below are from the sign-off run of `make check` on the present design, on the merged circuit with the extracted bank. The start-up row equals `make peak` (`doc/records/startup_peak.txt`). The worst value over the outputs and the `at` points is given below.
 
 | Row              | Limit         | tt     | ss_cold | ff_hot | ss_hot | Unit  |
 |------------------|---------------|--------|---------|--------|--------|-------|
-| iout_typical     | 9.8 to 10.2   | 10.061 |         |        |        | uA    |
-| iout_corners     | 8.0 to 12.5   | 10.061 | 8.873   | 11.515 | 11.700 | uA    |
-| tc               | at most 120   | 55.9   | 57.2    | 53.6   | 52.9   | ppm/C |
-| tc_stretch       | at most 60    | 55.9   | 57.2    | 53.6   | 52.9   | ppm/C |
-| regulation       | at most 1     | 0.053  | 0.052   | 0.062  | 0.045  | %     |
-| mismatch (sigma) | at most 1     | 0.366  |         |        |        | %     |
-| iout_spread      | at most 0.025 | 0.0215 |         |        |        | ratio |
+| iout_typical     | 9.8 to 10.2   | 10.027 |         |        |        | uA    |
+| iout_corners     | 8.0 to 12.5   | 10.027 | 8.845   | 11.486 | 11.655 | uA    |
+| tc               | at most 120   | 56.3   | 58.8    | 48.1   | 54.5   | ppm/C |
+| tc_stretch       | at most 60    | 56.3   | 58.8    | 48.1   | 54.5   | ppm/C |
+| regulation       | at most 1     | 0.087  | 0.083   | 0.093  | 0.092  | %     |
+| mismatch (sigma) | at most 1     | 0.362  |         |        |        | %     |
+| iout_spread      | at most 0.025 | 0.0220 |         |        |        | ratio |
 | tc_yield         | at least 0.9  | 1      |         |        |        | ratio |
-| tc_mean          | at most 80    | 71.2   |         |        |        | ppm/C |
-| startup          | at most 20    | 8.44   | 10.17   | 7.46   | 7.89   | us    |
-| phase_margin     | at least 50   | 75.7   | 71.6    | 77.8   | 76.4   | deg   |
-| iq               | at most 60    | 34.0   |         |        |        | uA    |
+| tc_mean          | at most 80    | 69.4   |         |        |        | ppm/C |
+| startup          | at most 20    | 6.75   | 7.76    | 5.88   | 7.01   | us    |
+| phase_margin     | at least 50   | 88.4   | 85.3    | 91.6   | 91.0   | deg   |
+| iq               | at most 60    | 43.0   |         |        |        | uA    |
 
-The mismatch, iout_spread, tc_yield and tc_mean rows are 30 samples at tt. The start-up row is the worst of the ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V, and the worst case is always the zero-state start, at -40 C and 1.98 V at tt and ff_hot and at 125 C and 1.62 V at ss_cold and ss_hot. On the 30 mismatch samples at tt and -40 C the start-up bench gives at most 9.60 us at 1.62 V and 10.35 us at 1.98 V (`make records`, `doc/records/startup_seeds_cold.txt`).
+The mismatch, iout_spread, tc_yield and tc_mean rows are 30 samples at tt. The start-up row is the worst of the ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V, and the worst case is the zero-state start at -40 C and 1.62 V at all four corners. On the 30 mismatch samples at tt and -40 C the start-up bench gives at most 6.91 us at 1.62 V and 20.66 us at 1.98 V, the latter above the row's 20 us, which the row does not judge on samples (`make records`, `doc/records/startup_seeds_cold.txt`). With the first OTA, run one bench at a time with `signoff sim`, the same table gave 71.6 to 77.8 degrees of phase margin, 7.46 us to 10.17 us of start-up, 52.9 ppm/C to 57.2 ppm/C of TC and 34.0 uA of quiescent current.
 
 ### 5.3 Headroom
 
@@ -140,18 +140,21 @@ The saturation margins below are Vsd minus Vdsat (Vds minus Vdsat for the nfets)
 
 | Figure                            | tt    | ss_cold | ff_hot | ss_hot | Unit |
 |-----------------------------------|-------|---------|--------|--------|------|
-| Core mirror units (twelve)        | 0.262 | 0.065   | 0.482  | 0.159  | V    |
+| Core mirror units (twelve)        | 0.263 | 0.066   | 0.483  | 0.161  | V    |
 | Core cascodes, isense excluded    | 0.366 | 0.419   | 0.267  | 0.160  | V    |
-| isense cascode                    | 0.292 | 0.418   | 0.110  | 0.117  | V    |
-| OTA tail                          | 0.529 | 0.190   | 0.932  | 0.487  | V    |
-| OTA input pair                    | 0.390 | 0.554   | 0.150  | 0.206  | V    |
-| OTA second stage                  | 0.432 | 0.200   | 0.689  | 0.298  | V    |
-| vbp                               | 0.535 | 0.276   | 0.830  | 0.441  | V    |
-| vcp                               | 0.143 | 0.138   | 0.151  | 0.149  | V    |
+| isense cascode                    | 0.295 | 0.421   | 0.112  | 0.120  | V    |
+| OTA tail                          | 0.491 | 0.159   | 0.888  | 0.442  | V    |
+| OTA input pair                    | 0.787 | 1.041   | 0.432  | 0.503  | V    |
+| OTA folding sinks and cascodes    | 0.080 | 0.074   | 0.082  | 0.095  | V    |
+| OTA mirror load                   | 0.874 | 1.013   | 0.685  | 0.705  | V    |
+| OTA output stage                  | 1.188 | 1.285   | 1.045  | 1.073  | V    |
+| OTA sink                          | 0.371 | 0.164   | 0.582  | 0.191  | V    |
+| vbp                               | 0.535 | 0.277   | 0.831  | 0.442  | V    |
+| vcp                               | 0.143 | 0.137   | 0.151  | 0.148  | V    |
 
-The mirror margin at ss_cold fell from 0.112 V in the first cut to 0.065 V, which is the price of the lower gm/Id. With the repaired start-up the isense cascode keeps 0.110 V or more at the four corners.
+The mirror margin at ss_cold fell from 0.112 V in the first cut to 0.066 V, which is the price of the lower gm/Id. With the repaired start-up the isense cascode keeps 0.112 V or more at the four corners. The folding sinks keep the least margin of the present OTA, 0.074 V at ss_cold. The first OTA had no folding sinks, and its tail, pair and second stage kept at least 0.190 V, 0.150 V and 0.200 V at these corners.
 
-The OTA headroom block bench (`make records`, `doc/records/ota_headroom_ss_cold.txt`) takes the loop's levels at ss_cold (tap 0.492 V, vbp 0.276 V, iota 2.218 uA) into a separate copy of the OTA. Its margins agree with the loop: 0.190 V for the tail, 0.554 V for the pair, 0.590 V for the first-stage load and 0.200 V for the second stage, with a systematic input offset of -0.010 mV.
+The OTA headroom block bench (`make records`, `doc/records/ota_headroom_ss_cold.txt`) takes the loop's levels at ss_cold (tap 0.492 V, vbp 0.277 V, iota 2.211 uA) into a separate copy of the present OTA. Its margins agree within 4 mV with those of the whole circuit (`make saturation`): 0.159 V for the tail, 1.04 V for the pair, 0.074 V for the folding sinks, 0.099 V for the cascodes, 1.01 V for the mirror load, 1.28 V for the output and 0.167 V for the sink, with a systematic input offset of -0.19 mV. With the first OTA the bench gave 0.190 V for the tail, 0.554 V for the pair, 0.590 V for the first-stage load and 0.200 V for the second stage, with an offset of -0.010 mV.
 
 ### 5.4 Area
 
@@ -196,7 +199,7 @@ At fs one step up would lower the TC by 2.1 ppm/C, but it raises the worst corne
 
 ## 7. Loop and start-up
 
-loop.sp breaks the loop between the OTA output and vbp with a zero-volt source and a zero-ampere current source (Tian's method), so the operating point is that of the closed loop. The figures below are from the loop bench at each corner on the merged circuit (`signoff sim signoff/wicorr.toml loop --corner C`).
+loop.sp breaks the loop between the OTA output and vbp with a zero-volt source and a zero-ampere current source (Tian's method), so the operating point is that of the closed loop. The figures below are the first OTA's, from the loop bench at each corner on the merged circuit (`signoff sim signoff/wicorr.toml loop --corner C`).
 
 | Corner  | Phase margin (degrees) | Unity-gain frequency (kHz) | DC loop gain (dB) |
 |---------|------------------------|----------------------------|-------------------|
@@ -205,9 +208,11 @@ loop.sp breaks the loop between the OTA output and vbp with a zero-volt source a
 | ff_hot  | 77.8                   | 574                        | 81.9              |
 | ss_hot  | 76.4                   | 552                        | 83.1              |
 
+With the present OTA the loop_margin bench gives a phase margin of 85.3 to 91.6 degrees, a unity-gain frequency of 307 kHz to 369 kHz and a DC loop gain of 89.2 dB to 91.3 dB over the four corners (`make datasheet-records`, `doc/records/datasheet_loop_margin_corners.txt`). Its compensation is described in the OTA design notes, and the next paragraph describes the first OTA's.
+
 The larger pair adds capacitance at the taps, whose source resistance is near 70 kohm, and a long first-stage load puts its mirror pole below the unity-gain frequency. The load and second stage were therefore kept short enough for their pole to stay well above it, the Miller capacitor was doubled to 0.81 pF, and the nulling resistor was raised to 114 kohm. Each step of the nulling resistor from 19 kohm up to 114 kohm raised the margin at every corner.
 
-The zero-state start is set mostly by the gate load on vbp, which the start-up's weak pull-down must discharge. Between 0.6 pF and 1.2 pF the Miller capacitor moved it little. On the merged circuit the zero-state start at tt, -40 C and 1.98 V settles in 8.44 us (`make peak`). Before the start-up repair the same case took 10.8 us with the 5/4 unit and 7.3 us with `MIRROR_W, MIRROR_L` set back to the first cut's 5, 2.
+The zero-state start is set mostly by the gate load on vbp, which the start-up's weak pull-down must discharge. Between 0.6 pF and 1.2 pF the Miller capacitor moved it little. On the merged circuit with the first OTA the zero-state start at tt, -40 C and 1.98 V settled in 8.44 us. With the present OTA it settles in 4.52 us, and the slowest start at tt is 6.75 us, at -40 C and 1.62 V (`make peak`, `doc/records/startup_peak.txt`). Before the start-up repair the same case took 10.8 us with the 5/4 unit and 7.3 us with `MIRROR_W, MIRROR_L` set back to the first cut's 5, 2.
 
 ## 8. Design-failure notes
 

@@ -33,8 +33,8 @@ The deck `blocks_mismatch.sp` (`benches/model/model.toml`) runs each block once 
 
 **Sweeps slowed by gmin stepping.** The legs deck first swept the gate drive from 0.5 V to 1.5 V upward. Under the sign-off's ngspice settings nearly every point of that sweep started gmin stepping, and the model bench ran about twice as long as it does now (timed on trial runs that are not kept). Most of the sweep lay below the threshold of the legs, where the core nodes collapse. The sweep now runs downward over 1.62 V to 0.9 V only, which covers the legs' current at every corner.
 
-**Spread of the first mismatch model too low.** The first cut drew the OTA offset, the PNP pair, the three strings, the mirror units and the bank, and its trial runs, which are not kept, gave a current sigma and a 90th-percentile TC well below the 2.21% and 88.2 ppm/C of the 200 transistor samples. It left out the share error of the R2 taps. A tap-share error of 0.076% (one sigma) on R2a moves the tap by 0.32 mV, which the loop treats as an offset, so it adds to the current spread and tilts the TC by 8.4 ppm/C. The block run now prints both tap shares, and the model carries them.
+**Spread of the first mismatch model too low.** The first cut drew the OTA offset, the PNP pair, the three strings, the mirror units and the bank, and its trial runs, which are not kept, gave a current sigma and a 90th-percentile TC well below the 2.21% and 88.2 ppm/C of the first OTA's 200 transistor samples. It left out the share error of the R2 taps. A tap-share error of 0.076% (one sigma) on R2a moves the tap by 0.32 mV, which the loop treats as an offset, so it adds to the current spread and tilts the TC by 8.6 ppm/C (`make model-records`, `doc/records/model_mismatch_tt.txt`). The block run now prints both tap shares, and the model carries them.
 
 **Root search failed under mismatch.** With an a-leg error near -3 sigma, drawn in a trial run of the mismatch model, the core's residual was negative at the lower end of the first bracket, so the search had no sign change. The scan described in section 1 replaced the fixed bracket.
 
-**Supply dependence with the wrong sign.** The first model took its supply dependence from the legs and bank alone. The worst-case search (`make worst-case`) then showed the model's output falling from 1.62 V to 1.98 V by up to 0.02%, where the transistors rise by 0.016% at tt and 0.120% at fs, both at 125 C, and the model read the TC at fs 3.65 ppm/C low. The transistors' supply dependence comes from the OTA. Its output follows vbp, which moves with the supply, and at fs, 1.62 V and 125 C its input pair keeps only 9.8 mV of saturation margin, so its gain and its systematic offset change with the supply. The OTA was added to the legs deck, and the model takes its systematic offset at the b-leg current, supply and temperature. The model then finds the transistors' worst point of every figure at every corner, within 0.0094% of current, 0.37 ppm/C of TC and 0.003 points of regulation (`make worst-case`, `doc/records/worst_case.txt`), and its error at tt fell from 0.009% to 0.0009% (`make model-records`).
+**Supply dependence with the wrong sign.** The first model took its supply dependence from the legs and bank alone. The worst-case search (`make worst-case`) then showed the model's output falling from 1.62 V to 1.98 V by up to 0.02%, where the transistors rise by 0.016% at tt and 0.120% at fs, both at 125 C, and the model read the TC at fs 3.65 ppm/C low. The transistors' supply dependence comes from the OTA. Its output follows vbp, which moves with the supply, and at fs, 1.62 V and 125 C the first OTA's input pair kept only 9.8 mV of saturation margin, so its gain and its systematic offset changed with the supply. The OTA was added to the legs deck, and the model takes its systematic offset at the b-leg current, supply and temperature. With the first OTA the model then found the transistors' worst point of every figure at every corner, within 0.0094% of current, 0.37 ppm/C of TC and 0.003 points of regulation, and its error at tt fell from 0.009% to 0.0009%. With the present OTA it finds the transistors' points of lowest and highest current at every corner and differs from them by at most 0.0085% of current, 0.11 ppm/C of TC and 0.0012 points of regulation (`make worst-case`, `doc/records/worst_case.txt`), and its error at tt is 0.0016% (`make model-records`, `doc/records/model_agreement_corners.txt`).

@@ -8,7 +8,7 @@ The string is the same res_high_po as the core resistors. The core current goes 
 
 The string is kept short, so that isense stays near 1.0 V at 125 C and the core's isense cascode keeps its saturation. A short string needs a detector with a low threshold, hence the lvt device. Its long channel keeps it weak. During the first pull isense overshoots to several times its final value, and a strong detector then drops the gate so fast that the core collapses before the OTA has taken over (section 6).
 
-A 2 pF MIM capacitor sits between the pull-down gate and vdd. After the first pull has brought the core up, the gate voltage can only change at the detector's and the chain's currents over 2 pF, so the core dwells near the release point for several microseconds. During that dwell the OTA's first stage recovers from the kick that the fast fall of vbp gives it through the Miller capacitor, its second stage turns on and the OTA takes the loop over. The capacitor goes to vdd so that the gate follows a supply ramp and the pull-down is on from the start.
+A 2 pF MIM capacitor sits between the pull-down gate and vdd. After the first pull has brought the core up, the gate voltage can only change at the detector's and the chain's currents over 2 pF, so the core dwells near the release point for several microseconds. The pull-down gate is also brought out as gate and drives the OTA's hold input, so the OTA's output stage stays off while the pull-down is on. As the gate falls through the dwell the OTA is let go and takes the loop over. The capacitor goes to vdd so that the gate follows a supply ramp and the pull-down is on from the start.
 
 ## 2. Ports
 
@@ -20,6 +20,7 @@ The cell `wicorr_startup` has the ports below.
 | vss    | ground      | 0 V                             | Sources, bodies and string return           |
 | vbp    | output      | 0.3 V to vdd                    | Pull-down on the core's PMOS gate line      |
 | isense | input       | 0 uA to 2.95 uA, at most 1.01 V | One cascoded core leg, sunk by the string   |
+| gate   | output      | 0 V to vdd                      | Pull-down gate, drives the OTA's hold input |
 
 ## 3. Sizing
 
@@ -39,27 +40,27 @@ The figures of this section come from `make records` (`doc/records/startup_relea
 
 ### 4.1 Release against the operating isense
 
-The figures at -40 C are listed below with vbp at 0.3 V. A corner pair that differs in temperature only gives the same figures, so one row is given for it. The OTA source current is the most that its output stage sources into vbp at the operating point.
+The figures at -40 C are listed below with vbp at 0.3 V. A corner pair that differs in temperature only gives the same figures, so one row is given for it. The OTA source current is the operating current of the OTA's output stage (its four output units), which the start-up's gate holds off until release.
 
 | Corner                      | Operating isense (uA) | isense voltage (V) | Pull-down at 0.3 V (uA) | OTA source (uA) | Hold fraction | Release fraction | Chain (nA) |
 |-----------------------------|-------|-------|-------|------|-------|-------|-----|
-| tt                          | 2.495 | 0.897 | 8.82  | 1.85 | 0.590 | 0.667 | 63  |
-| ss_cold                     | 2.218 | 0.878 | 6.40  | 1.62 | 0.603 | 0.672 | 34  |
-| ff_hot                      | 2.879 | 0.913 | 11.47 | 2.17 | 0.579 | 0.662 | 106 |
-| ss_hot, ss_rlow_cold, ss_rlow_hot | 2.925 | 0.867 | 6.40 | 2.14 | 0.610 | 0.680 | 34 |
-| ss_cold_198                 | 2.218 | 0.878 | 8.64  | 1.67 | 0.653 | 0.744 | 87  |
-| ff_hot_162, ff_cold_162     | 2.878 | 0.913 | 8.64  | 2.11 | 0.530 | 0.593 | 40  |
-| ff_rhigh_cold, ff_rhigh_hot | 2.183 | 0.924 | 11.47 | 1.65 | 0.572 | 0.655 | 106 |
-| sf_cold, sf_hot             | 2.489 | 0.895 | 7.93  | 1.82 | 0.527 | 0.584 | 31  |
-| fs_cold, fs_hot             | 2.497 | 0.898 | 7.04  | 1.83 | 0.603 | 0.677 | 44  |
+| tt                          | 2.487 | 0.894 | 8.82  | 4.82 | 0.592 | 0.669 | 63  |
+| ss_cold                     | 2.211 | 0.875 | 6.40  | 4.04 | 0.605 | 0.674 | 34  |
+| ff_hot                      | 2.871 | 0.910 | 11.47 | 5.92 | 0.581 | 0.664 | 106 |
+| ss_hot, ss_rlow_cold, ss_rlow_hot | 2.915 | 0.864 | 6.40 | 5.45 | 0.612 | 0.682 | 34 |
+| ss_cold_198                 | 2.212 | 0.876 | 8.64  | 4.63 | 0.655 | 0.746 | 87  |
+| ff_hot_162, ff_cold_162     | 2.868 | 0.910 | 8.64  | 5.15 | 0.532 | 0.595 | 40  |
+| ff_rhigh_cold, ff_rhigh_hot | 2.176 | 0.922 | 11.47 | 4.46 | 0.573 | 0.657 | 106 |
+| sf_cold, sf_hot             | 2.481 | 0.892 | 7.93  | 4.41 | 0.528 | 0.586 | 31  |
+| fs_cold, fs_hot             | 2.488 | 0.894 | 7.04  | 4.57 | 0.605 | 0.679 | 44  |
 
-At -40 C the release fraction spans 0.584 (sf) to 0.744 (ss at 1.98 V), so every corner and crossing releases above 0.55 of its operating isense. The spread of 1.27:1 comes mostly from the chain current, which rises with the supply. At 125 C the release fraction spans 0.465 (sf) to 0.609 (ss at 1.98 V).
+At -40 C the release fraction spans 0.586 (sf) to 0.746 (ss at 1.98 V), so every corner and crossing releases above 0.55 of its operating isense. The spread of 1.27:1 comes mostly from the chain current, which rises with the supply. At 125 C the release fraction spans 0.467 (sf) to 0.611 (ss at 1.98 V).
 
-The down sweep engages again at the release point in every run (engage_ua_low in the record), so the cell has no hysteresis. The pull-down with vbp at 0.3 V exceeds the most that the OTA sources into vbp at every corner and both temperatures, by a factor of 1.59 at least. That least case is ss_hot at 125 C (also ss_rlow_cold and ss_rlow_hot at 125 C), where 3.48 uA meets the 2.19 uA of the OTA's three load units. Below the release point the OTA is biased from a smaller core current and sources less.
+The down sweep engages again at the release point in every run (engage_ua_low in the record), so the cell has no hysteresis. With the first OTA this column was the bounded current of its three load units, and the pull-down had to exceed it. The pull-down no longer has to overcome the OTA, because its gate holds the OTA's output off while it is engaged. The ratio of the two in the record (pull_over_source_low) is therefore no longer a margin, and it falls to 0.44 at ss_hot and 125 C, where 3.48 uA meets an operating output current of 7.99 uA.
 
 ### 4.2 isense headroom
 
-`make saturation` (`doc/records/saturation.txt`) prints Vds less Vdsat of every MOS of the whole circuit at the 15 corners. The isense cascode (xcore.xcsns1) keeps at least 39.0 mV at every corner, the least at fs_hot and 48.9 mV at ff_hot_162. The highest operating isense voltage in the release record is 1.008 V, at ff_rhigh and 125 C. Every device outside the named exemptions is saturated at every corner.
+`make saturation` (`doc/records/saturation.txt`) prints Vds less Vdsat of every MOS of the whole circuit at the 15 corners. The isense cascode (xcore.xcsns1) keeps at least 38.6 mV at every corner, the least at fs_hot and 51.2 mV at ff_hot_162. The highest operating isense voltage in the release record is 1.006 V, at ff_rhigh and 125 C. Every device outside the named exemptions is saturated at every corner.
 
 ## 5. Whole-circuit start-up
 
@@ -67,49 +68,49 @@ The startup bench of the sign-off runs a 10 us supply ramp and a zero-state star
 
 ### 5.1 Settling at the corners
 
-The longest settling time of each corner over the four conditions is listed below. The sign-off corners come from `make peak` (`doc/records/startup_peak.txt`), and the crossing corners from `signoff sim signoff/crossings.toml startup --corner C` at the six cold crossings.
+The longest settling time of each corner over the four conditions is listed below. The sign-off corners come from `make peak` (`doc/records/startup_peak.txt`), and the crossing corners from the sign-off run of `signoff/crossings.toml` in `make check` at the six cold crossings.
 
 | Corner        | Longest settling (us) | Condition         |
 |---------------|-----------------------|-------------------|
-| tt            | 8.44                  | -40 C, 1.98 V     |
-| ss_cold       | 10.17                 | 125 C, 1.62 V     |
-| ff_hot        | 7.46                  | -40 C, 1.98 V     |
-| ss_hot        | 7.89                  | 125 C, 1.62 V     |
-| ss_cold_198   | 10.17                 | 125 C, 1.62 V     |
-| ff_cold_162   | 7.46                  | -40 C, 1.98 V     |
-| ss_rlow_cold  | 7.89                  | 125 C, 1.62 V     |
-| ff_rhigh_cold | 10.84                 | -40 C, 1.98 V     |
-| sf_cold       | 8.27                  | -40 C, 1.98 V     |
-| fs_cold       | 9.01                  | -40 C, 1.98 V     |
+| tt            | 6.75                  | -40 C, 1.62 V     |
+| ss_cold       | 7.76                  | -40 C, 1.62 V     |
+| ff_hot        | 5.88                  | -40 C, 1.62 V     |
+| ss_hot        | 7.01                  | -40 C, 1.62 V     |
+| ss_cold_198   | 7.76                  | -40 C, 1.62 V     |
+| ff_cold_162   | 5.88                  | -40 C, 1.62 V     |
+| ss_rlow_cold  | 7.01                  | -40 C, 1.62 V     |
+| ff_rhigh_cold | 6.96                  | 125 C, 1.98 V     |
+| sf_cold       | 7.35                  | -40 C, 1.62 V     |
+| fs_cold       | 6.82                  | 125 C, 1.98 V     |
 
-The longest settling is 10.84 us against the limit of 20 us. At the four sign-off corners the zero-state start is the slower case under every condition.
+The longest settling is 7.76 us against the limit of 20 us. At the four sign-off corners the zero-state start is the slower case under every condition.
 
 ### 5.2 Peak output current
 
-In the zero-state case the pull-down drives vbp low before the OTA takes over, and each output overshoots for a few hundred nanoseconds. The startup post script prints the peak over the DC value as peak_ratio for each case and output. `make peak` gives 1.95 to 4.41 for the zero-state case at the four sign-off corners, the highest at 1.98 V, and 1.01 to 1.51 for the ramp case. Over the 30 mismatch seeds of section 5.4 the zero-state peak reaches 4.67 (ss_cold, -40 C, 1.98 V).
+In the zero-state case the pull-down drives vbp low before the OTA takes over, and each output overshoots for a few hundred nanoseconds. The startup post script prints the peak over the DC value as peak_ratio for each case and output. `make peak` gives 2.06 to 4.31 for the zero-state case at the four sign-off corners, the highest at 1.98 V, and 2.11 to 3.19 for the ramp case. The ramp case now peaks as well, because the OTA's output is held off until the start-up releases. Over the 30 mismatch seeds at tt of section 5.4 the peak reaches 4.32 (-40 C, 1.98 V).
 
 ### 5.3 OTA offset
 
-`make records` runs `startup_skew.sp`, a zero-state start with a source of 5.65 mV in series with the OTA's non-inverting input, with either sign, at ss_cold and at ss_cold_198, where the release fraction is highest (`doc/records/startup_skew_ss_cold.txt`). Both signs start and end at their DC value at both corners. With +5.65 mV the output settles at 9.75 uA and stays within 5% after 7.80 us at ss_cold and 8.09 us at ss_cold_198. With -5.65 mV the output falls to 7.98 uA, the operating isense falls with it, and the outputs stay within 5% after 13.38 us at ss_cold and 14.19 us at ss_cold_198.
+`make records` runs `startup_skew.sp`, a zero-state start with a source of 5.65 mV in series with the OTA's non-inverting input, with either sign, at ss_cold and at ss_cold_198, where the release fraction is highest (`doc/records/startup_skew_ss_cold.txt`). Both signs start and end at their DC value at both corners. With +5.65 mV the output settles at 9.72 uA and stays within 5% after 5.85 us at ss_cold and 3.69 us at ss_cold_198. With -5.65 mV the output falls to 7.95 uA, the operating isense falls with it, and the outputs stay within 5% after 6.03 us at ss_cold and 3.40 us at ss_cold_198.
 
 ### 5.4 Mismatch seeds
 
-`make records` runs the startup bench on 30 fixed mismatch seeds at tt (-40 C, both supplies), and at ss_cold and ff_hot (-40 C and 125 C, both supplies). The records are `doc/records/startup_seeds_cold.txt`, `startup_seeds_ss_cold.txt` and `startup_seeds_ff_hot.txt`. The results are listed below.
+`make records` runs the startup bench on 30 fixed mismatch seeds at tt (-40 C, both supplies), and at ss_cold and ff_hot (-40 C and 125 C, both supplies). The records are `doc/records/startup_seeds_cold.txt`, `startup_seeds_ss_cold.txt` and `startup_seeds_ff_hot.txt`. The tt record was remade with the present OTA. The ss_cold and ff_hot records were made with the first OTA and not run again, so their rows below are the first OTA's. The results are listed below.
 
-| Corner  | Temp (C) | Supply (V) | Settling over the seeds (us) |
-|---------|----------|------------|------------------------------|
-| tt      | -40      | 1.62       | 3.23 to 9.60                 |
-| tt      | -40      | 1.98       | 0.80 to 10.35                |
-| ss_cold | -40      | 1.62       | 4.85 to 12.07                |
-| ss_cold | -40      | 1.98       | 2.24 to 12.35                |
-| ss_cold | 125      | 1.62       | 2.33 to 11.37                |
-| ss_cold | 125      | 1.98       | 0.38 to 11.32                |
-| ff_hot  | -40      | 1.62       | 2.05 to 7.85                 |
-| ff_hot  | -40      | 1.98       | 0 to 8.91                    |
-| ff_hot  | 125      | 1.62       | 0 to 7.52                    |
-| ff_hot  | 125      | 1.98       | 0.42 to 7.35                 |
+| Corner  | Temp (C) | Supply (V) | Settling over the seeds (us) | OTA       |
+|---------|----------|------------|------------------------------|-----------|
+| tt      | -40      | 1.62       | 5.12 to 6.91                 | present   |
+| tt      | -40      | 1.98       | 2.49 to 20.66                | present   |
+| ss_cold | -40      | 1.62       | 4.85 to 12.07                | first     |
+| ss_cold | -40      | 1.98       | 2.24 to 12.35                | first     |
+| ss_cold | 125      | 1.62       | 2.33 to 11.37                | first     |
+| ss_cold | 125      | 1.98       | 0.38 to 11.32                | first     |
+| ff_hot  | -40      | 1.62       | 2.05 to 7.85                 | first     |
+| ff_hot  | -40      | 1.98       | 0 to 8.91                    | first     |
+| ff_hot  | 125      | 1.62       | 0 to 7.52                    | first     |
+| ff_hot  | 125      | 1.98       | 0.42 to 7.35                 | first     |
 
-Every seed starts, and the longest settling is 12.35 us (ss_cold, -40 C, 1.98 V). A seed whose DC value of any output lay outside the 8.0 uA to 12.5 uA window would be printed as the whole span of 50 us, so no seed puts an output outside it. Before the OTA and core were resized for mismatch, seeds 7 and 27 put one to three outputs of the ramp copy at ss_cold and -40 C at 7.89 uA to 7.99 uA. With the current sigma now near 2.2% that case is gone. A settling time of 0 means that the output of the ramp copy was already within 5% at the end of the ramp. The startup row has no mismatch samples, so these runs gate nothing.
+Every seed starts. With the present OTA the longest settling at tt is 20.66 us at -40 C and 1.98 V, above the startup row's 20 us, against 6.75 us without mismatch, and the seeds at that condition have a sigma of 4.03 us. With the first OTA the longest was 12.35 us (ss_cold, -40 C, 1.98 V). A seed whose DC value of any output lay outside the 8.0 uA to 12.5 uA window would be printed as the whole span of 50 us, so no seed puts an output outside it. Before the OTA and core were resized for mismatch, seeds 7 and 27 put one to three outputs of the ramp copy at ss_cold and -40 C at 7.89 uA to 7.99 uA. In the first OTA's ss_cold record, with the current sigma near 2.2%, that case is gone. A settling time of 0 means that the output of the ramp copy was already within 5% at the end of the ramp. The startup row has no mismatch samples, so these runs gate nothing.
 
 ## 6. Design-failure notes
 
@@ -129,4 +130,4 @@ Every seed starts, and the longest settling is 12.35 us (ss_cold, -40 C, 1.98 V)
 
 Re-engagement after a collapse of the core is set by the chain's 31 nA to 106 nA into 2 pF, so the gate takes tens of microseconds to rise again. A faster re-engagement needs either more chain current, which the quiescent budget does not allow, or a second charge path that turns off once the core runs. No committed bench times a re-engagement.
 
-The release fraction at ss and 1.98 V is 0.744 at -40 C. With the OTA offset skewed by -5.65 mV the output and the operating isense fall by about 10% from the 8.87 uA of the dc bench, and the release then lies at about 0.83 of the operating isense. The skew bench still starts there, in 14.19 us, but the margin is thin, and the chain current's rise with the supply is its cause.
+The release fraction at ss and 1.98 V is 0.746 at -40 C. With the OTA offset skewed by -5.65 mV the output and the operating isense fall by about 10% from the 8.85 uA of the dc bench, and the release then lies at about 0.83 of the operating isense. The skew bench still starts there, in 3.40 us, but the margin is thin, and the chain current's rise with the supply is its cause.

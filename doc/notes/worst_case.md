@@ -25,7 +25,7 @@ The companion bench `worst_edges` sweeps the transistors alone at the range edge
 
 ## 3. Results
 
-`make worst-edges` runs `worst_edges` at all 15 corners and writes `doc/records/worst_edges.txt`. Its figures on the schematic with the extracted bank are listed in the table below, as the worst of the four outputs. The bench sweeps both supply and temperature, so corners that differ only in those give equal figures and share a line.
+`make worst-edges` runs `worst_edges` at all 15 corners and writes `doc/records/worst_edges.txt`. That record was made with the first OTA and not run again, so the table below, its figures on the schematic with the extracted bank as the worst of the four outputs, is the first OTA's. The bench sweeps both supply and temperature, so corners that differ only in those give equal figures and share a line.
 
 | Corners                              | Lowest current (uA) | Highest current (uA) | Worst TC (ppm/C) | Worst regulation (%) |
 |--------------------------------------|---------------------|----------------------|------------------|----------------------|
@@ -37,22 +37,34 @@ The companion bench `worst_edges` sweeps the transistors alone at the range edge
 | sf_cold, sf_hot                      | 9.954, 1.62 V, 125 C | 10.046, 1.98 V, 40 C | 54.7, 1.62 V     | +0.011, 125 C        |
 | fs_cold, fs_hot                      | 9.968, 1.62 V, 125 C | 10.070, 1.98 V, 35 C | 60.3, 1.62 V     | +0.120, 125 C        |
 
-Of the two supplies and two temperatures swept, every figure is worst at 1.62 V or at 125 C, and along each temperature sweep the current peaks between 35 C and 40 C. A worst point inside the supply range is not seen by this bench. The TC at 1.62 V equals the tc bench's figure at the same corners (55.9 ppm/C at tt, 60.3 ppm/C at fs). The current stays within the specification's iout_corners limits of 8.0 uA to 12.5 uA and the TC within its limit of 120 ppm/C everywhere. The regulation figure here is the supply step alone at 0.9 V out, so it is smaller than the regulation row, which also sweeps the output voltage.
+Of the two supplies and two temperatures swept, every figure is worst at 1.62 V or at 125 C, and along each temperature sweep the current peaks between 35 C and 40 C. A worst point inside the supply range is not seen by this bench. The TC at 1.62 V equalled the tc bench's figure of that run at the same corners (55.9 ppm/C at tt, 60.3 ppm/C at fs). The current stays within the specification's iout_corners limits of 8.0 uA to 12.5 uA and the TC within its limit of 120 ppm/C everywhere. The regulation figure here is the supply step alone at 0.9 V out, so it is smaller than the regulation row, which also sweeps the output voltage.
 
 Most points of every sweep log "Dynamic gmin stepping failed" before ngspice's source stepping finds the operating point. No sweep stops there, and the figures agree with the sign-off benches.
 
-`make worst-case` runs `worst_case` at every corner and writes `doc/records/worst_case.txt`. Its transistor figures equal those of the table above at every corner, because the range edges are among its candidates. The model's worst points and its largest differences from the transistors at the candidates are listed below (model less transistors).
+`make worst-case` runs `worst_case` at every corner and writes `doc/records/worst_case.txt`, which was remade with the present OTA. Its transistor figures, the worst of the four outputs on the schematic with the extracted bank, are listed below.
+
+| Corners                              | Lowest current (uA) | Highest current (uA) | Worst TC (ppm/C) | Worst regulation (%) |
+|--------------------------------------|---------------------|----------------------|------------------|----------------------|
+| tt                                   | 9.932, 1.62 V, 125 C | 10.030, 1.98 V, 35 C | 56.3, 1.98 V     | +0.068, -40 C        |
+| ss_cold, ss_cold_198                 | 8.826, 1.62 V, 125 C | 8.917, 1.98 V, 35 C  | 58.8, 1.98 V     | +0.063, -40 C        |
+| ff_hot, ff_hot_162, ff_cold_162      | 11.476, 1.62 V, -40 C | 11.576, 1.98 V, 35 C | 48.1, 1.62 V    | +0.076, -40 C        |
+| ss_hot, ss_rlow_cold, ss_rlow_hot    | 11.655, 1.62 V, 125 C | 11.767, 1.98 V, 35 C | 54.5, 1.98 V    | +0.081, -40 C        |
+| ff_rhigh_cold, ff_rhigh_hot          | 8.697, 1.62 V, 125 C | 8.773, 1.98 V, 35 C  | 49.3, 1.98 V     | +0.069, -40 C        |
+| sf_cold, sf_hot                      | 9.916, 1.62 V, 125 C | 10.014, 1.98 V, 35 C | 56.4, 1.98 V     | +0.077, -35 C        |
+| fs_cold, fs_hot                      | 9.953, 1.62 V, -40 C | 10.035, 1.98 V, 35 C | 46.0, 1.62 V     | +0.065, -40 C        |
+
+With the present OTA the current still peaks at 35 C and is lowest at 1.62 V, but the worst TC mostly lies at 1.98 V and the worst regulation at -40 C, where the first OTA had both at the other edge. Every current is within the specification's 8.0 uA to 12.5 uA and every TC within its 120 ppm/C. The model's worst points and its largest differences from the transistors at the candidates are listed below (model less transistors).
 
 | Corners                              | Model's worst TC (ppm/C) | Model's worst regulation (%) | Current (%) | TC (ppm/C) | Regulation (points) |
 |--------------------------------------|--------------------------|------------------------------|-------------|------------|---------------------|
-| tt                                   | 55.9, 1.62 V             | +0.016, 125 C                | +0.002      | +0.07      | -0.001              |
-| ss_cold, ss_cold_198                 | 57.2, 1.62 V             | +0.013, 125 C                | +0.002      | +0.05      | -0.001              |
-| ff_hot, ff_hot_162, ff_cold_162      | 53.7, 1.62 V             | +0.027, 125 C                | +0.002      | +0.08      | +0.000              |
-| ss_hot, ss_rlow_cold, ss_rlow_hot    | 53.0, 1.62 V             | +0.014, 125 C                | +0.003      | +0.06      | -0.001              |
-| ff_rhigh_cold, ff_rhigh_hot          | 57.5, 1.62 V             | +0.020, 125 C                | +0.001      | +0.07      | -0.000              |
-| sf_cold, sf_hot                      | 54.7, 1.62 V             | +0.011, 125 C                | +0.006      | +0.05      | -0.003              |
-| fs_cold, fs_hot                      | 60.3, 1.62 V             | +0.120, 125 C                | -0.009      | +0.37      | +0.001              |
+| tt                                   | 56.4, 1.98 V             | +0.068, -40 C                | +0.002      | +0.08      | -0.000              |
+| ss_cold, ss_cold_198                 | 58.9, 1.98 V             | +0.063, -40 C                | +0.002      | +0.06      | -0.000              |
+| ff_hot, ff_hot_162, ff_cold_162      | 48.1, 1.62 V             | +0.076, -40 C                | -0.003      | +0.09      | +0.000              |
+| ss_hot, ss_rlow_cold, ss_rlow_hot    | 54.5, 1.94 V             | +0.082, -40 C                | -0.008      | +0.11      | +0.001              |
+| ff_rhigh_cold, ff_rhigh_hot          | 49.4, 1.98 V             | +0.069, -40 C                | +0.002      | +0.07      | +0.000              |
+| sf_cold, sf_hot                      | 56.5, 1.96 V             | +0.077, -40 C                | -0.005      | +0.06      | -0.000              |
+| fs_cold, fs_hot                      | 46.0, 1.62 V             | +0.065, -40 C                | +0.004      | -0.02      | -0.000              |
 
-The model finds the point of the lowest and the highest current, the supply of the worst TC and the temperature of the worst regulation at every corner, the same as the transistors. A first run, with a model that took its supply dependence from the legs and bank alone, put the highest current at 1.62 V and the worst regulation at -40 C with the wrong sign, and read the TC at fs 3.65 ppm/C low, so only the range edges found the transistors' worst regulation. The model now carries the OTA's systematic offset against supply, and the edges stay among the candidates (`doc/notes/model.md`, section 4).
+The model finds the point of the lowest and the highest current at every corner, the same as the transistors. It puts the worst TC at 1.94 V (ss with resistors low) and 1.96 V (sf) where the transistors' lies at 1.98 V, within 0.11 ppm/C, and the worst regulation at sf at -40 C where the transistors' lies at -35 C, and elsewhere it finds the same supply and temperature. A first run, with a model that took its supply dependence from the legs and bank alone, put the highest current at 1.62 V and the worst regulation at -40 C with the wrong sign, and read the TC at fs 3.65 ppm/C low, so only the range edges found the transistors' worst regulation. The model now carries the OTA's systematic offset against supply, and the edges stay among the candidates (`doc/notes/model.md`, section 4).
 
 Both targets record a failed corner too and then fail.

@@ -36,19 +36,19 @@ The figures that the plots show are listed below, each as the plot or the log of
 
 | Plot             | Figure                                                         | tt     | ss_cold | ff_hot | ss_hot | Unit  |
 |------------------|----------------------------------------------------------------|--------|---------|--------|--------|-------|
-| output_tc.png    | Box TC of the worst output, at the corner's own supply         | 55.7   | 57.2    | 52.7   | 52.9   | ppm/C |
+| output_tc.png    | Box TC of the worst output, at the corner's own supply         | 56.1   | 58.3    | 47.6   | 53.7   | ppm/C |
 | compliance.png   | Largest change of the worst output over 0.45 V to 1.5 V        | 0.039  | 0.046   | 0.044  | 0.036  | %     |
-| compliance.png   | Output 1 at 0.45 V                                             | 10.057 | 8.869   | 11.511 | 11.695 | uA    |
-| compliance.png   | Output 1 at 1.5 V                                              | 10.065 | 8.877   | 11.520 | 11.703 | uA    |
-| loop_gain_tt.png | Unity-gain frequency                                           | 656    |         |        |        | kHz   |
-| loop_gain_tt.png | Phase margin                                                   | 75.7   |         |        |        | deg   |
-| mismatch_tt.png  | Worst output's TC, mean of 30 samples                          | 71.2   |         |        |        | ppm/C |
-| mismatch_tt.png  | Worst output's TC, worst of 30 samples                         | 104.9  |         |        |        | ppm/C |
-| mismatch_tt.png  | Untrimmed current, mean of 30 samples                          | 10.070 |         |        |        | uA    |
-| mismatch_tt.png  | Untrimmed current, sigma over mean                             | 2.15   |         |        |        | %     |
+| compliance.png   | Output 1 at 0.45 V                                             | 10.023 | 8.842   | 11.481 | 11.651 | uA    |
+| compliance.png   | Output 1 at 1.5 V                                              | 10.031 | 8.849   | 11.491 | 11.658 | uA    |
+| loop_gain_tt.png | Unity-gain frequency                                           | 348    |         |        |        | kHz   |
+| loop_gain_tt.png | Phase margin                                                   | 88.4   |         |        |        | deg   |
+| mismatch_tt.png  | Worst output's TC, mean of 30 samples                          | 69.4   |         |        |        | ppm/C |
+| mismatch_tt.png  | Worst output's TC, worst of 30 samples                         | 92.9   |         |        |        | ppm/C |
+| mismatch_tt.png  | Untrimmed current, mean of 30 samples                          | 10.015 |         |        |        | uA    |
+| mismatch_tt.png  | Untrimmed current, sigma over mean                             | 2.20   |         |        |        | %     |
 | line_steps.png   | Output 1, largest change through the 1 us steps, first OTA     | 70.30  | 90.51   |        |        | %     |
-| line_steps.png   | Output 1, largest change through the 1 us steps, present OTA   | 1.48   | 2.08    |        |        | %     |
+| line_steps.png   | Output 1, largest change through the 1 us steps, present OTA   | 1.45   | 2.06    |        |        | %     |
 | line_steps.png   | Output 1, largest change through the 100 ns steps, first OTA   | 41.63  | 51.44   |        |        | %     |
-| line_steps.png   | Output 1, largest change through the 100 ns steps, present OTA | 1.60   | 2.00    |        |        | %     |
+| line_steps.png   | Output 1, largest change through the 100 ns steps, present OTA | 1.88   | 2.33    |        |        | %     |
 
 Every one of the 30 samples holds the 120 ppm/C limit. The start-up plot carries no printed figure. Its settling time and peak are recorded for the sign-off conditions by `make peak`.
