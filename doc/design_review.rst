@@ -254,7 +254,7 @@ so and the item stands in ``signoff/pending``.
      - minor
      - In the folded stage the pair drains sit at the folding nodes, near 0.25 V.
      - ``make saturation``: every OTA device outside the exemptions keeps 50 mV or more at the 15
-       corners, the pair 278 mV or more (``doc/records/saturation.txt``).
+       corners, the pair 329 mV or more (``doc/records/saturation.txt``).
    * - O5
      - The legs' own supply sensitivity of 33%/V measured with 1 nF from vbp to vdd includes the
        present OTA acting through its Miller path. With vbp following vdd exactly the 1 us step

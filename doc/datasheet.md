@@ -115,9 +115,9 @@ R2/R0 is set by the unit counts of the resistor strings, and one step of the str
 
 The regulation row holds each output within 1% of its value at 1.8 V and 0.9 V over a grid of supply from 1.62 V to 1.98 V and output from 0.45 V to 1.5 V, at -40 C and 125 C. The worst change is listed below (`make check`, schematic, extracted bank).
 
-| Corner         | tt    | ss_cold | ff_hot | ss_hot | Worst crossing (fs_cold, 125 C) | Limit     |
+| Corner         | tt    | ss_cold | ff_hot | ss_hot | Worst crossing (sf_cold, -40 C) | Limit     |
 |----------------|-------|---------|--------|--------|---------------------------------|-----------|
-| Regulation (%) | 0.053 | 0.052   | 0.062  | 0.045  | 0.141                           | at most 1 |
+| Regulation (%) | 0.087 | 0.083   | 0.093  | 0.092  | 0.100                           | at most 1 |
 
 ### 6.2 Output compliance
 
@@ -125,9 +125,9 @@ The bench compliance of `benches/datasheet/plots.toml` sweeps the four outputs t
 
 | Figure                      | tt     | ss_cold | ff_hot | ss_hot | Unit |
 |-----------------------------|--------|---------|--------|--------|------|
-| Change over 0.45 V to 1.5 V | 0.039  | 0.046   | 0.044  | 0.036  | %    |
-| Output 1 at 0.45 V          | 10.057 | 8.869   | 11.511 | 11.695 | uA   |
-| Output 1 at 1.5 V           | 10.065 | 8.877   | 11.520 | 11.703 | uA   |
+| Change over 0.45 V to 1.5 V | 0.040  | 0.046   | 0.044  | 0.036  | %    |
+| Output 1 at 0.45 V          | 10.023 | 8.842   | 11.481 | 11.651 | uA   |
+| Output 1 at 1.5 V           | 10.031 | 8.849   | 11.491 | 11.658 | uA   |
 
 ![Output current against output voltage at the four corners](plots/compliance.png)
 
@@ -139,9 +139,9 @@ The output resistance is the slope of a DC sweep of output 1 from 0.45 V to 1.5 
 
 | Figure                                       | Value | Unit |
 |----------------------------------------------|-------|------|
-| Lowest DC slope, 0.45 V to 1.5 V (at 0.45 V) | 74.9  | Mohm |
+| Lowest DC slope, 0.45 V to 1.5 V (at 0.45 V) | 75.1  | Mohm |
 | Highest DC slope, 0.45 V to 1.5 V            | 159   | Mohm |
-| \|Z\| at 1 kHz, 0.9 V                        | 140.6 | Mohm |
+| \|Z\| at 1 kHz, 0.9 V                        | 140.7 | Mohm |
 | \|Z\| at 100 kHz, 0.9 V                      | 29.0  | Mohm |
 
 ### 6.4 Supply rejection

@@ -34,7 +34,7 @@ The cascode gate vcp is the current of its own leg in a 57 kohm res_high_po resi
 
 ## 3. First OTA
 
-The OTA described in this section had an NMOS output stage and was replaced by an OTA whose output device and Miller path are referred to vdd, so that the outputs hold through supply steps. The new OTA is described in the OTA design notes. The OTA figures of sections 4, 5 and 7 below are those of this first OTA, and the OTA design notes give the new ones.
+The OTA described in this section had an NMOS output stage and was replaced by an OTA whose output device and Miller path are referred to vdd, so that the outputs hold through supply steps. The new OTA is described in the OTA design notes. Sections 4 and 6 below and the first table of section 7 keep the figures of this first OTA, and section 5 gives the present figures beside them where its records were made again.
 
 The OTA takes iota into four nfet_01v8 diode units, and one more unit mirrors a quarter of it into a pfet_01v8 bias diode. The tail (two units) and the second-stage load (three units) copy that diode, so nothing in the OTA is biased from vbp. The devices are listed below.
 
@@ -174,17 +174,17 @@ The gate area grows by 624 um² and the resistor body area by 1,811 um². The re
 
 ## 6. R2/R0
 
-`make records` runs the block bench `core_tc.sp` at tt and 1.8 V (`doc/records/core_tc_tt.txt`). It holds the core and OTA with the bank cell and a copy of the sense string as loads, and scales the body resistance of all 30 R0 units so that R2/R0 moves by the factor given. A factor of 0.987 or 1.013 is one step of the strings. The box TC of iref over -40 C to 125 C is listed below.
+`make records` runs the block bench `core_tc.sp` at tt and 1.8 V (`doc/records/core_tc_tt.txt`). It holds the core and OTA with the bank cell and a copy of the sense string as loads, and scales the body resistance of all 30 R0 units so that R2/R0 moves by the factor given. A factor of 0.987 or 1.013 is one step of the strings. The box TC of iref over -40 C to 125 C is listed below, with the first OTA, as the ratio was chosen, and with the present one (`doc/records/core_tc_tt.txt`).
 
-| R2/R0 against drawn | Box TC (ppm/C) | Mean iref (uA) |
-|---------------------|----------------|----------------|
-| 0.987               | 67.65          | 9.960          |
-| 0.99                | 64.81          | 9.976          |
-| 1.00 (drawn)        | 55.79          | 10.030         |
-| 1.01                | 57.00          | 10.084         |
-| 1.013               | 59.45          | 10.100         |
+| R2/R0 against drawn | Box TC, first OTA (ppm/C) | Mean iref, first OTA (uA) | Box TC, present OTA (ppm/C) | Mean iref, present OTA (uA) |
+|---------------------|---------------------------|---------------------------|-----------------------------|-----------------------------|
+| 0.987               | 67.65                     | 9.960                     | 68.31                       | 9.926                       |
+| 0.99                | 64.81                     | 9.976                     | 65.44                       | 9.942                       |
+| 1.00 (drawn)        | 55.79                     | 10.030                    | 56.25                       | 9.995                       |
+| 1.01                | 57.00                     | 10.084                    | 53.50                       | 10.049                      |
+| 1.013               | 59.45                     | 10.100                    | 55.88                       | 10.065                      |
 
-At tt the drawn ratio gives the lowest TC within one step either way, and the minimum lies between the drawn ratio and 1% above it. The same sweep was run at the other 14 corners with `signoff sim benches/blocks/blocks.toml core_tc --corner C` (not kept as a record). Its results at the drawn ratio and one step either way are listed below for the corners that differ.
+With the first OTA the drawn ratio gave the lowest TC at tt within one step either way. With the present OTA one step up gives 0.4 ppm/C less at tt, because its systematic offset moves the minimum about 1% higher, and the ratio was left as drawn. The same sweep was run at the other 14 corners with `signoff sim benches/blocks/blocks.toml core_tc --corner C` (not kept as a record). Its results at the drawn ratio and one step either way are listed below for the corners that differ.
 
 | Corner                       | 0.987 (ppm/C) | Drawn (ppm/C) | 1.013 (ppm/C) |
 |------------------------------|---------------|---------------|---------------|
@@ -246,7 +246,7 @@ The zero-state start is set mostly by the gate load on vbp, which the start-up's
 
 ## 9. Open items
 
-With the first OTA the input pair kept only 9.8 mV of saturation margin at fs_hot, and the TC of the crossing fs_cold at 1.62 V rose to 60.3 ppm/C, just above the stretch row. With the vdd-referred OTA the pair keeps 278 mV or more and the worst crossing reads 58.8 ppm/C (OTA design notes). The core mirror units keep only 25.9 mV at sf_cold (`make saturation`, `doc/records/saturation.txt`), and there the supply rejection misses its goal (OTA design notes, section 4).
+With the first OTA the input pair kept only 9.8 mV of saturation margin at fs_hot, and the TC of the crossing fs_cold at 1.62 V rose to 60.3 ppm/C, just above the stretch row. With the vdd-referred OTA the pair keeps 329 mV or more and the worst crossing reads 58.8 ppm/C (OTA design notes). The core mirror units keep only 25.8 mV at sf_cold (`make saturation`, `doc/records/saturation.txt`), and there the supply rejection misses its goal (OTA design notes, section 4).
 
 A 3-bit TC trim would remove most of the remaining spread, of which the resistor heads and the b-leg mirror units are the largest parts. The bank's own share (10.5 ppm/C of tilt) is taken from the contribution bench on the schematic bank. The extraction adds only capacitance, so the DC share is the same, but the 200-sample records are the figures that include the extracted bank.
 

@@ -68,7 +68,7 @@ The row psrr_worst stays in `signoff/pending` with its best figure. A vdd-referr
 
 ## 5. Loop
 
-The phase margin is 84.6 degrees or more at the four corners and the crossings (loop bench in `make check`), with a unity-gain frequency of 309 kHz to 372 kHz at the four corners (`make datasheet-records`). The Miller capacitor was raised from 0.81 pF to 3.2 pF for the start-up (section 7), and the nulling resistor was set at 38 kohm for gain margin, which is about 16 dB.
+The phase margin is 84.6 degrees or more at the four corners and the crossings (loop bench in `make check`), with a unity-gain frequency of 307 kHz to 369 kHz at the four corners (`make datasheet-records`). The Miller capacitor was raised from 0.81 pF to 3.2 pF for the start-up (section 7), and the nulling resistor was set at 38 kohm for gain margin, which is about 16 dB.
 
 ## 6. Mismatch
 
