@@ -143,8 +143,10 @@ so and the item stands in ``signoff/pending``.
        nor lowest.
      - serious
      - None needed in the circuit. The start-up is run on 30 seeds at ss_cold and ff_hot.
-     - ``make records``: every seed settles, at most 12.35 us, at -40 C and 125 C and both supplies
-       (``doc/records/startup_seeds_ss_cold.txt``, ``doc/records/startup_seeds_ff_hot.txt``).
+     - ``make records``: with the first OTA every seed settled within 12.35 us. With the present
+       OTA every seed starts, but at -40 C and 1.98 V the slowest settles in 23.35 us at ss_cold
+       and 16.96 us at ff_hot (``doc/records/startup_seeds_ss_cold.txt``,
+       ``doc/records/startup_seeds_ff_hot.txt``), which stands in ``signoff/pending``.
    * - C4
      - Block notes quoted scratch runs, and the block benches named the kit by its install path,
        so neither could be reproduced on another machine.

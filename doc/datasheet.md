@@ -217,7 +217,7 @@ The zero-state start is the slower case under every condition at these corners. 
 
 The plot shows the zero-state start at tt and 1.8 V (`make plots`, schematic, extracted bank). After the first pull the core dwells below its final current for several microseconds while the start-up releases, which gives the OTA time to take the loop over.
 
-On 30 mismatch seeds at tt, -40 C and both supplies, every seed starts within 6.91 us (`make records`, `doc/records/startup_seeds_cold.txt`, schematic, extracted bank). The records of 30 seeds at ss_cold and ff_hot (`startup_seeds_ss_cold.txt` and `startup_seeds_ff_hot.txt`) were made with the first OTA and have not been run again with the present one. The pull-down releases at 0.586 to 0.746 of the operating sense current at -40 C at every corner and crossing (`make records`, `doc/records/startup_release.txt`, schematic). Until it releases, its gate holds the OTA's output off, so the OTA never sources into vbp against it. With an OTA offset of 5.65 mV either way at ss_cold and at ss, 1.98 V and -40 C, the zero-state start settles within 6.1 us (`make records`, `doc/records/startup_skew_ss_cold.txt`, schematic, extracted bank).
+On 30 mismatch seeds at tt (-40 C), ss_cold and ff_hot (-40 C and 125 C), at both supplies, every seed starts (`make records`, `doc/records/startup_seeds_cold.txt`, `startup_seeds_ss_cold.txt` and `startup_seeds_ff_hot.txt`, schematic, extracted bank). Every seed settles within 8 us except at -40 C and 1.98 V, where the slowest takes 20.66 us at tt and 23.35 us at ss_cold, above the 20 us of the startup row, which judges the corners without mismatch. That case is open and stands in `signoff/pending`. The pull-down releases at 0.586 to 0.746 of the operating sense current at -40 C at every corner and crossing (`make records`, `doc/records/startup_release.txt`, schematic). Until it releases, its gate holds the OTA's output off, so the OTA never sources into vbp against it. With an OTA offset of 5.65 mV either way at ss_cold and at ss, 1.98 V and -40 C, the zero-state start settles within 6.1 us (`make records`, `doc/records/startup_skew_ss_cold.txt`, schematic, extracted bank).
 
 ## 9. Regulation loop
 

@@ -68,13 +68,17 @@ The row psrr_worst stays in `signoff/pending` with its best figure. A vdd-referr
 
 ## 5. Loop
 
-The phase margin is 84.6 degrees or more at the four corners and the crossings (loop bench in `make check`), with a unity-gain frequency of 307 kHz to 369 kHz at the four corners (`make datasheet-records`). The Miller capacitor was raised from 0.81 pF to 3.2 pF for the start-up (section 7), and the nulling resistor was set at 38 kohm for gain margin, which is about 16 dB.
+The phase margin is 84.6 degrees or more at the four corners and the crossings (loop bench in `make check`), with a unity-gain frequency of 307 kHz to 369 kHz at the four corners (`make datasheet-records`). The Miller capacitor was raised from 0.81 pF to 3.2 pF for the start-up (section 8), and the nulling resistor was set at 38 kohm for gain margin, which is about 16 dB.
 
 ## 6. Mismatch
 
 The contribution bench (`make mismatch-records`, `doc/records/mismatch_contributions_tt.txt`) gives the OTA's share of the current sigma as 1.19% for the pair and 0.95% for the folding sinks, cascodes and load, against 1.20% and 0.98% for the first OTA's pair and load, and 2.22% for the whole IP. The tail is twice the first OTA's, so the pair's gm doubles and every other device's share at the input halves.
 
-## 7. Design-failure notes
+## 7. Open items
+
+Two items stand in `signoff/pending`. The supply rejection misses 0 dB at ss_cold and three cold crossings (section 4). The start-up on 30 mismatch seeds at -40 C and 1.98 V has its slowest seed at 20.66 us at tt and 23.35 us at ss_cold, above the 20 us of the startup row, which the corners without mismatch meet with 7.76 us at most (`make records`, start-up note, section 5.4). With the first OTA the slowest seed took 12.35 us. A weaker hold inverter, which releases the OTA closer to the pull-down's own threshold, cut these seeds only to 18.5 us and 20.7 us and was not kept.
+
+## 8. Design-failure notes
 
 **Three-mirror first stage.** The first plan took a three-mirror stage with the sink biased from iota. Its review (design review, O1 to O3) showed a negative phase margin, a start-up that the PMOS output could hold off, and a current sigma near 3.9%. The first stage became a folded cascode with one mirror load, and the sink got a reference of its own.
 

@@ -95,22 +95,22 @@ In the zero-state case the pull-down drives vbp low before the OTA takes over, a
 
 ### 5.4 Mismatch seeds
 
-`make records` runs the startup bench on 30 fixed mismatch seeds at tt (-40 C, both supplies), and at ss_cold and ff_hot (-40 C and 125 C, both supplies). The records are `doc/records/startup_seeds_cold.txt`, `startup_seeds_ss_cold.txt` and `startup_seeds_ff_hot.txt`. The tt record was remade with the present OTA. The ss_cold and ff_hot records were made with the first OTA and not run again, so their rows below are the first OTA's. The results are listed below.
+`make records` runs the startup bench on 30 fixed mismatch seeds at tt (-40 C, both supplies), and at ss_cold and ff_hot (-40 C and 125 C, both supplies). The records are `doc/records/startup_seeds_cold.txt`, `startup_seeds_ss_cold.txt` and `startup_seeds_ff_hot.txt`, all made with the present OTA. The results are listed below.
 
-| Corner  | Temp (C) | Supply (V) | Settling over the seeds (us) | OTA       |
-|---------|----------|------------|------------------------------|-----------|
-| tt      | -40      | 1.62       | 5.12 to 6.91                 | present   |
-| tt      | -40      | 1.98       | 2.49 to 20.66                | present   |
-| ss_cold | -40      | 1.62       | 4.85 to 12.07                | first     |
-| ss_cold | -40      | 1.98       | 2.24 to 12.35                | first     |
-| ss_cold | 125      | 1.62       | 2.33 to 11.37                | first     |
-| ss_cold | 125      | 1.98       | 0.38 to 11.32                | first     |
-| ff_hot  | -40      | 1.62       | 2.05 to 7.85                 | first     |
-| ff_hot  | -40      | 1.98       | 0 to 8.91                    | first     |
-| ff_hot  | 125      | 1.62       | 0 to 7.52                    | first     |
-| ff_hot  | 125      | 1.98       | 0.42 to 7.35                 | first     |
+| Corner  | Temp (C) | Supply (V) | Settling over the seeds (us) |
+|---------|----------|------------|------------------------------|
+| tt      | -40      | 1.62       | 5.12 to 6.91                 |
+| tt      | -40      | 1.98       | 2.49 to 20.66                |
+| ss_cold | -40      | 1.62       | 6.05 to 7.93                 |
+| ss_cold | -40      | 1.98       | 3.52 to 23.35                |
+| ss_cold | 125      | 1.62       | 5.45 to 7.31                 |
+| ss_cold | 125      | 1.98       | 3.28 to 7.32                 |
+| ff_hot  | -40      | 1.62       | 4.83 to 6.01                 |
+| ff_hot  | -40      | 1.98       | 1.69 to 16.96                |
+| ff_hot  | 125      | 1.62       | 3.56 to 5.52                 |
+| ff_hot  | 125      | 1.98       | 1.78 to 6.39                 |
 
-Every seed starts. With the present OTA the longest settling at tt is 20.66 us at -40 C and 1.98 V, above the startup row's 20 us, against 6.75 us without mismatch, and the seeds at that condition have a sigma of 4.03 us. With the first OTA the longest was 12.35 us (ss_cold, -40 C, 1.98 V). A seed whose DC value of any output lay outside the 8.0 uA to 12.5 uA window would be printed as the whole span of 50 us, so no seed puts an output outside it. Before the OTA and core were resized for mismatch, seeds 7 and 27 put one to three outputs of the ramp copy at ss_cold and -40 C at 7.89 uA to 7.99 uA. In the first OTA's ss_cold record, with the current sigma near 2.2%, that case is gone. A settling time of 0 means that the output of the ramp copy was already within 5% at the end of the ramp. The startup row has no mismatch samples, so these runs gate nothing.
+Every seed starts, and every seed settles within 8 us except at -40 C and 1.98 V. There the slowest seed settles in 20.66 us at tt and 23.35 us at ss_cold, above the startup row's 20 us, against 4.52 us and 4.33 us without mismatch. With the first OTA the longest was 12.35 us (ss_cold, -40 C, 1.98 V). At -40 C and 1.98 V the start-up's release point is highest, so a seed whose OTA offset favours less current dwells near it. A weaker hold inverter, which releases the OTA closer to the pull-down's own threshold, cut the two cases only to 18.5 us and 20.7 us on the same seeds, and was not kept. The cause is not yet analysed further, and the case stands in `signoff/pending`. A seed whose DC value of any output lay outside the 8.0 uA to 12.5 uA window would be printed as the whole span of 50 us, so no seed puts an output outside it. A settling time of 0 means that the output of the ramp copy was already within 5% at the end of the ramp. The startup row has no mismatch samples, so these runs gate nothing.
 
 ## 6. Design-failure notes
 
