@@ -131,7 +131,7 @@ The core's PMOS sources need the iref and icas nodes at or below about 1.0 V. Th
 
 ### 5.4 In the whole circuit
 
-Every bench of `signoff/wicorr.toml` simulates the extracted bank, because `signoff/include/benches.toml` gives the bank its layout. The runs below were made on the merged circuit one bench at a time with `signoff sim signoff/wicorr.toml BENCH --corner C -j 4`, the mismatch run with `--samples 30`, and the start-up figure is from `make peak`.
+Every bench of `signoff/wicorr.toml` simulates the extracted bank, because `signoff/include/benches.toml` gives the bank its layout. The runs below were made on the merged circuit one bench at a time with `signoff sim signoff/wicorr.toml BENCH --corner C -j 4`, the mismatch run with `--samples 30`, and the start-up figure is from `make peak`. They were made with the first OTA, when the bank was merged, and the present figures are in the README's results and the datasheet.
 
 | Bench      | Corner  | Figure                                              | Row met |
 |------------|---------|-----------------------------------------------------|---------|
