@@ -137,7 +137,7 @@ The main job, the benches at the typical corner with a table of results:
 bash scripts/setup.sh && make typical
 ```
 
-The tests, which build everything (the bank layout included), run the extractor tests, run `signoff run` whole on `signoff/wicorr.toml`, `signoff/bank.toml` and `signoff/crossings.toml`, and print `signoff/pending`:
+The tests, which build everything (the bank layout included), run the extractor tests, run `signoff run` whole on `signoff/wicorr.toml`, `signoff/bank.toml` and `signoff/crossings.toml`, and print `signoff/pending`. `.ci/run` in a fresh clone took 11 min 38 s on 8 cores on 2026-12-25:
 
 ```
 bash scripts/setup.sh && make check
