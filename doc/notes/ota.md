@@ -95,3 +95,7 @@ Two items stand in `signoff/pending`. The supply rejection misses 0 dB at ss_col
 **Second operating point.** The keeper first took its flag from a chain of long pfets against a quarter of iota, so it let go near a fifth of the operating current. The 200-sample tc run then gave 15 samples with a box TC near 5,000 ppm/C, because a `.dc temp` point settled at about 1.6 uA. That is a second operating point: in a sample whose OTA offset favours less current, the loop has the wrong direction well below half current, and the output, with the keeper half on, sourced exactly what the start-up's pull-down sank. The first OTA could not do this, because its sourcing device was a current source bounded at 0.75 of iota. The keeper now takes the start-up's own pull-down gate as hold, so the output is off whenever the pull-down is on, and the 30-sample rows of `make check` hold every sample again.
 
 **Bench name.** The sign-off supply-rejection bench and the datasheet's bench had the same name, and signoff refuses two benches of one name in one configuration. The datasheet bench is `psrr_points`.
+
+**Tracking worst missed its end point.** The vbp tracking bench took its worst with a `meas ... max` from 10 kHz to 10 MHz, which left out the 10 MHz point, so at 13 of the 15 corners the worst read below the 10 MHz figure of the same run. The bench now takes the worst with `vecmax` over a sweep that ends at 10 MHz, and `doc/records/vbp_tracking_corners.txt` was made again.
+
+**First OTA without the hold pin.** After the start-up's gate became the OTA's hold input, the before runs of `make line-records` stopped, because the first OTA kept for the comparison had six pins against the top cell's seven. The reference netlist takes the hold pin and leaves it unconnected, as the first OTA had no such input.
