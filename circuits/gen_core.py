@@ -14,14 +14,15 @@ UNITS_R0      = 30
 TAP_BELOW     = (3, 5)  # k = 0.6, both strings tapped at exactly the same fraction
 UNIT_WIDTH    = 1.41    # heads carry most of the string mismatch, and they shrink with width
 UNIT_LENGTH   = 1.98    # 0.735 kohm at tt
-VCP_WIDTH     = 0.69
-VCP_LENGTH    = 120.0
 MIRROR_W, MIRROR_L   = 5.0, 4.0
-CASCODE_W, CASCODE_L = 10.0, 1.0
+CASCODE_W, CASCODE_L = 40.0, 1.0
+DIODE_W, DIODE_L     = 0.5, 4.5
+SINK_W, SINK_L       = 3.0, 16.0
+START_W, START_L     = 0.5, 8.0
 
 # unit legs of 2.5 uA: name, drain node, count
 LEGS = [("a", "na", 2), ("b", "nb", 2), ("ref", "iref", 4), ("cas", "icas", 1),
-        ("ota", "iota", 1), ("sns", "isense", 1), ("cp", "vcp", 1)]
+        ("ota", "iota", 1), ("sns", "isense", 1)]
 
 
 def junctions(width):
@@ -29,8 +30,8 @@ def junctions(width):
             f"pd={2 * (width + 0.29):.2f} ps={2 * (width + 0.29):.2f}")
 
 
-def mos(name, drain, gate, source, body, width, length, note):
-    return (f"{name:<9} {drain:<6} {gate:<6} {source:<6} {body:<5} sky130_fd_pr__pfet_01v8   "
+def mos(name, drain, gate, source, body, width, length, note, device="pfet_01v8"):
+    return (f"{name:<9} {drain:<6} {gate:<6} {source:<6} {body:<5} {'sky130_fd_pr__' + device:<28} "
             f"w={width:<5g} l={length:<4g} nf=1 {junctions(width)}  $ {note}")
 
 
@@ -83,21 +84,33 @@ def netlist():
     lines.append("")
 
     # PMOS legs
-    lines += [title("PMOS legs"), "* Unit leg of 2.5 uA: mirror device on vbp, cascode on vcp, both in the vdd well"]
+    lines += [title("PMOS legs"),
+              "* Unit leg of 2.5 uA: pfet_01v8 mirror device on vbp, pfet_01v8_lvt cascode on vcp,",
+              "* both in the vdd well"]
     for tag, node, count in LEGS:
         for unit_index in range(1, count + 1):
             source = f"s{tag}{unit_index}"
             lines.append(mos(f"xm{tag}{unit_index}", source, "vbp", "vdd", "vdd", MIRROR_W, MIRROR_L,
                              "W/L 1.25 for a low gm/Id, 20 um2 for matching"))
             lines.append(mos(f"xc{tag}{unit_index}", node, "vcp", source, "vdd", CASCODE_W, CASCODE_L,
-                             "wide, low Vsg leaves the mirror its Vsd"))
+                             "lvt and wide for a low Vdsat, so isense keeps room at 125 C", "pfet_01v8_lvt"))
         lines.append("")
 
     # cascode gate bias
     lines += [title("cascode gate bias"),
-              "* vcp is the vcp leg current into a poly resistor, so it tracks the unit resistors over",
-              "* corner and temperature and sits near 0.15 V",
-              resistor("xrcp", "vcp", "vss", VCP_WIDTH, VCP_LENGTH, "vcp 0.14 to 0.15 V over the corners"), ""]
+              "* vcp sits one Vsg of a narrow lvt diode below vdd, so it follows the supply and the",
+              "* cascodes' threshold. The diode's current is a quarter of iota, taken from the OTA's",
+              "* bias diode on the iota net.",
+              mos("xdcp", "vcp", "vcp", "vdd", "vdd", DIODE_W, DIODE_L,
+                  "W/L 1/9 at a quarter of the legs' current, mirrors keep 100 mV over Vdsat", "pfet_01v8_lvt"),
+              mos("xncp", "vcp", "iota", "vss", "vss", SINK_W, SINK_L,
+                  "one unit of the OTA's iota diode, a quarter of iota", "nfet_01v8"),
+              "* With no core current the sink is off and the diode takes vcp to vdd, where every",
+              "* cascode is off and pulling vbp down starts nothing. The start device turns on once the",
+              "* start-up pulls vbp a threshold below vcp and draws vcp down. In operation vcp - vbp stays",
+              "* well under its threshold. Its well is its own, tied to vcp.",
+              mos("xscp", "vss", "vbp", "vcp", "vcp", START_W, START_L,
+                  "off in operation, strong enough to pull vcp down within the start", "pfet_01v8_lvt"), ""]
 
     lines += [title("wire-load estimates"),
               "cw_vbp    vbp    vss  60f  $ gate line along twelve legs",

@@ -73,6 +73,7 @@ xmj2      qc2    vss    qc1    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=20  nf
 xmj3      qc3    vss    qc2    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ start chain
 xmj4      nr     vss    qc3    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ start chain
 xmsd1     sb     sb     vss    vss   sky130_fd_pr__nfet_01v8      w=3  l=16  nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ sink diode, one unit
+xcs       sb     vss    sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, holds the sink's gate to vss above the loop's crossover
 
 * ---- second stage ----------------------------------------------------------
 * The output device has its source on vdd and the Miller capacitor closes

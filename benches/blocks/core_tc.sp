@@ -27,7 +27,7 @@ xrs3  sense2 sense3 0 sky130_fd_pr__res_high_po w=0.35 l=92
 xrs4  sense3 0      0 sky130_fd_pr__res_high_po w=0.35 l=92
 
 * There is no start-up here, so the conducting state is reached by a nodeset.
-.nodeset v(vbp)=0.6 v(xcore.na)=0.7 v(xcore.nb)=0.7 v(xcore.vcp)=0.15
+.nodeset v(vbp)=0.6 v(xcore.na)=0.7 v(xcore.nb)=0.7 v(xcore.vcp)=0.8
 
 .control
 set num_threads=1

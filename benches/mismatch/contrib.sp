@@ -12,17 +12,17 @@ set num_threads=1
 * ---- devices ---------------------------------------------------------------
 set pfets = ( xcore.xma1 xcore.xma2 xcore.xmb1 xcore.xmb2 )
 set pfets = ( $pfets xcore.xmref1 xcore.xmref2 xcore.xmref3 xcore.xmref4 )
-set pfets = ( $pfets xcore.xmcas1 xcore.xmota1 xcore.xmsns1 xcore.xmcp1 )
-set pfets = ( $pfets xcore.xca1 xcore.xca2 xcore.xcb1 xcore.xcb2 )
-set pfets = ( $pfets xcore.xcref1 xcore.xcref2 xcore.xcref3 xcore.xcref4 )
-set pfets = ( $pfets xcore.xccas1 xcore.xcota1 xcore.xcsns1 xcore.xccp1 )
+set pfets = ( $pfets xcore.xmcas1 xcore.xmota1 xcore.xmsns1 )
 set pfets = ( $pfets xota.xmpb xota.xmpc xota.xmt1 xota.xmt2 xota.xmt3 xota.xmt4 )
 set pfets = ( $pfets xota.xmp1 xota.xmp2 )
 set pfets = ( $pfets xota.xmo1 xota.xmo2 xota.xmo3 xota.xmo4 )
 set pfets = ( $pfets xstart.xpu1 xstart.xpu2 xstart.xpu3 xstart.xpu4 xstart.xpu5 )
 set pfets = ( $pfets xstart.xpu6 xstart.xpu7 xstart.xpu8 xstart.xpu9 xstart.xpu10 )
-set lvts = ( xota.xmi1 xota.xmi2 )
-set nfets = ( xota.xmnb1 xota.xmnb2 xota.xmnb3 xota.xmnb4 xota.xmns xota.xmnc )
+set lvts = ( xota.xmi1 xota.xmi2 xcore.xdcp xcore.xscp )
+set lvts = ( $lvts xcore.xca1 xcore.xca2 xcore.xcb1 xcore.xcb2 )
+set lvts = ( $lvts xcore.xcref1 xcore.xcref2 xcore.xcref3 xcore.xcref4 )
+set lvts = ( $lvts xcore.xccas1 xcore.xcota1 xcore.xcsns1 )
+set nfets = ( xota.xmnb1 xota.xmnb2 xota.xmnb3 xota.xmnb4 xota.xmns xota.xmnc xcore.xncp )
 set nfets = ( $nfets xota.xmf1 xota.xmf2 xota.xmf3 xota.xmf4 xota.xmf5 xota.xmf6 )
 set nfets = ( $nfets xota.xmc1 xota.xmc2 )
 set nfets = ( $nfets xota.xml1 xota.xml2 xota.xml3 xota.xml4 xstart.xpd xbank.xd )
@@ -40,8 +40,8 @@ set pnps = ( $pnps xcore.xq2_5 xcore.xq2_6 xcore.xq2_7 xcore.xq2_8 )
 * One unit stands for every unit of its string segment, and the count scales it.
 * The names and counts follow the strings in gen_core.py and must be kept in step.
 set resistors = ( xcore.xr2a001 xcore.xr2a390 xcore.xr2b001 xcore.xr2b380 xcore.xr0_001 )
-set resistors = ( $resistors xcore.xrcp xstart.xrs1 xstart.xrs2 xstart.xrs3 xstart.xrs4 )
-set counts    = ( 156 234 152 228 30 1 1 1 1 1 )
+set resistors = ( $resistors xstart.xrs1 xstart.xrs2 xstart.xrs3 xstart.xrs4 )
+set counts    = ( 156 234 152 228 30 1 1 1 1 )
 
 * ---- nominal output --------------------------------------------------------
 * Output 1 at 27 C, and at both ends of the range from a two-point sweep

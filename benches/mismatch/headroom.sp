@@ -11,16 +11,18 @@ set num_threads=1
 op
 
 * ---- core legs, Vsd minus Vdsat --------------------------------------------
-foreach dev xma1 xma2 xmb1 xmb2 xmref1 xmref2 xmref3 xmref4 xmcas1 xmota1 xmsns1 xmcp1
+foreach dev xma1 xma2 xmb1 xmb2 xmref1 xmref2 xmref3 xmref4 xmcas1 xmota1 xmsns1
   let margin = abs(@m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
   echo "mirror_margin_v = $&margin"
 end
 foreach dev xca1 xca2 xcb1 xcb2 xcref1 xcref2 xcref3 xcref4 xccas1 xcota1
-  let margin = abs(@m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   echo "cascode_margin_v = $&margin"
 end
-let margin = abs(@m.xdut.xcore.xcsns1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcsns1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = abs(@m.xdut.xcore.xcsns1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcsns1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "sense_cascode_margin_v = $&margin"
+let margin = @m.xdut.xcore.xncp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xncp.msky130_fd_pr__nfet_01v8[vdsat]
+echo "bias_sink_margin_v = $&margin"
 
 * ---- OTA -------------------------------------------------------------------
 foreach dev xmt1 xmt2 xmt3 xmt4
