@@ -26,7 +26,7 @@ set num_threads=1
 op
 let vtap_v = v(xdut.ina)
 let vbp_v  = v(xdut.vbp)
-let iota   = abs(@m.xdut.xcore.xcota1.msky130_fd_pr__pfet_01v8[id])
+let iota   = abs(@m.xdut.xcore.xcota1.msky130_fd_pr__pfet_01v8_lvt[id])
 let iota_ua = iota*1e6
 echo "loop_vtap_v = $&vtap_v"
 echo "loop_vbp_v = $&vbp_v"

@@ -30,7 +30,7 @@ set num_threads=1
 * ---- operating point of the whole circuit ----------------------------------
 * Needs --schematic, because the leg and load currents are read by device name.
 op
-let isense_op = abs(@m.xdut.xcore.xcsns1.msky130_fd_pr__pfet_01v8[id])
+let isense_op = abs(@m.xdut.xcore.xcsns1.msky130_fd_pr__pfet_01v8_lvt[id])
 let source = abs(@m.xdut.xota.xmo1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xota.xmo2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xota.xmo3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xota.xmo4.msky130_fd_pr__pfet_01v8[id])
 let isense_op_ua  = isense_op*1e6
 let isense_op_v   = v(xdut.isense)
