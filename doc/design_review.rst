@@ -10,7 +10,10 @@ cut was then read as netlists, operating points and waveforms and run beyond the
 corners, which gave the cases C1 to C5. The noise estimate, the behavioural model and the worst-case
 search gave N1, D1, D2 and W1. The supply-step plan was read against the requirements by one
 reviewer, which gave L3 to L5, and the plan of the vdd-referred OTA was then worked through by one
-reviewer with short ngspice runs of its own before any design work, which gave O1 to O6. Each finding
+reviewer with short ngspice runs of its own before any design work, which gave O1 to O6. The plan of
+the vdd-referred cascode bias and the start-up's redesign was read by one reviewer, by reading and
+arithmetic alone, which gave S1 to S5. S1 and S3 concern the cascode bias and are listed here. The
+start-up cases of the first cut are U1 and U2. Each finding
 is listed below with its failing case, its severity, the
 fix, and the test or run that covers it. Where a covering run has not been made yet, the entry says
 so and the item stands in ``signoff/pending``.
@@ -98,7 +101,7 @@ so and the item stands in ``signoff/pending``.
      - minor
      - About 0.5 pF of gate load on vbp is counted.
      - Row phase_margin.
-   * - S1
+   * - U1
      - An OTA offset favouring less current can balance a weak pull-down and hold the outputs near
        a quarter of their value, while the startup and mismatch rows pass.
      - serious
@@ -110,7 +113,7 @@ so and the item stands in ``signoff/pending``.
        starts at ss_cold with 5.65 mV of OTA offset each way (``make records``,
        ``doc/records/startup_skew_ss_cold.txt``). Rows tc_yield, tc_mean and iout_spread over 30
        samples.
-   * - S2
+   * - U2
      - A deck that ends at 30 us lets an unsettled output print 20 us and pass. A stuck state
        found by the DC solver matches its own transient.
      - serious
@@ -270,3 +273,23 @@ so and the item stands in ``signoff/pending``.
      - minor
      - The line-step extractor refuses a DC solution outside 8.0 uA to 12.5 uA.
      - ``test_line_stuck_dc_solution_prints_nothing``.
+   * - S1
+     - The mirror drain sits at vcp plus the cascode's Vsg, so with pfet_01v8 cascodes 100 mV to
+       150 mV of mirror margin at ss_cold needs vcp near 0.05 V to 0.10 V, and less at sf_cold and
+       ss_rlow_cold, where an NMOS sink needs about 92 mV to keep its current at -40 C.
+     - serious
+     - The cascodes are pfet_01v8_lvt (w = 40, l = 1), and vcp is one Vsg of a pfet_01v8_lvt diode
+       below vdd, on a quarter of iota into an nfet_01v8 sink. A start device in its own well
+       draws vcp down from the zero state. vcp is 0.515 V or more, the mirror units keep 128 mV
+       or more and the sink 385 mV or more at every corner and crossing.
+     - ``make saturation`` at every corner and crossing (``doc/records/saturation.txt``). Row
+       psrr_worst at every corner and crossing, -1.06 dB at worst (sf_cold). Planted fault
+       ``bias_start_gate_on_vdd`` must fail row startup.
+   * - S3
+     - 43.0 uA today, 2.5 uA for a new bias leg and 12.5 uA to 15 uA for the sourcing bank's legs
+       give 58.0 uA to 60.5 uA at tt before any start path, against the limit of 60 uA.
+     - minor
+     - The vcp leg and its resistor are removed. The bias diode takes a quarter of iota, 0.55 uA
+       to 0.76 uA over the corners, and the start device carries at most 58 nA.
+     - Row iq, 41.1 uA at tt. The same row once the sourcing bank is built, which is not built
+       yet.

@@ -1,6 +1,6 @@
 # Wicorr
 
-Wicorr is a bandgap-derived bias-current IP for sensor-interface and body-control chips on SKY130. It sinks four 10 uA currents from 1.8 V devices over a 1.62 V to 1.98 V supply and -40 C to 125 C, and its temperature coefficient holds at the low supply edge. The core is a current-mode (Banba) bandgap. Each branch carries Vbe over R2 plus ΔVbe over R0, and a PMOS-input two-stage Miller OTA holds the two branch nodes equal through taps at three fifths of the height of the R2 strings, so its inputs stay inside the common-mode range of a pfet_01v8_lvt pair when slow and cold. The OTA's output device and its Miller path are referred to vdd, so the gate line of the PMOS legs follows the supply and the outputs hold through supply steps. A copy of the branch current feeds a wide-swing cascoded NMOS bank with four outputs. A weak pull-down starts the core, holds the OTA's output off meanwhile, and lets go once the core conducts.
+Wicorr is a bandgap-derived bias-current IP for sensor-interface and body-control chips on SKY130. It sinks four 10 uA currents from 1.8 V devices over a 1.62 V to 1.98 V supply and -40 C to 125 C, and its temperature coefficient holds at the low supply edge. The core is a current-mode (Banba) bandgap. Each branch carries Vbe over R2 plus ΔVbe over R0, and a PMOS-input two-stage Miller OTA holds the two branch nodes equal through taps at three fifths of the height of the R2 strings, so its inputs stay inside the common-mode range of a pfet_01v8_lvt pair when slow and cold. The OTA's output device and its Miller path are referred to vdd, so the gate line of the PMOS legs follows the supply and the outputs hold through supply steps. The legs' pfet_01v8_lvt cascodes take their gate from an lvt diode one Vsg below vdd, so the mirror drains follow the supply as well. A copy of the branch current feeds a wide-swing cascoded NMOS bank with four outputs. A weak pull-down starts the core, holds the OTA's output off meanwhile, and lets go once the core conducts.
 
 ## 1. Block diagram
 
@@ -57,7 +57,7 @@ The rows of the specification are listed below (`signoff/wicorr.toml`, table `bu
 | iq               | at most 60     | 43.0   |         |        |        | uA    | extracted bank |
 | model_agreement  | at most 1      | 0.0016 |         |        |        | %     | model          |
 
-The start-up row is the worst of the supply-ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V. The zero-state start drives the outputs to 2.06 to 4.31 times their final value for a few hundred ns, and the ramp start to 2.11 to 3.19 times (`make peak`, `doc/records/startup_peak.txt`). The model_agreement row is the worst error of the behavioural model against the whole circuit at five temperatures from -40 C to 125 C.
+The start-up row is the worst of the supply-ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V. The zero-state start drives the outputs to 6.04 to 14.5 times their final value for a few hundred ns, and the ramp start to 4.02 to 14.4 times (`make peak`, `doc/records/startup_peak.txt`). With the cascode gate made from a leg current into a resistor the peaks were 2.06 to 4.31 times, because that gate rose with the current and held the legs back. The core and OTA design notes, section 9, give the cause. The model_agreement row is the worst error of the behavioural model against the whole circuit at five temperatures from -40 C to 125 C.
 
 ### 3.2 Mismatch
 
@@ -91,11 +91,11 @@ The main rows are also judged at eleven crossings of process, supply, temperatur
 
 The TC, regulation and start-up rows set or sweep the temperature themselves and run at the six cold crossings, and the supply-step rows set their own supply and skip the two crossings that differ from a sign-off corner only in supply.
 
-Every MOS outside the bank dummies, the start-up's detector and bias chain and the OTA's hold switches is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`). The least margins are 25.8 mV on the core mirror units at sf, 1.62 V and -40 C, 38.6 mV on the isense cascode at fs, 1.62 V and 125 C, and 50.1 mV on the OTA (a first-stage cascode at ss_rlow_cold). The OTA's input pair keeps 329 mV or more.
+Every MOS outside the bank dummies, the start-up's detector and bias chain and the OTA's hold switches is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`). The least margins are 38.0 mV on the isense cascode at ff, 1.62 V and 125 C, 50.1 mV on the OTA (a first-stage cascode at ss_rlow_cold) and 128 mV on the core mirror units at sf, 1.62 V and -40 C, where the resistor-made cascode gate left them 25.8 mV. The cascode gate vcp is 0.515 V or more, and its sink keeps 385 mV or more. The OTA's input pair keeps 329 mV or more.
 
 ### 3.4 Worst case over supply and temperature
 
-The worst-case search sweeps the model over 1.62 V to 1.98 V and -40 C to 125 C at all 15 corners and the transistors at its candidates and at the range edges (`make worst-case`, `doc/records/worst_case.txt`). The output is lowest at 1.62 V and highest at 1.98 V and 35 C at every corner, and the supply step is largest at -40 C or -35 C. The output spans 8.697 uA (ff, resistors high, 1.62 V, 125 C) to 11.767 uA (ss, resistors low, 1.98 V, 35 C), the worst TC is 58.8 ppm/C at ss, resistors high, and 1.98 V, and the supply step from 1.62 V to 1.98 V moves the output by at most 0.081% (ss, resistors low, -40 C). The model finds the same points of lowest and highest current and differs from the transistors by at most 0.0085% of current and 0.11 ppm/C of TC.
+The worst-case search sweeps the model over 1.62 V to 1.98 V and -40 C to 125 C at all 15 corners and the transistors at its candidates and at the range edges (`make worst-case`, `doc/records/worst_case.txt`). The output is lowest at 1.62 V and highest at 1.98 V and 35 C at every corner, and the supply step is largest at -40 C. The output spans 8.697 uA (ff, resistors high, 1.62 V, 125 C) to 11.767 uA (ss, resistors low, 1.98 V, 35 C), the worst TC is 59.2 ppm/C at ss, resistors high, and 1.98 V, and the supply step from 1.62 V to 1.98 V moves the output by at most 0.091% (sf, -40 C). The model finds the same points of lowest and highest current and differs from the transistors by at most 0.013% of current and 0.16 ppm/C of TC.
 
 ### 3.5 Output bank
 

@@ -4,7 +4,7 @@
 
 Wicorr is a bandgap-derived bias-current IP on SKY130 1.8 V devices. It sinks four 10 uA currents over a 1.62 V to 1.98 V supply and -40 C to 125 C, and its temperature coefficient holds at the low supply edge. The core is a current-mode (Banba) bandgap. Each of its two branches carries Vbe over R2 plus ΔVbe over R0, with Q1 one pnp_05v5_W3p40L3p40 and Q2 eight of them in a 3x3 common-centroid array. The PTAT and CTAT weights absorb the first-order TC of the res_high_po resistors as well as that of Vbe, which leaves the Vbe curvature and the resistor's second-order term.
 
-A PMOS-input two-stage Miller OTA holds the two branch nodes equal. It reads them through taps at 0.6 of the height of the R2 strings, so its inputs sit at 0.6 of the node voltage, and its pfet_01v8_lvt input pair keeps its headroom at ss, 1.62 V and -40 C, where the error amplifier of a classic bandgap runs out of room. Cascoded PMOS legs on the OTA's output line vbp copy the branch current into a wide-swing cascoded nfet_01v8 bank, which repeats it to four 10 uA sinks. A weak pull-down on vbp starts the core and lets go once the core conducts. There is no trim, so every figure in this datasheet is untrimmed.
+A PMOS-input two-stage Miller OTA holds the two branch nodes equal. It reads them through taps at 0.6 of the height of the R2 strings, so its inputs sit at 0.6 of the node voltage, and its pfet_01v8_lvt input pair keeps its headroom at ss, 1.62 V and -40 C, where the error amplifier of a classic bandgap runs out of room. Cascoded PMOS legs on the OTA's output line vbp copy the branch current into a wide-swing cascoded nfet_01v8 bank, which repeats it to four 10 uA sinks. The legs' cascode gate sits one Vsg of an lvt diode below vdd, so the legs' drains follow the supply. A weak pull-down on vbp starts the core and lets go once the core conducts. There is no trim, so every figure in this datasheet is untrimmed.
 
 Every figure is marked by its source. In every sign-off bench the core, OTA and start-up are simulated as schematics, with junction areas and wire-load estimates, and the output bank, which is drawn, as its extracted layout (capacitance only). A figure of the whole circuit is therefore marked schematic, extracted bank. A figure of the bank alone is marked extracted, and a block run on the schematic bank is marked schematic. Only sections 12 and 13 hold figures of the behavioural model, and each is marked model.
 
@@ -90,7 +90,7 @@ The figures below are taken at the four sign-off corners: tt (1.8 V, 27 C), ss_c
 
 Over the crossings the output current spans 8.702 uA at ff_rhigh_hot to 11.665 uA at ss_rlow_cold. The TC, regulation and start-up rows set or sweep the temperature themselves, so they are run at the six cold crossings only. The worst crossing TC is found at 1.98 V, the worst regulation at -40 C and the slowest start-up at -40 C and 1.62 V. The specification's model_agreement row compares the behavioural model with the transistors and is given with the model in section 12.
 
-Every MOS outside the bank dummies, the start-up's detector and bias chain and the OTA's hold switches is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`, schematic). The least margins are 25.8 mV on the core mirror units at sf, 1.62 V and -40 C, and 38.6 mV on the isense cascode at fs, 1.62 V and 125 C. Every OTA device keeps 50 mV or more, and its input pair 329 mV or more.
+Every MOS outside the bank dummies, the start-up's detector and bias chain and the OTA's hold switches is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`, schematic). The least margins are 38.0 mV on the isense cascode at ff, 1.62 V and 125 C, and 128 mV on the core mirror units at sf, 1.62 V and -40 C. The cascode bias keeps vcp at 0.515 V or more and its sink 385 mV or more. Every OTA device keeps 50 mV or more, and its input pair 329 mV or more.
 
 ## 5. Temperature coefficient
 
@@ -155,7 +155,7 @@ A small signal at the supply source reaches the IP through the 1 ohm and 100 nF 
 | 100 kHz   | 143             | -31.8         |
 | 1 MHz     | 2,465           | -7.1          |
 
-The project's row psrr_worst takes the worst relative figure of each output from 10 kHz to 10 MHz at every corner and crossing (`make check`, schematic, extracted bank). Its goal of 0 dB is met at tt (-5.0 dB), ff_hot (-7.0 dB) and ss_hot (-5.1 dB) and missed at ss_cold (+1.4 dB), and among the crossings at sf_cold (+4.8 dB), ss_rlow_cold (+3.9 dB) and ff_cold_162 (+1.6 dB). The worst lies between 0.5 MHz and 2 MHz, just above the loop's crossover. At those corners the core's mirror units are close to triode and their cascode gate is referred to vss, so a supply ripple moves their Vsd. The row stands in `signoff/pending` with that reason. A supply with ripple in that band at those corners needs filtering ahead of the IP.
+The project's row psrr_worst takes the worst relative figure of each output from 10 kHz to 10 MHz at every corner and crossing (`make check`, schematic, extracted bank). Its goal of 0 dB is met at every corner and crossing: tt -5.7 dB, ss_cold -2.5 dB, ff_hot -7.5 dB and ss_hot -7.0 dB, and at the crossings -1.1 dB (sf_cold) to -8.1 dB (fs_hot). The worst lies above the loop's crossover, near 2 MHz at sf_cold, where vbp follows the supply only to within a few %. The design target of -3 dB is missed at sf_cold, ss_rlow_cold (-1.5 dB), ss_cold, ss_cold_198 (-2.8 dB) and ff_cold_162 (-2.98 dB), and stands in `signoff/pending`. With the core's cascode gate referred to vss, before, the row read +1.4 dB at ss_cold and +4.8 dB at sf_cold.
 
 ### 6.5 Supply steps
 

@@ -16,7 +16,7 @@ R2b is 2.6% below R2a, so node A sits above node B while the PNPs are off. R2/R0
 
 ## 2. PMOS legs and cascode bias
 
-Every leg is a unit of 2.5 uA: a pfet_01v8 mirror device (w = 5, l = 4) on vbp with a pfet_01v8 cascode (w = 10, l = 1) on vcp, both in the vdd well. The legs are repeated as separate instances, as listed below.
+Every leg is a unit of 2.5 uA: a pfet_01v8 mirror device (w = 5, l = 4) on vbp with a pfet_01v8_lvt cascode (w = 40, l = 1) on vcp, both in the vdd well. The legs are repeated as separate instances, as listed below.
 
 | Output   | Units | Current at tt (uA) |
 |----------|-------|--------------------|
@@ -26,11 +26,29 @@ Every leg is a unit of 2.5 uA: a pfet_01v8 mirror device (w = 5, l = 4) on vbp w
 | icas     | 1     | 2.5                |
 | iota     | 1     | 2.5                |
 | isense   | 1     | 2.5                |
-| vcp bias | 1     | 2.5                |
 
-The mirror unit has W/L 1.25, half that of the first cut's 5/2 unit, which lowers its gm/Id, and its 20 um² cuts the spread of its threshold by a factor of 1.4. A lower gm/Id shrinks the ratio error that a threshold offset makes, and with it the change of that error over temperature, because gm/Id falls with temperature. A longer unit was not taken for two reasons. The mirror's margin at ss_cold is set by the cascode's Vsg and vcp, and it falls to 65 mV at this size. The gate load on vbp slows the zero-state start (section 7).
+The mirror unit has W/L 1.25, half that of the first cut's 5/2 unit, which lowers its gm/Id, and its 20 um² cuts the spread of its threshold by a factor of 1.4. A lower gm/Id shrinks the ratio error that a threshold offset makes, and with it the change of that error over temperature, because gm/Id falls with temperature. A longer unit was not taken, because its gate load on vbp slows the zero-state start (section 7) and its larger Vdsat would take the room that the isense leg needs at 125 C.
 
-The cascode gate vcp is the current of its own leg in a 57 kohm res_high_po resistor, so it tracks the unit resistors over corner and temperature. The vcp leg's cascode is tied gate to drain.
+The cascode gate vcp is referred to vdd. A pfet_01v8_lvt diode carries a quarter of iota into an nfet_01v8 sink, which is one unit of the OTA's iota diode with its gate on the iota net, so vcp sits one diode Vsg below vdd and follows both the supply and the lvt threshold. The mirror drains sit at vcp plus the cascodes' Vsg, so they follow vdd too, and each mirror unit keeps the difference between the diode's Vsg and the cascode's. The bias devices are listed below.
+
+| Device       | Type          | W (um) | L (um) | Reason                                                                  |
+|--------------|---------------|--------|--------|-------------------------------------------------------------------------|
+| Cascodes     | pfet_01v8_lvt | 40     | 1      | About 0.55 V less Vsg than a pfet_01v8 of the same size, so vcp stays above 0.5 V for the sink. Wide for a low Vdsat, because isense sits near 1 V at 125 C and 1.62 V |
+| Bias diode   | pfet_01v8_lvt | 0.5    | 4.5    | W/L 1/9 at a quarter of the legs' current sets the mirrors' Vsd         |
+| Bias sink    | nfet_01v8     | 3      | 16     | One unit of the OTA's iota diode, a quarter of iota                      |
+| Start device | pfet_01v8_lvt | 0.5    | 8      | Pulls vcp down from the zero state, off in operation, own well on vcp   |
+
+The diode's length sets how the legs' headroom is shared. A longer diode gives the mirror units more Vsd at -40 C and takes it from the isense cascode at 125 C and 1.62 V, where isense sits near 1 V and only about 0.2 V is left over both Vdsats. With l = 4.5 the mirror units keep 129 mV at sf_cold and the isense cascode 38 mV at ff_hot_162 (`make saturation`, `doc/records/saturation.txt`). With w = 10 cascodes the two margins summed 25 mV to 45 mV less at every diode length tried, because the narrower cascode's Vdsat is higher. The margins and vcp over the corners are listed below. The sink's margin is the least of vcp less its Vdsat.
+
+| Figure                        | Least, four corners      | Least, crossings           | Unit |
+|-------------------------------|--------------------------|----------------------------|------|
+| Mirror units, Vsd less Vdsat  | 143 (ss_cold)            | 128 (sf_cold)              | mV   |
+| Cascodes, isense excluded     | 139 (ss_hot)             | 139 (ss_rlow_hot, fs_hot)  | mV   |
+| isense cascode                | 99.5 (ss_hot)            | 38.0 (ff_hot_162)          | mV   |
+| Bias sink, Vds less Vdsat     | 433 (ss_hot)             | 385 (ss_rlow_cold)         | mV   |
+| vcp                           | 0.569 to 1.171           | 0.515 (sf_cold) to 1.239   | V    |
+
+With no current in the core the sink is off and the diode takes vcp to vdd, where every cascode is off, so pulling vbp down starts nothing. The start device is a pfet_01v8_lvt from vcp to vss with its gate on vbp. Once the start-up pulls vbp a threshold below vcp it draws vcp down to about 0.7 V, the cascodes conduct and the sink takes over as iota rises. In operation vcp - vbp is 0.21 V to 0.43 V, below the device's threshold, and it carries at most 58 nA, at fs_hot, against a diode current of 0.55 uA to 0.76 uA (`make saturation`). Its well is its own and tied to vcp. The planted fault `bias_start_gate_on_vdd` types its gate on vdd, in `gen_core.py` and its netlist alike, and row startup fails at every corner with outputs that never settle.
 
 ## 3. First OTA
 
@@ -214,7 +232,30 @@ The larger pair adds capacitance at the taps, whose source resistance is near 70
 
 The zero-state start is set mostly by the gate load on vbp, which the start-up's weak pull-down must discharge. Between 0.6 pF and 1.2 pF the Miller capacitor moved it little. On the merged circuit with the first OTA the zero-state start at tt, -40 C and 1.98 V settled in 8.44 us. With the present OTA it settles in 4.52 us, and the slowest start at tt is 6.75 us, at -40 C and 1.62 V (`make peak`, `doc/records/startup_peak.txt`). Before the start-up repair the same case took 10.8 us with the 5/4 unit and 7.3 us with `MIRROR_W, MIRROR_L` set back to the first cut's 5, 2.
 
-## 8. Design-failure notes
+## 8. Supply rejection
+
+The supply rejection, (Δi/i)/(Δvdd/vdd) of each output, is worst just above the loop's crossover, near 2 MHz at sf_cold. The psrr bench gives the figures below at the corners and crossings where it is highest, and -5.7 dB to -8.1 dB at the other eight (`signoff sim benches/blocks/blocks.toml psrr --corner C`, one corner a run, the same deck as the row psrr_worst).
+
+| Corner       | Resistor-made vcp (dB) | vdd-referred vcp (dB) |
+|--------------|------------------------|-----------------------|
+| sf_cold      | +4.83                  | -1.06                 |
+| ss_rlow_cold | +3.94                  | -1.50                 |
+| ss_cold      | +1.43                  | -2.49                 |
+| ss_cold_198  |                        | -2.81                 |
+| ff_cold_162  | +1.60                  | -2.98                 |
+| tt           | -4.95                  | -5.70                 |
+
+The row's 0 dB is met at every corner and crossing. Its design target of -3 dB, which leaves room for mismatch and extraction, is missed at the five corners above tt, and it stands in `signoff/pending` as psrr_target. With vcp referred to vdd the mirror drains follow the supply, and with vbp held to vdd by 1 nF in a trial copy of the deck (not kept) the outputs move by about -15 dB at 2 MHz, so what remains is the gate path. Around 2 MHz vbp follows vdd to within about 7% at sf_cold, and the mirror units' gm/Id, highest at -40 C and 1.62 V, turn that into the output's change. The remaining error of vbp comes from the OTA itself: holding single OTA nodes to their rail in trial copies of the deck (not kept) showed the sink reference's gate sb and the mirror load's gate g1 as the largest parts, and the core's taps as a small one. The three attempts, each run with the psrr bench at sf_cold, are listed below.
+
+| Attempt                                                              | sf_cold (dB) | ss_rlow_cold (dB) |
+|----------------------------------------------------------------------|--------------|-------------------|
+| 1. vcp referred to vdd, the OTA as before                            | +0.67        | +0.16             |
+| 2. As 1, with 2 pF from the OTA's sink gate sb to vss (kept)         | -1.06        | -1.50             |
+| 3. As 2, with the capacitor from vbp to vdd raised from 2 pF to 4 pF | -1.79        | -1.95             |
+
+Attempt 3 gains 0.7 dB for about 1,000 um² more of MIM and lowers the phase margin at sf_cold from 85.5 to 81.9 degrees, so it was not kept. A wider sink (w = 6 and w = 12) and an output stage of twice the current moved sf_cold by 0.6 dB or less either way in trial copies of the deck (not kept). Reaching -3 dB at sf_cold needs the OTA's second stage and its sink reference to follow vdd more closely above the crossover, which is a change of the OTA.
+
+## 9. Design-failure notes
 
 **Resistor heads were the largest TC term.** The first cut was expected to lose its TC under mismatch in the mirror units, but the contribution bench put 44% of the tilt variance on the contact heads of the R2 strings and 11% on their bodies, against 36% on all mirror units. The heads of the 0.69 um unit carry 7.6% of mismatch each and make up 28% of its resistance. The units were made 1.41 um wide (section 4.2).
 
@@ -244,9 +285,21 @@ The zero-state start is set mostly by the gate load on vbp, which the start-up's
 
 **.op against .dc temp at 125 C.** With the default reltol, .op at 125 C and the .dc temp sweep at the same temperature differed by 0.04%. The configuration sets reltol to 1e-5, and `doc/records/dc_temp_against_op.txt` shows the two agreeing.
 
-## 9. Open items
+**Trickle from a long nfet.** The first start path of the vdd-referred bias was an nfet_01v8 (w = 0.42, l = 20) from vcp to vss with its gate on vdd. It carried 1.4 uA, more than twice the sink, and pulled vcp down to 0.31 V at tt, so the isense cascode left saturation (saturation block bench at tt). A trickle of a few tens of nA would have needed tens of such devices in series.
 
-With the first OTA the input pair kept only 9.8 mV of saturation margin at fs_hot, and the TC of the crossing fs_cold at 1.62 V rose to 60.3 ppm/C, just above the stretch row. With the vdd-referred OTA the pair keeps 329 mV or more and the worst crossing reads 58.8 ppm/C (OTA design notes). The core mirror units keep only 25.8 mV at sf_cold (`make saturation`, `doc/records/saturation.txt`), and there the supply rejection misses its goal (OTA design notes, section 4).
+**Trickle from a resistor string.** Four res_high_po units (w = 0.35, l = 92) from vcp to vss, 370 kohm in all, took about 1.2 uA at tt for the same reason. A trickle of tens of nA needs tens of Mohm, far more area than the core's own strings, so the start path became a device that is off in operation.
+
+**Start device in the vdd well.** A pfet_01v8 start device with its body on vdd made dynamic and true gmin stepping and source stepping fail at four of the six cold corners tried. ngspice then falls back on a transient operating point, which in one saturation run at ss_cold left the leg current 3.5% below its DC value. With the device in a well of its own, tied to vcp, every corner converges directly.
+
+**isense cascode out of saturation at 125 C.** With w = 10 cascodes and a diode of l = 8 the isense cascode was 68 mV short of its Vdsat at ff_hot_162 and 61 mV at fs_hot, while the mirror units kept about 300 mV at 125 C. Narrowing the isense and icas cascodes to w = 2.5 made it worse (-87 mV at ff_hot_162), because their Vdsat rose by 114 mV where their Vds rose by 95 mV. The cascodes became w = 40 and the diode l = 4.5 (section 2).
+
+**Slow start with a pfet_01v8 start device.** From the zero state a pfet_01v8 start device brought vcp down only to about 1.1 V at ss_cold, one of its thresholds above vbp, so the lvt cascodes stayed in weak inversion for about 7 us while the pull-down held vbp at 0 V. The zero-state start at ss_cold, -40 C and 1.62 V took 17.9 us, and the outputs peaked at 10 times final (startup bench). With an lvt start device vcp comes down to about 0.7 V and the same case settles in 12.5 us.
+
+**Start-up peak with the vdd-referred bias.** The resistor-made vcp rose with the leg current, so during the start-up's first pull the cascodes held each leg to a few times its operating current. vcp referred to vdd has no such limit, because the diode's current rises with iota, and the mirror units carry whatever vbp at 0 V gives them. The starts now peak at 4.0 to 14.5 times final at the four sign-off corners (`make peak`, `doc/records/startup_peak.txt`) against 2.06 to 4.31 before, and the slowest start of the sign-off corners settles in 12.5 us against 7.76 us. The startup row is met at every corner and crossing. The peak comes from the start-up's release and the OTA's hand-over, which the start-up notes describe, and it is left to their redesign.
+
+## 10. Open items
+
+With the first OTA the input pair kept only 9.8 mV of saturation margin at fs_hot, and the TC of the crossing fs_cold at 1.62 V rose to 60.3 ppm/C, just above the stretch row. With the vdd-referred OTA the pair keeps 329 mV or more (OTA design notes). With the resistor-made vcp the core mirror units kept only 25.8 mV at sf_cold. With vcp referred to vdd they keep 128 mV or more at every corner and crossing (section 2), and the supply rejection meets its row but not its design target of -3 dB (section 8). The start-up's peak grew with the new bias (section 9).
 
 A 3-bit TC trim would remove most of the remaining spread, of which the resistor heads and the b-leg mirror units are the largest parts. The bank's own share (10.5 ppm/C of tilt) is taken from the contribution bench on the schematic bank. The extraction adds only capacitance, so the DC share is the same, but the 200-sample records are the figures that include the extracted bank.
 

@@ -34,6 +34,7 @@ The devices are listed below. The NMOS current sources of the first stage repeat
 | Miller capacitor   | cap_mim_m3_1    | 1         | 40     | 40     | 3.2 pF, top plate on cz                                             |
 | Nulling resistor   | res_high_po     | 1         | 0.69   | 80     | 38 kohm at tt                                                       |
 | vbp capacitor      | cap_mim_m3_1    | 1         | 32     | 32     | 2 pF from vbp to vdd, bottom plate on vdd                           |
+| Sink gate capacitor | cap_mim_m3_1   | 1         | 32     | 32     | 2 pF from sb to vss, top plate on sb, holds the sink's gate above the crossover |
 
 The output units are not sized at the mirror load's current density, so o1 and g1 differ by a few hundred mV and the load's two sides see different Vsd. With l = 16 this leaves a systematic input offset of -0.19 mV at ss_cold (`make records`, `doc/records/ota_headroom_ss_cold.txt`), against -0.01 mV for the first OTA. The output's gm, not its match to the load, sets how well vbp follows vdd.
 
@@ -52,9 +53,7 @@ The before-and-after record and the 30-seed record at ss_cold are made by `make 
 
 ## 4. Supply rejection
 
-The supply rejection, (Δi/i)/(Δvdd/vdd), is worst between 0.5 MHz and 2 MHz, just above the loop's crossover. It meets the goal of 0 dB at tt, ff_hot and ss_hot (-5.0 dB to -7.0 dB) but not at ss_cold (+1.43 dB) or at the cold crossings with slow PMOS at 1.62 V, sf_cold (+4.83 dB), ss_rlow_cold (+3.94 dB) and ff_cold_162 (+1.60 dB) (psrr bench in `make check`). These are the corners where the core's mirror units keep the least Vsd (26 mV to 66 mV, `make saturation`). The cascode gate vcp is made from a leg current into a resistor to vss, so a supply ripple moves the mirror units' Vsd one for one, and near triode their current follows it. Holding vcp to vdd with a large capacitor in a test run brought ss_cold to -1.8 dB, which places the cause in the core's cascode bias rather than in the OTA.
-
-Three attempts inside the OTA are recorded below, each run with the psrr bench at ss_cold.
+The supply rejection, (Δi/i)/(Δvdd/vdd), is worst just above the loop's crossover, between 0.5 MHz and 2.5 MHz. With the core's cascode gate made from a leg current into a resistor to vss it missed the goal of 0 dB at ss_cold (+1.43 dB) and at the cold crossings with slow PMOS at 1.62 V, sf_cold (+4.83 dB), ss_rlow_cold (+3.94 dB) and ff_cold_162 (+1.60 dB), because a supply ripple landed on the Vsd of mirror units that kept only 26 mV to 66 mV of margin. Three attempts inside the OTA, each run with the psrr bench at ss_cold, are listed below.
 
 | Attempt                                                            | ss_cold (dB)          |
 |--------------------------------------------------------------------|-----------------------|
@@ -64,7 +63,7 @@ Three attempts inside the OTA are recorded below, each run with the psrr bench a
 | Drawn design before the hold input: Cc 3.2 pF, Rz 38 kohm           | +0.92                 |
 | Drawn design with the hold input                                    | +1.43                 |
 
-The row psrr_worst stays in `signoff/pending` with its best figure. A vdd-referred cascode bias in the core is the remedy that the test run points to, and it changes the core's headroom at every corner, so it is left to a change of the core.
+The cascode gate is now referred to vdd in the core, and a 2 pF capacitor holds the sink's gate sb to vss above the crossover. The row is met at every corner and crossing, with -1.06 dB at sf_cold the worst, and the design target of -3 dB is missed at five cold corners. The figures, the remaining path through the OTA and three further attempts are given in the core and OTA design notes, section 8.
 
 ## 5. Loop
 
@@ -76,7 +75,7 @@ The contribution bench (`make mismatch-records`, `doc/records/mismatch_contribut
 
 ## 7. Open items
 
-Two items stand in `signoff/pending`. The supply rejection misses 0 dB at ss_cold and three cold crossings (section 4). The start-up on 30 mismatch seeds at -40 C and 1.98 V has its slowest seed at 20.66 us at tt and 23.35 us at ss_cold, above the 20 us of the startup row, which the corners without mismatch meet with 7.76 us at most (`make records`, start-up note, section 5.4). With the first OTA the slowest seed took 12.35 us. A weaker hold inverter, which releases the OTA closer to the pull-down's own threshold, cut these seeds only to 18.5 us and 20.7 us and was not kept.
+Two items stand in `signoff/pending`. The supply rejection meets its row but misses its design target of -3 dB at five cold corners (section 4). The start-up on 30 mismatch seeds at -40 C and 1.98 V has its slowest seed above the 20 us of the startup row (`make records`, start-up note, section 5.4). With the first OTA the slowest seed took 12.35 us. A weaker hold inverter, which releases the OTA closer to the pull-down's own threshold, cut the slowest seeds of the resistor-made cascode bias only from 20.66 us and 23.35 us to 18.5 us and 20.7 us at tt and ss_cold, and was not kept.
 
 ## 8. Design-failure notes
 

@@ -25,46 +25,46 @@ The companion bench `worst_edges` sweeps the transistors alone at the range edge
 
 ## 3. Results
 
-`make worst-edges` runs `worst_edges` at all 15 corners and writes `doc/records/worst_edges.txt`. That record was made with the first OTA and not run again, so the table below, its figures on the schematic with the extracted bank as the worst of the four outputs, is the first OTA's. The bench sweeps both supply and temperature, so corners that differ only in those give equal figures and share a line.
+`make worst-edges` runs `worst_edges` at all 15 corners and writes `doc/records/worst_edges.txt`, remade with the present OTA and the vdd-referred cascode bias. Its figures, on the schematic with the extracted bank as the worst of the four outputs, are listed below. The bench sweeps both supply and temperature, so corners that differ only in those give equal figures and share a line.
 
 | Corners                              | Lowest current (uA) | Highest current (uA) | Worst TC (ppm/C) | Worst regulation (%) |
 |--------------------------------------|---------------------|----------------------|------------------|----------------------|
-| tt                                   | 9.969, 1.62 V, 125 C | 10.063, 1.98 V, 35 C | 55.9, 1.62 V     | +0.016, 125 C        |
-| ss_cold, ss_cold_198                 | 8.860, 1.62 V, 125 C | 8.945, 1.98 V, 35 C  | 57.2, 1.62 V     | +0.013, 125 C        |
-| ff_hot, ff_hot_162, ff_cold_162      | 11.512, 1.62 V, 125 C | 11.616, 1.98 V, 40 C | 53.6, 1.62 V    | +0.027, 125 C        |
-| ss_hot, ss_rlow_cold, ss_rlow_hot    | 11.700, 1.62 V, 125 C | 11.804, 1.98 V, 40 C | 52.9, 1.62 V    | +0.014, 125 C        |
-| ff_rhigh_cold, ff_rhigh_hot          | 8.719, 1.62 V, 125 C | 8.803, 1.98 V, 35 C  | 57.4, 1.62 V     | +0.020, 125 C        |
-| sf_cold, sf_hot                      | 9.954, 1.62 V, 125 C | 10.046, 1.98 V, 40 C | 54.7, 1.62 V     | +0.011, 125 C        |
-| fs_cold, fs_hot                      | 9.968, 1.62 V, 125 C | 10.070, 1.98 V, 35 C | 60.3, 1.62 V     | +0.120, 125 C        |
+| tt                                   | 9.932, 1.62 V, 125 C | 10.030, 1.98 V, 35 C | 56.6, 1.98 V | +0.072, -40 C |
+| ss_cold, ss_cold_198                 | 8.826, 1.62 V, 125 C | 8.917, 1.98 V, 35 C | 59.2, 1.98 V | +0.067, -40 C |
+| ff_hot, ff_hot_162, ff_cold_162      | 11.477, 1.62 V, -40 C | 11.576, 1.98 V, 35 C | 48.0, 1.62 V | +0.082, -40 C |
+| ss_hot, ss_rlow_cold, ss_rlow_hot    | 11.655, 1.62 V, 125 C | 11.767, 1.98 V, 35 C | 54.7, 1.98 V | +0.090, -40 C |
+| ff_rhigh_cold, ff_rhigh_hot          | 8.697, 1.62 V, 125 C | 8.773, 1.98 V, 35 C | 49.6, 1.98 V | +0.071, -40 C |
+| sf_cold, sf_hot                      | 9.915, 1.62 V, 125 C | 10.014, 1.98 V, 35 C | 56.8, 1.98 V | +0.091, -40 C |
+| fs_cold, fs_hot                      | 9.954, 1.62 V, -40 C | 10.035, 1.98 V, 35 C | 45.8, 1.62 V | +0.067, -40 C |
 
-Of the two supplies and two temperatures swept, every figure is worst at 1.62 V or at 125 C, and along each temperature sweep the current peaks between 35 C and 40 C. A worst point inside the supply range is not seen by this bench. The TC at 1.62 V equalled the tc bench's figure of that run at the same corners (55.9 ppm/C at tt, 60.3 ppm/C at fs). The current stays within the specification's iout_corners limits of 8.0 uA to 12.5 uA and the TC within its limit of 120 ppm/C everywhere. The regulation figure here is the supply step alone at 0.9 V out, so it is smaller than the regulation row, which also sweeps the output voltage.
+The current is lowest at 1.62 V, at 125 C or, at ff and fs, at -40 C, and it peaks at 35 C along each temperature sweep at 1.98 V. The worst TC lies at 1.98 V except at ff and fs, where it lies at 1.62 V, and the worst regulation lies at -40 C. A worst point inside the supply range is not seen by this bench. Every figure equals that of `worst_case` at the same corner, so the model's candidates add no worse point there. With the first OTA and the resistor-made cascode gate the same bench gave the worst TC at 1.62 V at every corner, up to 60.3 ppm/C at fs, and the worst regulation at 125 C. The current stays within the specification's iout_corners limits of 8.0 uA to 12.5 uA and the TC within its limit of 120 ppm/C everywhere. The regulation figure here is the supply step alone at 0.9 V out, so it is smaller than the regulation row, which also sweeps the output voltage.
 
 Most points of every sweep log "Dynamic gmin stepping failed" before ngspice's source stepping finds the operating point. No sweep stops there, and the figures agree with the sign-off benches.
 
-`make worst-case` runs `worst_case` at every corner and writes `doc/records/worst_case.txt`, which was remade with the present OTA. Its transistor figures, the worst of the four outputs on the schematic with the extracted bank, are listed below.
+`make worst-case` runs `worst_case` at every corner and writes `doc/records/worst_case.txt`, which was remade with the present OTA and the vdd-referred cascode bias. Its transistor figures, the worst of the four outputs on the schematic with the extracted bank, are listed below.
 
 | Corners                              | Lowest current (uA) | Highest current (uA) | Worst TC (ppm/C) | Worst regulation (%) |
 |--------------------------------------|---------------------|----------------------|------------------|----------------------|
-| tt                                   | 9.932, 1.62 V, 125 C | 10.030, 1.98 V, 35 C | 56.3, 1.98 V     | +0.068, -40 C        |
-| ss_cold, ss_cold_198                 | 8.826, 1.62 V, 125 C | 8.917, 1.98 V, 35 C  | 58.8, 1.98 V     | +0.063, -40 C        |
-| ff_hot, ff_hot_162, ff_cold_162      | 11.476, 1.62 V, -40 C | 11.576, 1.98 V, 35 C | 48.1, 1.62 V    | +0.076, -40 C        |
-| ss_hot, ss_rlow_cold, ss_rlow_hot    | 11.655, 1.62 V, 125 C | 11.767, 1.98 V, 35 C | 54.5, 1.98 V    | +0.081, -40 C        |
-| ff_rhigh_cold, ff_rhigh_hot          | 8.697, 1.62 V, 125 C | 8.773, 1.98 V, 35 C  | 49.3, 1.98 V     | +0.069, -40 C        |
-| sf_cold, sf_hot                      | 9.916, 1.62 V, 125 C | 10.014, 1.98 V, 35 C | 56.4, 1.98 V     | +0.077, -35 C        |
-| fs_cold, fs_hot                      | 9.953, 1.62 V, -40 C | 10.035, 1.98 V, 35 C | 46.0, 1.62 V     | +0.065, -40 C        |
+| tt                                   | 9.932, 1.62 V, 125 C | 10.030, 1.98 V, 35 C | 56.6, 1.98 V | +0.072, -40 C |
+| ss_cold, ss_cold_198                 | 8.826, 1.62 V, 125 C | 8.917, 1.98 V, 35 C | 59.2, 1.98 V | +0.067, -40 C |
+| ff_hot, ff_hot_162, ff_cold_162      | 11.477, 1.62 V, -40 C | 11.576, 1.98 V, 35 C | 48.0, 1.62 V | +0.082, -40 C |
+| ss_hot, ss_rlow_cold, ss_rlow_hot    | 11.655, 1.62 V, 125 C | 11.767, 1.98 V, 35 C | 54.7, 1.98 V | +0.090, -40 C |
+| ff_rhigh_cold, ff_rhigh_hot          | 8.697, 1.62 V, 125 C | 8.773, 1.98 V, 35 C | 49.6, 1.98 V | +0.071, -40 C |
+| sf_cold, sf_hot                      | 9.915, 1.62 V, 125 C | 10.014, 1.98 V, 35 C | 56.8, 1.98 V | +0.091, -40 C |
+| fs_cold, fs_hot                      | 9.954, 1.62 V, -40 C | 10.035, 1.98 V, 35 C | 45.8, 1.62 V | +0.067, -40 C |
 
 With the present OTA the current still peaks at 35 C and is lowest at 1.62 V, but the worst TC mostly lies at 1.98 V and the worst regulation at -40 C, where the first OTA had both at the other edge. Every current is within the specification's 8.0 uA to 12.5 uA and every TC within its 120 ppm/C. The model's worst points and its largest differences from the transistors at the candidates are listed below (model less transistors).
 
 | Corners                              | Model's worst TC (ppm/C) | Model's worst regulation (%) | Current (%) | TC (ppm/C) | Regulation (points) |
 |--------------------------------------|--------------------------|------------------------------|-------------|------------|---------------------|
-| tt                                   | 56.4, 1.98 V             | +0.068, -40 C                | +0.002      | +0.08      | -0.000              |
-| ss_cold, ss_cold_198                 | 58.9, 1.98 V             | +0.063, -40 C                | +0.002      | +0.06      | -0.000              |
-| ff_hot, ff_hot_162, ff_cold_162      | 48.1, 1.62 V             | +0.076, -40 C                | -0.003      | +0.09      | +0.000              |
-| ss_hot, ss_rlow_cold, ss_rlow_hot    | 54.5, 1.94 V             | +0.082, -40 C                | -0.008      | +0.11      | +0.001              |
-| ff_rhigh_cold, ff_rhigh_hot          | 49.4, 1.98 V             | +0.069, -40 C                | +0.002      | +0.07      | +0.000              |
-| sf_cold, sf_hot                      | 56.5, 1.96 V             | +0.077, -40 C                | -0.005      | +0.06      | -0.000              |
-| fs_cold, fs_hot                      | 46.0, 1.62 V             | +0.065, -40 C                | +0.004      | -0.02      | -0.000              |
+| tt                                   | 56.7, 1.98 V | +0.073, -40 C | -0.003 | +0.09 | +0.001 |
+| ss_cold, ss_cold_198                 | 59.2, 1.98 V | +0.067, -40 C | -0.003 | +0.06 | +0.001 |
+| ff_hot, ff_hot_162, ff_cold_162      | 48.1, 1.62 V | +0.082, -40 C | -0.005 | +0.16 | +0.001 |
+| ss_hot, ss_rlow_cold, ss_rlow_hot    | 54.8, 1.92 V | +0.093, -40 C | -0.013 | +0.11 | +0.003 |
+| ff_rhigh_cold, ff_rhigh_hot          | 49.7, 1.98 V | +0.071, -40 C | +0.002 | +0.08 | +0.000 |
+| sf_cold, sf_hot                      | 56.9, 1.94 V | +0.093, -40 C | -0.011 | +0.08 | +0.003 |
+| fs_cold, fs_hot                      | 45.9, 1.62 V | +0.067, -40 C | +0.004 | +0.05 | +0.000 |
 
-The model finds the point of the lowest and the highest current at every corner, the same as the transistors. It puts the worst TC at 1.94 V (ss with resistors low) and 1.96 V (sf) where the transistors' lies at 1.98 V, within 0.11 ppm/C, and the worst regulation at sf at -40 C where the transistors' lies at -35 C, and elsewhere it finds the same supply and temperature. A first run, with a model that took its supply dependence from the legs and bank alone, put the highest current at 1.62 V and the worst regulation at -40 C with the wrong sign, and read the TC at fs 3.65 ppm/C low, so only the range edges found the transistors' worst regulation. The model now carries the OTA's systematic offset against supply, and the edges stay among the candidates (`doc/notes/model.md`, section 4).
+The model finds the point of the lowest and the highest current at every corner, the same as the transistors. It puts the worst TC at 1.92 V (ss with resistors low) and 1.94 V (sf) where the transistors' lies at 1.98 V, within 0.16 ppm/C, and elsewhere, the worst regulation included, it finds the same supply and temperature. A first run, with a model that took its supply dependence from the legs and bank alone, put the highest current at 1.62 V and the worst regulation at -40 C with the wrong sign, and read the TC at fs 3.65 ppm/C low, so only the range edges found the transistors' worst regulation. The model now carries the OTA's systematic offset against supply, and the edges stay among the candidates (`doc/notes/model.md`, section 4).
 
 Both targets record a failed corner too and then fail.
