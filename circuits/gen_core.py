@@ -113,7 +113,7 @@ def netlist():
                   "off in operation, strong enough to pull vcp down within the start", "pfet_01v8_lvt"), ""]
 
     lines += [title("wire-load estimates"),
-              "cw_vbp    vbp    vss  60f  $ gate line along twelve legs",
+              "cw_vbp    vbp    vss  60f  $ gate line along eleven legs",
               "cw_vcp    vcp    vss  60f", "", ".ends wicorr_core"]
     return "\n".join(lines) + "\n"
 

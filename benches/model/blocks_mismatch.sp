@@ -36,7 +36,13 @@ xlegs  vdd 0 vbp lina linb lref lcas iota vbp  wicorr_core
 ileg   vbp 0  2.5u
 viref  lref iref  0
 vicas  lcas icas  0
-viota  iota 0     0.6
+viota  iota iotad  0
+* iota into four units of the OTA's bias diode, so the core's cascode bias sink,
+* whose gate is on iota, sees its operating level
+xnd1   iotad iotad 0 0  sky130_fd_pr__nfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnd2   iotad iotad 0 0  sky130_fd_pr__nfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnd3   iotad iotad 0 0  sky130_fd_pr__nfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnd4   iotad iotad 0 0  sky130_fd_pr__nfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xbank  0 iref icas o1 o2 o3 o4  wicorr_bank
 vo1    o1 0  0.9
 vo2    o2 0  0.9

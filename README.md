@@ -69,7 +69,7 @@ The project's own rows over 30 fixed-seed samples at tt are listed below (`signo
 | tc_yield    | Share of samples whose four outputs hold 120 ppm/C       | at least 0.9  | 1       |
 | tc_mean     | Mean of the worst output's TC                            | at most 80    | 69.4    |
 
-Over 200 fixed-seed samples at tt on the extracted bank (`make mismatch-records`), the worst output's TC has a median of 68.5 ppm/C, a 90th percentile of 90.6 ppm/C and a worst sample of 114.3 ppm/C, and every sample is within 120 ppm/C. The untrimmed current, the mean of the four outputs, has a mean of 10.032 uA, spans 9.469 uA to 10.768 uA and has a sigma of 2.26%. The contribution of each device group to both spreads is in `doc/records/mismatch_contributions_tt.txt`, and the block note `doc/notes/core_ota.md` explains the sizing that follows from it. The behavioural model, with each block's errors drawn from 100-sample block runs, predicts a current sigma of 2.13%, a median TC of 67.8 ppm/C, a 90th percentile of 85.1 ppm/C and a worst of 114.6 ppm/C over 400 draws (`make model-records`, `doc/records/model_mismatch_tt.txt`).
+Over 200 fixed-seed samples at tt on the extracted bank (`make mismatch-records`), the worst output's TC has a median of 68.5 ppm/C, a 90th percentile of 88.0 ppm/C and a worst sample of 124.8 ppm/C, and 199 of the 200 samples are within 120 ppm/C. The untrimmed current, the mean of the four outputs, has a mean of 10.025 uA, spans 9.443 uA to 10.794 uA and has a sigma of 2.09%. The contribution of each device group to both spreads is in `doc/records/mismatch_contributions_tt.txt`, and the block note `doc/notes/core_ota.md` explains the sizing that follows from it. The behavioural model, with each block's errors drawn from 100-sample block runs, predicts a current sigma of 2.00%, a median TC of 67.3 ppm/C, a 90th percentile of 83.5 ppm/C and a worst of 112.4 ppm/C over 400 draws (`make model-records`, `doc/records/model_mismatch_tt.txt`).
 
 ### 3.3 Crossings
 
@@ -125,7 +125,7 @@ The project's supply-step rows are listed below (`signoff/wicorr.toml`). The lin
 | pulldown_peak | Start-up pull-down current through both steps            | at most 50  | 0.12  | 0.19    | 0.41   | 0.37   | nA   |
 | psrr_worst    | (Δi/i)/(Δvdd/vdd), worst from 10 kHz to 10 MHz            | at most 0   | -4.95 | +1.43   | -6.96  | -5.11  | dB   |
 
-With the first OTA, whose output stage was an NMOS device to vss, the 1 us step moved the outputs by 70.3% at tt and 90.5% at ss_cold, and the 100 ns step by 41.6% and 51.4% (`make line-records`, `doc/records/line_before_after.txt`). The design is described in the OTA design notes (`doc/notes/ota.md`).
+With the first OTA, whose output stage was an NMOS device to vss, the 1 us step moved the outputs by 70.1% at tt and 90.3% at ss_cold, and the 100 ns step by 41.7% and 51.5% (`make line-records`, `doc/records/line_before_after.txt`). The design is described in the OTA design notes (`doc/notes/ota.md`).
 
 ## 4. Use
 

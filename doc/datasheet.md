@@ -152,8 +152,8 @@ A small signal at the supply source reaches the IP through the 1 ohm and 100 nF 
 |-----------|-----------------|---------------|
 | 10 Hz     | 15.5            | -51.1         |
 | 1 kHz     | 15.6            | -51.1         |
-| 100 kHz   | 143             | -31.8         |
-| 1 MHz     | 2,465           | -7.1          |
+| 100 kHz   | 61.3            | -39.2         |
+| 1 MHz     | 2,290           | -7.7          |
 
 The project's row psrr_worst takes the worst relative figure of each output from 10 kHz to 10 MHz at every corner and crossing (`make check`, schematic, extracted bank). Its goal of 0 dB is met at every corner and crossing: tt -5.7 dB, ss_cold -2.5 dB, ff_hot -7.5 dB and ss_hot -7.0 dB, and at the crossings -1.1 dB (sf_cold) to -8.1 dB (fs_hot). The worst lies above the loop's crossover, near 2 MHz at sf_cold, where vbp follows the supply only to within a few %. The design target of -3 dB is missed at sf_cold, ss_rlow_cold (-1.5 dB), ss_cold, ss_cold_198 (-2.8 dB) and ff_cold_162 (-2.98 dB), and stands in `signoff/pending`. With the core's cascode gate referred to vss, before, the row read +1.4 dB at ss_cold and +4.8 dB at sf_cold.
 
@@ -168,11 +168,11 @@ The gate line vbp of the core's PMOS legs is held to vdd by the OTA's output sta
 | Change through 1.75 V to 1.85 V and back, 100 ns edges       | 1.88  | 2.33    | 1.48   | 1.58   | 2.37 (sf_cold)   | at most 10  | %    |
 | Start-up pull-down current through both steps                | 0.12  | 0.19    | 0.41   | 0.37   | 0.62 (sf_hot)    | at most 50  | nA   |
 
-A recovery of 0 means that no output left the 1% band after the end of the edge. The plot below shows output 1 through both steps at tt and ss_cold with the first OTA, whose output stage was an NMOS device to vss, and with the present one (`make line-records`, `doc/records/line_before_after.txt`, schematic, extracted bank). The first OTA let the outputs fall by 70% at tt and 91% at ss_cold through the 1 us falling edge, and at ss_cold they needed 24.8 us to return within 1%.
+A recovery of 0 means that no output left the 1% band after the end of the edge. The plot below shows output 1 through both steps at tt and ss_cold with the first OTA, whose output stage was an NMOS device to vss, and with the present one (`make line-records`, `doc/records/line_before_after.txt`, schematic, extracted bank). The first OTA let the outputs fall by 70% at tt and 90% at ss_cold through the 1 us falling edge, and at ss_cold they needed 24.4 us to return within 1%.
 
 ![Output 1 through the supply steps, before and after](plots/line_steps.png)
 
-On 30 fixed-seed mismatch samples at ss_cold, where the start-up's release point is highest, the 1 us case changes the outputs by at most 2.28% and they return within 1% in 0.39 us, the 100 ns case changes them by at most 2.40%, and the pull-down carries at most 0.19 nA (`make line-records`, `doc/records/line_seeds_ss_cold.txt`, schematic, extracted bank). The block bench vbp_tracking gives the change of (vdd - vbp) over the change of vdd from 10 kHz to 10 MHz with the loop closed. Its worst is 0.038 at tt and 0.097 at sf_cold, the highest over every corner and crossing (`make line-records`, `doc/records/vbp_tracking_corners.txt`, schematic, extracted bank).
+On 30 fixed-seed mismatch samples at ss_cold, where the start-up's release point is highest, the 1 us case changes the outputs by at most 1.32% and they return within 1% in 0.46 us, the 100 ns case changes them by at most 2.16%, and the pull-down carries at most 0.19 nA (`make line-records`, `doc/records/line_seeds_ss_cold.txt`, schematic, extracted bank). The block bench vbp_tracking gives the change of (vdd - vbp) over the change of vdd from 10 kHz to 10 MHz with the loop closed. Its worst is 0.033 at tt and 0.061 at ss_rlow_cold, the highest over every corner and crossing, against 0.038 and 0.097 (sf_cold) with the resistor-made cascode gate (`make line-records`, `doc/records/vbp_tracking_corners.txt`, schematic, extracted bank).
 
 ## 7. Mismatch
 
@@ -182,23 +182,23 @@ The mismatch runs draw every device from the kit's mismatch models with fixed se
 |-----------------------------------------------------|---------|-----------------|---------------------------|-------|
 | Output matching, sigma against the mean of the four | 30      | 0.362           | at most 1                 | %     |
 | Untrimmed current, sigma over mean                  | 30      | 2.20            | at most 2.5 (project row) | %     |
-| Untrimmed current, sigma over mean                  | 200     | 2.26            |                           | %     |
-| Untrimmed current, mean                             | 200     | 10.032          |                           | uA    |
-| Untrimmed current, span                             | 200     | 9.469 to 10.768 |                           | uA    |
+| Untrimmed current, sigma over mean                  | 200     | 2.09            |                           | %     |
+| Untrimmed current, mean                             | 200     | 10.025          |                           | uA    |
+| Untrimmed current, span                             | 200     | 9.443 to 10.794 |                           | uA    |
 | TC, mean                                            | 30      | 69.4            | at most 80 (project row)  | ppm/C |
 | TC, share of samples within 120 ppm/C               | 30      | 100             | at least 90 (project row) | %     |
 | TC, worst sample                                    | 30      | 92.9            |                           | ppm/C |
 | TC, median                                          | 200     | 68.5            |                           | ppm/C |
-| TC, 90th percentile                                 | 200     | 90.6            |                           | ppm/C |
-| TC, mean                                            | 200     | 70.6            |                           | ppm/C |
-| TC, best and worst sample                           | 200     | 47.1 and 114.3  |                           | ppm/C |
-| TC, share of samples within 120 ppm/C               | 200     | 100             |                           | %     |
+| TC, 90th percentile                                 | 200     | 88.0            |                           | ppm/C |
+| TC, mean                                            | 200     | 70.7            |                           | ppm/C |
+| TC, best and worst sample                           | 200     | 52.8 and 124.8  |                           | ppm/C |
+| TC, share of samples within 120 ppm/C               | 200     | 99.5            |                           | %     |
 
-The worst 30-sample TC and the plot are from `make plots`, which runs the same 30 seeds. Every sample of both runs holds 120 ppm/C. The mismatch of the core and OTA moves all four outputs together, as does the bank's reference leg, so they set the untrimmed spread. Only the mismatch of the bank's output legs sets the output matching.
+The worst 30-sample TC and the plot are from `make plots`, which runs the same 30 seeds. Every sample of the 30 holds 120 ppm/C, and one of the 200 does not, at 124.8 ppm/C. The mismatch of the core and OTA moves all four outputs together, as does the bank's reference leg, so they set the untrimmed spread. Only the mismatch of the bank's output legs sets the output matching.
 
 ![Worst-output TC and untrimmed current over 30 samples at tt](plots/mismatch_tt.png)
 
-A contribution bench moves each device by its own 1-sigma error (`make mismatch-records`, `doc/records/mismatch_contributions_tt.txt`, schematic). The OTA input pair (29% of the variance) and the b-leg mirror units of the core (26%) lead the current spread. The contact heads of the R2 strings (41%) and the b-leg mirror units (28%) lead the TC spread. The bench's total current sigma of 2.22% agrees with the 2.26% of the 200 samples. Mismatch was run at tt only.
+A contribution bench moves each device by its own 1-sigma error (`make mismatch-records`, `doc/records/mismatch_contributions_tt.txt`, schematic). The OTA input pair (29% of the variance) and the b-leg mirror units of the core (26%) lead the current spread. The contact heads of the R2 strings (41%) and the b-leg mirror units (28%) lead the TC spread. The bench's total current sigma of 2.21% lies close to the 2.09% of the 200 samples. Mismatch was run at tt only.
 
 ## 8. Start-up
 
@@ -206,18 +206,18 @@ The start-up bench runs two starts in one transient. The first follows a 10 us s
 
 | Corner  | Settling (us) | Condition     | Peak over final, zero state | Peak over final, ramp | Settling limit |
 |---------|---------------|---------------|-----------------------------|-----------------------|----------------|
-| tt      | 6.75          | -40 C, 1.62 V | 4.22                        | 2.93                  | at most 20 us  |
-| ss_cold | 7.76          | -40 C, 1.62 V | 4.31                        | 3.19                  | at most 20 us  |
-| ff_hot  | 5.88          | -40 C, 1.62 V | 4.08                        | 2.67                  | at most 20 us  |
-| ss_hot  | 7.01          | -40 C, 1.62 V | 3.97                        | 2.80                  | at most 20 us  |
+| tt      | 10.09         | -40 C, 1.62 V | 14.3                        | 10.6                  | at most 20 us  |
+| ss_cold | 12.52         | -40 C, 1.62 V | 14.5                        | 14.4                  | at most 20 us  |
+| ff_hot  | 8.20          | -40 C, 1.62 V | 11.7                        | 8.03                  | at most 20 us  |
+| ss_hot  | 10.22         | -40 C, 1.62 V | 12.5                        | 11.3                  | at most 20 us  |
 
-The zero-state start is the slower case under every condition at these corners. The worst crossing is ss_cold_198 at -40 C and 1.62 V with 7.76 us (`make check`). In the zero-state case the pull-down drives vbp low before the OTA takes over, and the outputs overshoot to 2.06 to 4.31 times their final value for a few hundred nanoseconds, the most at 1.98 V. After a ramp the peak is 2.11 to 3.19 times the final value, because the OTA's output is held off until the start-up releases. A load on an output must accept that peak.
+The zero-state start is the slower case under every condition at these corners. The worst crossing is ss_cold_198 at -40 C and 1.62 V with 12.52 us (`make check`). In the zero-state case the pull-down drives vbp low before the OTA takes over, and the outputs overshoot to 6.04 to 14.5 times their final value for a few hundred nanoseconds, the most at 1.98 V. After a ramp the peak is 4.02 to 14.4 times the final value, because the OTA's output is held off until the start-up releases. A load on an output must accept that peak. With the cascode gate made from a leg current into a resistor, which held the legs back as their current rose, the peaks were 2.06 to 4.31 and 2.11 to 3.19 times and the slowest start took 7.76 us. The start-up plan's goal of 2.5 times is not met and stands in `signoff/pending`.
 
 ![Zero-state start at tt](plots/startup_zero_tt.png)
 
-The plot shows the zero-state start at tt and 1.8 V (`make plots`, schematic, extracted bank). After the first pull the core dwells below its final current for several microseconds while the start-up releases, which gives the OTA time to take the loop over.
+The plot shows the zero-state start at tt and 1.8 V (`make plots`, schematic, extracted bank). The first pull takes the outputs to about ten times their final value. When the start-up lets go, the OTA's first stage drags vbp below 0 V through the Miller capacitor and then raises it before its sink reference has started, so the outputs fall far below their final value for about 3 us before they settle.
 
-On 30 mismatch seeds at tt (-40 C), ss_cold and ff_hot (-40 C and 125 C), at both supplies, every seed starts (`make records`, `doc/records/startup_seeds_cold.txt`, `startup_seeds_ss_cold.txt` and `startup_seeds_ff_hot.txt`, schematic, extracted bank). Every seed settles within 8 us except at -40 C and 1.98 V, where the slowest takes 20.66 us at tt and 23.35 us at ss_cold, above the 20 us of the startup row, which judges the corners without mismatch. That case is open and stands in `signoff/pending`. The pull-down releases at 0.586 to 0.746 of the operating sense current at -40 C at every corner and crossing (`make records`, `doc/records/startup_release.txt`, schematic). Until it releases, its gate holds the OTA's output off, so the OTA never sources into vbp against it. With an OTA offset of 5.65 mV either way at ss_cold and at ss, 1.98 V and -40 C, the zero-state start settles within 6.1 us (`make records`, `doc/records/startup_skew_ss_cold.txt`, schematic, extracted bank).
+On 30 mismatch seeds at tt (-40 C), ss_cold and ff_hot (-40 C and 125 C), at both supplies, every seed starts and settles within 20 us (`make records`, `doc/records/startup_seeds_cold.txt`, `startup_seeds_ss_cold.txt` and `startup_seeds_ff_hot.txt`, schematic, extracted bank). The slowest takes 17.46 us at ff_hot, -40 C and 1.98 V, and 13.09 us at ss_cold, -40 C and 1.62 V, and the peak reaches 15.7 times final. With the resistor-made cascode gate the slowest seeds at -40 C and 1.98 V took 20.66 us at tt and 23.35 us at ss_cold. The pull-down releases at 0.586 to 0.746 of the operating sense current at -40 C at every corner and crossing (`make records`, `doc/records/startup_release.txt`, schematic). Until it releases, its gate holds the OTA's output off, so the OTA never sources into vbp against it. With an OTA offset of 5.65 mV either way at ss_cold and at ss, 1.98 V and -40 C, the zero-state start settles within 9.61 us (`make records`, `doc/records/startup_skew_ss_cold.txt`, schematic, extracted bank).
 
 ## 9. Regulation loop
 
@@ -225,11 +225,11 @@ The OTA and the core's PMOS legs form one loop, compensated by a 3.2 pF cap_mim_
 
 | Figure               | tt   | ss_cold | ff_hot | ss_hot | Limit       | Unit |
 |----------------------|------|---------|--------|--------|-------------|------|
-| Phase margin         | 88.4 | 85.3    | 91.6   | 91.0   | at least 50 | deg  |
-| Gain margin          | 15.7 | 16.0    | 15.9   | 16.5   |             | dB   |
-| Unity-gain frequency | 348  | 369     | 314    | 307    |             | kHz  |
-| DC loop gain         | 91.0 | 91.3    | 89.9   | 89.2   |             | dB   |
-| -180 degree crossing | 4.90 | 4.72    | 4.91   | 4.85   |             | MHz  |
+| Phase margin         | 88.3 | 85.8    | 91.4   | 91.0   | at least 50 | deg  |
+| Gain margin          | 16.1 | 15.9    | 16.4   | 16.9   |             | dB   |
+| Unity-gain frequency | 352  | 391     | 317    | 314    |             | kHz  |
+| DC loop gain         | 91.1 | 91.8    | 90.0   | 89.3   |             | dB   |
+| -180 degree crossing | 4.88 | 4.77    | 4.86   | 4.83   |             | MHz  |
 
 The least phase margin over the crossings is 84.6 degrees at sf_cold (`make check`). The gain margin and the unity-gain frequency were not run at the crossings.
 
@@ -241,12 +241,12 @@ The output noise is an estimate from `.noise` at the operating point. ngspice ha
 
 | Figure                    | tt   | ss_cold | ff_hot | ss_hot | Unit   |
 |---------------------------|------|---------|--------|--------|--------|
-| Density at 1 Hz           | 669  | 594     | 733    | 696    | pA/√Hz |
-| Density at 1 kHz          | 34.1 | 29.6    | 39.4   | 39.1   | pA/√Hz |
-| Density at 100 kHz        | 17.3 | 13.7    | 22.2   | 22.3   | pA/√Hz |
-| Integrated, 1 Hz to 1 MHz | 13.2 | 11.0    | 15.8   | 15.7   | nA rms |
+| Density at 1 Hz           | 665  | 605     | 726    | 700    | pA/√Hz |
+| Density at 1 kHz          | 34.0 | 29.8    | 39.2   | 39.2   | pA/√Hz |
+| Density at 100 kHz        | 17.3 | 13.7    | 22.2   | 22.4   | pA/√Hz |
+| Integrated, 1 Hz to 1 MHz | 13.0 | 11.0    | 15.7   | 15.7   | nA rms |
 
-At tt the integrated noise is 0.13% of the output current. The OTA sets about seven tenths of the noise power (folding sinks, cascodes and mirror load 44%, bias, tail, output stage, sink and nulling resistor 18%, input pair 10% at tt), because its input noise reaches the nodes scaled by the inverse of the tap fraction. The R2 strings add 16%. The noise of the core and the OTA is common to the four outputs, and only the bank's 7.0% is each output's own.
+At tt the integrated noise is 0.13% of the output current. The OTA sets about seven tenths of the noise power (folding sinks, cascodes and mirror load 45%, bias, tail, output stage, sink and nulling resistor 15%, input pair 11% at tt), because its input noise reaches the nodes scaled by the inverse of the tap fraction. The R2 strings add 16%, and the cascode bias adds almost nothing, because the cascodes pass their own current whatever their gate does. The noise of the core and the OTA is common to the four outputs, and only the bank's 7.2% is each output's own.
 
 The kit's res_high_po makes thermal noise in `.noise`. One unit of the core's strings (w = 1.41 um, l = 1.98 um, 733.9 ohm at tt) gives 3.488 nV/√Hz at 1 kHz against 3.488 nV/√Hz for 4kT/R, a ratio of 1.000 (`make datasheet-records`, `doc/records/datasheet_resistor_noise_tt.txt`, schematic). The resistor model has no flicker term, so the resistors' flicker noise is not in the estimate. Noise was run on output 1 alone, at the four corners, and not at the crossings or on mismatch samples.
 
@@ -256,13 +256,13 @@ The bank's area is the outline of its drawn layout. The other blocks are not dra
 
 | Block       | MOS (um²) | Resistors (um²) | Capacitors (um²) | PNPs (um²) | Area (um²) | Source                           |
 |-------------|-----------|-----------------|------------------|------------|------------|----------------------------------|
-| Core        | 720       | 11,941          | 0                | 373        | 13,034     | schematic, estimate              |
-| OTA         | 4,808     | 210             | 2,788            | 0          | 7,806      | schematic, estimate              |
+| Core        | 1,428     | 11,794          | 0                | 373        | 13,595     | schematic, estimate              |
+| OTA         | 4,808     | 210             | 3,885            | 0          | 8,903      | schematic, estimate              |
 | Start-up    | 219       | 325             | 1,097            | 0          | 1,641      | schematic, estimate              |
 | Output bank |           |                 |                  |            | 2,814      | drawn layout, 85.2 um by 33.0 um |
-| Total       |           |                 |                  |            | 25,295     | drawn bank and estimate          |
+| Total       |           |                 |                  |            | 26,953     | drawn bank and estimate          |
 
-The same estimate gives 2,859 um² for the bank from its netlist, 1.6% above its layout. The core's 800 resistor units take most of its area, because each 1.98 um unit carries 5.82 um of contact heads. The whole IP comes to about 0.025 mm².
+The same estimate gives 2,859 um² for the bank from its netlist, 1.6% above its layout. The core's 800 resistor units take most of its area, because each 1.98 um unit carries 5.82 um of contact heads. The whole IP comes to about 0.027 mm². The cascode bias of section 1 added about 560 um² to the core, mostly its four times wider lvt cascodes, and the 2 pF on the OTA's sink gate added about 1,100 um².
 
 ![Output bank layout](wicorr_bank_layout.png)
 
@@ -274,37 +274,37 @@ The specification's model_agreement row compares the model with the whole circui
 
 | Corner  | Worst error (%) | Limit     | Model current at 27 C (uA) | Model TC (ppm/C) | Source |
 |---------|-----------------|-----------|----------------------------|------------------|--------|
-| tt      | 0.0016          | at most 1 | 10.027                     | 56.2             | model  |
-| ss_cold | 0.0013          |           | 8.911                      | 58.3             | model  |
-| ff_hot  | 0.0014          |           | 11.574                     | 47.7             | model  |
-| ss_hot  | 0.0015          |           | 11.757                     | 53.7             | model  |
+| tt      | 0.0015          | at most 1 | 10.027                     | 56.5             | model  |
+| ss_cold | 0.0012          |           | 8.912                      | 58.6             | model  |
+| ff_hot  | 0.0014          |           | 11.575                     | 47.3             | model  |
+| ss_hot  | 0.0028          |           | 11.757                     | 53.9             | model  |
 
-The model's TC is taken at each corner's own supply, as in the plot of section 5, where the transistors give 56.1, 58.3, 47.6 and 53.7 ppm/C. The model's design values (unit counts, N = 8, tap share, leg counts) are its own constants, so a slip in the netlist is seen as a disagreement. The planted fault `model_q2_cell_missing` types seven Q2 cells in place of eight, which lowers ΔVbe, and with it the PTAT part of the current, by about 6% (ln 7 over ln 8), and the faults check of `make check` holds that the row then fails.
+The model's TC is taken at each corner's own supply, as in the plot of section 5, where the transistors give 56.4, 58.6, 47.2 and 53.9 ppm/C. The model's design values (unit counts, N = 8, tap share, leg counts) are its own constants, so a slip in the netlist is seen as a disagreement. The planted fault `model_q2_cell_missing` types seven Q2 cells in place of eight, which lowers ΔVbe, and with it the PTAT part of the current, by about 6% (ln 7 over ln 8), and the faults check of `make check` holds that the row then fails.
 
 With mismatch, each block is run on 100 fixed-seed samples (`benches/model/model.toml`, bench blocks_mismatch): the R2 strings and their tap shares, R0, the PNP pair, one mirror unit of the core legs, the bank's outputs and the OTA offset, at -40 C, 27 C and 125 C. The model draws each error from its sigma, with its change over temperature, 400 times with a fixed seed (`make model-records`, `doc/records/model_mismatch_tt.txt`). Its prediction is compared below with the 200-sample transistor runs of section 7.
 
 | Figure                              | Model (400 draws) | Transistors (200 samples) | Unit  |
 |-------------------------------------|-------------------|---------------------------|-------|
 | Untrimmed current, mean             | 10.03             | 10.03                     | uA    |
-| Untrimmed current, sigma over mean  | 2.13              | 2.26                      | %     |
-| Worst output's TC, median           | 67.8              | 68.5                      | ppm/C |
-| Worst output's TC, 90th percentile  | 85.1              | 90.6                      | ppm/C |
-| Worst output's TC, worst            | 114.6             | 114.3                     | ppm/C |
-| Share within 120 ppm/C              | 100               | 100                       | %     |
+| Untrimmed current, sigma over mean  | 2.00              | 2.09                      | %     |
+| Worst output's TC, median           | 67.3              | 68.5                      | ppm/C |
+| Worst output's TC, 90th percentile  | 83.5              | 88.0                      | ppm/C |
+| Worst output's TC, worst            | 112.4             | 124.8                     | ppm/C |
+| Share within 120 ppm/C              | 100               | 99.5                      | %     |
 
-The model reads the current sigma 6% low, the median TC within 1 ppm/C and the 90th percentile 5.5 ppm/C low. The block runs give a sigma of 0.92 mV for the OTA offset and 1.06% for one mirror unit, and the model gives each error's share at one sigma, as listed below (same record). The OTA offset leads the current spread, and the tap share of R2a, the ref-leg mirror units and the bank lead the TC spread.
+The model reads the current sigma 4% low, the median TC 1.3 ppm/C low and the 90th percentile 4.5 ppm/C low. The block runs give a sigma of 0.88 mV for the OTA offset and 0.93% for one mirror unit, and the model gives each error's share at one sigma, as listed below (same record). The OTA offset leads the current spread, and the tap share of R2a, the ref-leg mirror units and the bank lead the TC spread.
 
 | Error, one sigma                 | Sigma       | Current (%) | Worst TC (ppm/C) |
 |----------------------------------|-------------|-------------|------------------|
-| OTA input offset                 | 0.92 mV     | +1.59       | +2.7             |
+| OTA input offset                 | 0.88 mV     | +1.52       | +3.0             |
 | Tap share of R2a                 | 0.076%      | +0.56       | +8.6             |
-| Tap share of R2b                 | 0.072%      | -0.53       | -3.3             |
-| a leg over b leg                 | 1.06%       | +0.54       | +3.1             |
-| ref leg over twice the b leg     | 0.92%       | +0.92       | +6.8             |
-| Bank, one output                 | 0.50%       | +0.13       | +5.0             |
+| Tap share of R2b                 | 0.072%      | -0.53       | -4.1             |
+| a leg over b leg                 | 0.93%       | +0.48       | +2.8             |
+| ref leg over twice the b leg     | 0.81%       | +0.81       | +6.0             |
+| Bank, one output                 | 0.49%       | +0.12       | +4.9             |
 | R0                               | 0.33%       | -0.17       | +2.7             |
 | R2a, R2b                         | 0.11%, 0.09%| +0.03, -0.07| +0.4, -1.1       |
-| Q2 array Vbe against Q1          | 0.077 mV    | -0.07       | +0.1             |
+| Q2 array Vbe against Q1          | 0.055 mV    | -0.05       | +0.2             |
 
 
 ## 13. Worst case over supply and temperature

@@ -82,29 +82,29 @@ The contribution bench (`benches/mismatch/contrib.sp`, run as `signoff sim bench
 | res_high_po head    | resistance                 | 6.3% · um^0.5 / sqrt(w)                 |
 | pnp_05v5 cell       | saturation current (area)  | 0.25%, the kit's Is and beta errors taken together |
 
-Every unit of a string segment has the same effect, so one unit stands for its segment and its result is scaled by the square root of the segment's unit count. The shift is the change of output 1 at 27 C. The tilt is the change of the ratio of output 1 at 125 C to its value at -40 C, over 165 C, in ppm/C, which is what a mismatch adds to the box TC. The group figures are root sums of squares (`wicorr/contrib.py`). The bench moves devices by their instance names, so it runs on the schematic bank, whose DC solution is that of the extracted one. The method is linear. Its total current sigma at the final sizes, 2.23%, agrees with the 2.21% of the 200-sample record of section 5.1.
+Every unit of a string segment has the same effect, so one unit stands for its segment and its result is scaled by the square root of the segment's unit count. The shift is the change of output 1 at 27 C. The tilt is the change of the ratio of output 1 at 125 C to its value at -40 C, over 165 C, in ppm/C, which is what a mismatch adds to the box TC. The group figures are root sums of squares (`wicorr/contrib.py`). The bench moves devices by their instance names, so it runs on the schematic bank, whose DC solution is that of the extracted one. The method is linear. Its total current sigma at the final sizes, 2.21%, lies close to the 2.09% of the 200-sample record of section 5.1.
 
 ### 4.2 Results
 
-The table below compares the first cut (the same bench at the first-cut sizes, `doc/records/mismatch_contributions_first_cut.txt`) with the final sizes (`make mismatch-records`, `doc/records/mismatch_contributions_tt.txt`). Each figure is a 1-sigma value at tt, 1.8 V.
+The table below compares the first cut (the same bench at the first-cut sizes, `doc/records/mismatch_contributions_first_cut.txt`) with the final sizes and the vdd-referred cascode bias (`make mismatch-records`, `doc/records/mismatch_contributions_tt.txt`). Each figure is a 1-sigma value at tt, 1.8 V. The first cut's vcp resistor and the present bias's diode, sink and start device add nothing to either spread.
 
 | Group                          | Current, first cut (%) | Current, final (%) | Tilt, first cut (ppm/C) | Tilt, final (ppm/C) |
 |--------------------------------|------------------------|--------------------|-------------------------|---------------------|
-| Core mirror units, a leg       | 0.711                  | 0.380              | 11.4                    | 5.0                 |
+| Core mirror units, a leg       | 0.711                  | 0.381              | 11.4                    | 5.0                 |
 | Core mirror units, b leg       | 2.108                  | 1.123              | 39.5                    | 17.7                |
-| Core mirror units, ref leg     | 0.984                  | 0.527              | 19.2                    | 8.8                 |
-| Core mirror units, other legs  | 0.001                  | 0.000              | 0.0                     | 0.0                 |
-| Core cascodes                  | 0.007                  | 0.004              | 0.2                     | 0.2                 |
-| OTA input pair                 | 2.534                  | 1.201              | 8.0                     | 3.2                 |
-| OTA first-stage load           | 1.770                  | 0.979              | 16.1                    | 4.5                 |
-| OTA bias, tail and second stage| 0.016                  | 0.010              | 0.2                     | 0.3                 |
-| R2a and R2b, bodies            | 0.945                  | 0.366              | 25.4                    | 9.8                 |
-| R2a and R2b, heads             | 1.581                  | 0.692              | 50.0                    | 21.4                |
-| R0                             | 0.327                  | 0.166              | 8.9                     | 4.6                 |
+| Core mirror units, ref leg     | 0.984                  | 0.525              | 19.2                    | 8.8                 |
+| Core mirror units, other legs  | 0.001                  | 0.002              | 0.0                     | 0.0                 |
+| Core cascodes                  | 0.007                  | 0.006              | 0.2                     | 0.2                 |
+| OTA input pair                 | 2.534                  | 1.186              | 8.0                     | 3.2                 |
+| OTA first-stage load           | 1.770                  | 0.953              | 16.1                    | 3.0                 |
+| OTA bias, tail, second stage   | 0.016                  | 0.026              | 0.2                     | 0.1                 |
+| R2a and R2b, bodies            | 0.945                  | 0.374              | 25.4                    | 9.9                 |
+| R2a and R2b, heads             | 1.581                  | 0.688              | 50.0                    | 21.5                |
+| R0                             | 0.327                  | 0.169              | 8.9                     | 4.6                 |
 | PNP cells                      | 0.070                  | 0.069              | 2.1                     | 2.1                 |
-| Bank                           | 0.491                  | 0.490              | 10.5                    | 10.5                |
-| Start-up and vcp resistor      | 0.000                  | 0.000              | 0.0                     | 0.0                 |
-| All groups                     | 4.384                  | 2.229              | 75.6                    | 33.7                |
+| Bank                           | 0.491                  | 0.491              | 10.5                    | 10.5                |
+| Start-up and cascode bias      | 0.000                  | 0.000              | 0.0                     | 0.0                 |
+| All groups                     | 4.384                  | 2.211              | 75.6                    | 33.6                |
 
 In the first cut the resistor heads were the largest part of the TC spread (44% of its variance) and the b-leg mirror units the second (27%). A tap-ratio error of the strings is a fixed fraction of the node voltage, and the node voltage falls from 0.82 V at -40 C to 0.52 V at 125 C, so the error moves the PTAT current by a different amount at each end. The b leg outweighs the a leg because its error changes both the core's balance and the ratio of iref to the b-leg current. The OTA pair and load set most of the current spread and little of the TC spread, because a fixed offset shifts the current by nearly the same fraction at every temperature.
 
@@ -119,17 +119,17 @@ The statistics below are from `make mismatch-records` over 200 fixed-seed sample
 | Figure                           | Goal          | Result           | Unit  |
 |----------------------------------|---------------|------------------|-------|
 | TC, median                       | at most 80    | 68.5             | ppm/C |
-| TC, 90th percentile              | at most 120   | 90.6             | ppm/C |
-| TC, worst sample                 |               | 114.3            | ppm/C |
-| TC, mean                         |               | 70.6             | ppm/C |
-| Samples within 120 ppm/C         |               | 100              | %     |
-| Untrimmed current, mean          |               | 10.032           | uA    |
-| Untrimmed current, span          |               | 9.469 to 10.768  | uA    |
-| Untrimmed current, sigma/mean    | at most 2.5   | 2.26             | %     |
+| TC, 90th percentile              | at most 120   | 88.0             | ppm/C |
+| TC, worst sample                 |               | 124.8            | ppm/C |
+| TC, mean                         |               | 70.7             | ppm/C |
+| Samples within 120 ppm/C         |               | 99.5             | %     |
+| Untrimmed current, mean          |               | 10.025           | uA    |
+| Untrimmed current, span          |               | 9.443 to 10.794  | uA    |
+| Untrimmed current, sigma/mean    | at most 2.5   | 2.09             | %     |
 
-Both goals are met with the present OTA. With the first OTA the same run gave a median of 70.0 ppm/C, a 90th percentile of 88.2 ppm/C, a worst sample of 110.3 ppm/C and a current sigma of 2.21%. At the first-cut sizes the tc bench on 30 samples gave a median of 98.0 ppm/C, a 90th percentile of 150.8 ppm/C and 10 samples above 120 ppm/C (commit d1e97f1, `signoff sim signoff/wicorr.toml tc --corner tt --samples 30 -j 3`), and the README gives the first cut's current spread as 4.5%.
+Both goals are met with the vdd-referred cascode bias. One sample of the 200 lies above 120 ppm/C, at 124.8 ppm/C. The specification's TC row judges the corners without mismatch, and the goal allows one sample in ten. With the resistor-made cascode gate the same run gave a median of 68.5 ppm/C, a 90th percentile of 90.6 ppm/C, a worst sample of 114.3 ppm/C and a current sigma of 2.26%, and the kit draws each sample's mismatch in netlist order, so the samples of the two runs are different parts. With the first OTA the same run gave a median of 70.0 ppm/C, a 90th percentile of 88.2 ppm/C, a worst sample of 110.3 ppm/C and a current sigma of 2.21%. At the first-cut sizes the tc bench on 30 samples gave a median of 98.0 ppm/C, a 90th percentile of 150.8 ppm/C and 10 samples above 120 ppm/C (commit d1e97f1, `signoff sim signoff/wicorr.toml tc --corner tt --samples 30 -j 3`), and the README gives the first cut's current spread as 4.5%.
 
-The goals are kept as rows of `signoff/wicorr.toml` over the 30 samples that CI runs. `iout_spread` holds the sigma over mean of the untrimmed current (the mismatch bench's mean of the four outputs) at 0.025. `tc_yield` holds the share of samples whose four outputs are all within 120 ppm/C at 0.9 or more, which is the 90th-percentile goal stated as a yield. It was chosen over a row that every sample must meet, because the goal allows one sample in ten above 120 ppm/C, and the worst sample (114.3 ppm/C over the 200) leaves little room. `tc_mean` holds the mean of the worst-output TC at 80 ppm/C. The spread is skewed towards high TC, so its mean lies above its median (70.6 against 68.5 ppm/C over 200 samples), and the row is a conservative stand-in for the median goal, for which signoff has no statistic. Over the 30 samples the sign-off run of `make check` gives a yield of 1, a mean of 69.4 ppm/C and a sigma over mean of 0.0220, and `make plots`, on the same seeds, a worst sample of 92.9 ppm/C.
+The goals are kept as rows of `signoff/wicorr.toml` over the 30 samples that CI runs. `iout_spread` holds the sigma over mean of the untrimmed current (the mismatch bench's mean of the four outputs) at 0.025. `tc_yield` holds the share of samples whose four outputs are all within 120 ppm/C at 0.9 or more, which is the 90th-percentile goal stated as a yield. It was chosen over a row that every sample must meet, because the goal allows one sample in ten above 120 ppm/C, and the worst sample of the 200 (124.8 ppm/C) lies above it. `tc_mean` holds the mean of the worst-output TC at 80 ppm/C. The spread is skewed towards high TC, so its mean lies above its median (70.7 against 68.5 ppm/C over 200 samples), and the row is a conservative stand-in for the median goal, for which signoff has no statistic. Over the 30 samples the sign-off run of `make check` gives a yield of 1, a mean of 69.4 ppm/C and a sigma over mean of 0.0220, and `make plots`, on the same seeds, a worst sample of 92.9 ppm/C.
 
 ### 5.2 Specification rows
 
@@ -158,19 +158,20 @@ The saturation margins below are Vsd minus Vdsat (Vds minus Vdsat for the nfets)
 
 | Figure                            | tt    | ss_cold | ff_hot | ss_hot | Unit |
 |-----------------------------------|-------|---------|--------|--------|------|
-| Core mirror units (twelve)        | 0.263 | 0.066   | 0.483  | 0.161  | V    |
-| Core cascodes, isense excluded    | 0.366 | 0.419   | 0.267  | 0.160  | V    |
-| isense cascode                    | 0.295 | 0.421   | 0.112  | 0.120  | V    |
+| Core mirror units (eleven)        | 0.184 | 0.143   | 0.243  | 0.220  | V    |
+| Core cascodes, isense excluded    | 0.478 | 0.372   | 0.543  | 0.139  | V    |
+| isense cascode                    | 0.407 | 0.374   | 0.390  | 0.100  | V    |
+| Cascode bias sink                 | 0.711 | 0.452   | 0.958  | 0.433  | V    |
 | OTA tail                          | 0.491 | 0.159   | 0.888  | 0.442  | V    |
-| OTA input pair                    | 0.787 | 1.041   | 0.432  | 0.503  | V    |
+| OTA input pair                    | 0.787 | 1.040   | 0.432  | 0.503  | V    |
 | OTA folding sinks and cascodes    | 0.080 | 0.074   | 0.082  | 0.095  | V    |
 | OTA mirror load                   | 0.874 | 1.013   | 0.685  | 0.705  | V    |
-| OTA output stage                  | 1.188 | 1.285   | 1.045  | 1.073  | V    |
-| OTA sink                          | 0.371 | 0.164   | 0.582  | 0.191  | V    |
-| vbp                               | 0.535 | 0.277   | 0.831  | 0.442  | V    |
-| vcp                               | 0.143 | 0.137   | 0.151  | 0.148  | V    |
+| OTA output stage                  | 1.188 | 1.284   | 1.045  | 1.073  | V    |
+| OTA sink                          | 0.371 | 0.164   | 0.581  | 0.191  | V    |
+| vbp                               | 0.535 | 0.278   | 0.830  | 0.442  | V    |
+| vcp                               | 0.866 | 0.569   | 1.171  | 0.650  | V    |
 
-The mirror margin at ss_cold fell from 0.112 V in the first cut to 0.066 V, which is the price of the lower gm/Id. With the repaired start-up the isense cascode keeps 0.112 V or more at the four corners. The folding sinks keep the least margin of the present OTA, 0.074 V at ss_cold. The first OTA had no folding sinks, and its tail, pair and second stage kept at least 0.190 V, 0.150 V and 0.200 V at these corners.
+The mirror margin at ss_cold fell from 0.112 V in the first cut to 0.066 V with the 5/4 unit and the resistor-made vcp (0.137 V to 0.151 V at every corner), and the vdd-referred vcp of section 2 brings it back to 0.143 V. The isense cascode keeps 0.100 V or more at the four corners, and 38 mV at ff_hot_162 (section 2). The folding sinks keep the least margin of the present OTA, 0.074 V at ss_cold. The first OTA had no folding sinks, and its tail, pair and second stage kept at least 0.190 V, 0.150 V and 0.200 V at these corners.
 
 The OTA headroom block bench (`make records`, `doc/records/ota_headroom_ss_cold.txt`) takes the loop's levels at ss_cold (tap 0.492 V, vbp 0.277 V, iota 2.211 uA) into a separate copy of the present OTA. Its margins agree within 4 mV with those of the whole circuit (`make saturation`): 0.159 V for the tail, 1.04 V for the pair, 0.074 V for the folding sinks, 0.099 V for the cascodes, 1.01 V for the mirror load, 1.28 V for the output and 0.167 V for the sink, with a systematic input offset of -0.19 mV. With the first OTA the bench gave 0.190 V for the tail, 0.554 V for the pair, 0.590 V for the first-stage load and 0.200 V for the second stage, with an offset of -0.010 mV.
 

@@ -71,11 +71,11 @@ The phase margin is 84.6 degrees or more at the four corners and the crossings (
 
 ## 6. Mismatch
 
-The contribution bench (`make mismatch-records`, `doc/records/mismatch_contributions_tt.txt`) gives the OTA's share of the current sigma as 1.19% for the pair and 0.95% for the folding sinks, cascodes and load, against 1.20% and 0.98% for the first OTA's pair and load, and 2.22% for the whole IP. The tail is twice the first OTA's, so the pair's gm doubles and every other device's share at the input halves.
+The contribution bench (`make mismatch-records`, `doc/records/mismatch_contributions_tt.txt`) gives the OTA's share of the current sigma as 1.19% for the pair and 0.95% for the folding sinks, cascodes and load, against 1.20% and 0.98% for the first OTA's pair and load, and 2.21% for the whole IP. The tail is twice the first OTA's, so the pair's gm doubles and every other device's share at the input halves.
 
 ## 7. Open items
 
-Two items stand in `signoff/pending`. The supply rejection meets its row but misses its design target of -3 dB at five cold corners (section 4). The start-up on 30 mismatch seeds at -40 C and 1.98 V has its slowest seed above the 20 us of the startup row (`make records`, start-up note, section 5.4). With the first OTA the slowest seed took 12.35 us. A weaker hold inverter, which releases the OTA closer to the pull-down's own threshold, cut the slowest seeds of the resistor-made cascode bias only from 20.66 us and 23.35 us to 18.5 us and 20.7 us at tt and ss_cold, and was not kept.
+Three items stand in `signoff/pending`. The supply rejection meets its row but misses its design target of -3 dB at five cold corners (section 4). The start-up's peak over final reaches 4.0 to 14.5 at the four corners (`make peak`) against the start-up plan's 2.5, and its seed rows are not built yet. On 30 mismatch seeds the slowest start now settles in 17.46 us (ff_hot, -40 C, 1.98 V) and every seed within 20 us (`make records`). With the resistor-made cascode gate the slowest seeds took 20.66 us at tt and 23.35 us at ss_cold, and a weaker hold inverter, which releases the OTA closer to the pull-down's own threshold, cut them only to 18.5 us and 20.7 us and was not kept. At release the keeper lets o1 fall from vdd while the OTA's sink reference is still off, and o1 drags vbp down through the Miller capacitor. That hand-over is the start-up's open item.
 
 ## 8. Design-failure notes
 

@@ -60,7 +60,7 @@ The down sweep engages again at the release point in every run (engage_ua_low in
 
 ### 4.2 isense headroom
 
-`make saturation` (`doc/records/saturation.txt`) prints Vds less Vdsat of every MOS of the whole circuit at the 15 corners. The isense cascode (xcore.xcsns1) keeps at least 38.6 mV at every corner, the least at fs_hot and 51.2 mV at ff_hot_162. The highest operating isense voltage in the release record is 1.006 V, at ff_rhigh and 125 C. Every device outside the named exemptions is saturated at every corner.
+`make saturation` (`doc/records/saturation.txt`) prints Vds less Vdsat of every MOS of the whole circuit at the 15 corners. The isense cascode (xcore.xcsns1) keeps at least 38.0 mV at every corner, the least at ff_hot_162 and 40.4 mV at fs_hot, with the vdd-referred cascode bias of the core (core and OTA design notes, section 2). The highest operating isense voltage in the release record is 1.006 V, at ff_rhigh and 125 C. Every device outside the named exemptions is saturated at every corner.
 
 ## 5. Whole-circuit start-up
 
@@ -72,45 +72,45 @@ The longest settling time of each corner over the four conditions is listed belo
 
 | Corner        | Longest settling (us) | Condition         |
 |---------------|-----------------------|-------------------|
-| tt            | 6.75                  | -40 C, 1.62 V     |
-| ss_cold       | 7.76                  | -40 C, 1.62 V     |
-| ff_hot        | 5.88                  | -40 C, 1.62 V     |
-| ss_hot        | 7.01                  | -40 C, 1.62 V     |
-| ss_cold_198   | 7.76                  | -40 C, 1.62 V     |
-| ff_cold_162   | 5.88                  | -40 C, 1.62 V     |
-| ss_rlow_cold  | 7.01                  | -40 C, 1.62 V     |
-| ff_rhigh_cold | 6.96                  | 125 C, 1.98 V     |
-| sf_cold       | 7.35                  | -40 C, 1.62 V     |
-| fs_cold       | 6.82                  | 125 C, 1.98 V     |
+| tt            | 10.09                 | -40 C, 1.62 V     |
+| ss_cold       | 12.52                 | -40 C, 1.62 V     |
+| ff_hot        | 8.20                  | -40 C, 1.62 V     |
+| ss_hot        | 10.22                 | -40 C, 1.62 V     |
+| ss_cold_198   | 12.52                 | -40 C, 1.62 V     |
+| ff_cold_162   | 8.20                  | -40 C, 1.62 V     |
+| ss_rlow_cold  | 10.22                 | -40 C, 1.62 V     |
+| ff_rhigh_cold | 10.43                 | -40 C, 1.62 V     |
+| sf_cold       | 11.66                 | -40 C, 1.62 V     |
+| fs_cold       | 9.45                  | -40 C, 1.62 V     |
 
-The longest settling is 7.76 us against the limit of 20 us. At the four sign-off corners the zero-state start is the slower case under every condition.
+The longest settling is 12.52 us against the limit of 20 us. At the four sign-off corners the zero-state start is the slower case under every condition. With the resistor-made cascode gate of the core the longest was 7.76 us. The vdd-referred gate lets the legs overshoot further during the first pull (section 5.2), and at -40 C and 1.62 V the outputs then fall well below their final value while the OTA's sink reference starts, before they settle.
 
 ### 5.2 Peak output current
 
-In the zero-state case the pull-down drives vbp low before the OTA takes over, and each output overshoots for a few hundred nanoseconds. The startup post script prints the peak over the DC value as peak_ratio for each case and output. `make peak` gives 2.06 to 4.31 for the zero-state case at the four sign-off corners, the highest at 1.98 V, and 2.11 to 3.19 for the ramp case. The ramp case now peaks as well, because the OTA's output is held off until the start-up releases. Over the 30 mismatch seeds at tt of section 5.4 the peak reaches 4.32 (-40 C, 1.98 V).
+In the zero-state case the pull-down drives vbp low before the OTA takes over, and each output overshoots for a few hundred nanoseconds. The startup post script prints the peak over the DC value as peak_ratio for each case and output. `make peak` gives 6.04 to 14.5 for the zero-state case at the four sign-off corners, the highest at 1.98 V, and 4.02 to 14.4 for the ramp case. Over the 30 mismatch seeds of section 5.4 the peak reaches 15.7 (ss_cold, -40 C, 1.98 V). With the resistor-made cascode gate of the core the cascodes held each leg back as its current rose, and the peaks were 2.06 to 4.31 and 2.11 to 3.19. The vdd-referred gate has no such limit, so the peak is now set by how far the pull-down takes vbp before it lets go, and by the kick that o1 gives vbp through the Miller capacitor when the keeper releases it. The start-up plan's goal of 2.5 is not yet a row and stands in `signoff/pending`.
 
 ### 5.3 OTA offset
 
-`make records` runs `startup_skew.sp`, a zero-state start with a source of 5.65 mV in series with the OTA's non-inverting input, with either sign, at ss_cold and at ss_cold_198, where the release fraction is highest (`doc/records/startup_skew_ss_cold.txt`). Both signs start and end at their DC value at both corners. With +5.65 mV the output settles at 9.72 uA and stays within 5% after 5.85 us at ss_cold and 3.69 us at ss_cold_198. With -5.65 mV the output falls to 7.95 uA, the operating isense falls with it, and the outputs stay within 5% after 6.03 us at ss_cold and 3.40 us at ss_cold_198.
+`make records` runs `startup_skew.sp`, a zero-state start with a source of 5.65 mV in series with the OTA's non-inverting input, with either sign, at ss_cold and at ss_cold_198, where the release fraction is highest (`doc/records/startup_skew_ss_cold.txt`). Both signs start and end at their DC value at both corners. With +5.65 mV the output settles at 9.72 uA and stays within 5% after 9.06 us at ss_cold and 6.02 us at ss_cold_198. With -5.65 mV the output falls to 7.96 uA, the operating isense falls with it, and the outputs stay within 5% after 9.61 us at ss_cold and 6.48 us at ss_cold_198. With the resistor-made cascode gate the four cases took 3.40 us to 6.03 us.
 
 ### 5.4 Mismatch seeds
 
-`make records` runs the startup bench on 30 fixed mismatch seeds at tt (-40 C, both supplies), and at ss_cold and ff_hot (-40 C and 125 C, both supplies). The records are `doc/records/startup_seeds_cold.txt`, `startup_seeds_ss_cold.txt` and `startup_seeds_ff_hot.txt`, all made with the present OTA. The results are listed below.
+`make records` runs the startup bench on 30 fixed mismatch seeds at tt (-40 C, both supplies), and at ss_cold and ff_hot (-40 C and 125 C, both supplies). The records are `doc/records/startup_seeds_cold.txt`, `startup_seeds_ss_cold.txt` and `startup_seeds_ff_hot.txt`, all made with the present OTA and the vdd-referred cascode bias. The results are listed below.
 
 | Corner  | Temp (C) | Supply (V) | Settling over the seeds (us) |
 |---------|----------|------------|------------------------------|
-| tt      | -40      | 1.62       | 5.12 to 6.91                 |
-| tt      | -40      | 1.98       | 2.49 to 20.66                |
-| ss_cold | -40      | 1.62       | 6.05 to 7.93                 |
-| ss_cold | -40      | 1.98       | 3.52 to 23.35                |
-| ss_cold | 125      | 1.62       | 5.45 to 7.31                 |
-| ss_cold | 125      | 1.98       | 3.28 to 7.32                 |
-| ff_hot  | -40      | 1.62       | 4.83 to 6.01                 |
-| ff_hot  | -40      | 1.98       | 1.69 to 16.96                |
-| ff_hot  | 125      | 1.62       | 3.56 to 5.52                 |
-| ff_hot  | 125      | 1.98       | 1.78 to 6.39                 |
+| tt      | -40      | 1.62       | 7.89 to 10.52                |
+| tt      | -40      | 1.98       | 4.56 to 7.59                 |
+| ss_cold | -40      | 1.62       | 10.80 to 13.09               |
+| ss_cold | -40      | 1.98       | 6.22 to 8.93                 |
+| ss_cold | 125      | 1.62       | 7.92 to 10.08                |
+| ss_cold | 125      | 1.98       | 5.57 to 8.06                 |
+| ff_hot  | -40      | 1.62       | 6.08 to 8.51                 |
+| ff_hot  | -40      | 1.98       | 3.36 to 17.46                |
+| ff_hot  | 125      | 1.62       | 4.81 to 7.02                 |
+| ff_hot  | 125      | 1.98       | 3.02 to 5.54                 |
 
-Every seed starts, and every seed settles within 8 us except at -40 C and 1.98 V. There the slowest seed settles in 20.66 us at tt and 23.35 us at ss_cold, above the startup row's 20 us, against 4.52 us and 4.33 us without mismatch. With the first OTA the longest was 12.35 us (ss_cold, -40 C, 1.98 V). At -40 C and 1.98 V the start-up's release point is highest, so a seed whose OTA offset favours less current dwells near it. A weaker hold inverter, which releases the OTA closer to the pull-down's own threshold, cut the two cases only to 18.5 us and 20.7 us on the same seeds, and was not kept. The cause is not yet analysed further, and the case stands in `signoff/pending`. A seed whose DC value of any output lay outside the 8.0 uA to 12.5 uA window would be printed as the whole span of 50 us, so no seed puts an output outside it. A settling time of 0 means that the output of the ramp copy was already within 5% at the end of the ramp. The startup row has no mismatch samples, so these runs gate nothing.
+Every seed starts and settles within 20 us. The slowest is 17.46 us at ff_hot, -40 C and 1.98 V, where the spread is widest. With the resistor-made cascode gate of the core the slowest seeds at -40 C and 1.98 V took 20.66 us at tt and 23.35 us at ss_cold, against 4.52 us and 4.33 us without mismatch. At -40 C and 1.98 V the start-up's release point is highest, so a seed whose OTA offset favours less current dwells near it. A weaker hold inverter, which releases the OTA closer to the pull-down's own threshold, cut those two cases only to 18.5 us and 20.7 us on the same seeds, and was not kept. The kit draws mismatch per device in netlist order, so the samples of the two designs are different parts, and only the 30-seed figures carry over. The seed rows of the start-up plan are not built yet and stand in `signoff/pending`. A seed whose DC value of any output lay outside the 8.0 uA to 12.5 uA window would be printed as the whole span of 50 us, so no seed puts an output outside it. A settling time of 0 means that the output of the ramp copy was already within 5% at the end of the ramp. The startup row has no mismatch samples, so these runs gate nothing.
 
 ## 6. Design-failure notes
 
@@ -124,7 +124,7 @@ Every seed starts, and every seed settles within 8 us except at -40 C and 1.98 V
 
 **isense cascode out of saturation at 125 C.** A 424 kohm string and an nfet_01v8 detector held isense near 1.1 V at 125 C, and the core's isense cascode was 78 mV short of saturation at ff_hot_162 and 90 mV short at fs_hot (saturation bench). The string was shortened to 370 kohm and the detector changed to nfet_01v8_lvt, so isense stays at 1.01 V or less at 125 C (section 4.1).
 
-**Short lvt detector collapsed the core.** With the short string, an nfet_01v8_lvt detector of l = 8 um let the core collapse after the first pull, because during the overshoot of isense it dropped the gate by 1 V in about 0.3 us. The chain then had to recharge the gate, and the zero-state start at ff_rhigh_cold, -40 C and 1.62 V settled in 16.4 us (startup bench). Widening it to w = 0.8 um made this worse, 33.6 us at the same condition. Lengthening the channel to 16 um halves its pull, and the longest settling over the corners and crossings is now 10.84 us (section 5.1).
+**Short lvt detector collapsed the core.** With the short string, an nfet_01v8_lvt detector of l = 8 um let the core collapse after the first pull, because during the overshoot of isense it dropped the gate by 1 V in about 0.3 us. The chain then had to recharge the gate, and the zero-state start at ff_rhigh_cold, -40 C and 1.62 V settled in 16.4 us (startup bench). Widening it to w = 0.8 um made this worse, 33.6 us at the same condition. Lengthening the channel to 16 um halved its pull, and the longest settling over the corners and crossings then came to 10.84 us.
 
 ## 7. Open items
 
