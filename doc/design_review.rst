@@ -35,7 +35,7 @@ so and the item stands in ``signoff/pending``.
      - Headroom rebuilt on long-channel thresholds. The OTA uses a pfet_01v8_lvt input pair with
        taps at k = 0.5.
      - Rows tc and regulation at ss_cold. Block bench ``ota_headroom.sp`` at ss_cold prints the
-       tail's Vsd less its saturation voltage, 0.226 V (``doc/records/ota_headroom_ss_cold.txt``).
+       tail's Vsd less its saturation voltage, 0.159 V (``doc/records/ota_headroom_ss_cold.txt``).
    * - R2
      - Output compliance was budgeted at -40 C. At 125 C and 11.7 uA the stack needs 0.57 V to
        0.62 V against 0.45 V.
@@ -138,8 +138,8 @@ so and the item stands in ``signoff/pending``.
      - serious
      - Sense string shortened to 370 kohm and the detector made a long nfet_01v8_lvt, so the
        release stays at 0.55 of the operating isense or more at -40 C.
-     - ``make saturation``: the isense cascode keeps 39 mV or more at every corner and crossing
-       (``doc/records/saturation.txt``). Release table of ``make records``: 0.584 to 0.744 of the
+     - ``make saturation``: the isense cascode keeps 38 mV or more at every corner and crossing
+       (``doc/records/saturation.txt``). Release table of ``make records``: 0.586 to 0.746 of the
        operating isense at -40 C (``doc/records/startup_release.txt``).
    * - C3
      - Start-up under mismatch was run at tt only, where the release fraction is neither highest
@@ -147,9 +147,10 @@ so and the item stands in ``signoff/pending``.
      - serious
      - None needed in the circuit. The start-up is run on 30 seeds at ss_cold and ff_hot.
      - ``make records``: with the first OTA every seed settled within 12.35 us. With the present
-       OTA every seed starts, but at -40 C and 1.98 V the slowest settles in 23.35 us at ss_cold
-       and 16.96 us at ff_hot (``doc/records/startup_seeds_ss_cold.txt``,
-       ``doc/records/startup_seeds_ff_hot.txt``), which stands in ``signoff/pending``.
+       OTA and the vdd-referred cascode bias every seed starts and settles within 20 us, the
+       slowest in 13.09 us at ss_cold and 17.46 us at ff_hot, with peaks of up to 15.7 times final
+       (``doc/records/startup_seeds_ss_cold.txt``, ``doc/records/startup_seeds_ff_hot.txt``). The
+       peak stands in ``signoff/pending``.
    * - C4
      - Block notes quoted scratch runs, and the block benches named the kit by its install path,
        so neither could be reproduced on another machine.
@@ -181,8 +182,8 @@ so and the item stands in ``signoff/pending``.
      - minor
      - None needed in the circuit, because the TC yield holds over 200 samples. The model's
        block run prints both tap shares and the model carries them.
-     - ``make model-records`` (``doc/records/model_mismatch_tt.txt``): model 1.97% and a 90th
-       percentile TC of 85.1 ppm/C against 2.21% and 88.2 ppm/C on 200 transistor samples.
+     - ``make model-records`` (``doc/records/model_mismatch_tt.txt``): model 2.00% and a 90th
+       percentile TC of 83.5 ppm/C against 2.09% and 88.0 ppm/C on 200 transistor samples.
    * - D2
      - A model fitted to block runs of the netlist itself would follow a netlist slip, such as
        one Q2 cell left out of the array, and still agree with the transistors, so the
@@ -191,8 +192,8 @@ so and the item stands in ``signoff/pending``.
      - The model keeps the design values (unit counts, N = 8, tap share, leg counts) as its own
        constants, and a unit test holds them equal to the core generator's. The planted fault
        ``model_q2_cell_missing`` types seven Q2 cells.
-     - Row model_agreement, 0.0009% at tt, and the faults check of ``make check``, which holds
-       that the fault fails it. The same bench gives 0.0014% or less at the four corners
+     - Row model_agreement, 0.0015% at tt, and the faults check of ``make check``, which holds
+       that the fault fails it. The same bench gives 0.0028% or less at the four corners
        (``make model-records``).
    * - W1
      - A worst-case search that checks the transistors only where the model points misses a
@@ -252,7 +253,7 @@ so and the item stands in ``signoff/pending``.
      - A folded-cascode first stage with one PMOS mirror load and long NMOS sinks, in place of
        the three-mirror stage.
      - Row iout_spread. ``make mismatch-records``: the OTA's share of the current sigma is
-       1.52%, and the whole is 2.22% (``doc/records/mismatch_contributions_tt.txt``).
+       1.52%, and the whole is 2.21% (``doc/records/mismatch_contributions_tt.txt``).
    * - O4
      - The input pair keeps 10 mV of Vsd less Vdsat at fs, 1.62 V and 125 C, because its drains
        sit one NMOS Vgs above vss.

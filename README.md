@@ -38,7 +38,7 @@ The IP has one supply and four sink outputs.
 
 ## 3. Results
 
-Every figure in the tables below comes from the whole sign-off run that `make check` makes (`signoff run` on each configuration in `signoff/`), run in a fresh clone of the committed project on 2026-12-25. A figure in the text names the make target that made it. The core, OTA and start-up are simulated as schematics, with junction areas and wire-load estimates, and the output bank as its extracted layout (capacitance only), so the source of every figure is the schematic with the extracted bank. Nothing is trimmed. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 125 C, low) and ss_hot (ss, 1.62 V, 125 C, low). The worst value over the four outputs is given.
+Every figure in the tables below comes from the whole sign-off run that `make check` makes (`signoff run` on each configuration in `signoff/`), run in a fresh clone of the committed project on 2026-12-26. A figure in the text names the make target that made it. The core, OTA and start-up are simulated as schematics, with junction areas and wire-load estimates, and the output bank as its extracted layout (capacitance only), so the source of every figure is the schematic with the extracted bank. Nothing is trimmed. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 125 C, low) and ss_hot (ss, 1.62 V, 125 C, low). The worst value over the four outputs is given.
 
 ### 3.1 Specification rows
 
@@ -47,15 +47,15 @@ The rows of the specification are listed below (`signoff/wicorr.toml`, table `bu
 | Row              | Limit          | tt     | ss_cold | ff_hot | ss_hot | Unit  | Source         |
 |------------------|----------------|--------|---------|--------|--------|-------|----------------|
 | iout_typical     | 9.8 to 10.2    | 10.027 |         |        |        | uA    | extracted bank |
-| iout_corners     | 8.0 to 12.5    | 10.027 | 8.845   | 11.486 | 11.655 | uA    | extracted bank |
-| tc (1.62, 1.98 V)| at most 120    | 56.3   | 58.8    | 48.1   | 54.5   | ppm/C | extracted bank |
-| tc_stretch       | at most 60     | 56.3   | 58.8    | 48.1   | 54.5   | ppm/C | extracted bank |
-| regulation       | at most 1      | 0.087  | 0.083   | 0.093  | 0.092  | %     | extracted bank |
-| mismatch (sigma) | at most 1      | 0.362  |         |        |        | %     | extracted bank |
-| startup          | at most 20     | 6.75   | 7.76    | 5.88   | 7.01   | us    | extracted bank |
-| phase_margin     | at least 50    | 88.4   | 85.3    | 91.6   | 91.0   | deg   | extracted bank |
-| iq               | at most 60     | 43.0   |         |        |        | uA    | extracted bank |
-| model_agreement  | at most 1      | 0.0016 |         |        |        | %     | model          |
+| iout_corners     | 8.0 to 12.5    | 10.027 | 8.846   | 11.486 | 11.655 | uA    | extracted bank |
+| tc (1.62, 1.98 V)| at most 120    | 56.6   | 59.2    | 48.0   | 54.7   | ppm/C | extracted bank |
+| tc_stretch       | at most 60     | 56.6   | 59.2    | 48.0   | 54.7   | ppm/C | extracted bank |
+| regulation       | at most 1      | 0.092  | 0.086   | 0.100  | 0.101  | %     | extracted bank |
+| mismatch (sigma) | at most 1      | 0.341  |         |        |        | %     | extracted bank |
+| startup          | at most 20     | 10.09  | 12.52   | 8.20   | 10.22  | us    | extracted bank |
+| phase_margin     | at least 50    | 88.3   | 85.8    | 91.4   | 91.0   | deg   | extracted bank |
+| iq               | at most 60     | 41.1   |         |        |        | uA    | extracted bank |
+| model_agreement  | at most 1      | 0.0015 |         |        |        | %     | model          |
 
 The start-up row is the worst of the supply-ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V. The zero-state start drives the outputs to 6.04 to 14.5 times their final value for a few hundred ns, and the ramp start to 4.02 to 14.4 times (`make peak`, `doc/records/startup_peak.txt`). With the cascode gate made from a leg current into a resistor the peaks were 2.06 to 4.31 times, because that gate rose with the current and held the legs back. The core and OTA design notes, section 9, give the cause. The model_agreement row is the worst error of the behavioural model against the whole circuit at five temperatures from -40 C to 125 C.
 
@@ -65,9 +65,9 @@ The project's own rows over 30 fixed-seed samples at tt are listed below (`signo
 
 | Row         | Figure                                                   | Limit         | Result  |
 |-------------|----------------------------------------------------------|---------------|---------|
-| iout_spread | Sigma over mean of the untrimmed current                 | at most 0.025 | 0.0220  |
+| iout_spread | Sigma over mean of the untrimmed current                 | at most 0.025 | 0.0226  |
 | tc_yield    | Share of samples whose four outputs hold 120 ppm/C       | at least 0.9  | 1       |
-| tc_mean     | Mean of the worst output's TC                            | at most 80    | 69.4    |
+| tc_mean     | Mean of the worst output's TC                            | at most 80    | 72.1    |
 
 Over 200 fixed-seed samples at tt on the extracted bank (`make mismatch-records`), the worst output's TC has a median of 68.5 ppm/C, a 90th percentile of 88.0 ppm/C and a worst sample of 124.8 ppm/C, and 199 of the 200 samples are within 120 ppm/C. The untrimmed current, the mean of the four outputs, has a mean of 10.025 uA, spans 9.443 uA to 10.794 uA and has a sigma of 2.09%. The contribution of each device group to both spreads is in `doc/records/mismatch_contributions_tt.txt`, and the block note `doc/notes/core_ota.md` explains the sizing that follows from it. The behavioural model, with each block's errors drawn from 100-sample block runs, predicts a current sigma of 2.00%, a median TC of 67.3 ppm/C, a 90th percentile of 83.5 ppm/C and a worst of 112.4 ppm/C over 400 draws (`make model-records`, `doc/records/model_mismatch_tt.txt`).
 
@@ -77,17 +77,17 @@ The main rows are also judged at eleven crossings of process, supply, temperatur
 
 | Row          | Limit        | Worst           | Crossing                             | Unit  |
 |--------------|--------------|-----------------|--------------------------------------|-------|
-| iout_corners | 8.0 to 12.5  | 8.702 and 11.665 | ff_rhigh_hot and ss_rlow_cold       | uA    |
-| tc           | at most 120  | 58.8            | ss_cold_198, 1.98 V                  | ppm/C |
-| tc_stretch   | at most 60   | 58.8            | ss_cold_198, 1.98 V                  | ppm/C |
-| regulation   | at most 1    | 0.100           | sf_cold, -40 C                       | %     |
-| startup      | at most 20   | 7.76            | ss_cold_198, -40 C, 1.62 V           | us    |
-| phase_margin | at least 50  | 84.6            | sf_cold                              | deg   |
-| line_step    | at most 20   | 2.89            | sf_cold                              | %     |
-| line_recovery| at most 5    | 0.27            | sf_cold                              | us    |
-| line_small   | at most 10   | 2.37            | sf_cold                              | %     |
+| iout_corners | 8.0 to 12.5  | 8.701 and 11.665 | ff_rhigh_hot and ss_rlow_cold       | uA    |
+| tc           | at most 120  | 59.2            | ss_cold_198, 1.98 V                  | ppm/C |
+| tc_stretch   | at most 60   | 59.2            | ss_cold_198, 1.98 V                  | ppm/C |
+| regulation   | at most 1    | 0.114           | sf_cold, -40 C                       | %     |
+| startup      | at most 20   | 12.52           | ss_cold_198, -40 C, 1.62 V           | us    |
+| phase_margin | at least 50  | 85.5            | sf_cold                              | deg   |
+| line_step    | at most 20   | 1.42            | sf_cold                              | %     |
+| line_recovery| at most 5    | 0.37            | sf_cold                              | us    |
+| line_small   | at most 10   | 2.01            | sf_cold                              | %     |
 | pulldown_peak| at most 50   | 0.62            | sf_hot                               | nA    |
-| psrr_worst   | at most 0    | +4.83 (unmet, pending) | sf_cold                       | dB    |
+| psrr_worst   | at most 0    | -1.06           | sf_cold                              | dB    |
 
 The TC, regulation and start-up rows set or sweep the temperature themselves and run at the six cold crossings, and the supply-step rows set their own supply and skip the two crossings that differ from a sign-off corner only in supply.
 
@@ -107,23 +107,23 @@ The datasheet, `doc/datasheet.md`, gathers these figures with the rest, each mar
 
 | Figure                                          | tt     | Unit   |
 |-------------------------------------------------|--------|--------|
-| Gain margin (15.7 to 16.5 over the four corners) | 15.7   | dB     |
+| Gain margin (15.9 to 16.9 over the four corners) | 16.1   | dB     |
 | Output resistance, lowest over 0.45 V to 1.5 V  | 75.1   | Mohm   |
 | Supply rejection, (Δi/i)/(Δvdd/vdd) at 1 kHz    | -51.1  | dB     |
-| Output noise, 1 Hz to 1 MHz, estimate           | 13.2   | nA rms |
-| Area, drawn bank and estimate                   | 25,295 | um²    |
+| Output noise, 1 Hz to 1 MHz, estimate           | 13.0   | nA rms |
+| Area, drawn bank and estimate                   | 26,953 | um²    |
 
 ### 3.7 Supply steps
 
-The project's supply-step rows are listed below (`signoff/wicorr.toml`). The line bench steps the supply behind 1 ohm, times each edge 10% to 90% at the vdd pin and takes each final value from its own DC solution at the new supply. The supply rejection row misses its goal at ss_cold and at three cold crossings, and it stands in `signoff/pending` with its reason.
+The project's supply-step rows are listed below (`signoff/wicorr.toml`). The line bench steps the supply behind 1 ohm, times each edge 10% to 90% at the vdd pin and takes each final value from its own DC solution at the new supply. The supply rejection row meets its goal at every corner and crossing, but not its design target of -3 dB at ss_cold and at four cold crossings, which stands in `signoff/pending` with its reason.
 
 | Row           | Figure                                                   | Goal        | tt    | ss_cold | ff_hot | ss_hot | Unit |
 |---------------|----------------------------------------------------------|-------------|-------|---------|--------|--------|------|
-| line_step     | Largest change, 1.62 V to 1.98 V and back, 1 us edges     | at most 20  | 1.45  | 2.06    | 1.11   | 1.22   | %    |
-| line_recovery | Back within 1% after the end of each 1 us edge            | at most 5   | 0.17  | 0.21    | 0      | 0      | us   |
-| line_small    | Largest change, 1.75 V to 1.85 V and back, 100 ns edges   | at most 10  | 1.88  | 2.33    | 1.48   | 1.58   | %    |
+| line_step     | Largest change, 1.62 V to 1.98 V and back, 1 us edges     | at most 20  | 1.03  | 1.25    | 0.87   | 0.94   | %    |
+| line_recovery | Back within 1% after the end of each 1 us edge            | at most 5   | 0     | 0.40    | 0      | 0      | us   |
+| line_small    | Largest change, 1.75 V to 1.85 V and back, 100 ns edges   | at most 10  | 1.72  | 2.07    | 1.38   | 1.48   | %    |
 | pulldown_peak | Start-up pull-down current through both steps            | at most 50  | 0.12  | 0.19    | 0.41   | 0.37   | nA   |
-| psrr_worst    | (Δi/i)/(Δvdd/vdd), worst from 10 kHz to 10 MHz            | at most 0   | -4.95 | +1.43   | -6.96  | -5.11  | dB   |
+| psrr_worst    | (Δi/i)/(Δvdd/vdd), worst from 10 kHz to 10 MHz            | at most 0   | -5.70 | -2.49   | -7.47  | -6.97  | dB   |
 
 With the first OTA, whose output stage was an NMOS device to vss, the 1 us step moved the outputs by 70.1% at tt and 90.3% at ss_cold, and the 100 ns step by 41.7% and 51.5% (`make line-records`, `doc/records/line_before_after.txt`). The design is described in the OTA design notes (`doc/notes/ota.md`).
 
@@ -137,7 +137,7 @@ The main job, the benches at the typical corner with a table of results:
 bash scripts/setup.sh && make typical
 ```
 
-The tests, which build everything (the bank layout included), run the extractor tests, run `signoff run` whole on `signoff/wicorr.toml`, `signoff/bank.toml` and `signoff/crossings.toml`, and print `signoff/pending`. `.ci/run` in a fresh clone took 11 min 38 s on 8 cores on 2026-12-25:
+The tests, which build everything (the bank layout included), run the extractor tests, run `signoff run` whole on `signoff/wicorr.toml`, `signoff/bank.toml` and `signoff/crossings.toml`, and print `signoff/pending`. `.ci/run` in a fresh clone took 11 min 24 s on 8 cores on 2026-12-26:
 
 ```
 bash scripts/setup.sh && make check
@@ -165,4 +165,4 @@ The files are laid out as below.
 | signoff/            | Sign-off configurations, the locked limits and the pending list       |
 | doc/                | Datasheet (`doc/datasheet.md`), design review, block design notes, recorded runs, plots and the layout picture |
 
-The planted faults are `startup_pulldown_off`, `ota_inputs_swapped`, `model_q2_cell_missing` and `ota_miller_to_vss` (`signoff/wicorr.toml`, each must fail a row) and `bank_riser_via_missing` (`signoff/bank.toml`, must fail LVS). The block notes in `doc/notes` name the bench or make target behind each figure.
+The planted faults are `startup_pulldown_off`, `ota_inputs_swapped`, `model_q2_cell_missing`, `ota_miller_to_vss` and `bias_start_gate_on_vdd` (`signoff/wicorr.toml`, each must fail a row) and `bank_riser_via_missing` (`signoff/bank.toml`, must fail LVS). The block notes in `doc/notes` name the bench or make target behind each figure.

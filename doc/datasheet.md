@@ -74,21 +74,21 @@ The figures below are taken at the four sign-off corners: tt (1.8 V, 27 C), ss_c
 
 | Parameter              | Conditions                                                    | tt     | Min             | Max             | Crossings             | Limit                          | Unit   | Run                      |
 |------------------------|---------------------------------------------------------------|--------|-----------------|-----------------|-----------------------|--------------------------------|--------|--------------------------|
-| Output current         | Each output at 0.9 V                                          | 10.027 | 8.845 (ss_cold) | 11.655 (ss_hot) | 8.702 to 11.665       | 9.8 to 10.2 at tt, 8.0 to 12.5 | uA     | `make check`             |
-| TC, box method         | -40 C to 125 C, 1.62 V and 1.98 V                             | 56.3   | 48.1 (ff_hot)   | 58.8 (ss_cold)  | 58.8 (ss_cold_198)    | at most 120, stretch 60        | ppm/C  | `make check`             |
-| Regulation             | 1.62 V to 1.98 V, 0.45 V to 1.5 V, -40 C and 125 C            | 0.087  | 0.083 (ss_cold) | 0.093 (ff_hot)  | 0.100 (sf_cold)       | at most 1                      | %      | `make check`             |
-| Output matching, sigma | Against the mean of the four, 30 samples                      | 0.362  | not run         | not run         | not run               | at most 1                      | %      | `make check`             |
-| Start-up time          | 10 us ramp and zero state, -40 C and 125 C, 1.62 V and 1.98 V | 6.75   | 5.88 (ff_hot)   | 7.76 (ss_cold)  | 7.76 (ss_cold_198)    | at most 20                     | us     | `make check`             |
-| Phase margin           | Loop opened at vbp                                            | 88.4   | 85.3 (ss_cold)  | 91.6 (ff_hot)   | 84.6 (sf_cold)        | at least 50                    | deg    | `make check`             |
-| Supply step            | 1.62 V to 1.98 V and back, 1 us edges, largest change         | 1.45   | 1.11 (ff_hot)   | 2.06 (ss_cold)  | 2.89 (sf_cold)        | project goal at most 20        | %      | `make check`             |
-| Supply rejection       | Worst from 10 kHz to 10 MHz                                   | -4.95  | -6.96 (ff_hot)  | +1.43 (ss_cold) | +4.83 (sf_cold)       | project goal at most 0, unmet  | dB     | `make check`             |
-| Gain margin            | Loop opened at vbp                                            | 15.7   | 15.7 (tt)       | 16.5 (ss_hot)   | not run               | none                           | dB     | `make datasheet-records` |
-| Quiescent current      | Outputs excluded                                              | 43.0   | not run         | not run         | not run               | at most 60                     | uA     | `make check`             |
+| Output current         | Each output at 0.9 V                                          | 10.027 | 8.846 (ss_cold) | 11.655 (ss_hot) | 8.701 to 11.665       | 9.8 to 10.2 at tt, 8.0 to 12.5 | uA     | `make check`             |
+| TC, box method         | -40 C to 125 C, 1.62 V and 1.98 V                             | 56.6   | 48.0 (ff_hot)   | 59.2 (ss_cold)  | 59.2 (ss_cold_198)    | at most 120, stretch 60        | ppm/C  | `make check`             |
+| Regulation             | 1.62 V to 1.98 V, 0.45 V to 1.5 V, -40 C and 125 C            | 0.092  | 0.086 (ss_cold) | 0.101 (ss_hot)  | 0.114 (sf_cold)       | at most 1                      | %      | `make check`             |
+| Output matching, sigma | Against the mean of the four, 30 samples                      | 0.341  | not run         | not run         | not run               | at most 1                      | %      | `make check`             |
+| Start-up time          | 10 us ramp and zero state, -40 C and 125 C, 1.62 V and 1.98 V | 10.09  | 8.20 (ff_hot)   | 12.52 (ss_cold) | 12.52 (ss_cold_198)   | at most 20                     | us     | `make check`             |
+| Phase margin           | Loop opened at vbp                                            | 88.3   | 85.8 (ss_cold)  | 91.4 (ff_hot)   | 85.5 (sf_cold)        | at least 50                    | deg    | `make check`             |
+| Supply step            | 1.62 V to 1.98 V and back, 1 us edges, largest change         | 1.03   | 0.87 (ff_hot)   | 1.25 (ss_cold)  | 1.42 (sf_cold)        | project goal at most 20        | %      | `make check`             |
+| Supply rejection       | Worst from 10 kHz to 10 MHz                                   | -5.70  | -7.47 (ff_hot)  | -2.49 (ss_cold) | -1.06 (sf_cold)       | project goal at most 0         | dB     | `make check`             |
+| Gain margin            | Loop opened at vbp                                            | 16.1   | 15.9 (ss_cold)  | 16.9 (ss_hot)   | not run               | none                           | dB     | `make datasheet-records` |
+| Quiescent current      | Outputs excluded                                              | 41.1   | not run         | not run         | not run               | at most 60                     | uA     | `make check`             |
 | Output resistance      | Lowest DC slope, 0.45 V to 1.5 V                              | 75.1   | not run         | not run         | not run               | none                           | Mohm   | `make datasheet-records` |
 | Supply rejection       | (Δi/i)/(Δvdd/vdd) at 1 kHz                                    | -51.1  | not run         | not run         | not run               | none                           | dB     | `make datasheet-records` |
-| Output noise, estimate | Integrated, 1 Hz to 1 MHz                                     | 13.2   | 11.0 (ss_cold)  | 15.8 (ff_hot)   | not run               | none                           | nA rms | `make datasheet-records` |
+| Output noise, estimate | Integrated, 1 Hz to 1 MHz                                     | 13.0   | 11.0 (ss_cold)  | 15.7 (ss_hot)   | not run               | none                           | nA rms | `make datasheet-records` |
 
-Over the crossings the output current spans 8.702 uA at ff_rhigh_hot to 11.665 uA at ss_rlow_cold. The TC, regulation and start-up rows set or sweep the temperature themselves, so they are run at the six cold crossings only. The worst crossing TC is found at 1.98 V, the worst regulation at -40 C and the slowest start-up at -40 C and 1.62 V. The specification's model_agreement row compares the behavioural model with the transistors and is given with the model in section 12.
+Over the crossings the output current spans 8.701 uA at ff_rhigh_hot to 11.665 uA at ss_rlow_cold. The TC, regulation and start-up rows set or sweep the temperature themselves, so they are run at the six cold crossings only. The worst crossing TC is found at 1.98 V, the worst regulation at -40 C and the slowest start-up at -40 C and 1.62 V. The specification's model_agreement row compares the behavioural model with the transistors and is given with the model in section 12.
 
 Every MOS outside the bank dummies, the start-up's detector and bias chain and the OTA's hold switches is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`, schematic). The least margins are 38.0 mV on the isense cascode at ff, 1.62 V and 125 C, and 128 mV on the core mirror units at sf, 1.62 V and -40 C. The cascode bias keeps vcp at 0.515 V or more and its sink 385 mV or more. Every OTA device keeps 50 mV or more, and its input pair 329 mV or more.
 
@@ -98,16 +98,16 @@ The TC is the box TC, (Imax - Imin) / (Imean · 165 C), of a `.dc temp` sweep fr
 
 | Corner  | Worst at 1.62 V and 1.98 V (ppm/C) | At the corner's own supply (ppm/C) | Supply of the plot (V) |
 |---------|------------------------------------|------------------------------------|------------------------|
-| tt      | 56.3                               | 56.1                               | 1.8                    |
-| ss_cold | 58.8                               | 58.3                               | 1.62                   |
-| ff_hot  | 48.1                               | 47.6                               | 1.98                   |
-| ss_hot  | 54.5                               | 53.7                               | 1.62                   |
+| tt      | 56.6                               | 56.4                               | 1.8                    |
+| ss_cold | 59.2                               | 58.6                               | 1.62                   |
+| ff_hot  | 48.0                               | 47.2                               | 1.98                   |
+| ss_hot  | 54.7                               | 53.9                               | 1.62                   |
 
-The specification's limit is 120 ppm/C, and its stretch row of 60 ppm/C is met at the four corners and at the crossings, whose worst is 58.8 ppm/C at ss_cold_198 and 1.98 V (`make check`). With the first OTA, fs_cold at 1.62 V gave 60.3 ppm/C, just above the stretch row. The remaining TC is almost all curvature, as the plot below shows, and the process corners move it by about 11 ppm/C.
+The specification's limit is 120 ppm/C, and its stretch row of 60 ppm/C is met at the four corners and at the crossings, whose worst is 59.2 ppm/C at ss_cold_198 and 1.98 V (`make check`). With the first OTA, fs_cold at 1.62 V gave 60.3 ppm/C, just above the stretch row. The remaining TC is almost all curvature, as the plot below shows, and the process corners move it by about 11 ppm/C.
 
 ![Output current against temperature at the four corners](plots/output_tc.png)
 
-R2/R0 is set by the unit counts of the resistor strings, and one step of the strings moves it by 1.3%. The block bench core_tc (`make records`, `doc/records/core_tc_tt.txt`, schematic, extracted bank) gives a TC of iref of 56.3 ppm/C for the drawn ratio at tt, 68.3 ppm/C one step below and 55.9 ppm/C one step above. The ratio was set with the first OTA, whose TC was lowest at the drawn ratio, and the present OTA's systematic offset moves the best ratio about 1% higher. The 0.4 ppm/C that one step would gain at tt was not taken. The TC under mismatch is given in section 7.
+R2/R0 is set by the unit counts of the resistor strings, and one step of the strings moves it by 1.3%. The block bench core_tc (`make records`, `doc/records/core_tc_tt.txt`, schematic, extracted bank) gives a TC of iref of 56.6 ppm/C for the drawn ratio at tt, 68.7 ppm/C one step below and 55.4 ppm/C one step above. The ratio was set with the first OTA, whose TC was lowest at the drawn ratio, and the present OTA's systematic offset moves the best ratio about 1% higher. The 1.2 ppm/C that one step would gain at tt was not taken, because the worst corner moves the other way (core and OTA design notes, section 6). The TC under mismatch is given in section 7.
 
 ## 6. Supply and output regulation
 
@@ -163,9 +163,9 @@ The gate line vbp of the core's PMOS legs is held to vdd by the OTA's output sta
 
 | Figure                                                      | tt    | ss_cold | ff_hot | ss_hot | Worst crossing   | Goal        | Unit |
 |-------------------------------------------------------------|-------|---------|--------|--------|------------------|-------------|------|
-| Change through 1.62 V to 1.98 V and back, 1 us edges         | 1.45  | 2.06    | 1.11   | 1.22   | 2.89 (sf_cold)   | at most 20  | %    |
-| Recovery to within 1% after each 1 us edge                   | 0.17  | 0.21    | 0      | 0      | 0.27 (sf_cold)   | at most 5   | us   |
-| Change through 1.75 V to 1.85 V and back, 100 ns edges       | 1.88  | 2.33    | 1.48   | 1.58   | 2.37 (sf_cold)   | at most 10  | %    |
+| Change through 1.62 V to 1.98 V and back, 1 us edges         | 1.03  | 1.25    | 0.87   | 0.94   | 1.42 (sf_cold)   | at most 20  | %    |
+| Recovery to within 1% after each 1 us edge                   | 0     | 0.40    | 0      | 0      | 0.37 (sf_cold)   | at most 5   | us   |
+| Change through 1.75 V to 1.85 V and back, 100 ns edges       | 1.72  | 2.07    | 1.38   | 1.48   | 2.01 (sf_cold)   | at most 10  | %    |
 | Start-up pull-down current through both steps                | 0.12  | 0.19    | 0.41   | 0.37   | 0.62 (sf_hot)    | at most 50  | nA   |
 
 A recovery of 0 means that no output left the 1% band after the end of the edge. The plot below shows output 1 through both steps at tt and ss_cold with the first OTA, whose output stage was an NMOS device to vss, and with the present one (`make line-records`, `doc/records/line_before_after.txt`, schematic, extracted bank). The first OTA let the outputs fall by 70% at tt and 90% at ss_cold through the 1 us falling edge, and at ss_cold they needed 24.4 us to return within 1%.
@@ -180,14 +180,14 @@ The mismatch runs draw every device from the kit's mismatch models with fixed se
 
 | Figure                                              | Samples | Result          | Limit                     | Unit  |
 |-----------------------------------------------------|---------|-----------------|---------------------------|-------|
-| Output matching, sigma against the mean of the four | 30      | 0.362           | at most 1                 | %     |
-| Untrimmed current, sigma over mean                  | 30      | 2.20            | at most 2.5 (project row) | %     |
+| Output matching, sigma against the mean of the four | 30      | 0.341           | at most 1                 | %     |
+| Untrimmed current, sigma over mean                  | 30      | 2.26            | at most 2.5 (project row) | %     |
 | Untrimmed current, sigma over mean                  | 200     | 2.09            |                           | %     |
 | Untrimmed current, mean                             | 200     | 10.025          |                           | uA    |
 | Untrimmed current, span                             | 200     | 9.443 to 10.794 |                           | uA    |
-| TC, mean                                            | 30      | 69.4            | at most 80 (project row)  | ppm/C |
+| TC, mean                                            | 30      | 72.1            | at most 80 (project row)  | ppm/C |
 | TC, share of samples within 120 ppm/C               | 30      | 100             | at least 90 (project row) | %     |
-| TC, worst sample                                    | 30      | 92.9            |                           | ppm/C |
+| TC, worst sample                                    | 30      | 110.3           |                           | ppm/C |
 | TC, median                                          | 200     | 68.5            |                           | ppm/C |
 | TC, 90th percentile                                 | 200     | 88.0            |                           | ppm/C |
 | TC, mean                                            | 200     | 70.7            |                           | ppm/C |
@@ -231,7 +231,7 @@ The OTA and the core's PMOS legs form one loop, compensated by a 3.2 pF cap_mim_
 | DC loop gain         | 91.1 | 91.8    | 90.0   | 89.3   |             | dB   |
 | -180 degree crossing | 4.88 | 4.77    | 4.86   | 4.83   |             | MHz  |
 
-The least phase margin over the crossings is 84.6 degrees at sf_cold (`make check`). The gain margin and the unity-gain frequency were not run at the crossings.
+The least phase margin over the crossings is 85.5 degrees at sf_cold (`make check`). The gain margin and the unity-gain frequency were not run at the crossings.
 
 ![Loop gain at tt](plots/loop_gain_tt.png)
 
@@ -313,14 +313,14 @@ The worst-case search (`wicorr/worst_case.py`, command bench worst_case of `benc
 
 | Corners                           | Lowest current           | Highest current         | Worst TC           | Worst supply step |
 |-----------------------------------|--------------------------|-------------------------|--------------------|-------------------|
-| tt                                | 9.932 uA, 1.62 V, 125 C  | 10.030 uA, 1.98 V, 35 C | 56.3 ppm/C, 1.98 V | +0.068%, -40 C    |
-| ss_cold, ss_cold_198              | 8.826 uA, 1.62 V, 125 C  | 8.917 uA, 1.98 V, 35 C  | 58.8 ppm/C, 1.98 V | +0.063%, -40 C    |
-| ff_hot, ff_hot_162, ff_cold_162   | 11.476 uA, 1.62 V, -40 C | 11.576 uA, 1.98 V, 35 C | 48.1 ppm/C, 1.62 V | +0.076%, -40 C    |
-| ss_hot, ss_rlow_cold, ss_rlow_hot | 11.655 uA, 1.62 V, 125 C | 11.767 uA, 1.98 V, 35 C | 54.5 ppm/C, 1.98 V | +0.081%, -40 C    |
-| ff_rhigh_cold, ff_rhigh_hot       | 8.697 uA, 1.62 V, 125 C  | 8.773 uA, 1.98 V, 35 C  | 49.3 ppm/C, 1.98 V | +0.069%, -40 C    |
-| sf_cold, sf_hot                   | 9.916 uA, 1.62 V, 125 C  | 10.014 uA, 1.98 V, 35 C | 56.4 ppm/C, 1.98 V | +0.077%, -35 C    |
-| fs_cold, fs_hot                   | 9.953 uA, 1.62 V, -40 C  | 10.035 uA, 1.98 V, 35 C | 46.0 ppm/C, 1.62 V | +0.065%, -40 C    |
+| tt                                | 9.932 uA, 1.62 V, 125 C  | 10.030 uA, 1.98 V, 35 C | 56.6 ppm/C, 1.98 V | +0.072%, -40 C    |
+| ss_cold, ss_cold_198              | 8.826 uA, 1.62 V, 125 C  | 8.917 uA, 1.98 V, 35 C  | 59.2 ppm/C, 1.98 V | +0.067%, -40 C    |
+| ff_hot, ff_hot_162, ff_cold_162   | 11.477 uA, 1.62 V, -40 C | 11.576 uA, 1.98 V, 35 C | 48.0 ppm/C, 1.62 V | +0.082%, -40 C    |
+| ss_hot, ss_rlow_cold, ss_rlow_hot | 11.655 uA, 1.62 V, 125 C | 11.767 uA, 1.98 V, 35 C | 54.7 ppm/C, 1.98 V | +0.090%, -40 C    |
+| ff_rhigh_cold, ff_rhigh_hot       | 8.697 uA, 1.62 V, 125 C  | 8.773 uA, 1.98 V, 35 C  | 49.6 ppm/C, 1.98 V | +0.071%, -40 C    |
+| sf_cold, sf_hot                   | 9.915 uA, 1.62 V, 125 C  | 10.014 uA, 1.98 V, 35 C | 56.8 ppm/C, 1.98 V | +0.091%, -40 C    |
+| fs_cold, fs_hot                   | 9.954 uA, 1.62 V, -40 C  | 10.035 uA, 1.98 V, 35 C | 45.8 ppm/C, 1.62 V | +0.067%, -40 C    |
 
-Corners that differ only in supply and temperature share a row, because the search sweeps both. The current is lowest at 1.62 V, at 125 C except at ff with resistors low and at fs, where it is lowest at -40 C, and it peaks at 1.98 V and 35 C at every corner. The worst TC lies at 1.98 V except at those two, where it lies at 1.62 V, and the supply step is largest at -40 C or -35 C. Over all 15 corners the current spans 8.697 uA to 11.767 uA, within the specification's 8.0 uA to 12.5 uA, and the TC is at most 58.8 ppm/C, within its 120 ppm/C. The supply step is at most +0.081%, at ss with resistors low and -40 C.
+Corners that differ only in supply and temperature share a row, because the search sweeps both. The current is lowest at 1.62 V, at 125 C except at ff with resistors low and at fs, where it is lowest at -40 C, and it peaks at 1.98 V and 35 C at every corner. The worst TC lies at 1.98 V except at those two, where it lies at 1.62 V, and the supply step is largest at -40 C. Over all 15 corners the current spans 8.697 uA to 11.767 uA, within the specification's 8.0 uA to 12.5 uA, and the TC is at most 59.2 ppm/C, within its 120 ppm/C. The supply step is at most +0.091%, at sf and -40 C.
 
-The model finds the transistors' points of lowest and highest current at every corner. It puts the worst TC at 1.94 V at ss with resistors low and at 1.96 V at sf, where the transistors' lies at 1.98 V, and the worst supply step at sf at -40 C, where the transistors' lies at -35 C. At the candidates it differs from the transistors by at most 0.0085% of current, 0.11 ppm/C of TC and 0.0012 points of supply step (model). `doc/notes/worst_case.md` describes the search and its tests.
+The model finds the transistors' points of lowest and highest current at every corner. It puts the worst TC at 1.92 V at ss with resistors low and at 1.94 V at sf, where the transistors' lies at 1.98 V, and finds the transistors' temperature of the worst supply step at every corner. At the candidates it differs from the transistors by at most 0.013% of current, 0.16 ppm/C of TC and 0.0034 points of supply step (model). `doc/notes/worst_case.md` describes the search and its tests.

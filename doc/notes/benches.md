@@ -88,7 +88,7 @@ The rows of the configuration were run on the merged circuit one bench at a time
 | fs_cold       | 9.988             | 60.3       | 0.141          | 9.01         | 68.5               |
 | fs_hot        | 9.968             | -          | -              | -            | 91.9               |
 
-The table above and the paragraph below give the figures of the first OTA, when the configuration was made. With the present OTA the worst crossing TC is 58.8 ppm/C (ss_cold_198 at 1.98 V) and the worst regulation 0.100% (sf_cold, -40 C), and the input pair keeps 329 mV or more (README, section 3.3). With the first OTA the fs corner at 1.62 V stood out. Its TC of 60.3 ppm/C (at 1.98 V it was 53.9 ppm/C) lay just above the 60 ppm/C of the stretch row, and its regulation of 0.141% was set at 125 C. At fs_hot the loop bench gave a DC loop gain of 58.6 dB against 74.8 dB or more at every other corner, and `make saturation` left the OTA input pair 9.8 mV of margin there, because the pair sat at the edge of saturation.
+The table above and the paragraph below give the figures of the first OTA, when the configuration was made. With the present OTA and the vdd-referred cascode bias the worst crossing TC is 59.2 ppm/C (ss_cold_198 at 1.98 V) and the worst regulation 0.114% (sf_cold, -40 C), and the input pair keeps 329 mV or more (README, section 3.3). With the first OTA the fs corner at 1.62 V stood out. Its TC of 60.3 ppm/C (at 1.98 V it was 53.9 ppm/C) lay just above the 60 ppm/C of the stretch row, and its regulation of 0.141% was set at 125 C. At fs_hot the loop bench gave a DC loop gain of 58.6 dB against 74.8 dB or more at every other corner, and `make saturation` left the OTA input pair 9.8 mV of margin there, because the pair sat at the edge of saturation.
 
 The configuration includes no locked limits file of its own, and the sign-off's lock check passes it with a note that its limits are its own. Its rows are therefore not held to the specification by the lock, only by their equality with the rows of `signoff/wicorr.limits.toml`.
 

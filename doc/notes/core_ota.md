@@ -129,7 +129,7 @@ The statistics below are from `make mismatch-records` over 200 fixed-seed sample
 
 Both goals are met with the vdd-referred cascode bias. One sample of the 200 lies above 120 ppm/C, at 124.8 ppm/C. The specification's TC row judges the corners without mismatch, and the goal allows one sample in ten. With the resistor-made cascode gate the same run gave a median of 68.5 ppm/C, a 90th percentile of 90.6 ppm/C, a worst sample of 114.3 ppm/C and a current sigma of 2.26%, and the kit draws each sample's mismatch in netlist order, so the samples of the two runs are different parts. With the first OTA the same run gave a median of 70.0 ppm/C, a 90th percentile of 88.2 ppm/C, a worst sample of 110.3 ppm/C and a current sigma of 2.21%. At the first-cut sizes the tc bench on 30 samples gave a median of 98.0 ppm/C, a 90th percentile of 150.8 ppm/C and 10 samples above 120 ppm/C (commit d1e97f1, `signoff sim signoff/wicorr.toml tc --corner tt --samples 30 -j 3`), and the README gives the first cut's current spread as 4.5%.
 
-The goals are kept as rows of `signoff/wicorr.toml` over the 30 samples that CI runs. `iout_spread` holds the sigma over mean of the untrimmed current (the mismatch bench's mean of the four outputs) at 0.025. `tc_yield` holds the share of samples whose four outputs are all within 120 ppm/C at 0.9 or more, which is the 90th-percentile goal stated as a yield. It was chosen over a row that every sample must meet, because the goal allows one sample in ten above 120 ppm/C, and the worst sample of the 200 (124.8 ppm/C) lies above it. `tc_mean` holds the mean of the worst-output TC at 80 ppm/C. The spread is skewed towards high TC, so its mean lies above its median (70.7 against 68.5 ppm/C over 200 samples), and the row is a conservative stand-in for the median goal, for which signoff has no statistic. Over the 30 samples the sign-off run of `make check` gives a yield of 1, a mean of 69.4 ppm/C and a sigma over mean of 0.0220, and `make plots`, on the same seeds, a worst sample of 92.9 ppm/C.
+The goals are kept as rows of `signoff/wicorr.toml` over the 30 samples that CI runs. `iout_spread` holds the sigma over mean of the untrimmed current (the mismatch bench's mean of the four outputs) at 0.025. `tc_yield` holds the share of samples whose four outputs are all within 120 ppm/C at 0.9 or more, which is the 90th-percentile goal stated as a yield. It was chosen over a row that every sample must meet, because the goal allows one sample in ten above 120 ppm/C, and the worst sample of the 200 (124.8 ppm/C) lies above it. `tc_mean` holds the mean of the worst-output TC at 80 ppm/C. The spread is skewed towards high TC, so its mean lies above its median (70.7 against 68.5 ppm/C over 200 samples), and the row is a conservative stand-in for the median goal, for which signoff has no statistic. Over the 30 samples the sign-off run of `make check` gives a yield of 1, a mean of 72.1 ppm/C and a sigma over mean of 0.0226, and `make plots`, on the same seeds, a worst sample of 110.3 ppm/C.
 
 ### 5.2 Specification rows
 
@@ -138,19 +138,19 @@ The rows of `signoff/wicorr.toml` below are from the sign-off run of `make check
 | Row              | Limit         | tt     | ss_cold | ff_hot | ss_hot | Unit  |
 |------------------|---------------|--------|---------|--------|--------|-------|
 | iout_typical     | 9.8 to 10.2   | 10.027 |         |        |        | uA    |
-| iout_corners     | 8.0 to 12.5   | 10.027 | 8.845   | 11.486 | 11.655 | uA    |
-| tc               | at most 120   | 56.3   | 58.8    | 48.1   | 54.5   | ppm/C |
-| tc_stretch       | at most 60    | 56.3   | 58.8    | 48.1   | 54.5   | ppm/C |
-| regulation       | at most 1     | 0.087  | 0.083   | 0.093  | 0.092  | %     |
-| mismatch (sigma) | at most 1     | 0.362  |         |        |        | %     |
-| iout_spread      | at most 0.025 | 0.0220 |         |        |        | ratio |
+| iout_corners     | 8.0 to 12.5   | 10.027 | 8.846   | 11.486 | 11.655 | uA    |
+| tc               | at most 120   | 56.6   | 59.2    | 48.0   | 54.7   | ppm/C |
+| tc_stretch       | at most 60    | 56.6   | 59.2    | 48.0   | 54.7   | ppm/C |
+| regulation       | at most 1     | 0.092  | 0.086   | 0.100  | 0.101  | %     |
+| mismatch (sigma) | at most 1     | 0.341  |         |        |        | %     |
+| iout_spread      | at most 0.025 | 0.0226 |         |        |        | ratio |
 | tc_yield         | at least 0.9  | 1      |         |        |        | ratio |
-| tc_mean          | at most 80    | 69.4   |         |        |        | ppm/C |
-| startup          | at most 20    | 6.75   | 7.76    | 5.88   | 7.01   | us    |
-| phase_margin     | at least 50   | 88.4   | 85.3    | 91.6   | 91.0   | deg   |
-| iq               | at most 60    | 43.0   |         |        |        | uA    |
+| tc_mean          | at most 80    | 72.1   |         |        |        | ppm/C |
+| startup          | at most 20    | 10.09  | 12.52   | 8.20   | 10.22  | us    |
+| phase_margin     | at least 50   | 88.3   | 85.8    | 91.4   | 91.0   | deg   |
+| iq               | at most 60    | 41.1   |         |        |        | uA    |
 
-The mismatch, iout_spread, tc_yield and tc_mean rows are 30 samples at tt. The start-up row is the worst of the ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V, and the worst case is the zero-state start at -40 C and 1.62 V at all four corners. On the 30 mismatch samples at tt and -40 C the start-up bench gives at most 6.91 us at 1.62 V and 20.66 us at 1.98 V, the latter above the row's 20 us, which the row does not judge on samples (`make records`, `doc/records/startup_seeds_cold.txt`). With the first OTA, run one bench at a time with `signoff sim`, the same table gave 71.6 to 77.8 degrees of phase margin, 7.46 us to 10.17 us of start-up, 52.9 ppm/C to 57.2 ppm/C of TC and 34.0 uA of quiescent current.
+The mismatch, iout_spread, tc_yield and tc_mean rows are 30 samples at tt. The start-up row is the worst of the ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V, and the worst case is the zero-state start at -40 C and 1.62 V at all four corners. On the 30 mismatch samples at tt and -40 C the start-up bench gives at most 10.52 us at 1.62 V and 7.59 us at 1.98 V, which the row does not judge on samples (`make records`, `doc/records/startup_seeds_cold.txt`). With the resistor-made cascode gate the table gave 6.75 us to 7.76 us of start-up, 0.362% of output sigma and 43.0 uA of quiescent current. With the first OTA, run one bench at a time with `signoff sim`, the same table gave 71.6 to 77.8 degrees of phase margin, 7.46 us to 10.17 us of start-up, 52.9 ppm/C to 57.2 ppm/C of TC and 34.0 uA of quiescent current.
 
 ### 5.3 Headroom
 
@@ -193,28 +193,28 @@ The gate area grows by 624 um² and the resistor body area by 1,811 um². The re
 
 ## 6. R2/R0
 
-`make records` runs the block bench `core_tc.sp` at tt and 1.8 V (`doc/records/core_tc_tt.txt`). It holds the core and OTA with the bank cell and a copy of the sense string as loads, and scales the body resistance of all 30 R0 units so that R2/R0 moves by the factor given. A factor of 0.987 or 1.013 is one step of the strings. The box TC of iref over -40 C to 125 C is listed below, with the first OTA, as the ratio was chosen, and with the present one (`doc/records/core_tc_tt.txt`).
+`make records` runs the block bench `core_tc.sp` at tt and 1.8 V (`doc/records/core_tc_tt.txt`). It holds the core and OTA with the bank cell and a copy of the sense string as loads, and scales the body resistance of all 30 R0 units so that R2/R0 moves by the factor given. A factor of 0.987 or 1.013 is one step of the strings. The box TC of iref over -40 C to 125 C is listed below, with the first OTA, as the ratio was chosen, and with the present OTA and the vdd-referred cascode bias (`doc/records/core_tc_tt.txt`).
 
-| R2/R0 against drawn | Box TC, first OTA (ppm/C) | Mean iref, first OTA (uA) | Box TC, present OTA (ppm/C) | Mean iref, present OTA (uA) |
-|---------------------|---------------------------|---------------------------|-----------------------------|-----------------------------|
-| 0.987               | 67.65                     | 9.960                     | 68.31                       | 9.926                       |
-| 0.99                | 64.81                     | 9.976                     | 65.44                       | 9.942                       |
-| 1.00 (drawn)        | 55.79                     | 10.030                    | 56.25                       | 9.995                       |
-| 1.01                | 57.00                     | 10.084                    | 53.50                       | 10.049                      |
-| 1.013               | 59.45                     | 10.100                    | 55.88                       | 10.065                      |
+| R2/R0 against drawn | Box TC, first OTA (ppm/C) | Mean iref, first OTA (uA) | Box TC, present (ppm/C) | Mean iref, present (uA) |
+|---------------------|---------------------------|---------------------------|-------------------------|-------------------------|
+| 0.987               | 67.65                     | 9.960                     | 68.67                   | 9.926                   |
+| 0.99                | 64.81                     | 9.976                     | 65.77                   | 9.942                   |
+| 1.00 (drawn)        | 55.79                     | 10.030                    | 56.57                   | 9.996                   |
+| 1.01                | 57.00                     | 10.084                    | 52.99                   | 10.049                  |
+| 1.013               | 59.45                     | 10.100                    | 55.36                   | 10.065                  |
 
-With the first OTA the drawn ratio gave the lowest TC at tt within one step either way. With the present OTA one step up gives 0.4 ppm/C less at tt, because its systematic offset moves the minimum about 1% higher, and the ratio was left as drawn. The same sweep was run at the other 14 corners with `signoff sim benches/blocks/blocks.toml core_tc --corner C` (not kept as a record). Its results at the drawn ratio and one step either way are listed below for the corners that differ.
+With the first OTA the drawn ratio gave the lowest TC at tt within one step either way. With the present design one step up gives 1.2 ppm/C less at tt, because the OTA's systematic offset moves the minimum about 1% higher, and the ratio was left as drawn. The same sweep was run at six more corners, one corner a run (`signoff sim benches/blocks/blocks.toml core_tc --corner C`, not kept as a record), and its results at the drawn ratio and one step either way are listed below.
 
-| Corner                       | 0.987 (ppm/C) | Drawn (ppm/C) | 1.013 (ppm/C) |
-|------------------------------|---------------|---------------|---------------|
-| ss_cold, ss_cold_198         | 69.10 to 69.19 | 57.21 to 57.31 | 58.18 to 58.36 |
-| ff_hot, ff_hot_162, ff_cold_162 | 64.48 to 65.42 | 52.83 to 53.75 | 61.01 to 61.45 |
-| ss_hot, ss_rlow_cold, ss_rlow_hot | 64.69     | 53.04         | 60.89         |
-| ff_rhigh_cold, ff_rhigh_hot  | 68.99         | 57.10         | 58.55         |
-| sf_cold, sf_hot              | 66.54         | 54.83         | 60.40         |
-| fs_cold, fs_hot              | 72.20         | 60.41         | 58.33         |
+| Corner        | 0.987 (ppm/C) | Drawn (ppm/C) | 1.013 (ppm/C) |
+|---------------|---------------|---------------|---------------|
+| ss_cold       | 70.86         | 58.72         | 54.92         |
+| ff_hot        | 59.24         | 47.31         | 57.50         |
+| ss_hot        | 65.91         | 54.01         | 58.91         |
+| ff_rhigh_cold | 61.89         | 49.75         | 54.45         |
+| sf_cold       | 68.04         | 56.12         | 58.36         |
+| fs_cold       | 46.61         | 45.82         | 56.08         |
 
-At fs one step up would lower the TC by 2.1 ppm/C, but it raises the worst corner from 60.41 ppm/C (fs) to 61.45 ppm/C (ff_hot), so the drawn ratio also gives the lowest worst-corner TC of the three. The worst corner of iref lies at the 60 ppm/C of the stretch row.
+One step up would lower the TC at tt and ss_cold but raise it at the other five corners, and the worst of these corners from 58.72 ppm/C (ss_cold) to 58.91 ppm/C (ss_hot), so the drawn ratio also gives the lowest worst-corner TC of the three. The worst corner of iref lies just below the 60 ppm/C of the stretch row. With the resistor-made cascode gate the same comparison came out the same way, 60.41 ppm/C drawn against 61.45 ppm/C one step up.
 
 ## 7. Loop and start-up
 
@@ -227,11 +227,11 @@ loop.sp breaks the loop between the OTA output and vbp with a zero-volt source a
 | ff_hot  | 77.8                   | 574                        | 81.9              |
 | ss_hot  | 76.4                   | 552                        | 83.1              |
 
-With the present OTA the loop_margin bench gives a phase margin of 85.3 to 91.6 degrees, a unity-gain frequency of 307 kHz to 369 kHz and a DC loop gain of 89.2 dB to 91.3 dB over the four corners (`make datasheet-records`, `doc/records/datasheet_loop_margin_corners.txt`). Its compensation is described in the OTA design notes, and the next paragraph describes the first OTA's.
+With the present OTA and cascode bias the loop_margin bench gives a phase margin of 85.8 to 91.4 degrees, a unity-gain frequency of 314 kHz to 391 kHz and a DC loop gain of 89.3 dB to 91.8 dB over the four corners (`make datasheet-records`, `doc/records/datasheet_loop_margin_corners.txt`). Its compensation is described in the OTA design notes, and the next paragraph describes the first OTA's.
 
 The larger pair adds capacitance at the taps, whose source resistance is near 70 kohm, and a long first-stage load puts its mirror pole below the unity-gain frequency. The load and second stage were therefore kept short enough for their pole to stay well above it, the Miller capacitor was doubled to 0.81 pF, and the nulling resistor was raised to 114 kohm. Each step of the nulling resistor from 19 kohm up to 114 kohm raised the margin at every corner.
 
-The zero-state start is set mostly by the gate load on vbp, which the start-up's weak pull-down must discharge. Between 0.6 pF and 1.2 pF the Miller capacitor moved it little. On the merged circuit with the first OTA the zero-state start at tt, -40 C and 1.98 V settled in 8.44 us. With the present OTA it settles in 4.52 us, and the slowest start at tt is 6.75 us, at -40 C and 1.62 V (`make peak`, `doc/records/startup_peak.txt`). Before the start-up repair the same case took 10.8 us with the 5/4 unit and 7.3 us with `MIRROR_W, MIRROR_L` set back to the first cut's 5, 2.
+The zero-state start is set mostly by the gate load on vbp, which the start-up's weak pull-down must discharge. Between 0.6 pF and 1.2 pF the Miller capacitor moved it little. On the merged circuit with the first OTA the zero-state start at tt, -40 C and 1.98 V settled in 8.44 us. With the present OTA and the resistor-made cascode gate it settled in 4.52 us, and with the vdd-referred gate in 6.97 us, while the slowest start at tt is 10.09 us, at -40 C and 1.62 V (`make peak`, `doc/records/startup_peak.txt`). Before the start-up repair the same case took 10.8 us with the 5/4 unit and 7.3 us with `MIRROR_W, MIRROR_L` set back to the first cut's 5, 2.
 
 ## 8. Supply rejection
 

@@ -22,24 +22,24 @@ The figures of output 1 are listed below (`doc/records/datasheet_noise_corners.t
 
 | Figure                          | tt    | ss_cold | ff_hot | ss_hot | Unit     |
 |---------------------------------|-------|---------|--------|--------|----------|
-| Density at 1 Hz                 | 669   | 594     | 733    | 696    | pA/√Hz   |
-| Density at 1 kHz                | 34.1  | 29.6    | 39.4   | 39.1   | pA/√Hz   |
-| Density at 100 kHz              | 17.3  | 13.7    | 22.2   | 22.3   | pA/√Hz   |
-| Integrated, 1 Hz to 1 MHz       | 13.2  | 11.0    | 15.8   | 15.7   | nA rms   |
+| Density at 1 Hz                 | 665   | 605     | 726    | 700    | pA/√Hz   |
+| Density at 1 kHz                | 34.0  | 29.8    | 39.2   | 39.2   | pA/√Hz   |
+| Density at 100 kHz              | 17.3  | 13.7    | 22.2   | 22.4   | pA/√Hz   |
+| Integrated, 1 Hz to 1 MHz       | 13.0  | 11.0    | 15.7   | 15.7   | nA rms   |
 
 At tt the integrated noise is 0.13% of the 10.03 uA output. The noise power is shared among the device groups as below, from each generator's integrated noise in the `.noise` totals, grouped by `wicorr/noise.py`. The script stops if the device totals do not add up to the total within 0.1%.
 
 | Group                                                       | tt (%)     | ss_cold (%) | ff_hot (%) | ss_hot (%) |
 |-------------------------------------------------------------|------------|-------------|------------|------------|
-| OTA folding sinks, cascodes and mirror load (xmf, xmc, xmp) | 44.0       | 40.6        | 47.5       | 47.9       |
-| OTA bias, tail, output, sink and Rz                         | 17.8       | 18.5        | 15.9       | 15.6       |
-| R2a and R2b                                                 | 15.6       | 17.3        | 14.3       | 14.4       |
-| OTA input pair                                              | 10.5       | 9.5         | 12.0       | 12.1       |
-| Output bank                                                 | 7.0        | 8.5         | 6.0        | 6.2        |
-| Core mirror units                                           | 3.1        | 3.4         | 2.7        | 2.5        |
-| PNP cells                                                   | 1.2        | 1.5         | 1.0        | 0.7        |
+| OTA folding sinks, cascodes and mirror load (xmf, xmc, xmp) | 45.4       | 42.1        | 48.5       | 48.8       |
+| OTA bias, tail, output, sink and Rz                         | 15.3       | 15.6        | 14.3       | 13.9       |
+| R2a and R2b                                                 | 16.1       | 17.9        | 14.6       | 14.7       |
+| OTA input pair                                              | 10.8       | 9.8         | 12.3       | 12.4       |
+| Output bank                                                 | 7.2        | 8.5         | 6.1        | 6.2        |
+| Core mirror units                                           | 3.1        | 3.7         | 2.6        | 2.6        |
+| PNP cells                                                   | 1.3        | 1.5         | 1.0        | 0.8        |
 | R0                                                          | 0.7        | 0.8         | 0.7        | 0.7        |
-| Cascodes, vcp resistor, start-up, fixture                   | below 0.01 | below 0.01  | below 0.01 | below 0.01 |
+| Cascodes, cascode bias, start-up, fixture                   | below 0.01 | below 0.01  | below 0.01 | below 0.01 |
 
 The OTA's input-referred noise reaches the output as an offset at the taps does, scaled by the inverse of the tap fraction, so the OTA sets about seven tenths of the noise. Noise from the core and the OTA is common to the four outputs, and only the bank's share is their own. The bank is extracted, so its devices carry the extractor's names and are counted as one group.
 
@@ -55,10 +55,10 @@ A small signal at the supply source reaches the IP through the fixture's 1 ohm a
 |-----------|-----------------|---------------|
 | 10 Hz     | 15.5            | -51.1         |
 | 1 kHz     | 15.6            | -51.1         |
-| 100 kHz   | 143             | -31.8         |
-| 1 MHz     | 2,465           | -7.1          |
+| 100 kHz   | 61.3            | -39.2         |
+| 1 MHz     | 2,290           | -7.7          |
 
-The transfer is flat up to 1 kHz and rises by 19 dB from 1 kHz to 100 kHz and by 25 dB from 100 kHz to 1 MHz as the loop gain falls, and the relative figure stays below 0 dB at every point. With the first OTA, whose output stage was referred to vss, the transfer was 86.2 nA/V at 1 kHz and the relative figure crossed 0 dB below 100 kHz.
+The transfer is flat up to 1 kHz and rises by 12 dB from 1 kHz to 100 kHz and by 31 dB from 100 kHz to 1 MHz as the loop gain falls, and the relative figure stays below 0 dB at every point. With the cascode gate made from a leg current into a resistor it was 143 nA/V at 100 kHz and 2,465 nA/V at 1 MHz. With the first OTA, whose output stage was referred to vss, the transfer was 86.2 nA/V at 1 kHz and the relative figure crossed 0 dB below 100 kHz.
 
 ## 5. Output impedance
 
@@ -77,11 +77,11 @@ The output resistance is the slope of the DC sweep of output 1 from 0.45 V to 1.
 
 | Figure              | tt    | ss_cold | ff_hot | ss_hot | Unit |
 |---------------------|-------|---------|--------|--------|------|
-| Phase margin        | 88.4  | 85.3    | 91.6   | 91.0   | deg  |
-| Unity-gain frequency| 348   | 369     | 314    | 307    | kHz  |
-| DC loop gain        | 91.0  | 91.3    | 89.9   | 89.2   | dB   |
-| Gain margin         | 15.7  | 16.0    | 15.9   | 16.5   | dB   |
-| -180 degree crossing| 4.90  | 4.72    | 4.91   | 4.85   | MHz  |
+| Phase margin        | 88.3  | 85.8    | 91.4   | 91.0   | deg  |
+| Unity-gain frequency| 352   | 391     | 317    | 314    | kHz  |
+| DC loop gain        | 91.1  | 91.8    | 90.0   | 89.3   | dB   |
+| Gain margin         | 16.1  | 15.9    | 16.4   | 16.9   | dB   |
+| -180 degree crossing| 4.88  | 4.77    | 4.86   | 4.83   | MHz  |
 
 ## 7. Area
 
@@ -98,17 +98,17 @@ The areas by block are listed below (`doc/records/datasheet_area.txt`). Wells, r
 
 | Block       | MOS (um²) | Resistors (um²) | Capacitors (um²) | PNPs (um²) | Area (um²) | Source   |
 |-------------|-----------|-----------------|------------------|------------|------------|----------|
-| Core        | 720       | 11,941          | 0                | 373        | 13,034     | estimate |
-| OTA         | 4,808     | 210             | 2,788            | 0          | 7,806      | estimate |
+| Core        | 1,428     | 11,794          | 0                | 373        | 13,595     | estimate |
+| OTA         | 4,808     | 210             | 3,885            | 0          | 8,903      | estimate |
 | Start-up    | 219       | 325             | 1,097            | 0          | 1,641      | estimate |
 | Output bank |           |                 |                  |            | 2,814      | layout (85.2 um by 33.0 um) |
-| Total       |           |                 |                  |            | 25,295     | layout and estimate |
+| Total       |           |                 |                  |            | 26,953     | layout and estimate |
 
-The same estimate gives 2,859 um² for the bank from its netlist, 1.6% above its layout. The core's 800 resistor units take 11,941 um², because each 1.98 um unit carries 5.82 um of heads. The core alone (13,034 um²) is within its target of 0.02 mm², and the whole IP comes to 0.025 mm².
+The same estimate gives 2,859 um² for the bank from its netlist, 1.6% above its layout. The core's 800 resistor units take 11,794 um², because each 1.98 um unit carries 5.82 um of heads. The core alone (13,595 um²) is within its target of 0.02 mm², and the whole IP comes to 0.027 mm².
 
 ## 8. What was run
 
-`make datasheet-records` was run on the committed circuit with the present OTA, held by the start-up, and the records above are its output. The noise and the loop margins were run at the four sign-off corners, and the supply rejection, output impedance and resistor noise at tt only. Output 1 alone is measured in each bench. Nothing was run on mismatch samples or at the crossing corners.
+`make datasheet-records` was run on the committed circuit with the present OTA, held by the start-up, and the core's vdd-referred cascode bias, and the records above are its output. The noise and the loop margins were run at the four sign-off corners, and the supply rejection, output impedance and resistor noise at tt only. Output 1 alone is measured in each bench. Nothing was run on mismatch samples or at the crossing corners.
 
 ## 9. Bench failures
 

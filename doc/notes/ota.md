@@ -44,9 +44,9 @@ The figures below are from the line bench (`benches/line.sp`) in the sign-off ru
 
 | Figure                                                      | Goal          | Worst, four corners | Worst, crossings |
 |-------------------------------------------------------------|---------------|---------------------|------------------|
-| Change through 1.62 V to 1.98 V and back, 1 us edges (%)    | at most 20    | 2.06                | 2.89             |
-| Recovery to within 1% after each 1 us edge (us)             | at most 5     | 0.21                | 0.27             |
-| Change through 1.75 V to 1.85 V and back, 100 ns edges (%)  | at most 10    | 2.33                | 2.37             |
+| Change through 1.62 V to 1.98 V and back, 1 us edges (%)    | at most 20    | 1.25                | 1.42             |
+| Recovery to within 1% after each 1 us edge (us)             | at most 5     | 0.40                | 0.37             |
+| Change through 1.75 V to 1.85 V and back, 100 ns edges (%)  | at most 10    | 2.07                | 2.01             |
 | Pull-down current through both steps (nA)                   | at most 50    | 0.41                | 0.62             |
 
 The before-and-after record and the 30-seed record at ss_cold are made by `make line-records` (`doc/records/line_before_after.txt`, `doc/records/line_seeds_ss_cold.txt`), and the tracking of vbp at every corner by the same target (`doc/records/vbp_tracking_corners.txt`).
@@ -67,7 +67,7 @@ The cascode gate is now referred to vdd in the core, and a 2 pF capacitor holds 
 
 ## 5. Loop
 
-The phase margin is 84.6 degrees or more at the four corners and the crossings (loop bench in `make check`), with a unity-gain frequency of 307 kHz to 369 kHz at the four corners (`make datasheet-records`). The Miller capacitor was raised from 0.81 pF to 3.2 pF for the start-up (section 8), and the nulling resistor was set at 38 kohm for gain margin, which is about 16 dB.
+The phase margin is 85.5 degrees or more at the four corners and the crossings (loop bench in `make check`), with a unity-gain frequency of 314 kHz to 391 kHz at the four corners (`make datasheet-records`). The Miller capacitor was raised from 0.81 pF to 3.2 pF for the start-up (section 8), and the nulling resistor was set at 38 kohm for gain margin, which is 15.9 dB to 16.9 dB.
 
 ## 6. Mismatch
 
