@@ -262,7 +262,7 @@ The bank's area is the outline of its drawn layout. The other blocks are not dra
 | Output bank |           |                 |                  |            | 2,814      | drawn layout, 85.2 um by 33.0 um |
 | Total       |           |                 |                  |            | 26,953     | drawn bank and estimate          |
 
-The same estimate gives 2,859 um² for the bank from its netlist, 1.6% above its layout. The core's 800 resistor units take most of its area, because each 1.98 um unit carries 5.82 um of contact heads. The whole IP comes to about 0.027 mm². The cascode bias of section 1 added about 560 um² to the core, mostly its four times wider lvt cascodes, and the 2 pF on the OTA's sink gate added about 1,100 um².
+The same estimate gives 2,859 um² for the bank from its netlist, 1.6% above its layout. The core's 800 resistor units take most of its area, because each 1.98 um unit carries 5.82 um of contact heads. The whole IP comes to about 0.027 mm². By the same estimate the cascode bias of section 1 added about 560 um² to the core, mostly its four times wider lvt cascodes, and the 2 pF on the OTA's sink gate added about 1,100 um² (`doc/records/datasheet_area.txt` against its version before the change).
 
 ![Output bank layout](wicorr_bank_layout.png)
 

@@ -38,7 +38,7 @@ The cascode gate vcp is referred to vdd. A pfet_01v8_lvt diode carries a quarter
 | Bias sink    | nfet_01v8     | 3      | 16     | One unit of the OTA's iota diode, a quarter of iota                      |
 | Start device | pfet_01v8_lvt | 0.5    | 8      | Pulls vcp down from the zero state, off in operation, own well on vcp   |
 
-The diode's length sets how the legs' headroom is shared. A longer diode gives the mirror units more Vsd at -40 C and takes it from the isense cascode at 125 C and 1.62 V, where isense sits near 1 V and only about 0.2 V is left over both Vdsats. With l = 4.5 the mirror units keep 129 mV at sf_cold and the isense cascode 38 mV at ff_hot_162 (`make saturation`, `doc/records/saturation.txt`). With w = 10 cascodes the two margins summed 25 mV to 45 mV less at every diode length tried, because the narrower cascode's Vdsat is higher. The margins and vcp over the corners are listed below. The sink's margin is the least of vcp less its Vdsat.
+The diode's length sets how the legs' headroom is shared. A longer diode gives the mirror units more Vsd at -40 C and takes it from the isense cascode at 125 C and 1.62 V, where isense sits near 1 V and only about 0.2 V is left over both Vdsats. With l = 4.5 the mirror units keep 129 mV at sf_cold and the isense cascode 38 mV at ff_hot_162 (`make saturation`, `doc/records/saturation.txt`). With w = 10 cascodes the two margins summed 25 mV to 45 mV less at every diode length tried (saturation block bench, one corner a run), because the narrower cascode's Vdsat is higher. The margins and vcp over the corners are listed below. The sink's margin is the least of vcp less its Vdsat.
 
 | Figure                        | Least, four corners      | Least, crossings           | Unit |
 |-------------------------------|--------------------------|----------------------------|------|
@@ -246,7 +246,7 @@ The supply rejection, (Δi/i)/(Δvdd/vdd) of each output, is worst just above th
 | ff_cold_162  | +1.60                  | -2.98                 |
 | tt           | -4.95                  | -5.70                 |
 
-The row's 0 dB is met at every corner and crossing. Its design target of -3 dB, which leaves room for mismatch and extraction, is missed at the five corners above tt, and it stands in `signoff/pending` as psrr_target. With vcp referred to vdd the mirror drains follow the supply, and with vbp held to vdd by 1 nF in a trial copy of the deck (not kept) the outputs move by about -15 dB at 2 MHz, so what remains is the gate path. Around 2 MHz vbp follows vdd to within about 7% at sf_cold, and the mirror units' gm/Id, highest at -40 C and 1.62 V, turn that into the output's change. The remaining error of vbp comes from the OTA itself: holding single OTA nodes to their rail in trial copies of the deck (not kept) showed the sink reference's gate sb and the mirror load's gate g1 as the largest parts, and the core's taps as a small one. The three attempts, each run with the psrr bench at sf_cold, are listed below.
+The row's 0 dB is met at every corner and crossing. Its design target of -3 dB, which leaves room for mismatch and extraction, is missed at the five corners above tt, and it stands in `signoff/pending` as psrr_target. With vcp referred to vdd the mirror drains follow the supply, and holding vbp to vdd with a large capacitor in a trial copy of the deck (not kept) left only a small change of the outputs near 2 MHz, so what remains is the gate path. The vbp tracking bench puts (vdd - vbp) at 5.9% of the supply's change at worst at sf_cold (`make line-records`, `doc/records/vbp_tracking_corners.txt`), and the mirror units' gm/Id, highest at -40 C and 1.62 V, turn that into the output's change. The remaining error of vbp comes from the OTA itself: holding single OTA nodes to their rail in trial copies of the deck (not kept) showed the sink reference's gate sb and the mirror load's gate g1 as the largest parts, and the core's taps as a small one. The three attempts, each run with the psrr bench at sf_cold, are listed below.
 
 | Attempt                                                              | sf_cold (dB) | ss_rlow_cold (dB) |
 |----------------------------------------------------------------------|--------------|-------------------|
@@ -254,7 +254,7 @@ The row's 0 dB is met at every corner and crossing. Its design target of -3 dB, 
 | 2. As 1, with 2 pF from the OTA's sink gate sb to vss (kept)         | -1.06        | -1.50             |
 | 3. As 2, with the capacitor from vbp to vdd raised from 2 pF to 4 pF | -1.79        | -1.95             |
 
-Attempt 3 gains 0.7 dB for about 1,000 um² more of MIM and lowers the phase margin at sf_cold from 85.5 to 81.9 degrees, so it was not kept. A wider sink (w = 6 and w = 12) and an output stage of twice the current moved sf_cold by 0.6 dB or less either way in trial copies of the deck (not kept). Reaching -3 dB at sf_cold needs the OTA's second stage and its sink reference to follow vdd more closely above the crossover, which is a change of the OTA.
+Attempt 3 gains 0.7 dB for about 1,000 um² more of MIM and lowers the phase margin at sf_cold from 85.5 to 81.9 degrees, so it was not kept. A wider sink (w = 6 and w = 12) and an output stage of twice the current moved sf_cold little either way in trial copies of the deck (not kept), so they were not pursued. Reaching -3 dB at sf_cold needs the OTA's second stage and its sink reference to follow vdd more closely above the crossover, which is a change of the OTA.
 
 ## 9. Design-failure notes
 
@@ -286,15 +286,17 @@ Attempt 3 gains 0.7 dB for about 1,000 um² more of MIM and lowers the phase mar
 
 **.op against .dc temp at 125 C.** With the default reltol, .op at 125 C and the .dc temp sweep at the same temperature differed by 0.04%. The configuration sets reltol to 1e-5, and `doc/records/dc_temp_against_op.txt` shows the two agreeing.
 
-**Trickle from a long nfet.** The first start path of the vdd-referred bias was an nfet_01v8 (w = 0.42, l = 20) from vcp to vss with its gate on vdd. It carried 1.4 uA, more than twice the sink, and pulled vcp down to 0.31 V at tt, so the isense cascode left saturation (saturation block bench at tt). A trickle of a few tens of nA would have needed tens of such devices in series.
+**Trickle from a long nfet.** The first start path of the vdd-referred bias was an nfet_01v8 (w = 0.42, l = 20) from vcp to vss with its gate on vdd. Drawn at l = 40 it stopped ngspice with no valid model, so l = 20 was the longest single device. It carried 1.4 uA, more than twice the sink, and pulled vcp down to 0.31 V at tt, so the isense cascode left saturation (saturation block bench at tt). A trickle of a few tens of nA would have needed tens of such devices in series.
 
-**Trickle from a resistor string.** Four res_high_po units (w = 0.35, l = 92) from vcp to vss, 370 kohm in all, took about 1.2 uA at tt for the same reason. A trickle of tens of nA needs tens of Mohm, far more area than the core's own strings, so the start path became a device that is off in operation.
+**Trickle from a resistor string.** Four res_high_po units (w = 0.35, l = 92) from vcp to vss, 370 kohm in all, took about 1.2 uA at tt for the same reason (saturation block bench at tt). A trickle of tens of nA needs tens of Mohm, far more area than the core's own strings, so the start path became a device that is off in operation.
 
 **Start device in the vdd well.** A pfet_01v8 start device with its body on vdd made dynamic and true gmin stepping and source stepping fail at four of the six cold corners tried. ngspice then falls back on a transient operating point, which in one saturation run at ss_cold left the leg current 3.5% below its DC value. With the device in a well of its own, tied to vcp, every corner converges directly.
 
-**isense cascode out of saturation at 125 C.** With w = 10 cascodes and a diode of l = 8 the isense cascode was 68 mV short of its Vdsat at ff_hot_162 and 61 mV at fs_hot, while the mirror units kept about 300 mV at 125 C. Narrowing the isense and icas cascodes to w = 2.5 made it worse (-87 mV at ff_hot_162), because their Vdsat rose by 114 mV where their Vds rose by 95 mV. The cascodes became w = 40 and the diode l = 4.5 (section 2).
+**isense cascode out of saturation at 125 C.** With w = 10 cascodes and a diode of l = 8 the isense cascode was 68 mV short of its Vdsat at ff_hot_162 and 61 mV at fs_hot, while the mirror units kept about 300 mV at 125 C (saturation block bench, one corner a run). Narrowing the isense and icas cascodes to w = 2.5 made it worse (-87 mV at ff_hot_162), because their Vdsat rose by 114 mV where their Vds rose by 95 mV. The cascodes became w = 40 and the diode l = 4.5 (section 2).
 
 **Slow start with a pfet_01v8 start device.** From the zero state a pfet_01v8 start device brought vcp down only to about 1.1 V at ss_cold, one of its thresholds above vbp, so the lvt cascodes stayed in weak inversion for about 7 us while the pull-down held vbp at 0 V. The zero-state start at ss_cold, -40 C and 1.62 V took 17.9 us, and the outputs peaked at 10 times final (startup bench). With an lvt start device vcp comes down to about 0.7 V and the same case settles in 12.5 us.
+
+**Block benches named the cascodes' old model.** `ota_headroom.sp` and `startup_release.sp` read the iota and isense leg currents from their cascodes as `pfet_01v8` devices, so after the cascodes became pfet_01v8_lvt the first `make records` stopped at the OTA headroom bench with no such device. Both benches now name the cascodes as pfet_01v8_lvt, and the headroom bench of `make mismatch-records` reads the cascodes and the bias sink by their new models.
 
 **Start-up peak with the vdd-referred bias.** The resistor-made vcp rose with the leg current, so during the start-up's first pull the cascodes held each leg to a few times its operating current. vcp referred to vdd has no such limit, because the diode's current rises with iota, and the mirror units carry whatever vbp at 0 V gives them. The starts now peak at 4.0 to 14.5 times final at the four sign-off corners (`make peak`, `doc/records/startup_peak.txt`) against 2.06 to 4.31 before, and the slowest start of the sign-off corners settles in 12.5 us against 7.76 us. The startup row is met at every corner and crossing. The peak comes from the start-up's release and the OTA's hand-over, which the start-up notes describe, and it is left to their redesign.
 
