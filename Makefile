@@ -15,7 +15,7 @@ space := $(empty) $(empty)
 comma := ,
 CORNER_LIST := $(subst $(space),$(comma),$(strip $(CORNERS)))
 
-.PHONY: all setup build test typical signoff check records peak saturation clean
+.PHONY: all setup build test typical signoff check records peak seeds saturation clean
 
 all: check
 
@@ -88,25 +88,11 @@ check: build test signoff
 RECORDS := doc/records
 RUNS    := build/records
 
-records: build peak
+records: build peak seeds
 	mkdir -p $(RECORDS) $(RUNS)
 	signoff sim $(BLOCKS) ota_headroom --corner ss_cold -j $(JOBS) --out $(RUNS)/ota_headroom > $(RUNS)/ota_headroom.log 2>&1
 	{ echo "# made by 'make records': signoff sim $(BLOCKS) ota_headroom --corner ss_cold"; \
 	  grep -E '^[a-z_0-9]+ = ' $(RUNS)/ota_headroom/spec/ota_headroom/ss_cold/run.log; } > $(RECORDS)/ota_headroom_ss_cold.txt
-	for supply in 1.62 1.98; do \
-		signoff sim $(CONFIG) startup --corner tt --samples 30 --at temp=-40 --at vdd=$$supply -j $(JOBS) \
-			> $(RUNS)/startup_seeds_tt_$$supply.log 2>&1 || exit 1; \
-	done
-	for supply in 1.62 1.98; do \
-		echo "# made by 'make records': signoff sim $(CONFIG) startup --corner tt --samples 30 --at temp=-40 --at vdd=$$supply"; \
-		grep -E '^(startup|row)' $(RUNS)/startup_seeds_tt_$$supply.log; \
-	done > $(RECORDS)/startup_seeds_cold.txt
-	for corner in ss_cold ff_hot; do \
-		signoff sim $(CONFIG) startup --corner $$corner --samples 30 --at temp=-40,125 --at vdd=1.62,1.98 -j $(JOBS) \
-			> $(RUNS)/startup_seeds_$$corner.log 2>&1 || exit 1; \
-		{ echo "# made by 'make records': signoff sim $(CONFIG) startup --corner $$corner --samples 30 --at temp=-40,125 --at vdd=1.62,1.98"; \
-		  grep -E '^(startup|row)' $(RUNS)/startup_seeds_$$corner.log; } > $(RECORDS)/startup_seeds_$$corner.txt; \
-	done
 	signoff sim $(BLOCKS) startup_release --corner $(CORNER_LIST) --at temp=-40,125 --schematic -j $(JOBS) \
 		--out $(RUNS)/startup_release > $(RUNS)/startup_release.log 2>&1
 	{ echo "# made by 'make records': signoff sim $(BLOCKS) startup_release --corner (every corner) --at temp=-40,125 --schematic"; \
@@ -130,14 +116,30 @@ records: build peak
 	  $(PYTHON) -m wicorr.sweep_points build/signoff/wicorr.sim.tc/spec/tc/tt_vdd_1.62/tc.dat -40 25 30 125; } \
 	  > $(RECORDS)/dc_temp_against_op.txt
 
+# The startup bench on 30 fixed seeds at tt and ff_hot, at both ends
+# of the temperature and supply ranges: settling, collapse and peak of each
+# condition as the minimum..maximum over the samples
+SEED_CORNERS := tt ff_hot
+
+seeds: build
+	mkdir -p $(RECORDS) $(RUNS)
+	for corner in $(SEED_CORNERS); do \
+		signoff sim $(CONFIG) startup --corner $$corner --samples 30 --at temp=-40,125 --at vdd=1.62,1.98 -j $(JOBS) \
+			--out $(RUNS)/startup_seeds_$$corner > $(RUNS)/startup_seeds_$$corner.log 2>&1 || exit 1; \
+		{ echo "# made by 'make seeds': signoff sim $(CONFIG) startup --corner $$corner --samples 30 --at temp=-40,125 --at vdd=1.62,1.98"; \
+		  grep -E '^startup .* mismatch:' $(RUNS)/startup_seeds_$$corner.log; } > $(RECORDS)/startup_seeds_$$corner.txt; \
+	done
+
 # Settling and peak output current of every start-up at the four sign-off corners
 peak: build
 	mkdir -p $(RECORDS) $(RUNS)
-	signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot,ss_hot -j $(JOBS) --out $(RUNS)/startup_peak > $(RUNS)/startup_peak.log 2>&1
-	{ echo "# made by 'make peak': signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot,ss_hot"; \
-	  echo "# each line: ramp out1 to out4, then zero-state out1 to out4"; \
+	signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot,ss_hot --samples 0 -j $(JOBS) --out $(RUNS)/startup_peak > $(RUNS)/startup_peak.log 2>&1
+	{ echo "# made by 'make peak': signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot,ss_hot --samples 0"; \
+	  echo "# settle_us: ramp out1 to out4, then zero-state out1 to out4; collapse_us: out1 to out4;"; \
+	  echo "# peak_ratio: ramp, zero-state, then collapse, out1 to out4 each"; \
 	  for run in $(RUNS)/startup_peak/spec/startup/*/; do \
 		echo "$$(basename $$run) settle_us: $$(grep '^settle_us' $$run/post.log | awk '{print $$3}' | tr '\n' ' ')"; \
+		echo "$$(basename $$run) collapse_us: $$(grep '^collapse_us' $$run/post.log | awk '{print $$3}' | tr '\n' ' ')"; \
 		echo "$$(basename $$run) peak_ratio: $$(grep '^peak_ratio' $$run/post.log | awk '{print $$3}' | tr '\n' ' ')"; \
 	  done; } > $(RECORDS)/startup_peak.txt
 

@@ -8,9 +8,9 @@
 .subckt wicorr_opened vdd vss iout1 iout2 iout3 iout4 inb inb_ota vbp vbp_ota
 
 * ---- leaf blocks -----------------------------------------------------------
-xcore  vdd vss vbp ina inb iref icas iota isense  wicorr_core
+xcore  vdd vss vbp vcp ina inb iref icas iota isense  wicorr_core
 xota   vdd vss inb_ota ina vbp_ota iota hold      wicorr_ota
-xstart vdd vss vbp isense hold                    wicorr_startup
+xstart vdd vss vbp vcp isense hold                wicorr_startup
 xbank  vss iref icas iout1 iout2 iout3 iout4      wicorr_bank
 
 * ---- wire-load estimates, as in the top cell -------------------------------
@@ -31,9 +31,9 @@ cw_hold   hold   vss  15f
 .subckt wicorr_metered vdd vss iout1 iout2 iout3 iout4 vbp vbp_start
 
 * ---- leaf blocks -----------------------------------------------------------
-xcore  vdd vss vbp ina inb iref icas iota isense  wicorr_core
+xcore  vdd vss vbp vcp ina inb iref icas iota isense  wicorr_core
 xota   vdd vss inb ina vbp iota hold              wicorr_ota
-xstart vdd vss vbp_start isense hold              wicorr_startup
+xstart vdd vss vbp_start vcp isense hold          wicorr_startup
 xbank  vss iref icas iout1 iout2 iout3 iout4      wicorr_bank
 
 * ---- wire-load estimates, as in the top cell -------------------------------

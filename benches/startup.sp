@@ -1,10 +1,11 @@
 Wicorr startup bench
 * ----------------------------------------------------------------------------
-* startup.sp  Supply-ramp and zero-state starts
+* startup.sp  Supply-ramp and zero-state starts, and a collapse
 * ----------------------------------------------------------------------------
 
 .include circuits/wicorr.spice
 .include benches/startup_load.spice
+.include benches/opened.spice
 
 * ---- ramp case -------------------------------------------------------------
 * 10 us supply ramp from 0 V; op takes the dc value, the final supply
@@ -31,6 +32,21 @@ xzl3   zero_vdd zero_o3  startup_load
 xzl4   zero_vdd zero_o4  startup_load
 .ic v(xzero.vbp)={vdd} v(xzero.xota.nr)=0 v(xzero.xota.sb)=0
 
+* ---- collapse case ---------------------------------------------------------
+* From the operating point, a pfet in the bench pulls vbp to vdd for 1 us,
+* from 2 us to 3 us, so every leg stops and the core must start again. The
+* opened top brings vbp out, and its split pins are joined here.
+vcol   col_supply 0  {vdd}
+rcol   col_supply col_vdd 1
+ccol   col_vdd 0 100n
+xcol   col_vdd 0 col_o1 col_o2 col_o3 col_o4 col_inb col_inb col_vbp col_vbp  wicorr_opened
+xcl1   col_vdd col_o1  startup_load
+xcl2   col_vdd col_o2  startup_load
+xcl3   col_vdd col_o3  startup_load
+xcl4   col_vdd col_o4  startup_load
+xpull  col_vbp col_pull col_vdd col_vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tens of uA, far above the OTA's sink
+vpull  col_pull 0  pulse({vdd} 0 2u 10n 10n 1u 100u)
+
 * Trapezoidal integration rings on the output currents at the DC point, by
 * more than the 5% band, so the deck integrates with gear
 .option method=gear
@@ -50,11 +66,16 @@ let zero_out1 = i(v.xzl1.vmeter)
 let zero_out2 = i(v.xzl2.vmeter)
 let zero_out3 = i(v.xzl3.vmeter)
 let zero_out4 = i(v.xzl4.vmeter)
-wrdata startup_dc.dat ramp_out1 ramp_out2 ramp_out3 ramp_out4 zero_out1 zero_out2 zero_out3 zero_out4
+let col_out1 = i(v.xcl1.vmeter)
+let col_out2 = i(v.xcl2.vmeter)
+let col_out3 = i(v.xcl3.vmeter)
+let col_out4 = i(v.xcl4.vmeter)
+wrdata startup_dc.dat ramp_out1 ramp_out2 ramp_out3 ramp_out4 zero_out1 zero_out2 zero_out3 zero_out4 col_out1 col_out2 col_out3 col_out4
 
-* both starts
+* both starts and the collapse
 save i(v.xrl1.vmeter) i(v.xrl2.vmeter) i(v.xrl3.vmeter) i(v.xrl4.vmeter)
 save i(v.xzl1.vmeter) i(v.xzl2.vmeter) i(v.xzl3.vmeter) i(v.xzl4.vmeter)
+save i(v.xcl1.vmeter) i(v.xcl2.vmeter) i(v.xcl3.vmeter) i(v.xcl4.vmeter)
 tran 20n 60u
 let ramp_out1 = i(v.xrl1.vmeter)
 let ramp_out2 = i(v.xrl2.vmeter)
@@ -64,7 +85,11 @@ let zero_out1 = i(v.xzl1.vmeter)
 let zero_out2 = i(v.xzl2.vmeter)
 let zero_out3 = i(v.xzl3.vmeter)
 let zero_out4 = i(v.xzl4.vmeter)
-wrdata startup.dat ramp_out1 ramp_out2 ramp_out3 ramp_out4 zero_out1 zero_out2 zero_out3 zero_out4
+let col_out1 = i(v.xcl1.vmeter)
+let col_out2 = i(v.xcl2.vmeter)
+let col_out3 = i(v.xcl3.vmeter)
+let col_out4 = i(v.xcl4.vmeter)
+wrdata startup.dat ramp_out1 ramp_out2 ramp_out3 ramp_out4 zero_out1 zero_out2 zero_out3 zero_out4 col_out1 col_out2 col_out3 col_out4
 .endc
 
 .end

@@ -18,7 +18,6 @@ MIRROR_W, MIRROR_L   = 5.0, 4.0
 CASCODE_W, CASCODE_L = 40.0, 1.0
 DIODE_W, DIODE_L     = 0.5, 4.5
 SINK_W, SINK_L       = 3.0, 16.0
-START_W, START_L     = 0.5, 8.0
 
 # unit legs of 2.5 uA: name, drain node, count
 LEGS = [("a", "na", 2), ("b", "nb", 2), ("ref", "iref", 4), ("cas", "icas", 1),
@@ -58,7 +57,7 @@ def netlist():
     rule = "* " + "-" * 76
     lines = [rule, "* wicorr_core.spice  Banba bandgap core with cascoded PMOS legs", rule,
              "* Typed out by gen_core.py beside this file. Edit the sizes there and rerun it.", "",
-             ".subckt wicorr_core vdd vss vbp ina inb iref icas iota isense", ""]
+             ".subckt wicorr_core vdd vss vbp vcp ina inb iref icas iota isense", ""]
 
     # PNP array
     lines += [title("PNP array"),
@@ -106,11 +105,7 @@ def netlist():
               mos("xncp", "vcp", "iota", "vss", "vss", SINK_W, SINK_L,
                   "one unit of the OTA's iota diode, a quarter of iota", "nfet_01v8"),
               "* With no core current the sink is off and the diode takes vcp to vdd, where every",
-              "* cascode is off and pulling vbp down starts nothing. The start device turns on once the",
-              "* start-up pulls vbp a threshold below vcp and draws vcp down. In operation vcp - vbp stays",
-              "* well under its threshold. Its well is its own, tied to vcp.",
-              mos("xscp", "vss", "vbp", "vcp", "vcp", START_W, START_L,
-                  "off in operation, strong enough to pull vcp down within the start", "pfet_01v8_lvt"), ""]
+              "* cascode is off. The start-up pulls vcp to vss while its pull-down is engaged.", ""]
 
     lines += [title("wire-load estimates"),
               "cw_vbp    vbp    vss  60f  $ gate line along eleven legs",

@@ -5,9 +5,9 @@
 .subckt wicorr vdd vss iout1 iout2 iout3 iout4
 
 * ---- leaf blocks -----------------------------------------------------------
-xcore  vdd vss vbp ina inb iref icas iota isense  wicorr_core
+xcore  vdd vss vbp vcp ina inb iref icas iota isense  wicorr_core
 xota   vdd vss inb ina vbp iota hold              wicorr_ota
-xstart vdd vss vbp isense hold                    wicorr_startup
+xstart vdd vss vbp vcp isense hold                wicorr_startup
 xbank  vss iref icas iout1 iout2 iout3 iout4      wicorr_bank
 
 * ---- wire-load estimates ---------------------------------------------------

@@ -76,17 +76,26 @@ def test_mismatch_wrong_sign_fails(tmp_path):
 
 # ---- startup ---------------------------------------------------------------
 
-def startup_tables(tmp_path, ramp_end_ua=10.0, zero_end_ua=10.0, reference_ua=10.0, span_us=60.0):
+def collapse_wave(times, end_ua, back_us=9.0):
+    # from the operating point, down to zero through the 2 us to 3 us pull, back by back_us
+    return np.interp(times, [0, 2, 3, back_us, times[-1]], [end_ua, end_ua, 0, end_ua, end_ua])
+
+
+def startup_tables(tmp_path, ramp_end_ua=10.0, zero_end_ua=10.0, reference_ua=10.0, span_us=60.0,
+                   col_end_ua=10.0):
     times = np.round(np.arange(0.0, span_us + 0.05, 0.1), 6)
     ramp = np.interp(times, [0, 8, span_us], [0, ramp_end_ua, ramp_end_ua])
     zero = np.interp(times, [0, 12, span_us], [0, zero_end_ua, zero_end_ua])
+    col = collapse_wave(times, col_end_ua)
     wave = {"time": times * 1e-6}
     reference = {}
     for output in OUTPUTS:
         wave[f"ramp_{output}"] = ramp * 1e-6
         wave[f"zero_{output}"] = zero * 1e-6
+        wave[f"col_{output}"] = col * 1e-6
         reference[f"ramp_{output}"] = [reference_ua * 1e-6]
         reference[f"zero_{output}"] = [reference_ua * 1e-6]
+        reference[f"col_{output}"] = [reference_ua * 1e-6]
     write_table(tmp_path / "startup.dat", wave)
     write_table(tmp_path / "startup_dc.dat", reference)
     return tmp_path
@@ -99,6 +108,21 @@ def test_startup_prints_every_output(tmp_path, capsys):
     # ramp case settles before the ramp ends, zero-state case crosses 9.5 uA at 11.4 us
     assert settle[:4] == pytest.approx([0.0] * 4, abs=1e-9)
     assert settle[4:] == pytest.approx([11.4] * 4, abs=0.02)
+
+
+def test_startup_collapse_prints_its_own_figure(tmp_path, capsys):
+    assert post.main(["startup", str(startup_tables(tmp_path))]) == 0
+    output = capsys.readouterr().out
+    settle = [float(line.split("=")[1]) for line in output.splitlines() if line.startswith("settle_us")]
+    collapse = [float(line.split("=")[1]) for line in output.splitlines() if line.startswith("collapse_us")]
+    # the power-up row keeps its eight figures; 9.5 uA is crossed at 8.7 us, 5.68 us after the pull
+    assert len(settle) == 8
+    assert collapse == pytest.approx([5.68] * 4, abs=0.02)
+
+
+def test_startup_collapse_held_low_fails(tmp_path, capsys):
+    assert post.main(["startup", str(startup_tables(tmp_path, col_end_ua=5.0))]) == 0
+    assert min(figures(capsys, "collapse_us")) > 20.0
 
 
 def test_startup_held_at_53_percent_fails(tmp_path, capsys):
@@ -137,8 +161,10 @@ def peak_tables(tmp_path, span_us=60.0):
         top = 0.3 + 0.2 * number
         wave[f"ramp_{output}"] = np.interp(times, [0, 8, span_us], [0, 10, 10]) * 1e-6
         wave[f"zero_{output}"] = np.interp(times, [0, top, top + 0.5, span_us], [0, peak, 10, 10]) * 1e-6
+        wave[f"col_{output}"] = np.interp(times, [0, 2, 3, 4, 5, span_us], [10, 10, 0, 10 + number, 10, 10]) * 1e-6
         reference[f"ramp_{output}"] = [10e-6]
         reference[f"zero_{output}"] = [10e-6]
+        reference[f"col_{output}"] = [10e-6]
     write_table(tmp_path / "startup.dat", wave)
     write_table(tmp_path / "startup_dc.dat", reference)
     return tmp_path
@@ -148,15 +174,17 @@ def test_startup_peak_ratio_each_output(tmp_path, capsys):
     assert post.main(["startup", str(peak_tables(tmp_path))]) == 0
     peaks = figures(capsys, "peak_ratio")
     assert peaks[:4] == pytest.approx([1.0] * 4, abs=1e-6)
-    assert peaks[4:] == pytest.approx([4.5, 3.0, 2.5, 5.5], abs=1e-6)
+    assert peaks[4:8] == pytest.approx([4.5, 3.0, 2.5, 5.5], abs=1e-6)
+    # the collapse case's re-start overshoots by 0 to 30%
+    assert peaks[8:] == pytest.approx([1.0, 1.1, 1.2, 1.3], abs=1e-6)
 
 
 def test_startup_peak_ratio_follows_the_dc_reference(tmp_path, capsys):
     tables = peak_tables(tmp_path)
     write_table(tables / "startup_dc.dat", {f"{case}_{output}": [12.5e-6]
-                                            for case in ("ramp", "zero") for output in OUTPUTS})
+                                            for case in ("ramp", "zero", "col") for output in OUTPUTS})
     assert post.main(["startup", str(tables)]) == 0
-    assert figures(capsys, "peak_ratio")[4:] == pytest.approx([3.6, 2.4, 2.0, 4.4], abs=1e-6)
+    assert figures(capsys, "peak_ratio")[4:8] == pytest.approx([3.6, 2.4, 2.0, 4.4], abs=1e-6)
 
 
 def test_startup_garbled_wave_prints_no_peak(tmp_path, capsys):

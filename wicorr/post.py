@@ -18,6 +18,12 @@ OUTPUTS = ("out1", "out2", "out3", "out4")
 DC_REFERENCE_UA = (8.0, 12.5)
 RAMP_END_S = 10e-6
 
+# The start-up bench's cases and the time from which each is timed: the end of
+# the supply ramp, time zero, and the end of the collapse pull (2 us to 3 us,
+# with its 10 ns edge)
+STARTUP_CASES = ("ramp", "zero", "col")
+STARTUP_START_S = (RAMP_END_S, 0.0, 3.02e-6)
+
 LINE_CASES = ("large", "small")
 
 
@@ -44,13 +50,20 @@ def mismatch(folder):
 
 
 def startup(folder):
-    columns = tuple(f"{case}_{output}" for case in ("ramp", "zero") for output in OUTPUTS)
+    """Settling and peak of the two power-up cases and of the collapse.
+
+    settle_us is the locked row's figure and holds the power-up cases alone;
+    the collapse prints its settling time as collapse_us. peak_ratio is
+    printed for every case and output.
+    """
+    columns = tuple(f"{case}_{output}" for case in STARTUP_CASES for output in OUTPUTS)
     reference = read_table(folder / "startup_dc.dat", columns)
     wave = read_table(folder / "startup.dat", ("time",) + columns)
 
     low, high = DC_REFERENCE_UA
-    settles, peaks = [], []
-    for case, start in (("ramp", RAMP_END_S), ("zero", 0.0)):
+    settles = {case: [] for case in STARTUP_CASES}
+    peaks = []
+    for case, start in zip(STARTUP_CASES, STARTUP_START_S):
         for output in OUTPUTS:
             name = f"{case}_{output}"
             final = float(reference[name][-1])
@@ -60,12 +73,14 @@ def startup(folder):
                 print(f"note: {name} DC reference {final * 1e6:.4g} uA lies outside "
                       f"{low:g} to {high:g} uA, taken as never settled")
                 settle = (wave["time"][-1] - start) * 1e6
-            settles.append(settle)
+            settles[case].append(settle)
             peaks.append(peak_ratio(wave[name], final))
 
     # every figure is checked before any is printed, so a bad table prints none
-    for settle in settles:
+    for settle in settles["ramp"] + settles["zero"]:
         figure("settle_us", settle)
+    for settle in settles["col"]:
+        figure("collapse_us", settle)
     for peak in peaks:
         figure("peak_ratio", peak)
 

@@ -9,7 +9,7 @@ core_tc  Reference current against temperature, R2/R0 stepped
 
 * ---- core and OTA ----------------------------------------------------------
 vdd   vdd   0     {vdd}
-xcore vdd 0 vbp ina inb iref_c icas iota isense  wicorr_core
+xcore vdd 0 vbp vcp ina inb iref_c icas iota isense  wicorr_core
 xota  vdd 0 inb ina vbp iota 0                   wicorr_ota
 vref  iref_c iref 0
 
@@ -27,7 +27,7 @@ xrs3  sense2 sense3 0 sky130_fd_pr__res_high_po w=0.35 l=92
 xrs4  sense3 0      0 sky130_fd_pr__res_high_po w=0.35 l=92
 
 * There is no start-up here, so the conducting state is reached by a nodeset.
-.nodeset v(vbp)=0.6 v(xcore.na)=0.7 v(xcore.nb)=0.7 v(xcore.vcp)=0.8
+.nodeset v(vbp)=0.6 v(xcore.na)=0.7 v(xcore.nb)=0.7 v(vcp)=0.8
 
 .control
 set num_threads=1

@@ -20,9 +20,10 @@ fhigh cell_vdd isense_high vsw 1
 vlow  vbp_low  0 0.3
 vmid  vbp_mid  0 {vdd/2}
 vhigh vbp_high 0 {vdd}
-xlow  cell_vdd 0 vbp_low  isense_low  gate_low  wicorr_startup
-xmid  cell_vdd 0 vbp_mid  isense_mid  gate_mid  wicorr_startup
-xhigh cell_vdd 0 vbp_high isense_high gate_high wicorr_startup
+* vcp is on vss, so the cascode gate pull-down carries nothing
+xlow  cell_vdd 0 vbp_low  0 isense_low  gate_low  wicorr_startup
+xmid  cell_vdd 0 vbp_mid  0 isense_mid  gate_mid  wicorr_startup
+xhigh cell_vdd 0 vbp_high 0 isense_high gate_high wicorr_startup
 
 .control
 set num_threads=1

@@ -52,7 +52,7 @@ end
 
 * ---- bias levels -----------------------------------------------------------
 let vbp = v(xdut.vbp)
-let vcp = v(xdut.xcore.vcp)
+let vcp = v(xdut.vcp)
 let isense = v(xdut.isense)
 echo "vbp_v = $&vbp"
 echo "vcp_v = $&vcp"

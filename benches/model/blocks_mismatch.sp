@@ -7,7 +7,7 @@ Wicorr model, block errors under mismatch
 * ---- resistor strings -----------------------------------------------------
 * The legs are off (vbp at vdd) and the string nodes are held at 0.1 V, low
 * enough that Q1 and the Q2 array carry under 1e-4 of the string current at 125 C.
-xres   vdd 0 vdd rina rinb riref ricas riota risense  wicorr_core
+xres   vdd 0 vdd rvcp rina rinb riref ricas riota risense  wicorr_core
 vrref  riref  0  0
 vrcas  ricas  0  0
 vrota  riota  0  0
@@ -32,7 +32,7 @@ xq2_8  0 0 e2  sky130_fd_pr__pnp_05v5_W3p40L3p40
 * ---- legs and bank ---------------------------------------------------------
 * The isense unit is wired as the diode of the legs and fed 2.5 uA, so every
 * unit runs near its own current at each temperature.
-xlegs  vdd 0 vbp lina linb lref lcas iota vbp  wicorr_core
+xlegs  vdd 0 vbp lvcp lina linb lref lcas iota vbp  wicorr_core
 ileg   vbp 0  2.5u
 viref  lref iref  0
 vicas  lcas icas  0

@@ -12,7 +12,7 @@ Wicorr model, core legs and bank with vbp held
 .param vout = 0.9
 
 * ---- blocks ----------------------------------------------------------------
-xcore  vdd 0 vbp ina inb iref icas iota isense  wicorr_core
+xcore  vdd 0 vbp vcp ina inb iref icas iota isense  wicorr_core
 xbank  0 iref icas o1 o2 o3 o4                  wicorr_bank
 
 * ---- supply and gate drive -------------------------------------------------
