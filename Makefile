@@ -136,11 +136,12 @@ peak: build
 	signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot,ss_hot --samples 0 -j $(JOBS) --out $(RUNS)/startup_peak > $(RUNS)/startup_peak.log 2>&1
 	{ echo "# made by 'make peak': signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot,ss_hot --samples 0"; \
 	  echo "# settle_us: ramp out1 to out4, then zero-state out1 to out4; collapse_us: out1 to out4;"; \
-	  echo "# peak_ratio: ramp, zero-state, then collapse, out1 to out4 each"; \
+	  echo "# peak_ratio: ramp, zero-state, then collapse, out1 to out4 each; dip_ratio: ramp, then zero-state, out1 to out4"; \
 	  for run in $(RUNS)/startup_peak/spec/startup/*/; do \
 		echo "$$(basename $$run) settle_us: $$(grep '^settle_us' $$run/post.log | awk '{print $$3}' | tr '\n' ' ')"; \
 		echo "$$(basename $$run) collapse_us: $$(grep '^collapse_us' $$run/post.log | awk '{print $$3}' | tr '\n' ' ')"; \
 		echo "$$(basename $$run) peak_ratio: $$(grep '^peak_ratio' $$run/post.log | awk '{print $$3}' | tr '\n' ' ')"; \
+		echo "$$(basename $$run) dip_ratio: $$(grep '^dip_ratio' $$run/post.log | awk '{print $$3}' | tr '\n' ' ')"; \
 	  done; } > $(RECORDS)/startup_peak.txt
 
 # ---- datasheet plots -------------------------------------------------------

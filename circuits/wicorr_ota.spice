@@ -54,8 +54,8 @@ xmp2      o1     g1     vdd    vdd   sky130_fd_pr__pfet_01v8      w=10 l=16  nf=
 * cascode gate sit at vss, so the first stage is biased but drives nothing, and
 * a switch ties o1 to a diode of four output units. o1 then sits where the
 * output units just conduct, so the OTA sources nothing into vbp against the
-* pull-down, and when hold falls o1 moves a few hundred mV to its operating
-* level rather than a whole Vsg from vdd.
+* pull-down, and when hold falls o1 moves only from the edge of conduction to
+* its operating level rather than a whole Vsg from vdd.
 xmvp      kb     hold   vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.5 nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ inverter, a strong lvt pfet puts its threshold well above the pull-down's
 xmvn      kb     hold   vss    vss   sky130_fd_pr__nfet_01v8      w=0.5 l=4  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ inverter, weak nfet
 xmbp      hb     kb     vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.5 l=1  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ buffer, hb follows hold

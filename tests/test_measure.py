@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from wicorr.measure import (MeasureError, box_tc_ppm, deviation_from_mean_pct, edge_extremes_pct,
-                            line_step, peak_ratio, settle_time_us, step_change_pct, supply_edges)
+                            line_step, peak_ratio, settle_time_us, step_change_pct, supply_edges, dip_ratio)
 
 CASES = Path(__file__).parent / "cases"
 TEMPS = np.arange(-40.0, 125.0 + 1e-9, 5.0)
@@ -277,3 +277,26 @@ def test_mismatch_catches_a_factor_of_two():
 def test_mismatch_refuses_an_unnegated_sink_current():
     with pytest.raises(MeasureError, match="positive"):
         deviation_from_mean_pct([-10e-6, -10.1e-6, -9.9e-6, -10e-6])
+
+
+# ---- start-up dip ----------------------------------------------------------
+
+def test_dip_ratio_finds_the_fall_after_the_first_rise():
+    # up to 12 uA, down to 3 uA, back to 10 uA: the fall counts, the rise before 9 uA does not
+    current = np.array([0.0, 5.0, 12.0, 3.0, 6.0, 10.0, 10.0]) * 1e-6
+    assert dip_ratio(current, 10e-6) == pytest.approx(0.3, abs=1e-9)
+
+
+def test_dip_ratio_of_a_clean_start_is_near_one():
+    current = np.array([0.0, 4.0, 9.2, 9.8, 10.1, 10.0]) * 1e-6
+    assert dip_ratio(current, 10e-6) == pytest.approx(0.92, abs=1e-9)
+
+
+def test_dip_ratio_never_reaching_the_band_is_zero():
+    assert dip_ratio(np.array([0.0, 2.0, 5.0]) * 1e-6, 10e-6) == 0.0
+
+
+def test_dip_ratio_refuses_nan():
+    with pytest.raises(MeasureError):
+        dip_ratio(np.array([0.0, np.nan, 10e-6]), 10e-6)
+

@@ -120,6 +120,34 @@ def test_startup_collapse_prints_its_own_figure(tmp_path, capsys):
     assert collapse == pytest.approx([5.68] * 4, abs=0.02)
 
 
+def test_startup_dip_of_the_power_up_cases(tmp_path, capsys):
+    # both power-up waves rise to their final value and stay, so each output prints a figure near 1
+    assert post.main(["startup", str(startup_tables(tmp_path))]) == 0
+    dips = figures(capsys, "dip_ratio")
+    assert len(dips) == 8
+    assert dips == pytest.approx([0.9] * 8, abs=0.02)
+
+
+def test_startup_dip_sees_a_fall_after_the_release(tmp_path, capsys):
+    times = np.round(np.arange(0.0, 60.05, 0.1), 6)
+    wave = {"time": times * 1e-6}
+    reference = {}
+    for number, output in enumerate(OUTPUTS):
+        # the zero-state start overshoots to 12 uA, falls to 2 to 5 uA and comes back
+        low = 2.0 + number
+        wave[f"ramp_{output}"] = np.interp(times, [0, 8, 60], [0, 10, 10]) * 1e-6
+        wave[f"zero_{output}"] = np.interp(times, [0, 1, 2, 4, 8, 60], [0, 12, low, low, 10, 10]) * 1e-6
+        wave[f"col_{output}"] = collapse_wave(times, 10.0) * 1e-6
+        for case in ("ramp", "zero", "col"):
+            reference[f"{case}_{output}"] = [10e-6]
+    write_table(tmp_path / "startup.dat", wave)
+    write_table(tmp_path / "startup_dc.dat", reference)
+    assert post.main(["startup", str(tmp_path)]) == 0
+    dips = figures(capsys, "dip_ratio")
+    assert dips[:4] == pytest.approx([0.9] * 4, abs=0.02)
+    assert dips[4:] == pytest.approx([0.2, 0.3, 0.4, 0.5], abs=1e-6)
+
+
 def test_startup_collapse_held_low_fails(tmp_path, capsys):
     assert post.main(["startup", str(startup_tables(tmp_path, col_end_ua=5.0))]) == 0
     assert min(figures(capsys, "collapse_us")) > 20.0

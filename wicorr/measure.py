@@ -113,6 +113,22 @@ def peak_ratio(current, final):
     return float(y.max() / final)
 
 
+def dip_ratio(current, final, reach=0.9):
+    """Lowest current over its final value once a start has first reached reach of it.
+
+    A start that comes up and stays up gives a figure near 1; one whose core
+    falls back after the start-up lets go gives the depth of that fall. A
+    current that never reaches reach of its final value gives 0.
+    """
+    y = _finite_array(current, "current")
+    if not np.isfinite(final) or final <= 0:
+        raise MeasureError(f"final value must be a positive current, got {final!r}")
+    reached = np.nonzero(y >= reach * final)[0]
+    if reached.size == 0:
+        return 0.0
+    return float(y[reached[0]:].min() / final)
+
+
 # ---- supply steps ----------------------------------------------------------
 
 class SupplyEdges(NamedTuple):

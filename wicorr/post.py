@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 from typing import NamedTuple
 
-from wicorr.measure import (MeasureError, box_tc_ppm, deviation_from_mean_pct, line_step,
+from wicorr.measure import (MeasureError, box_tc_ppm, deviation_from_mean_pct, dip_ratio, line_step,
                             peak_ratio, settle_time_us, step_change_pct, supply_edges)
 from wicorr.spicedata import read_table
 
@@ -54,7 +54,8 @@ def startup(folder):
 
     settle_us is the locked row's figure and holds the power-up cases alone;
     the collapse prints its settling time as collapse_us. peak_ratio is
-    printed for every case and output.
+    printed for every case and output, and dip_ratio, the lowest current once
+    an output has first reached 90% of its final value, for the power-up cases.
     """
     columns = tuple(f"{case}_{output}" for case in STARTUP_CASES for output in OUTPUTS)
     reference = read_table(folder / "startup_dc.dat", columns)
@@ -62,7 +63,7 @@ def startup(folder):
 
     low, high = DC_REFERENCE_UA
     settles = {case: [] for case in STARTUP_CASES}
-    peaks = []
+    peaks, dips = [], []
     for case, start in zip(STARTUP_CASES, STARTUP_START_S):
         for output in OUTPUTS:
             name = f"{case}_{output}"
@@ -75,6 +76,8 @@ def startup(folder):
                 settle = (wave["time"][-1] - start) * 1e6
             settles[case].append(settle)
             peaks.append(peak_ratio(wave[name], final))
+            if case != "col":
+                dips.append(dip_ratio(wave[name], final))
 
     # every figure is checked before any is printed, so a bad table prints none
     for settle in settles["ramp"] + settles["zero"]:
@@ -83,6 +86,8 @@ def startup(folder):
         figure("collapse_us", settle)
     for peak in peaks:
         figure("peak_ratio", peak)
+    for dip in dips:
+        figure("dip_ratio", dip)
 
 
 class LineRun(NamedTuple):
