@@ -12,8 +12,8 @@ search gave N1, D1, D2 and W1. The supply-step plan was read against the require
 reviewer, which gave L3 to L5, and the plan of the vdd-referred OTA was then worked through by one
 reviewer with short ngspice runs of its own before any design work, which gave O1 to O6. The plan of
 the vdd-referred cascode bias and the start-up's redesign was read by one reviewer, by reading and
-arithmetic alone, which gave S1 to S5. S1 and S3 concern the cascode bias and are listed here. The
-start-up cases of the first cut are U1 and U2. Each finding
+arithmetic alone, which gave S1 to S5. S1 and S3 concern the cascode bias, and S2, S4 and S5 the
+start-up's hand-over. The start-up cases of the first cut are U1 and U2. Each finding
 is listed below with its failing case, its severity, the
 fix, and the test or run that covers it. Where a covering run has not been made yet, the entry says
 so and the item stands in ``signoff/pending``.
@@ -108,8 +108,9 @@ so and the item stands in ``signoff/pending``.
      - The pull-down must sink more than the OTA can source, up to its release point, at every
        corner.
      - With the first OTA, block bench ``startup_release.sp`` showed the pull-down at 1.59 times
-       the OTA's largest source current or more. The vdd-referred OTA's output is held off by the
-       start-up's pull-down gate (O2), so it cannot source against the pull-down at all. Zero-state
+       the OTA's largest source current or more. The vdd-referred OTA's output is clamped where it
+       just conducts while the start-up's pull-down gate is high (O2, S2), so it does not source
+       against the pull-down. Zero-state
        starts at ss_cold with 5.65 mV of OTA offset each way (``make records``,
        ``doc/records/startup_skew_ss_cold.txt``). Rows tc_yield, tc_mean and iout_spread over 30
        samples.
@@ -138,19 +139,20 @@ so and the item stands in ``signoff/pending``.
      - serious
      - Sense string shortened to 370 kohm and the detector made a long nfet_01v8_lvt, so the
        release stays at 0.55 of the operating isense or more at -40 C.
-     - ``make saturation``: the isense cascode keeps 38 mV or more at every corner and crossing
-       (``doc/records/saturation.txt``). Release table of ``make records``: 0.586 to 0.746 of the
-       operating isense at -40 C (``doc/records/startup_release.txt``).
+     - ``make saturation``: the isense cascode keeps 39.1 mV or more at every corner and crossing
+       (``doc/records/saturation.txt``). Release table of ``make records``: 0.552 to 0.695 of the
+       operating isense at -40 C with the detector of l = 8 um (``doc/records/startup_release.txt``).
    * - C3
      - Start-up under mismatch was run at tt only, where the release fraction is neither highest
        nor lowest.
      - serious
-     - None needed in the circuit. The start-up is run on 30 seeds at ss_cold and ff_hot.
-     - ``make records``: with the first OTA every seed settled within 12.35 us. With the present
-       OTA and the vdd-referred cascode bias every seed starts and settles within 20 us, the
-       slowest in 13.09 us at ss_cold and 17.46 us at ff_hot, with peaks of up to 15.7 times final
-       (``doc/records/startup_seeds_ss_cold.txt``, ``doc/records/startup_seeds_ff_hot.txt``). The
-       peak stands in ``signoff/pending``.
+     - None needed in the circuit. The start-up is run on 30 seeds at ss_cold in every sign-off
+       run, and at tt and ff_hot by ``make seeds``.
+     - With the first OTA every seed settled within 12.35 us (``make records`` of that time).
+       Rows startup_seeds and startup_seeds_peak at ss_cold, -40 C, 1.98 V: 6.99 us and 1.91 at
+       worst (``make check``). ``make seeds`` at tt and ff_hot, both temperature and supply ends:
+       every seed within 14.4 us, peaks of 1.67 at most (``doc/records/startup_seeds_tt.txt``,
+       ``doc/records/startup_seeds_ff_hot.txt``).
    * - C4
      - Block notes quoted scratch runs, and the block benches named the kit by its install path,
        so neither could be reproduced on another machine.
@@ -182,8 +184,8 @@ so and the item stands in ``signoff/pending``.
      - minor
      - None needed in the circuit, because the TC yield holds over 200 samples. The model's
        block run prints both tap shares and the model carries them.
-     - ``make model-records`` (``doc/records/model_mismatch_tt.txt``): model 2.00% and a 90th
-       percentile TC of 83.5 ppm/C against 2.09% and 88.0 ppm/C on 200 transistor samples.
+     - ``make model-records`` (``doc/records/model_mismatch_tt.txt``): model 2.09% and a 90th
+       percentile TC of 84.3 ppm/C against 2.14% and 85.9 ppm/C on 200 transistor samples.
    * - D2
      - A model fitted to block runs of the netlist itself would follow a netlist slip, such as
        one Q2 cell left out of the array, and still agree with the transistors, so the
@@ -242,10 +244,14 @@ so and the item stands in ``signoff/pending``.
        it low when the pull-down pulls vbp, so the PMOS output sources more than the pull-down
        can sink and the core stays off.
      - serious
-     - The start-up's pull-down gate is the OTA's hold input. While it is high a keeper holds o1
-       at vdd and the sink reference is off, so the output never sources against the pull-down.
+     - The start-up's pull-down gate is the OTA's hold input. A keeper first held o1 at vdd with
+       the sink reference off. Now, while hold is high, o1 is clamped to a diode of four output
+       units, where the output just conducts, and the first stage is held so that it drives
+       nothing into o1, so the output never sources against the pull-down (S2).
      - Row startup, ramp and zero-state cases, with the sink reference held at zero as well.
-       Planted fault ``startup_pulldown_off`` must still fail row startup.
+       Planted fault ``startup_pulldown_off`` no longer fails row startup, because the OTA's
+       sink, running from power-up, also pulls vbp down during hold; it stands as a listed miss
+       in ``signoff/pending``.
    * - O3
      - Three current mirrors in place of one raise the current sigma from 2.23% to about 3.9%,
        above the 2.5% goal.
@@ -280,17 +286,60 @@ so and the item stands in ``signoff/pending``.
        ss_rlow_cold, where an NMOS sink needs about 92 mV to keep its current at -40 C.
      - serious
      - The cascodes are pfet_01v8_lvt (w = 40, l = 1), and vcp is one Vsg of a pfet_01v8_lvt diode
-       below vdd, on a quarter of iota into an nfet_01v8 sink. A start device in its own well
-       draws vcp down from the zero state. vcp is 0.515 V or more, the mirror units keep 128 mV
-       or more and the sink 385 mV or more at every corner and crossing.
+       below vdd, on a quarter of iota into an nfet_01v8 sink. From the zero state the start-up
+       holds vcp at vss while its pull-down is engaged. vcp is 0.515 V or more, the mirror units
+       keep 128 mV or more and the sink 384 mV or more at every corner and crossing.
      - ``make saturation`` at every corner and crossing (``doc/records/saturation.txt``). Row
-       psrr_worst at every corner and crossing, -1.06 dB at worst (sf_cold). Planted fault
-       ``bias_start_gate_on_vdd`` must fail row startup.
+       psrr_worst at every corner and crossing, -1.10 dB at worst (sf_cold). Planted fault
+       ``bias_start_gate_on_vss`` must fail row startup.
    * - S3
      - 43.0 uA today, 2.5 uA for a new bias leg and 12.5 uA to 15 uA for the sourcing bank's legs
        give 58.0 uA to 60.5 uA at tt before any start path, against the limit of 60 uA.
      - minor
      - The vcp leg and its resistor are removed. The bias diode takes a quarter of iota, 0.55 uA
-       to 0.76 uA over the corners, and the start device carries at most 58 nA.
-     - Row iq, 41.1 uA at tt. The same row once the sourcing bank is built, which is not built
+       to 0.76 uA over the corners, and the start-up's switch on vcp is off in operation.
+     - Row iq, 41.2 uA at tt. The same row once the sourcing bank is built, which is not built
        yet.
+   * - S2
+     - A fast re-engagement keyed to the release point fires in every start and on allowed supply
+       dips: the dwell band lies below the release point, each re-engagement puts o1 back at vdd,
+       and with a -5.65 mV offset a 20% dip would re-arm it and break the 50 nA pull-down row.
+     - serious
+     - No re-engagement path and no backstop are added. The rule that the core never falls below
+       the release point is sought at the hand-over: the OTA's sink reference runs from power-up,
+       its first stage is held biased, o1 is clamped where the output just conducts, and the OTA
+       is let go at a threshold above the pull-down's. The start-up's gate capacitor is 0.2 pF,
+       so the chain's own re-arming after a collapse takes a few microseconds.
+     - Row startup_collapse at every corner and crossing, 4.47 us at worst (ff_rhigh_cold,
+       -40 C, 1.62 V). Rows startup_seeds and startup_seeds_peak on 30 seeds at ss_cold, -40 C,
+       1.98 V. Row pulldown_peak at every corner and crossing, 0.36 nA at worst. The rule itself
+       is not met yet: the startup bench's dip_ratio (``make peak``) shows the outputs falling to
+       0.06 to 0.26 of final after the zero-state release, and the item stands in
+       ``signoff/pending`` as startup_handover.
+   * - S4
+     - Two of the three ways proposed to stop the first pull have no room: at ss_cold_198 the
+       release already lies at 0.746 of the operating isense, so hysteresis cannot move it up,
+       and a current-limited pull-down under about 1.3 uA cannot hold vbp's 6.7 pF against the
+       ramp.
+     - serious
+     - The pull-down stays at 3.5 uA to 11.5 uA. The release is prompt: the detector is
+       l = 8 um and the gate carries 0.2 pF, so the gate falls within about 0.1 us once isense
+       passes the release point, and the start-up also holds the core's cascode gate at vss while
+       it pulls, so the legs conduct as soon as vbp falls. The OTA hand-over of S2 takes the core
+       from there.
+     - Row startup_peak at every case, corner and crossing, 2.05 at worst (fs_cold, -40 C, 1.98 V). Row
+       startup_seeds_peak on 30 seeds, 1.91 at worst.
+   * - S5
+     - The seed row cannot see a collapse that re-engages quickly, and a broken backstop passes
+       whenever no seed collapses. The kit draws mismatch per device in netlist order, so a
+       changed netlist draws other parts under the same seed numbers.
+     - serious
+     - The startup bench has a collapse case (vbp pulled to vdd for 1 us from the operating point
+       through a pfet_01v8 in the bench), printed as collapse_us beside the power-up cases'
+       settle_us, and every case prints its peak over final. Only 30-seed figures are carried
+       between designs.
+     - Rows startup_collapse, startup_peak, startup_seeds and startup_seeds_peak;
+       ``make seeds`` (30 seeds at tt, ss_cold and ff_hot, both temperature and supply ends).
+       Planted fault ``bias_start_gate_on_vss`` must fail row startup. Extractor tests
+       ``test_startup_collapse_prints_its_own_figure`` and
+       ``test_startup_collapse_held_low_fails``.

@@ -24,7 +24,7 @@ GROUPS = (
     ("r2_body",      "R2a and R2b, bodies",               r"xcore\.xr2[ab]\d+\.body"),
     ("r2_head",      "R2a and R2b, heads",                r"xcore\.xr2[ab]\d+\.head"),
     ("r0",           "R0",                                r"xcore\.xr0_\d+\.(body|head)"),
-    ("cascode_bias", "cascode bias",                      r"xcore\.x[dns]cp"),
+    ("cascode_bias", "cascode bias",                      r"xcore\.x[dn]cp"),
     ("pnp",          "PNP cells",                         r"xcore\.xq\w+"),
     ("bank",         "bank",                              r"xbank\.\w+"),
     ("startup",      "start-up",                          r"xstart\.\w+(\.(body|head))?"),

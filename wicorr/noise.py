@@ -23,7 +23,7 @@ GROUPS = (
     ("core_cascode", "core cascodes",                    r"xdut\.xcore\.xc[a-z]+\d+"),
     ("r2",           "R2a and R2b",                      r"xdut\.xcore\.xr2[ab]\d+\.r(body|head)"),
     ("r0",           "R0",                               r"xdut\.xcore\.xr0_\d+\.r(body|head)"),
-    ("cascode_bias", "cascode bias",                     r"xdut\.xcore\.x[dns]cp"),
+    ("cascode_bias", "cascode bias",                     r"xdut\.xcore\.x[dn]cp"),
     ("pnp",          "PNP cells",                        r"xdut\.xcore\.xq\w+"),
     ("bank",         "output bank",                      r"xdut\.xbank\..+"),
     ("startup",      "start-up",                         r"xdut\.xstart\..+"),

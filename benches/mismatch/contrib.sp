@@ -18,7 +18,7 @@ set pfets = ( $pfets xota.xmp1 xota.xmp2 )
 set pfets = ( $pfets xota.xmo1 xota.xmo2 xota.xmo3 xota.xmo4 )
 set pfets = ( $pfets xstart.xpu1 xstart.xpu2 xstart.xpu3 xstart.xpu4 xstart.xpu5 )
 set pfets = ( $pfets xstart.xpu6 xstart.xpu7 xstart.xpu8 xstart.xpu9 xstart.xpu10 )
-set lvts = ( xota.xmi1 xota.xmi2 xcore.xdcp xcore.xscp )
+set lvts = ( xota.xmi1 xota.xmi2 xcore.xdcp )
 set lvts = ( $lvts xcore.xca1 xcore.xca2 xcore.xcb1 xcore.xcb2 )
 set lvts = ( $lvts xcore.xcref1 xcore.xcref2 xcore.xcref3 xcore.xcref4 )
 set lvts = ( $lvts xcore.xccas1 xcore.xcota1 xcore.xcsns1 )

@@ -1,6 +1,6 @@
 # Wicorr
 
-Wicorr is a bandgap-derived bias-current IP for sensor-interface and body-control chips on SKY130. It sinks four 10 uA currents from 1.8 V devices over a 1.62 V to 1.98 V supply and -40 C to 125 C, and its temperature coefficient holds at the low supply edge. The core is a current-mode (Banba) bandgap. Each branch carries Vbe over R2 plus ΔVbe over R0, and a PMOS-input two-stage Miller OTA holds the two branch nodes equal through taps at three fifths of the height of the R2 strings, so its inputs stay inside the common-mode range of a pfet_01v8_lvt pair when slow and cold. The OTA's output device and its Miller path are referred to vdd, so the gate line of the PMOS legs follows the supply and the outputs hold through supply steps. The legs' pfet_01v8_lvt cascodes take their gate from an lvt diode one Vsg below vdd, so the mirror drains follow the supply as well. A copy of the branch current feeds a wide-swing cascoded NMOS bank with four outputs. A weak pull-down starts the core, holds the OTA's output off meanwhile, and lets go once the core conducts.
+Wicorr is a bandgap-derived bias-current IP for sensor-interface and body-control chips on SKY130. It sinks four 10 uA currents from 1.8 V devices over a 1.62 V to 1.98 V supply and -40 C to 125 C, and its temperature coefficient holds at the low supply edge. The core is a current-mode (Banba) bandgap. Each branch carries Vbe over R2 plus ΔVbe over R0, and a PMOS-input two-stage Miller OTA holds the two branch nodes equal through taps at three fifths of the height of the R2 strings, so its inputs stay inside the common-mode range of a pfet_01v8_lvt pair when slow and cold. The OTA's output device and its Miller path are referred to vdd, so the gate line of the PMOS legs follows the supply and the outputs hold through supply steps. The legs' pfet_01v8_lvt cascodes take their gate from an lvt diode one Vsg below vdd, so the mirror drains follow the supply as well. A copy of the branch current feeds a wide-swing cascoded NMOS bank with four outputs. A weak pull-down on vbp and a switch on the cascode gate start the core while the OTA is held biased with its output at the edge of conduction, and both let go promptly once the core conducts, with the OTA's sink already running. The core still falls well below its final current for a few microseconds after a release, an open item listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -12,6 +12,7 @@ The four leaf cells are joined by the top cell `wicorr`, as below.
   ┌────┴─────┐  vbp   │              ┌───────┴───────┐
   │ startup  ├────────┤              │ ota           │
   │ pull-down│◄─isense┤         inb ─► inp  two-stage│
+  │      vcp ├─vcp────┤              │               │
   │     gate ├─hold───┼──────────────► hold   Miller │
   └──────────┘  ┌─────┴──────────┐   │ output on vdd │
                 │ core           ├───► inn           │
@@ -47,17 +48,26 @@ The rows of the specification are listed below (`signoff/wicorr.toml`, table `bu
 | Row              | Limit          | tt     | ss_cold | ff_hot | ss_hot | Unit  | Source         |
 |------------------|----------------|--------|---------|--------|--------|-------|----------------|
 | iout_typical     | 9.8 to 10.2    | 10.027 |         |        |        | uA    | extracted bank |
-| iout_corners     | 8.0 to 12.5    | 10.027 | 8.846   | 11.486 | 11.655 | uA    | extracted bank |
-| tc (1.62, 1.98 V)| at most 120    | 56.6   | 59.2    | 48.0   | 54.7   | ppm/C | extracted bank |
-| tc_stretch       | at most 60     | 56.6   | 59.2    | 48.0   | 54.7   | ppm/C | extracted bank |
-| regulation       | at most 1      | 0.092  | 0.086   | 0.100  | 0.101  | %     | extracted bank |
-| mismatch (sigma) | at most 1      | 0.341  |         |        |        | %     | extracted bank |
-| startup          | at most 20     | 10.09  | 12.52   | 8.20   | 10.22  | us    | extracted bank |
+| iout_corners     | 8.0 to 12.5    | 10.027 | 8.846   | 11.475 | 11.657 | uA    | extracted bank |
+| tc (1.62, 1.98 V)| at most 120    | 56.2   | 57.5    | 53.0   | 53.4   | ppm/C | extracted bank |
+| tc_stretch       | at most 60     | 56.2   | 57.5    | 53.0   | 53.4   | ppm/C | extracted bank |
+| regulation       | at most 1      | 0.092  | 0.086   | 0.099  | 0.100  | %     | extracted bank |
+| mismatch (sigma) | at most 1      | 0.326  |         |        |        | %     | extracted bank |
+| startup          | at most 20     | 7.65   | 7.70    | 9.91   | 7.10   | us    | extracted bank |
 | phase_margin     | at least 50    | 88.3   | 85.8    | 91.4   | 91.0   | deg   | extracted bank |
-| iq               | at most 60     | 41.1   |         |        |        | uA    | extracted bank |
+| iq               | at most 60     | 41.2   |         |        |        | uA    | extracted bank |
 | model_agreement  | at most 1      | 0.0015 |         |        |        | %     | model          |
 
-The start-up row is the worst of the supply-ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V. The zero-state start drives the outputs to 6.04 to 14.5 times their final value for a few hundred ns, and the ramp start to 4.02 to 14.4 times (`make peak`, `doc/records/startup_peak.txt`). With the cascode gate made from a leg current into a resistor the peaks were 2.06 to 4.31 times, because that gate rose with the current and held the legs back. The core and OTA design notes, section 9, give the cause. The model_agreement row is the worst error of the behavioural model against the whole circuit at five temperatures from -40 C to 125 C.
+The start-up row is the worst of the supply-ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V. The project's own start-up rows, over the same conditions and at ss_cold on 30 fixed seeds, are listed below (`signoff/wicorr.toml`). The startup bench also pulls vbp to vdd for 1 us from the operating point, and startup_collapse times the recovery from the end of that pull.
+
+| Row                | Figure                                                  | Goal        | tt    | ss_cold | ff_hot | ss_hot | Unit  |
+|--------------------|---------------------------------------------------------|-------------|-------|---------|--------|--------|-------|
+| startup_peak       | Peak over final, every case and output                  | at most 2.5 | 1.49  | 1.72    | 1.38   | 1.85   | ratio |
+| startup_collapse   | Back within 5% after a 1 us pull of vbp to vdd          | at most 20  | 3.84  | 4.21    | 3.66   | 3.31   | us    |
+| startup_seeds      | Power-up settling, each of 30 seeds, -40 C, 1.98 V      | at most 20  |       | 6.99    |        |        | us    |
+| startup_seeds_peak | Peak over final, each of the same 30 seeds              | at most 2.5 |       | 1.91    |        |        | ratio |
+
+Before the start-up's hand-over was redesigned the starts peaked at 4.02 to 14.5 times final (`make peak` on that design). The start-up design notes, section 5, give the figures, and `make seeds` runs the bench on 30 seeds at tt and ff_hot at both temperature and supply ends. The model_agreement row is the worst error of the behavioural model against the whole circuit at five temperatures from -40 C to 125 C.
 
 ### 3.2 Mismatch
 
@@ -65,11 +75,11 @@ The project's own rows over 30 fixed-seed samples at tt are listed below (`signo
 
 | Row         | Figure                                                   | Limit         | Result  |
 |-------------|----------------------------------------------------------|---------------|---------|
-| iout_spread | Sigma over mean of the untrimmed current                 | at most 0.025 | 0.0226  |
+| iout_spread | Sigma over mean of the untrimmed current                 | at most 0.025 | 0.0238  |
 | tc_yield    | Share of samples whose four outputs hold 120 ppm/C       | at least 0.9  | 1       |
-| tc_mean     | Mean of the worst output's TC                            | at most 80    | 72.1    |
+| tc_mean     | Mean of the worst output's TC                            | at most 80    | 71.5    |
 
-Over 200 fixed-seed samples at tt on the extracted bank (`make mismatch-records`), the worst output's TC has a median of 68.5 ppm/C, a 90th percentile of 88.0 ppm/C and a worst sample of 124.8 ppm/C, and 199 of the 200 samples are within 120 ppm/C. The untrimmed current, the mean of the four outputs, has a mean of 10.025 uA, spans 9.443 uA to 10.794 uA and has a sigma of 2.09%. The contribution of each device group to both spreads is in `doc/records/mismatch_contributions_tt.txt`, and the block note `doc/notes/core_ota.md` explains the sizing that follows from it. The behavioural model, with each block's errors drawn from 100-sample block runs, predicts a current sigma of 2.00%, a median TC of 67.3 ppm/C, a 90th percentile of 83.5 ppm/C and a worst of 112.4 ppm/C over 400 draws (`make model-records`, `doc/records/model_mismatch_tt.txt`).
+Over 200 fixed-seed samples at tt on the extracted bank (`make mismatch-records`), the worst output's TC has a median of 68.0 ppm/C, a 90th percentile of 85.9 ppm/C and a worst sample of 118.6 ppm/C, and all 200 samples are within 120 ppm/C. The untrimmed current, the mean of the four outputs, has a mean of 10.025 uA, spans 9.402 uA to 10.601 uA and has a sigma of 2.14%. The contribution of each device group to both spreads is in `doc/records/mismatch_contributions_tt.txt`, and the block note `doc/notes/core_ota.md` explains the sizing that follows from it. The behavioural model, with each block's errors drawn from 100-sample block runs, predicts a current sigma of 2.09%, a median TC of 67.7 ppm/C, a 90th percentile of 84.3 ppm/C and a worst of 114.7 ppm/C over 400 draws (`make model-records`, `doc/records/model_mismatch_tt.txt`).
 
 ### 3.3 Crossings
 
@@ -77,25 +87,27 @@ The main rows are also judged at eleven crossings of process, supply, temperatur
 
 | Row          | Limit        | Worst           | Crossing                             | Unit  |
 |--------------|--------------|-----------------|--------------------------------------|-------|
-| iout_corners | 8.0 to 12.5  | 8.701 and 11.665 | ff_rhigh_hot and ss_rlow_cold       | uA    |
-| tc           | at most 120  | 59.2            | ss_cold_198, 1.98 V                  | ppm/C |
-| tc_stretch   | at most 60   | 59.2            | ss_cold_198, 1.98 V                  | ppm/C |
+| iout_corners | 8.0 to 12.5  | 8.691 and 11.665 | ff_rhigh_hot and ss_rlow_cold       | uA    |
+| tc           | at most 120  | 57.5            | ss_cold_198, 1.98 V                  | ppm/C |
+| tc_stretch   | at most 60   | 57.5            | ss_cold_198, 1.98 V                  | ppm/C |
 | regulation   | at most 1    | 0.114           | sf_cold, -40 C                       | %     |
-| startup      | at most 20   | 12.52           | ss_cold_198, -40 C, 1.62 V           | us    |
-| phase_margin | at least 50  | 85.5            | sf_cold                              | deg   |
-| line_step    | at most 20   | 1.42            | sf_cold                              | %     |
+| startup      | at most 20   | 11.98           | ff_rhigh_cold, 125 C, 1.62 V         | us    |
+| startup_peak | at most 2.5  | 2.05            | fs_cold, -40 C, 1.98 V               | ratio |
+| startup_collapse | at most 20 | 4.47          | ff_rhigh_cold, -40 C, 1.62 V         | us    |
+| phase_margin | at least 50  | 85.6            | sf_cold                              | deg   |
+| line_step    | at most 20   | 1.41            | sf_cold                              | %     |
 | line_recovery| at most 5    | 0.37            | sf_cold                              | us    |
-| line_small   | at most 10   | 2.01            | sf_cold                              | %     |
-| pulldown_peak| at most 50   | 0.62            | sf_hot                               | nA    |
-| psrr_worst   | at most 0    | -1.06           | sf_cold                              | dB    |
+| line_small   | at most 10   | 1.98            | sf_cold                              | %     |
+| pulldown_peak| at most 50   | 0.36            | sf_hot                               | nA    |
+| psrr_worst   | at most 0    | -1.10           | sf_cold                              | dB    |
 
 The TC, regulation and start-up rows set or sweep the temperature themselves and run at the six cold crossings, and the supply-step rows set their own supply and skip the two crossings that differ from a sign-off corner only in supply.
 
-Every MOS outside the bank dummies, the start-up's detector and bias chain and the OTA's hold switches is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`). The least margins are 38.0 mV on the isense cascode at ff, 1.62 V and 125 C, 50.1 mV on the OTA (a first-stage cascode at ss_rlow_cold) and 128 mV on the core mirror units at sf, 1.62 V and -40 C, where the resistor-made cascode gate left them 25.8 mV. The cascode gate vcp is 0.515 V or more, and its sink keeps 385 mV or more. The OTA's input pair keeps 329 mV or more.
+Every MOS outside the bank dummies, the start-up's detector and bias chain and the OTA's hold switches is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`). The least margins are 39.1 mV on the isense cascode at ff, 1.62 V and 125 C, 50.1 mV on the OTA (a first-stage cascode at ss_rlow_cold) and 128 mV on the core mirror units at sf, 1.62 V and -40 C, where the resistor-made cascode gate left them 25.8 mV. The cascode gate vcp is 0.515 V or more, and its sink keeps 384 mV or more. The OTA's input pair keeps 329 mV or more.
 
 ### 3.4 Worst case over supply and temperature
 
-The worst-case search sweeps the model over 1.62 V to 1.98 V and -40 C to 125 C at all 15 corners and the transistors at its candidates and at the range edges (`make worst-case`, `doc/records/worst_case.txt`). The output is lowest at 1.62 V and highest at 1.98 V and 35 C at every corner, and the supply step is largest at -40 C. The output spans 8.697 uA (ff, resistors high, 1.62 V, 125 C) to 11.767 uA (ss, resistors low, 1.98 V, 35 C), the worst TC is 59.2 ppm/C at ss, resistors high, and 1.98 V, and the supply step from 1.62 V to 1.98 V moves the output by at most 0.091% (sf, -40 C). The model finds the same points of lowest and highest current and differs from the transistors by at most 0.013% of current and 0.16 ppm/C of TC.
+The worst-case search sweeps the model over 1.62 V to 1.98 V and -40 C to 125 C at all 15 corners and the transistors at its candidates and at the range edges (`make worst-case`, `doc/records/worst_case.txt`). The output is lowest at 1.62 V and highest at 1.98 V and 35 C at every corner, and the supply step is largest at -40 C. The output spans 8.686 uA (ff, resistors high, 1.62 V, 125 C) to 11.767 uA (ss, resistors low, 1.98 V, 35 C), the worst TC is 57.5 ppm/C at ss, resistors high, and 1.98 V, and the supply step from 1.62 V to 1.98 V moves the output by at most 0.090% (sf, -40 C). The model finds the same points of lowest and highest current and differs from the transistors by at most 0.013% of current and 0.11 ppm/C of TC.
 
 ### 3.5 Output bank
 
@@ -107,25 +119,25 @@ The datasheet, `doc/datasheet.md`, gathers these figures with the rest, each mar
 
 | Figure                                          | tt     | Unit   |
 |-------------------------------------------------|--------|--------|
-| Gain margin (15.9 to 16.9 over the four corners) | 16.1   | dB     |
+| Gain margin (15.8 to 16.8 over the four corners) | 16.1   | dB     |
 | Output resistance, lowest over 0.45 V to 1.5 V  | 75.1   | Mohm   |
 | Supply rejection, (Δi/i)/(Δvdd/vdd) at 1 kHz    | -51.1  | dB     |
 | Output noise, 1 Hz to 1 MHz, estimate           | 13.0   | nA rms |
-| Area, drawn bank and estimate                   | 26,953 | um²    |
+| Area, drawn bank and estimate                   | 26,073 | um²    |
 
 ### 3.7 Supply steps
 
-The project's supply-step rows are listed below (`signoff/wicorr.toml`). The line bench steps the supply behind 1 ohm, times each edge 10% to 90% at the vdd pin and takes each final value from its own DC solution at the new supply. The supply rejection row meets its goal at every corner and crossing, but not its design target of -3 dB at ss_cold and at four cold crossings, which stands in `signoff/pending` with its reason.
+The project's supply-step rows are listed below (`signoff/wicorr.toml`). The line bench steps the supply behind 1 ohm, times each edge 10% to 90% at the vdd pin and takes each final value from its own DC solution at the new supply. The supply rejection row meets its goal at every corner and crossing, but not its design target of -3 dB at ss_cold and at three cold crossings, which stands in `signoff/pending` with its reason.
 
 | Row           | Figure                                                   | Goal        | tt    | ss_cold | ff_hot | ss_hot | Unit |
 |---------------|----------------------------------------------------------|-------------|-------|---------|--------|--------|------|
-| line_step     | Largest change, 1.62 V to 1.98 V and back, 1 us edges     | at most 20  | 1.03  | 1.25    | 0.87   | 0.94   | %    |
-| line_recovery | Back within 1% after the end of each 1 us edge            | at most 5   | 0     | 0.40    | 0      | 0      | us   |
-| line_small    | Largest change, 1.75 V to 1.85 V and back, 100 ns edges   | at most 10  | 1.72  | 2.07    | 1.38   | 1.48   | %    |
-| pulldown_peak | Start-up pull-down current through both steps            | at most 50  | 0.12  | 0.19    | 0.41   | 0.37   | nA   |
-| psrr_worst    | (Δi/i)/(Δvdd/vdd), worst from 10 kHz to 10 MHz            | at most 0   | -5.70 | -2.49   | -7.47  | -6.97  | dB   |
+| line_step     | Largest change, 1.62 V to 1.98 V and back, 1 us edges     | at most 20  | 1.01  | 1.23    | 0.85   | 0.92   | %    |
+| line_recovery | Back within 1% after the end of each 1 us edge            | at most 5   | 0     | 0.41    | 0      | 0      | us   |
+| line_small    | Largest change, 1.75 V to 1.85 V and back, 100 ns edges   | at most 10  | 1.69  | 2.03    | 1.36   | 1.45   | %    |
+| pulldown_peak | Start-up pull-down current through both steps            | at most 50  | 0.26  | 0.29    | 0.32   | 0.31   | nA   |
+| psrr_worst    | (Δi/i)/(Δvdd/vdd), worst from 10 kHz to 10 MHz            | at most 0   | -5.82 | -2.58   | -7.58  | -7.04  | dB   |
 
-With the first OTA, whose output stage was an NMOS device to vss, the 1 us step moved the outputs by 70.1% at tt and 90.3% at ss_cold, and the 100 ns step by 41.7% and 51.5% (`make line-records`, `doc/records/line_before_after.txt`). The design is described in the OTA design notes (`doc/notes/ota.md`).
+With the first OTA, whose output stage was an NMOS device to vss, the 1 us step moved the outputs by 70.0% at tt and 90.3% at ss_cold, and the 100 ns step by 41.6% and 51.5% (`make line-records`, `doc/records/line_before_after.txt`). The design is described in the OTA design notes (`doc/notes/ota.md`).
 
 ## 4. Use
 
@@ -143,7 +155,7 @@ The tests, which build everything (the bank layout included), run the extractor 
 bash scripts/setup.sh && make check
 ```
 
-The runs that CI does not make are make targets that write their results to `doc/records`, each headed by its command. `make records` runs the block benches (OTA headroom, core TC with R2/R0 stepped, start-up release at every corner, skewed-offset starts) and the start-up on 30 mismatch seeds at tt, ss_cold and ff_hot. `make peak` records the settling time and peak output current of every start-up at the four corners, `make saturation` the Vds less Vdsat of every MOS at every corner and crossing, and `make mismatch-records` the contribution table and the 200-sample TC and current statistics. `make layout-png` remakes the layout picture. `make model-records` runs the model bench at the four corners and the model's block runs under mismatch, `make worst-case` the worst-case search at every corner, `make worst-edges` the transistors alone at the range edges, `make datasheet-records` records the noise, loop margins, supply rejection, output impedance and area, and `make plots` draws the datasheet plots in `doc/plots`. `make line-records` runs the line bench on 30 fixed-seed samples at ss_cold, the vbp tracking bench at every corner, and the line bench at tt and ss_cold with the first OTA and with the present one, and draws `doc/plots/line_steps.png` from the last four runs.
+The runs that CI does not make are make targets that write their results to `doc/records`, each headed by its command. `make records` runs the block benches (OTA headroom, core TC with R2/R0 stepped, start-up release at every corner, skewed-offset starts) and the two start-up targets below. `make peak` records the settling time, collapse recovery and peak output current of every start-up case at the four corners, `make seeds` the same bench on 30 mismatch seeds at tt and ff_hot at both temperature and supply ends, `make saturation` the Vds less Vdsat of every MOS at every corner and crossing, and `make mismatch-records` the contribution table and the 200-sample TC and current statistics. `make layout-png` remakes the layout picture. `make model-records` runs the model bench at the four corners and the model's block runs under mismatch, `make worst-case` the worst-case search at every corner, `make worst-edges` the transistors alone at the range edges, `make datasheet-records` records the noise, loop margins, supply rejection, output impedance and area, and `make plots` draws the datasheet plots in `doc/plots`. `make line-records` runs the line bench on 30 fixed-seed samples at ss_cold, the vbp tracking bench at every corner, and the line bench at tt and ss_cold with the first OTA and with the present one, and draws `doc/plots/line_steps.png` from the last four runs.
 
 ## 5. Contents
 
@@ -165,4 +177,4 @@ The files are laid out as below.
 | signoff/            | Sign-off configurations, the locked limits and the pending list       |
 | doc/                | Datasheet (`doc/datasheet.md`), design review, block design notes, recorded runs, plots and the layout picture |
 
-The planted faults are `startup_pulldown_off`, `ota_inputs_swapped`, `model_q2_cell_missing`, `ota_miller_to_vss` and `bias_start_gate_on_vdd` (`signoff/wicorr.toml`, each must fail a row) and `bank_riser_via_missing` (`signoff/bank.toml`, must fail LVS). The block notes in `doc/notes` name the bench or make target behind each figure.
+The planted faults are `startup_pulldown_off`, `ota_inputs_swapped`, `model_q2_cell_missing`, `ota_miller_to_vss` and `bias_start_gate_on_vss` (`signoff/wicorr.toml`, each must fail a row) and `bank_riser_via_missing` (`signoff/bank.toml`, must fail LVS). `startup_pulldown_off` no longer fails its row, because the OTA's sink also starts the core, and it stands in `signoff/pending` as a listed miss, so `signoff/wicorr.toml` ends SIGNOFF OPEN rather than PASS. The block notes in `doc/notes` name the bench or make target behind each figure.

@@ -10,7 +10,7 @@ Every figure is marked by its source. In every sign-off bench the core, OTA and 
 
 ## 2. Block diagram
 
-The four leaf cells are joined by the top cell `wicorr` as shown below. Apart from the two taps, only currents pass from the core to the other cells, and each cell makes its own bias voltages from them. The start-up's pull-down gate also holds the OTA's output off until the start-up releases.
+The four leaf cells are joined by the top cell `wicorr` as shown below. Apart from the two taps, only currents pass from the core to the other cells, and each cell makes its own bias voltages from them. The start-up's pull-down gate also holds the OTA until the start-up releases: the OTA's first stage stays biased but drives nothing, and its output sits where it just conducts.
 
 ```
  vdd ──┬──────────────────────┬───────────────────────────┬──────
@@ -19,6 +19,7 @@ The four leaf cells are joined by the top cell `wicorr` as shown below. Apart fr
  │ start-up  │◄─isense──┤ core             ├────────►│ inn  OTA  │
  │ pull-down │          │ cascoded PMOS    │   inb   │           │
  │           ├───vbp────┤ legs on vbp      ├────────►│ inp       │
+ │           ├───vcp────┤ cascodes on vcp  │         │           │
  │           │          │ Q1 ‖ R2a         │   iota  │           │
  │           │          │ R0 + 8 Q2 ‖ R2b  ├────────►│ ibias     │
  │           │          │                  │   vbp   │           │
@@ -46,7 +47,8 @@ The nets between the cells are listed below.
 | icas   | core | bank     | Cascode bias current, 2.5 uA at tt                            |
 | iota   | core | OTA      | OTA bias current, 2.5 uA at tt                                |
 | isense | core | start-up | Sense current that releases the pull-down, 2.5 uA at tt       |
-| hold   | start-up | OTA  | Pull-down gate, high until release, holds the OTA's output off |
+| vcp    | core | start-up | Cascode gate of the core's PMOS legs, held at vss by the start-up until release |
+| hold   | start-up | OTA  | Pull-down gate, high until release, holds the OTA's first stage and output |
 
 ## 3. Ports and operating conditions
 
@@ -68,29 +70,31 @@ The IP is specified over the conditions below.
 
 ## 4. Electrical characteristics
 
-The figures below are taken at the four sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 125 C, low) and ss_hot (ss, 1.62 V, 125 C, low). A row that sets its own supply or temperature overrides the corner's, as its conditions say. The crossings column is the worst over the eleven corners of `signoff/crossings.toml` (slow and cold at 1.98 V, fast at 1.62 V, each process against the opposite resistor corner, sf and fs), which judges the output current, TC, regulation, start-up, phase margin and the supply-step rows only. The benches feed the supply through 1 ohm with 100 nF of decoupling and hold each output at 0.9 V through 100 ohm unless the conditions say otherwise. Each figure is the worst of the four outputs.
+The figures below are taken at the four sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 125 C, low) and ss_hot (ss, 1.62 V, 125 C, low). A row that sets its own supply or temperature overrides the corner's, as its conditions say. The crossings column is the worst over the eleven corners of `signoff/crossings.toml` (slow and cold at 1.98 V, fast at 1.62 V, each process against the opposite resistor corner, sf and fs), which judges the output current, TC, regulation, start-up (settling, peak and collapse), phase margin and the supply-step rows only. The benches feed the supply through 1 ohm with 100 nF of decoupling and hold each output at 0.9 V through 100 ohm unless the conditions say otherwise. Each figure is the worst of the four outputs.
 
 `make check` runs `signoff run` whole on `signoff/wicorr.toml`, which gives the four corners, and on `signoff/crossings.toml`. `make datasheet-records` runs the datasheet benches of `benches/datasheet/datasheet.toml`. Every figure in the table is schematic, extracted bank, and each limit is the specification's.
 
 | Parameter              | Conditions                                                    | tt     | Min             | Max             | Crossings             | Limit                          | Unit   | Run                      |
 |------------------------|---------------------------------------------------------------|--------|-----------------|-----------------|-----------------------|--------------------------------|--------|--------------------------|
-| Output current         | Each output at 0.9 V                                          | 10.027 | 8.846 (ss_cold) | 11.655 (ss_hot) | 8.701 to 11.665       | 9.8 to 10.2 at tt, 8.0 to 12.5 | uA     | `make check`             |
-| TC, box method         | -40 C to 125 C, 1.62 V and 1.98 V                             | 56.6   | 48.0 (ff_hot)   | 59.2 (ss_cold)  | 59.2 (ss_cold_198)    | at most 120, stretch 60        | ppm/C  | `make check`             |
-| Regulation             | 1.62 V to 1.98 V, 0.45 V to 1.5 V, -40 C and 125 C            | 0.092  | 0.086 (ss_cold) | 0.101 (ss_hot)  | 0.114 (sf_cold)       | at most 1                      | %      | `make check`             |
-| Output matching, sigma | Against the mean of the four, 30 samples                      | 0.341  | not run         | not run         | not run               | at most 1                      | %      | `make check`             |
-| Start-up time          | 10 us ramp and zero state, -40 C and 125 C, 1.62 V and 1.98 V | 10.09  | 8.20 (ff_hot)   | 12.52 (ss_cold) | 12.52 (ss_cold_198)   | at most 20                     | us     | `make check`             |
-| Phase margin           | Loop opened at vbp                                            | 88.3   | 85.8 (ss_cold)  | 91.4 (ff_hot)   | 85.5 (sf_cold)        | at least 50                    | deg    | `make check`             |
-| Supply step            | 1.62 V to 1.98 V and back, 1 us edges, largest change         | 1.03   | 0.87 (ff_hot)   | 1.25 (ss_cold)  | 1.42 (sf_cold)        | project goal at most 20        | %      | `make check`             |
-| Supply rejection       | Worst from 10 kHz to 10 MHz                                   | -5.70  | -7.47 (ff_hot)  | -2.49 (ss_cold) | -1.06 (sf_cold)       | project goal at most 0         | dB     | `make check`             |
-| Gain margin            | Loop opened at vbp                                            | 16.1   | 15.9 (ss_cold)  | 16.9 (ss_hot)   | not run               | none                           | dB     | `make datasheet-records` |
-| Quiescent current      | Outputs excluded                                              | 41.1   | not run         | not run         | not run               | at most 60                     | uA     | `make check`             |
+| Output current         | Each output at 0.9 V                                          | 10.027 | 8.846 (ss_cold) | 11.657 (ss_hot) | 8.691 to 11.665       | 9.8 to 10.2 at tt, 8.0 to 12.5 | uA     | `make check`             |
+| TC, box method         | -40 C to 125 C, 1.62 V and 1.98 V                             | 56.2   | 53.0 (ff_hot)   | 57.5 (ss_cold)  | 57.5 (ss_cold_198)    | at most 120, stretch 60        | ppm/C  | `make check`             |
+| Regulation             | 1.62 V to 1.98 V, 0.45 V to 1.5 V, -40 C and 125 C            | 0.092  | 0.086 (ss_cold) | 0.100 (ss_hot)  | 0.114 (sf_cold)       | at most 1                      | %      | `make check`             |
+| Output matching, sigma | Against the mean of the four, 30 samples                      | 0.326  | not run         | not run         | not run               | at most 1                      | %      | `make check`             |
+| Start-up time          | 10 us ramp and zero state, -40 C and 125 C, 1.62 V and 1.98 V | 7.65   | 7.10 (ss_hot)   | 9.91 (ff_hot)   | 11.98 (ff_rhigh_cold) | at most 20                     | us     | `make check`             |
+| Start-up peak          | Peak over final, ramp, zero state and collapse, same conditions | 1.49 | 1.38 (ff_hot)   | 1.85 (ss_hot)   | 2.05 (fs_cold)        | project goal at most 2.5       | ratio  | `make check`             |
+| Collapse recovery      | vbp pulled to vdd for 1 us, back within 5%, same conditions   | 3.84   | 3.31 (ss_hot)   | 4.21 (ss_cold)  | 4.47 (ff_rhigh_cold)  | project goal at most 20        | us     | `make check`             |
+| Phase margin           | Loop opened at vbp                                            | 88.3   | 85.8 (ss_cold)  | 91.4 (ff_hot)   | 85.6 (sf_cold)        | at least 50                    | deg    | `make check`             |
+| Supply step            | 1.62 V to 1.98 V and back, 1 us edges, largest change         | 1.01   | 0.85 (ff_hot)   | 1.23 (ss_cold)  | 1.41 (sf_cold)        | project goal at most 20        | %      | `make check`             |
+| Supply rejection       | Worst from 10 kHz to 10 MHz                                   | -5.82  | -7.58 (ff_hot)  | -2.58 (ss_cold) | -1.10 (sf_cold)       | project goal at most 0         | dB     | `make check`             |
+| Gain margin            | Loop opened at vbp                                            | 16.1   | 15.8 (ss_cold)  | 16.8 (ss_hot)   | not run               | none                           | dB     | `make datasheet-records` |
+| Quiescent current      | Outputs excluded                                              | 41.2   | not run         | not run         | not run               | at most 60                     | uA     | `make check`             |
 | Output resistance      | Lowest DC slope, 0.45 V to 1.5 V                              | 75.1   | not run         | not run         | not run               | none                           | Mohm   | `make datasheet-records` |
 | Supply rejection       | (Δi/i)/(Δvdd/vdd) at 1 kHz                                    | -51.1  | not run         | not run         | not run               | none                           | dB     | `make datasheet-records` |
 | Output noise, estimate | Integrated, 1 Hz to 1 MHz                                     | 13.0   | 11.0 (ss_cold)  | 15.7 (ss_hot)   | not run               | none                           | nA rms | `make datasheet-records` |
 
-Over the crossings the output current spans 8.701 uA at ff_rhigh_hot to 11.665 uA at ss_rlow_cold. The TC, regulation and start-up rows set or sweep the temperature themselves, so they are run at the six cold crossings only. The worst crossing TC is found at 1.98 V, the worst regulation at -40 C and the slowest start-up at -40 C and 1.62 V. The specification's model_agreement row compares the behavioural model with the transistors and is given with the model in section 12.
+Over the crossings the output current spans 8.691 uA at ff_rhigh_hot to 11.665 uA at ss_rlow_cold. The TC, regulation and start-up rows set or sweep the temperature themselves, so they are run at the six cold crossings only. The worst crossing TC is found at 1.98 V, the worst regulation at -40 C and the slowest start-up at 125 C and 1.62 V. The specification's model_agreement row compares the behavioural model with the transistors and is given with the model in section 12.
 
-Every MOS outside the bank dummies, the start-up's detector and bias chain and the OTA's hold switches is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`, schematic). The least margins are 38.0 mV on the isense cascode at ff, 1.62 V and 125 C, and 128 mV on the core mirror units at sf, 1.62 V and -40 C. The cascode bias keeps vcp at 0.515 V or more and its sink 385 mV or more. Every OTA device keeps 50 mV or more, and its input pair 329 mV or more.
+Every MOS outside the bank dummies, the start-up's detector and bias chain and the OTA's hold switches is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`, schematic). The least margins are 39.1 mV on the isense cascode at ff, 1.62 V and 125 C, and 128 mV on the core mirror units at sf, 1.62 V and -40 C. The cascode bias keeps vcp at 0.515 V or more and its sink 384 mV or more. Every OTA device keeps 50 mV or more, and its input pair 329 mV or more.
 
 ## 5. Temperature coefficient
 
@@ -98,16 +102,16 @@ The TC is the box TC, (Imax - Imin) / (Imean · 165 C), of a `.dc temp` sweep fr
 
 | Corner  | Worst at 1.62 V and 1.98 V (ppm/C) | At the corner's own supply (ppm/C) | Supply of the plot (V) |
 |---------|------------------------------------|------------------------------------|------------------------|
-| tt      | 56.6                               | 56.4                               | 1.8                    |
-| ss_cold | 59.2                               | 58.6                               | 1.62                   |
-| ff_hot  | 48.0                               | 47.2                               | 1.98                   |
-| ss_hot  | 54.7                               | 53.9                               | 1.62                   |
+| tt      | 56.2                               | 56.0                               | 1.8                    |
+| ss_cold | 57.5                               | 56.9                               | 1.62                   |
+| ff_hot  | 53.0                               | 53.0                               | 1.98                   |
+| ss_hot  | 53.4                               | 52.5                               | 1.62                   |
 
-The specification's limit is 120 ppm/C, and its stretch row of 60 ppm/C is met at the four corners and at the crossings, whose worst is 59.2 ppm/C at ss_cold_198 and 1.98 V (`make check`). With the first OTA, fs_cold at 1.62 V gave 60.3 ppm/C, just above the stretch row. The remaining TC is almost all curvature, as the plot below shows, and the process corners move it by about 11 ppm/C.
+The specification's limit is 120 ppm/C, and its stretch row of 60 ppm/C is met at the four corners and at the crossings, whose worst is 57.5 ppm/C at ss_cold_198 and 1.98 V (`make check`). With the first OTA, fs_cold at 1.62 V gave 60.3 ppm/C, just above the stretch row. The remaining TC is almost all curvature, as the plot below shows, and the process corners move it by about 11 ppm/C.
 
 ![Output current against temperature at the four corners](plots/output_tc.png)
 
-R2/R0 is set by the unit counts of the resistor strings, and one step of the strings moves it by 1.3%. The block bench core_tc (`make records`, `doc/records/core_tc_tt.txt`, schematic, extracted bank) gives a TC of iref of 56.6 ppm/C for the drawn ratio at tt, 68.7 ppm/C one step below and 55.4 ppm/C one step above. The ratio was set with the first OTA, whose TC was lowest at the drawn ratio, and the present OTA's systematic offset moves the best ratio about 1% higher. The 1.2 ppm/C that one step would gain at tt was not taken, because the worst corner moves the other way (core and OTA design notes, section 6). The TC under mismatch is given in section 7.
+R2/R0 is set by the unit counts of the resistor strings, and one step of the strings moves it by 1.3%. The block bench core_tc (`make records`, `doc/records/core_tc_tt.txt`, schematic, extracted bank) gives a TC of iref of 56.1 ppm/C for the drawn ratio at tt, 68.2 ppm/C one step below and 55.3 ppm/C one step above. The ratio was set with the first OTA, whose TC was lowest at the drawn ratio, and the present OTA's systematic offset moves the best ratio about 1% higher. The 1.2 ppm/C that one step would gain at tt was not taken, because the worst corner moves the other way (core and OTA design notes, section 6). The TC under mismatch is given in section 7.
 
 ## 6. Supply and output regulation
 
@@ -117,7 +121,7 @@ The regulation row holds each output within 1% of its value at 1.8 V and 0.9 V o
 
 | Corner         | tt    | ss_cold | ff_hot | ss_hot | Worst crossing (sf_cold, -40 C) | Limit     |
 |----------------|-------|---------|--------|--------|---------------------------------|-----------|
-| Regulation (%) | 0.087 | 0.083   | 0.093  | 0.092  | 0.100                           | at most 1 |
+| Regulation (%) | 0.092 | 0.086   | 0.099  | 0.100  | 0.114                           | at most 1 |
 
 ### 6.2 Output compliance
 
@@ -125,9 +129,9 @@ The bench compliance of `benches/datasheet/plots.toml` sweeps the four outputs t
 
 | Figure                      | tt     | ss_cold | ff_hot | ss_hot | Unit |
 |-----------------------------|--------|---------|--------|--------|------|
-| Change over 0.45 V to 1.5 V | 0.040  | 0.046   | 0.044  | 0.036  | %    |
-| Output 1 at 0.45 V          | 10.023 | 8.842   | 11.481 | 11.651 | uA   |
-| Output 1 at 1.5 V           | 10.031 | 8.849   | 11.491 | 11.658 | uA   |
+| Change over 0.45 V to 1.5 V | 0.039  | 0.046   | 0.044  | 0.036  | %    |
+| Output 1 at 0.45 V          | 10.023 | 8.842   | 11.470 | 11.653 | uA   |
+| Output 1 at 1.5 V           | 10.031 | 8.850   | 11.479 | 11.660 | uA   |
 
 ![Output current against output voltage at the four corners](plots/compliance.png)
 
@@ -151,11 +155,11 @@ A small signal at the supply source reaches the IP through the 1 ohm and 100 nF 
 | Frequency | Transfer (nA/V) | Relative (dB) |
 |-----------|-----------------|---------------|
 | 10 Hz     | 15.5            | -51.1         |
-| 1 kHz     | 15.6            | -51.1         |
-| 100 kHz   | 61.3            | -39.2         |
-| 1 MHz     | 2,290           | -7.7          |
+| 1 kHz     | 15.5            | -51.1         |
+| 100 kHz   | 51.2            | -40.7         |
+| 1 MHz     | 2,260           | -7.8          |
 
-The project's row psrr_worst takes the worst relative figure of each output from 10 kHz to 10 MHz at every corner and crossing (`make check`, schematic, extracted bank). Its goal of 0 dB is met at every corner and crossing: tt -5.7 dB, ss_cold -2.5 dB, ff_hot -7.5 dB and ss_hot -7.0 dB, and at the crossings -1.1 dB (sf_cold) to -8.1 dB (fs_hot). The worst lies above the loop's crossover, near 2 MHz at sf_cold, where vbp follows the supply only to within a few %. The design target of -3 dB is missed at sf_cold, ss_rlow_cold (-1.5 dB), ss_cold, ss_cold_198 (-2.8 dB) and ff_cold_162 (-2.98 dB), and stands in `signoff/pending`. With the core's cascode gate referred to vss, before, the row read +1.4 dB at ss_cold and +4.8 dB at sf_cold.
+The project's row psrr_worst takes the worst relative figure of each output from 10 kHz to 10 MHz at every corner and crossing (`make check`, schematic, extracted bank). Its goal of 0 dB is met at every corner and crossing: tt -5.8 dB, ss_cold -2.6 dB, ff_hot -7.6 dB and ss_hot -7.0 dB, and at the crossings -1.1 dB (sf_cold) to -8.2 dB (fs_hot). The worst lies above the loop's crossover, near 2 MHz at sf_cold, where vbp follows the supply only to within a few %. The design target of -3 dB is missed at sf_cold, ss_rlow_cold (-1.55 dB), ss_cold and ss_cold_198 (-2.97 dB), and met by 0.04 dB at ff_cold_162 (-3.04 dB); it stands in `signoff/pending`. With the core's cascode gate referred to vss, before, the row read +1.4 dB at ss_cold and +4.8 dB at sf_cold.
 
 ### 6.5 Supply steps
 
@@ -163,16 +167,16 @@ The gate line vbp of the core's PMOS legs is held to vdd by the OTA's output sta
 
 | Figure                                                      | tt    | ss_cold | ff_hot | ss_hot | Worst crossing   | Goal        | Unit |
 |-------------------------------------------------------------|-------|---------|--------|--------|------------------|-------------|------|
-| Change through 1.62 V to 1.98 V and back, 1 us edges         | 1.03  | 1.25    | 0.87   | 0.94   | 1.42 (sf_cold)   | at most 20  | %    |
-| Recovery to within 1% after each 1 us edge                   | 0     | 0.40    | 0      | 0      | 0.37 (sf_cold)   | at most 5   | us   |
-| Change through 1.75 V to 1.85 V and back, 100 ns edges       | 1.72  | 2.07    | 1.38   | 1.48   | 2.01 (sf_cold)   | at most 10  | %    |
-| Start-up pull-down current through both steps                | 0.12  | 0.19    | 0.41   | 0.37   | 0.62 (sf_hot)    | at most 50  | nA   |
+| Change through 1.62 V to 1.98 V and back, 1 us edges         | 1.01  | 1.23    | 0.85   | 0.92   | 1.41 (sf_cold)   | at most 20  | %    |
+| Recovery to within 1% after each 1 us edge                   | 0     | 0.41    | 0      | 0      | 0.37 (sf_cold)   | at most 5   | us   |
+| Change through 1.75 V to 1.85 V and back, 100 ns edges       | 1.69  | 2.03    | 1.36   | 1.45   | 1.98 (sf_cold)   | at most 10  | %    |
+| Start-up pull-down current through both steps                | 0.26  | 0.29    | 0.32   | 0.31   | 0.36 (sf_hot)    | at most 50  | nA   |
 
-A recovery of 0 means that no output left the 1% band after the end of the edge. The plot below shows output 1 through both steps at tt and ss_cold with the first OTA, whose output stage was an NMOS device to vss, and with the present one (`make line-records`, `doc/records/line_before_after.txt`, schematic, extracted bank). The first OTA let the outputs fall by 70% at tt and 90% at ss_cold through the 1 us falling edge, and at ss_cold they needed 24.4 us to return within 1%.
+A recovery of 0 means that no output left the 1% band after the end of the edge. The plot below shows output 1 through both steps at tt and ss_cold with the first OTA, whose output stage was an NMOS device to vss, and with the present one (`make line-records`, `doc/records/line_before_after.txt`, schematic, extracted bank). The first OTA let the outputs fall by 70% at tt and 90% at ss_cold through the 1 us falling edge, and at ss_cold they needed 7.9 us to return within 1% (24.4 us with the start-up of that time).
 
 ![Output 1 through the supply steps, before and after](plots/line_steps.png)
 
-On 30 fixed-seed mismatch samples at ss_cold, where the start-up's release point is highest, the 1 us case changes the outputs by at most 1.32% and they return within 1% in 0.46 us, the 100 ns case changes them by at most 2.16%, and the pull-down carries at most 0.19 nA (`make line-records`, `doc/records/line_seeds_ss_cold.txt`, schematic, extracted bank). The block bench vbp_tracking gives the change of (vdd - vbp) over the change of vdd from 10 kHz to 10 MHz with the loop closed. Its worst is 0.033 at tt and 0.061 at ss_rlow_cold, the highest over every corner and crossing, against 0.038 and 0.097 (sf_cold) with the resistor-made cascode gate (`make line-records`, `doc/records/vbp_tracking_corners.txt`, schematic, extracted bank).
+On 30 fixed-seed mismatch samples at ss_cold, where the start-up's release point is highest, the 1 us case changes the outputs by at most 1.33% and they return within 1% in 0.44 us, the 100 ns case changes them by at most 2.10%, and the pull-down carries at most 0.29 nA (`make line-records`, `doc/records/line_seeds_ss_cold.txt`, schematic, extracted bank). The block bench vbp_tracking gives the change of (vdd - vbp) over the change of vdd from 10 kHz to 10 MHz with the loop closed. Its worst is 0.032 at tt and 0.061 at ss_rlow_cold, the highest over every corner and crossing, against 0.038 and 0.097 (sf_cold) with the resistor-made cascode gate (`make line-records`, `doc/records/vbp_tracking_corners.txt`, schematic, extracted bank).
 
 ## 7. Mismatch
 
@@ -180,44 +184,44 @@ The mismatch runs draw every device from the kit's mismatch models with fixed se
 
 | Figure                                              | Samples | Result          | Limit                     | Unit  |
 |-----------------------------------------------------|---------|-----------------|---------------------------|-------|
-| Output matching, sigma against the mean of the four | 30      | 0.341           | at most 1                 | %     |
-| Untrimmed current, sigma over mean                  | 30      | 2.26            | at most 2.5 (project row) | %     |
-| Untrimmed current, sigma over mean                  | 200     | 2.09            |                           | %     |
+| Output matching, sigma against the mean of the four | 30      | 0.326           | at most 1                 | %     |
+| Untrimmed current, sigma over mean                  | 30      | 2.38            | at most 2.5 (project row) | %     |
+| Untrimmed current, sigma over mean                  | 200     | 2.14            |                           | %     |
 | Untrimmed current, mean                             | 200     | 10.025          |                           | uA    |
-| Untrimmed current, span                             | 200     | 9.443 to 10.794 |                           | uA    |
-| TC, mean                                            | 30      | 72.1            | at most 80 (project row)  | ppm/C |
+| Untrimmed current, span                             | 200     | 9.402 to 10.601 |                           | uA    |
+| TC, mean                                            | 30      | 71.5            | at most 80 (project row)  | ppm/C |
 | TC, share of samples within 120 ppm/C               | 30      | 100             | at least 90 (project row) | %     |
-| TC, worst sample                                    | 30      | 110.3           |                           | ppm/C |
-| TC, median                                          | 200     | 68.5            |                           | ppm/C |
-| TC, 90th percentile                                 | 200     | 88.0            |                           | ppm/C |
-| TC, mean                                            | 200     | 70.7            |                           | ppm/C |
-| TC, best and worst sample                           | 200     | 52.8 and 124.8  |                           | ppm/C |
-| TC, share of samples within 120 ppm/C               | 200     | 99.5            |                           | %     |
+| TC, worst sample                                    | 30      | 105.1           |                           | ppm/C |
+| TC, median                                          | 200     | 68.0            |                           | ppm/C |
+| TC, 90th percentile                                 | 200     | 85.9            |                           | ppm/C |
+| TC, mean                                            | 200     | 69.9            |                           | ppm/C |
+| TC, best and worst sample                           | 200     | 48.3 and 118.6  |                           | ppm/C |
+| TC, share of samples within 120 ppm/C               | 200     | 100             |                           | %     |
 
-The worst 30-sample TC and the plot are from `make plots`, which runs the same 30 seeds. Every sample of the 30 holds 120 ppm/C, and one of the 200 does not, at 124.8 ppm/C. The mismatch of the core and OTA moves all four outputs together, as does the bank's reference leg, so they set the untrimmed spread. Only the mismatch of the bank's output legs sets the output matching.
+The worst 30-sample TC and the plot are from `make plots`, which runs the same 30 seeds. Every sample of the 30 and of the 200 holds 120 ppm/C. The mismatch of the core and OTA moves all four outputs together, as does the bank's reference leg, so they set the untrimmed spread. Only the mismatch of the bank's output legs sets the output matching.
 
 ![Worst-output TC and untrimmed current over 30 samples at tt](plots/mismatch_tt.png)
 
-A contribution bench moves each device by its own 1-sigma error (`make mismatch-records`, `doc/records/mismatch_contributions_tt.txt`, schematic). The OTA input pair (29% of the variance) and the b-leg mirror units of the core (26%) lead the current spread. The contact heads of the R2 strings (41%) and the b-leg mirror units (28%) lead the TC spread. The bench's total current sigma of 2.21% lies close to the 2.09% of the 200 samples. Mismatch was run at tt only.
+A contribution bench moves each device by its own 1-sigma error (`make mismatch-records`, `doc/records/mismatch_contributions_tt.txt`, schematic). The OTA input pair (29% of the variance) and the b-leg mirror units of the core (26%) lead the current spread. The contact heads of the R2 strings (41%) and the b-leg mirror units (28%) lead the TC spread. The bench's total current sigma of 2.21% lies close to the 2.14% of the 200 samples. Mismatch was run at tt only.
 
 ## 8. Start-up
 
-The start-up bench runs two starts in one transient. The first follows a 10 us supply ramp from 0 V, and the second starts from the zero-current state, with vdd at its final value and vbp held at vdd for the operating point only. Each output is loaded by a diode-connected pfet_01v8_lvt and 200 fF, as a user's PMOS mirror would load it. The settling time is the last exit from a 5% band around the deck's own DC solution, counted from the end of the ramp or from the start of the zero-state case. The figures below are from `make peak` (`doc/records/startup_peak.txt`, schematic, extracted bank), the worst over -40 C and 125 C and 1.62 V and 1.98 V.
+The start-up bench runs three cases in one transient. The first follows a 10 us supply ramp from 0 V, the second starts from the zero-current state, with vdd at its final value and vbp held at vdd for the operating point only, and the third starts at the operating point and has vbp pulled to vdd for 1 us by a pfet_01v8 in the bench (a collapse). Each output is loaded by a diode-connected pfet_01v8_lvt and 200 fF, as a user's PMOS mirror would load it. The settling time is the last exit from a 5% band around the deck's own DC solution, counted from the end of the ramp, from the start of the zero-state case, or from the end of the collapse pull. The figures below are from `make peak` (`doc/records/startup_peak.txt`, schematic, extracted bank), the worst over -40 C and 125 C and 1.62 V and 1.98 V.
 
-| Corner  | Settling (us) | Condition     | Peak over final, zero state | Peak over final, ramp | Settling limit |
-|---------|---------------|---------------|-----------------------------|-----------------------|----------------|
-| tt      | 10.09         | -40 C, 1.62 V | 14.3                        | 10.6                  | at most 20 us  |
-| ss_cold | 12.52         | -40 C, 1.62 V | 14.5                        | 14.4                  | at most 20 us  |
-| ff_hot  | 8.20          | -40 C, 1.62 V | 11.7                        | 8.03                  | at most 20 us  |
-| ss_hot  | 10.22         | -40 C, 1.62 V | 12.5                        | 11.3                  | at most 20 us  |
+| Corner  | Settling, power-up (us) | Condition     | Collapse recovery (us) | Peak over final, zero state | Peak over final, ramp | Peak over final, collapse |
+|---------|-------------------------|---------------|------------------------|-----------------------------|-----------------------|---------------------------|
+| tt      | 7.65                    | -40 C, 1.62 V | 3.84                   | 1.49                        | 1.01                  | 1.01                      |
+| ss_cold | 7.70                    | -40 C, 1.62 V | 4.21                   | 1.72                        | 1.12                  | 1.01                      |
+| ff_hot  | 9.91                    | 125 C, 1.62 V | 3.66                   | 1.38                        | 1.00                  | 1.01                      |
+| ss_hot  | 7.10                    | -40 C, 1.62 V | 3.31                   | 1.85                        | 1.15                  | 1.01                      |
 
-The zero-state start is the slower case under every condition at these corners. The worst crossing is ss_cold_198 at -40 C and 1.62 V with 12.52 us (`make check`). In the zero-state case the pull-down drives vbp low before the OTA takes over, and the outputs overshoot to 6.04 to 14.5 times their final value for a few hundred nanoseconds, the most at 1.98 V. After a ramp the peak is 4.02 to 14.4 times the final value, because the OTA's output is held off until the start-up releases. A load on an output must accept that peak. With the cascode gate made from a leg current into a resistor, which held the legs back as their current rose, the peaks were 2.06 to 4.31 and 2.11 to 3.19 times and the slowest start took 7.76 us. The start-up plan's goal of 2.5 times is not met and stands in `signoff/pending`.
+The limits are 20 us for the power-up settling (the specification's) and for the collapse recovery, and 2.5 for the peak (the project's goals). Over the crossings the slowest start takes 11.98 us (ff_rhigh_cold, 125 C, 1.62 V), the slowest recovery 4.47 us and the highest peak is 2.05 (fs_cold, -40 C, 1.98 V, zero state) (`make check`). A load on an output must accept that peak. Before the hand-over was redesigned the peaks were 4.02 to 14.5 times final and the slowest start took 12.52 us (`make peak` on that design).
 
 ![Zero-state start at tt](plots/startup_zero_tt.png)
 
-The plot shows the zero-state start at tt and 1.8 V (`make plots`, schematic, extracted bank). The first pull takes the outputs to about ten times their final value. When the start-up lets go, the OTA's first stage drags vbp below 0 V through the Miller capacitor and then raises it before its sink reference has started, so the outputs fall far below their final value for about 3 us before they settle.
+The plot shows the zero-state start at tt and 1.8 V (`make plots`, schematic, extracted bank). The first pull takes the outputs to about 1.8 times their final value within half a microsecond. After the release the outputs fall to about a third of their final value for about 3 us while vbp sits above its final level, and they settle within about 7 us. The start-up plan's rule that the core never falls below the release point after a release is not met in the zero-state start, at any corner, and stands in `signoff/pending` (start-up design notes, section 7).
 
-On 30 mismatch seeds at tt (-40 C), ss_cold and ff_hot (-40 C and 125 C), at both supplies, every seed starts and settles within 20 us (`make records`, `doc/records/startup_seeds_cold.txt`, `startup_seeds_ss_cold.txt` and `startup_seeds_ff_hot.txt`, schematic, extracted bank). The slowest takes 17.46 us at ff_hot, -40 C and 1.98 V, and 13.09 us at ss_cold, -40 C and 1.62 V, and the peak reaches 15.7 times final. With the resistor-made cascode gate the slowest seeds at -40 C and 1.98 V took 20.66 us at tt and 23.35 us at ss_cold. The pull-down releases at 0.586 to 0.746 of the operating sense current at -40 C at every corner and crossing (`make records`, `doc/records/startup_release.txt`, schematic). Until it releases, its gate holds the OTA's output off, so the OTA never sources into vbp against it. With an OTA offset of 5.65 mV either way at ss_cold and at ss, 1.98 V and -40 C, the zero-state start settles within 9.61 us (`make records`, `doc/records/startup_skew_ss_cold.txt`, schematic, extracted bank).
+On 30 mismatch seeds at ss_cold, -40 C and 1.98 V, the rows startup_seeds and startup_seeds_peak give a slowest start of 6.99 us and a highest peak of 1.91 (`make check`, schematic, extracted bank). On 30 seeds at tt and ff_hot, at both temperature and supply ends, every seed settles within 14.4 us, recovers from the collapse within 8.3 us and peaks at 1.67 times final at most (`make seeds`, `doc/records/startup_seeds_tt.txt` and `startup_seeds_ff_hot.txt`, schematic, extracted bank). The pull-down releases at 0.552 to 0.695 of the operating sense current at -40 C at every corner and crossing (`make records`, `doc/records/startup_release.txt`, schematic). Until it releases, the OTA's output is clamped at the edge of conduction, so the OTA never sources into vbp against it. With an OTA offset of 5.65 mV either way at ss_cold and at ss, 1.98 V and -40 C, the zero-state start settles within 10.34 us (`make records`, `doc/records/startup_skew_ss_cold.txt`, schematic, extracted bank).
 
 ## 9. Regulation loop
 
@@ -226,12 +230,12 @@ The OTA and the core's PMOS legs form one loop, compensated by a 3.2 pF cap_mim_
 | Figure               | tt   | ss_cold | ff_hot | ss_hot | Limit       | Unit |
 |----------------------|------|---------|--------|--------|-------------|------|
 | Phase margin         | 88.3 | 85.8    | 91.4   | 91.0   | at least 50 | deg  |
-| Gain margin          | 16.1 | 15.9    | 16.4   | 16.9   |             | dB   |
+| Gain margin          | 16.1 | 15.8    | 16.4   | 16.8   |             | dB   |
 | Unity-gain frequency | 352  | 391     | 317    | 314    |             | kHz  |
 | DC loop gain         | 91.1 | 91.8    | 90.0   | 89.3   |             | dB   |
 | -180 degree crossing | 4.88 | 4.77    | 4.86   | 4.83   |             | MHz  |
 
-The least phase margin over the crossings is 85.5 degrees at sf_cold (`make check`). The gain margin and the unity-gain frequency were not run at the crossings.
+The least phase margin over the crossings is 85.6 degrees at sf_cold (`make check`). The gain margin and the unity-gain frequency were not run at the crossings.
 
 ![Loop gain at tt](plots/loop_gain_tt.png)
 
@@ -256,13 +260,13 @@ The bank's area is the outline of its drawn layout. The other blocks are not dra
 
 | Block       | MOS (um²) | Resistors (um²) | Capacitors (um²) | PNPs (um²) | Area (um²) | Source                           |
 |-------------|-----------|-----------------|------------------|------------|------------|----------------------------------|
-| Core        | 1,428     | 11,794          | 0                | 373        | 13,595     | schematic, estimate              |
-| OTA         | 4,808     | 210             | 3,885            | 0          | 8,903      | schematic, estimate              |
-| Start-up    | 219       | 325             | 1,097            | 0          | 1,641      | schematic, estimate              |
+| Core        | 1,420     | 11,794          | 0                | 373        | 13,587     | schematic, estimate              |
+| OTA         | 4,915     | 210             | 3,885            | 0          | 9,010      | schematic, estimate              |
+| Start-up    | 213       | 325             | 123              | 0          | 661        | schematic, estimate              |
 | Output bank |           |                 |                  |            | 2,814      | drawn layout, 85.2 um by 33.0 um |
-| Total       |           |                 |                  |            | 26,953     | drawn bank and estimate          |
+| Total       |           |                 |                  |            | 26,073     | drawn bank and estimate          |
 
-The same estimate gives 2,859 um² for the bank from its netlist, 1.6% above its layout. The core's 800 resistor units take most of its area, because each 1.98 um unit carries 5.82 um of contact heads. The whole IP comes to about 0.027 mm². By the same estimate the cascode bias of section 1 added about 560 um² to the core, mostly its four times wider lvt cascodes, and the 2 pF on the OTA's sink gate added about 1,100 um² (`doc/records/datasheet_area.txt` against its version before the change).
+The same estimate gives 2,859 um² for the bank from its netlist, 1.6% above its layout. The core's 800 resistor units take most of its area, because each 1.98 um unit carries 5.82 um of contact heads. The whole IP comes to about 0.026 mm². The start-up's redesign took its gate capacitor from 2 pF to 0.2 pF, about 970 um² less, and added the OTA's hold switches, clamp diode and reference start, about 110 um² more, and the core's start device went. By the same estimate the cascode bias of section 1 added about 560 um² to the core, mostly its four times wider lvt cascodes, and the 2 pF on the OTA's sink gate added about 1,100 um² (`doc/records/datasheet_area.txt` against its version before the change).
 
 ![Output bank layout](wicorr_bank_layout.png)
 
@@ -274,37 +278,37 @@ The specification's model_agreement row compares the model with the whole circui
 
 | Corner  | Worst error (%) | Limit     | Model current at 27 C (uA) | Model TC (ppm/C) | Source |
 |---------|-----------------|-----------|----------------------------|------------------|--------|
-| tt      | 0.0015          | at most 1 | 10.027                     | 56.5             | model  |
-| ss_cold | 0.0012          |           | 8.912                      | 58.6             | model  |
-| ff_hot  | 0.0014          |           | 11.575                     | 47.3             | model  |
-| ss_hot  | 0.0028          |           | 11.757                     | 53.9             | model  |
+| tt      | 0.0015          | at most 1 | 10.027                     | 56.1             | model  |
+| ss_cold | 0.0012          |           | 8.912                      | 56.9             | model  |
+| ff_hot  | 0.0014          |           | 11.575                     | 53.1             | model  |
+| ss_hot  | 0.0028          |           | 11.757                     | 52.5             | model  |
 
-The model's TC is taken at each corner's own supply, as in the plot of section 5, where the transistors give 56.4, 58.6, 47.2 and 53.9 ppm/C. The model's design values (unit counts, N = 8, tap share, leg counts) are its own constants, so a slip in the netlist is seen as a disagreement. The planted fault `model_q2_cell_missing` types seven Q2 cells in place of eight, which lowers ΔVbe, and with it the PTAT part of the current, by about 6% (ln 7 over ln 8), and the faults check of `make check` holds that the row then fails.
+The model's TC is taken at each corner's own supply, as in the plot of section 5, where the transistors give 56.0, 56.9, 53.0 and 52.5 ppm/C. The model's design values (unit counts, N = 8, tap share, leg counts) are its own constants, so a slip in the netlist is seen as a disagreement. The planted fault `model_q2_cell_missing` types seven Q2 cells in place of eight, which lowers ΔVbe, and with it the PTAT part of the current, by about 6% (ln 7 over ln 8), and the faults check of `make check` holds that the row then fails.
 
 With mismatch, each block is run on 100 fixed-seed samples (`benches/model/model.toml`, bench blocks_mismatch): the R2 strings and their tap shares, R0, the PNP pair, one mirror unit of the core legs, the bank's outputs and the OTA offset, at -40 C, 27 C and 125 C. The model draws each error from its sigma, with its change over temperature, 400 times with a fixed seed (`make model-records`, `doc/records/model_mismatch_tt.txt`). Its prediction is compared below with the 200-sample transistor runs of section 7.
 
 | Figure                              | Model (400 draws) | Transistors (200 samples) | Unit  |
 |-------------------------------------|-------------------|---------------------------|-------|
 | Untrimmed current, mean             | 10.03             | 10.03                     | uA    |
-| Untrimmed current, sigma over mean  | 2.00              | 2.09                      | %     |
-| Worst output's TC, median           | 67.3              | 68.5                      | ppm/C |
-| Worst output's TC, 90th percentile  | 83.5              | 88.0                      | ppm/C |
-| Worst output's TC, worst            | 112.4             | 124.8                     | ppm/C |
-| Share within 120 ppm/C              | 100               | 99.5                      | %     |
+| Untrimmed current, sigma over mean  | 2.09              | 2.14                      | %     |
+| Worst output's TC, median           | 67.7              | 68.0                      | ppm/C |
+| Worst output's TC, 90th percentile  | 84.3              | 85.9                      | ppm/C |
+| Worst output's TC, worst            | 114.7             | 118.6                     | ppm/C |
+| Share within 120 ppm/C              | 100               | 100                       | %     |
 
-The model reads the current sigma 4% low, the median TC 1.3 ppm/C low and the 90th percentile 4.5 ppm/C low. The block runs give a sigma of 0.88 mV for the OTA offset and 0.93% for one mirror unit, and the model gives each error's share at one sigma, as listed below (same record). The OTA offset leads the current spread, and the tap share of R2a, the ref-leg mirror units and the bank lead the TC spread.
+The model reads the current sigma 2% low, the median TC 0.3 ppm/C low and the 90th percentile 1.6 ppm/C low. The block runs give a sigma of 0.89 mV for the OTA offset and 1.05% for one mirror unit, and the model gives each error's share at one sigma, as listed below (same record). The OTA offset leads the current spread, and the tap share of R2a, the ref-leg mirror units and the bank lead the TC spread.
 
 | Error, one sigma                 | Sigma       | Current (%) | Worst TC (ppm/C) |
 |----------------------------------|-------------|-------------|------------------|
-| OTA input offset                 | 0.88 mV     | +1.52       | +3.0             |
+| OTA input offset                 | 0.89 mV     | +1.55       | +2.9             |
 | Tap share of R2a                 | 0.076%      | +0.56       | +8.6             |
-| Tap share of R2b                 | 0.072%      | -0.53       | -4.1             |
-| a leg over b leg                 | 0.93%       | +0.48       | +2.8             |
-| ref leg over twice the b leg     | 0.81%       | +0.81       | +6.0             |
-| Bank, one output                 | 0.49%       | +0.12       | +4.9             |
+| Tap share of R2b                 | 0.072%      | -0.53       | -3.6             |
+| a leg over b leg                 | 1.05%       | +0.54       | +3.1             |
+| ref leg over twice the b leg     | 0.91%       | +0.91       | +6.8             |
+| Bank, one output                 | 0.50%       | +0.12       | +5.0             |
 | R0                               | 0.33%       | -0.17       | +2.7             |
 | R2a, R2b                         | 0.11%, 0.09%| +0.03, -0.07| +0.4, -1.1       |
-| Q2 array Vbe against Q1          | 0.055 mV    | -0.05       | +0.2             |
+| Q2 array Vbe against Q1          | 0.068 mV    | -0.06       | +0.5             |
 
 
 ## 13. Worst case over supply and temperature
@@ -313,14 +317,14 @@ The worst-case search (`wicorr/worst_case.py`, command bench worst_case of `benc
 
 | Corners                           | Lowest current           | Highest current         | Worst TC           | Worst supply step |
 |-----------------------------------|--------------------------|-------------------------|--------------------|-------------------|
-| tt                                | 9.932 uA, 1.62 V, 125 C  | 10.030 uA, 1.98 V, 35 C | 56.6 ppm/C, 1.98 V | +0.072%, -40 C    |
-| ss_cold, ss_cold_198              | 8.826 uA, 1.62 V, 125 C  | 8.917 uA, 1.98 V, 35 C  | 59.2 ppm/C, 1.98 V | +0.067%, -40 C    |
-| ff_hot, ff_hot_162, ff_cold_162   | 11.477 uA, 1.62 V, -40 C | 11.576 uA, 1.98 V, 35 C | 48.0 ppm/C, 1.62 V | +0.082%, -40 C    |
-| ss_hot, ss_rlow_cold, ss_rlow_hot | 11.655 uA, 1.62 V, 125 C | 11.767 uA, 1.98 V, 35 C | 54.7 ppm/C, 1.98 V | +0.090%, -40 C    |
-| ff_rhigh_cold, ff_rhigh_hot       | 8.697 uA, 1.62 V, 125 C  | 8.773 uA, 1.98 V, 35 C  | 49.6 ppm/C, 1.98 V | +0.071%, -40 C    |
-| sf_cold, sf_hot                   | 9.915 uA, 1.62 V, 125 C  | 10.014 uA, 1.98 V, 35 C | 56.8 ppm/C, 1.98 V | +0.091%, -40 C    |
-| fs_cold, fs_hot                   | 9.954 uA, 1.62 V, -40 C  | 10.035 uA, 1.98 V, 35 C | 45.8 ppm/C, 1.62 V | +0.067%, -40 C    |
+| tt                                | 9.932 uA, 1.62 V, 125 C  | 10.030 uA, 1.98 V, 35 C | 56.2 ppm/C, 1.98 V | +0.072%, -40 C    |
+| ss_cold, ss_cold_198              | 8.829 uA, 1.62 V, 125 C  | 8.917 uA, 1.98 V, 35 C  | 57.5 ppm/C, 1.98 V | +0.066%, -40 C    |
+| ff_hot, ff_hot_162, ff_cold_162   | 11.468 uA, 1.62 V, 125 C | 11.576 uA, 1.98 V, 35 C | 53.0 ppm/C, 1.98 V | +0.082%, -40 C    |
+| ss_hot, ss_rlow_cold, ss_rlow_hot | 11.657 uA, 1.62 V, 125 C | 11.767 uA, 1.98 V, 35 C | 53.4 ppm/C, 1.98 V | +0.089%, -40 C    |
+| ff_rhigh_cold, ff_rhigh_hot       | 8.686 uA, 1.62 V, 125 C  | 8.773 uA, 1.98 V, 35 C  | 56.8 ppm/C, 1.98 V | +0.071%, -40 C    |
+| sf_cold, sf_hot                   | 9.918 uA, 1.62 V, 125 C  | 10.014 uA, 1.98 V, 35 C | 55.4 ppm/C, 1.98 V | +0.090%, -40 C    |
+| fs_cold, fs_hot                   | 9.940 uA, 1.62 V, 125 C  | 10.035 uA, 1.98 V, 35 C | 54.2 ppm/C, 1.98 V | +0.067%, -40 C    |
 
-Corners that differ only in supply and temperature share a row, because the search sweeps both. The current is lowest at 1.62 V, at 125 C except at ff with resistors low and at fs, where it is lowest at -40 C, and it peaks at 1.98 V and 35 C at every corner. The worst TC lies at 1.98 V except at those two, where it lies at 1.62 V, and the supply step is largest at -40 C. Over all 15 corners the current spans 8.697 uA to 11.767 uA, within the specification's 8.0 uA to 12.5 uA, and the TC is at most 59.2 ppm/C, within its 120 ppm/C. The supply step is at most +0.091%, at sf and -40 C.
+Corners that differ only in supply and temperature share a row, because the search sweeps both. The current is lowest at 1.62 V and 125 C, and it peaks at 1.98 V and 35 C at every corner. The worst TC lies at 1.98 V and the supply step is largest at -40 C at every corner. Over all 15 corners the current spans 8.686 uA to 11.767 uA, within the specification's 8.0 uA to 12.5 uA, and the TC is at most 57.5 ppm/C, within its 120 ppm/C. The supply step is at most +0.090%, at sf and -40 C.
 
-The model finds the transistors' points of lowest and highest current at every corner. It puts the worst TC at 1.92 V at ss with resistors low and at 1.94 V at sf, where the transistors' lies at 1.98 V, and finds the transistors' temperature of the worst supply step at every corner. At the candidates it differs from the transistors by at most 0.013% of current, 0.16 ppm/C of TC and 0.0034 points of supply step (model). `doc/notes/worst_case.md` describes the search and its tests.
+The model finds the transistors' points of lowest and highest current at every corner. It puts the worst TC at 1.94 V at ss with resistors low and at sf, where the transistors' lies at 1.98 V, and finds the transistors' temperature of the worst supply step at every corner. At the candidates it differs from the transistors by at most 0.013% of current, 0.11 ppm/C of TC and 0.0034 points of supply step (model). `doc/notes/worst_case.md` describes the search and its tests.

@@ -6,7 +6,7 @@ Each bench is a plain ngspice deck in `benches/` that instantiates the top cell 
 
 The line bench also runs two copies in one transient, each with its own supply behind 1 ohm and 10 nF at the vdd pin: one steps from 1.62 V to 1.98 V and back with 1 us edges, the other from 1.75 V to 1.85 V and back with 100 ns edges, both timed 10% to 90% at the pin. It uses `wicorr_metered` from `opened.spice`, which brings the start-up's vbp pin out so that a 0 V source reads the pull-down's current. The extractor refuses a run that ends less than 20 us after the last edge, or whose DC solution of an output lies outside 8.0 uA to 12.5 uA. The psrr bench uses the fixture and takes every figure against the ripple at the vdd pin.
 
-The start-up bench runs two copies of the circuit in one transient. The ramp copy sees a 10 us supply ramp from 0 V. The zero-state copy has its supply at the final value, and vbp is held at vdd by `.ic` for the transient's operating point only, so it starts from the zero-current state. The settled value of each output is the deck's own DC solution of the same circuit at the final supply, which `op` finds with `.ic` ignored. The transient runs 50 us past the ramp.
+The start-up bench runs three copies of the circuit in one transient. The ramp copy sees a 10 us supply ramp from 0 V. The zero-state copy has its supply at the final value, and vbp is held at vdd by `.ic` for the transient's operating point only, so it starts from the zero-current state; the OTA's sink reference is held at zero the same way. The collapse copy, built from `wicorr_opened` with its split pins joined so that vbp is a bench net, starts at its operating point, and a pfet_01v8 in the bench pulls vbp to vdd from 2 us to 3 us, so every leg stops and the core must start again. The settled value of each output is the deck's own DC solution of the same circuit at the final supply, which `op` finds with `.ic` ignored. The transient runs 50 us past the ramp. The post script prints settle_us for the two power-up cases, which the locked startup row judges, collapse_us for the collapse case, timed from the end of the pull, and peak_ratio for every case and output.
 
 No deck names the kit. `signoff` supplies the models of each corner from `$PDK_ROOT`, the temperature, the supply parameter `vdd` and the cells, for the sign-off benches and the block benches alike.
 
@@ -21,8 +21,9 @@ The sign-off benches print the figures in the table below. The box TC, the settl
 | regulation | dev_pct         | deck          | Largest change from the 1.8 V, 0.9 V value over the 5 x 8 grid of supply and output |
 | mismatch   | outN_pct        | post          | Each output against the mean of the four, one value per sample             |
 | mismatch   | mean_ua         | post          | Mean of the four outputs, whose spread over the samples is the untrimmed spread |
-| startup    | settle_us       | post          | Last exit from the 5% band less the ramp end (or the release), never below 0 |
-| startup    | peak_ratio      | post          | Highest output current of the transient over the output's DC value, each case and output |
+| startup    | settle_us       | post          | Last exit from the 5% band less the ramp end (or the release), never below 0, power-up cases |
+| startup    | collapse_us     | post          | Last exit from the 5% band less the end of the collapse pull, never below 0 |
+| startup    | peak_ratio      | post          | Highest output current of the transient over the output's DC value, every case and output |
 | loop       | pm_deg          | deck          | Tian's probe, 180 degrees plus the loop-gain phase at 0 dB                   |
 | quiescent  | iq_ua           | deck          | Mean supply current from 10 us to 20 us of a transient                     |
 | line       | step_pct, small_pct | post      | Largest change of each output through the 1 us and the 100 ns supply steps, against its DC value at the new supply |
@@ -54,7 +55,7 @@ The saturation bench prints the operating point of every MOS with ngspice's `sho
 
 ## 4. Crossings configuration
 
-`signoff/crossings.toml` runs the rows iout_corners, tc, regulation, startup and phase_margin with the specification's names and limits at the 11 crossing corners below, and prints tc_stretch beside tc. It also runs the project's supply-step rows (line_step, line_recovery, line_small, pulldown_peak and psrr_worst). CI runs it whole beside `signoff/wicorr.toml`.
+`signoff/crossings.toml` runs the rows iout_corners, tc, regulation, startup and phase_margin with the specification's names and limits at the 11 crossing corners below, and prints tc_stretch beside tc. It also runs the project's supply-step rows (line_step, line_recovery, line_small, pulldown_peak and psrr_worst) and start-up rows (startup_peak and startup_collapse). CI runs it whole beside `signoff/wicorr.toml`.
 
 | Corner        | Process | Supply (V) | Temp (C) | Resistors and capacitors |
 |---------------|---------|------------|----------|--------------------------|
@@ -88,7 +89,7 @@ The rows of the configuration were run on the merged circuit one bench at a time
 | fs_cold       | 9.988             | 60.3       | 0.141          | 9.01         | 68.5               |
 | fs_hot        | 9.968             | -          | -              | -            | 91.9               |
 
-The table above and the paragraph below give the figures of the first OTA, when the configuration was made. With the present OTA and the vdd-referred cascode bias the worst crossing TC is 59.2 ppm/C (ss_cold_198 at 1.98 V) and the worst regulation 0.114% (sf_cold, -40 C), and the input pair keeps 329 mV or more (README, section 3.3). With the first OTA the fs corner at 1.62 V stood out. Its TC of 60.3 ppm/C (at 1.98 V it was 53.9 ppm/C) lay just above the 60 ppm/C of the stretch row, and its regulation of 0.141% was set at 125 C. At fs_hot the loop bench gave a DC loop gain of 58.6 dB against 74.8 dB or more at every other corner, and `make saturation` left the OTA input pair 9.8 mV of margin there, because the pair sat at the edge of saturation.
+The table above and the paragraph below give the figures of the first OTA, when the configuration was made. With the present OTA, the vdd-referred cascode bias and the redesigned start-up hand-over the worst crossing TC is 57.5 ppm/C (ss_cold_198 at 1.98 V), the worst regulation 0.114% (sf_cold, -40 C) and the slowest start 11.98 us (ff_rhigh_cold, 125 C, 1.62 V), and the input pair keeps 329 mV or more (README, section 3.3). With the first OTA the fs corner at 1.62 V stood out. Its TC of 60.3 ppm/C (at 1.98 V it was 53.9 ppm/C) lay just above the 60 ppm/C of the stretch row, and its regulation of 0.141% was set at 125 C. At fs_hot the loop bench gave a DC loop gain of 58.6 dB against 74.8 dB or more at every other corner, and `make saturation` left the OTA input pair 9.8 mV of margin there, because the pair sat at the edge of saturation.
 
 The configuration includes no locked limits file of its own, and the sign-off's lock check passes it with a note that its limits are its own. Its rows are therefore not held to the specification by the lock, only by their equality with the rows of `signoff/wicorr.limits.toml`.
 

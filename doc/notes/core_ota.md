@@ -36,19 +36,18 @@ The cascode gate vcp is referred to vdd. A pfet_01v8_lvt diode carries a quarter
 | Cascodes     | pfet_01v8_lvt | 40     | 1      | About 0.55 V less Vsg than a pfet_01v8 of the same size, so vcp stays above 0.5 V for the sink. Wide for a low Vdsat, because isense sits near 1 V at 125 C and 1.62 V |
 | Bias diode   | pfet_01v8_lvt | 0.5    | 4.5    | W/L 1/9 at a quarter of the legs' current sets the mirrors' Vsd         |
 | Bias sink    | nfet_01v8     | 3      | 16     | One unit of the OTA's iota diode, a quarter of iota                      |
-| Start device | pfet_01v8_lvt | 0.5    | 8      | Pulls vcp down from the zero state, off in operation, own well on vcp   |
 
-The diode's length sets how the legs' headroom is shared. A longer diode gives the mirror units more Vsd at -40 C and takes it from the isense cascode at 125 C and 1.62 V, where isense sits near 1 V and only about 0.2 V is left over both Vdsats. With l = 4.5 the mirror units keep 129 mV at sf_cold and the isense cascode 38 mV at ff_hot_162 (`make saturation`, `doc/records/saturation.txt`). With w = 10 cascodes the two margins summed 25 mV to 45 mV less at every diode length tried (saturation block bench, one corner a run), because the narrower cascode's Vdsat is higher. The margins and vcp over the corners are listed below. The sink's margin is the least of vcp less its Vdsat.
+The diode's length sets how the legs' headroom is shared. A longer diode gives the mirror units more Vsd at -40 C and takes it from the isense cascode at 125 C and 1.62 V, where isense sits near 1 V and only about 0.2 V is left over both Vdsats. With l = 4.5 the mirror units keep 129 mV at sf_cold and the isense cascode 39.1 mV at ff_hot_162 (`make saturation`, `doc/records/saturation.txt`). With w = 10 cascodes the two margins summed 25 mV to 45 mV less at every diode length tried (saturation block bench, one corner a run), because the narrower cascode's Vdsat is higher. The margins and vcp over the corners are listed below. The sink's margin is the least of vcp less its Vdsat.
 
 | Figure                        | Least, four corners      | Least, crossings           | Unit |
 |-------------------------------|--------------------------|----------------------------|------|
 | Mirror units, Vsd less Vdsat  | 143 (ss_cold)            | 128 (sf_cold)              | mV   |
 | Cascodes, isense excluded     | 139 (ss_hot)             | 139 (ss_rlow_hot, fs_hot)  | mV   |
-| isense cascode                | 99.5 (ss_hot)            | 38.0 (ff_hot_162)          | mV   |
-| Bias sink, Vds less Vdsat     | 433 (ss_hot)             | 385 (ss_rlow_cold)         | mV   |
+| isense cascode                | 99.2 (ss_hot)            | 39.1 (ff_hot_162)          | mV   |
+| Bias sink, Vds less Vdsat     | 433 (ss_hot)             | 384 (ss_rlow_cold)         | mV   |
 | vcp                           | 0.569 to 1.171           | 0.515 (sf_cold) to 1.239   | V    |
 
-With no current in the core the sink is off and the diode takes vcp to vdd, where every cascode is off, so pulling vbp down starts nothing. The start device is a pfet_01v8_lvt from vcp to vss with its gate on vbp. Once the start-up pulls vbp a threshold below vcp it draws vcp down to about 0.7 V, the cascodes conduct and the sink takes over as iota rises. In operation vcp - vbp is 0.21 V to 0.43 V, below the device's threshold, and it carries at most 58 nA, at fs_hot, against a diode current of 0.55 uA to 0.76 uA (`make saturation`). Its well is its own and tied to vcp. The planted fault `bias_start_gate_on_vdd` types its gate on vdd, in `gen_core.py` and its netlist alike, and row startup fails at every corner with outputs that never settle.
+With no current in the core the sink is off and the diode takes vcp to vdd, where every cascode is off, so pulling vbp down starts nothing. The start-up therefore holds vcp at vss through an nfet_01v8 switch on its pull-down gate (start-up design notes, section 1), so the legs conduct as soon as vbp falls, and once the gate has fallen the switch is off and the sink takes over. The core's cascode gate is a port, vcp, for that switch. An earlier start device inside the core, a pfet_01v8_lvt from vcp to vss with its gate on vbp, drew vcp down only as fast as its 58 nA allowed, so vbp had fallen most of the way to vss before the legs conducted and the first pull overshot (section 9); with the start-up's switch in place it changed no figure of the startup bench at the four corners, and it was removed. The planted fault `bias_start_gate_on_vss` types the switch's gate on vss, and row startup fails with outputs that never settle.
 
 ## 3. First OTA
 
@@ -86,25 +85,25 @@ Every unit of a string segment has the same effect, so one unit stands for its s
 
 ### 4.2 Results
 
-The table below compares the first cut (the same bench at the first-cut sizes, `doc/records/mismatch_contributions_first_cut.txt`) with the final sizes and the vdd-referred cascode bias (`make mismatch-records`, `doc/records/mismatch_contributions_tt.txt`). Each figure is a 1-sigma value at tt, 1.8 V. The first cut's vcp resistor and the present bias's diode, sink and start device add nothing to either spread.
+The table below compares the first cut (the same bench at the first-cut sizes, `doc/records/mismatch_contributions_first_cut.txt`) with the final sizes, the vdd-referred cascode bias and the redesigned start-up hand-over (`make mismatch-records`, `doc/records/mismatch_contributions_tt.txt`). Each figure is a 1-sigma value at tt, 1.8 V. The first cut's vcp resistor and the present bias's diode and sink add nothing to either spread.
 
 | Group                          | Current, first cut (%) | Current, final (%) | Tilt, first cut (ppm/C) | Tilt, final (ppm/C) |
 |--------------------------------|------------------------|--------------------|-------------------------|---------------------|
 | Core mirror units, a leg       | 0.711                  | 0.381              | 11.4                    | 5.0                 |
 | Core mirror units, b leg       | 2.108                  | 1.123              | 39.5                    | 17.7                |
 | Core mirror units, ref leg     | 0.984                  | 0.525              | 19.2                    | 8.8                 |
-| Core mirror units, other legs  | 0.001                  | 0.002              | 0.0                     | 0.0                 |
+| Core mirror units, other legs  | 0.001                  | 0.001              | 0.0                     | 0.0                 |
 | Core cascodes                  | 0.007                  | 0.006              | 0.2                     | 0.2                 |
 | OTA input pair                 | 2.534                  | 1.186              | 8.0                     | 3.2                 |
-| OTA first-stage load           | 1.770                  | 0.953              | 16.1                    | 3.0                 |
+| OTA first-stage load           | 1.770                  | 0.954              | 16.1                    | 3.0                 |
 | OTA bias, tail, second stage   | 0.016                  | 0.026              | 0.2                     | 0.1                 |
 | R2a and R2b, bodies            | 0.945                  | 0.374              | 25.4                    | 9.9                 |
-| R2a and R2b, heads             | 1.581                  | 0.688              | 50.0                    | 21.5                |
+| R2a and R2b, heads             | 1.581                  | 0.694              | 50.0                    | 21.5                |
 | R0                             | 0.327                  | 0.169              | 8.9                     | 4.6                 |
-| PNP cells                      | 0.070                  | 0.069              | 2.1                     | 2.1                 |
-| Bank                           | 0.491                  | 0.491              | 10.5                    | 10.5                |
+| PNP cells                      | 0.070                  | 0.070              | 2.1                     | 2.1                 |
+| Bank                           | 0.491                  | 0.490              | 10.5                    | 10.5                |
 | Start-up and cascode bias      | 0.000                  | 0.000              | 0.0                     | 0.0                 |
-| All groups                     | 4.384                  | 2.211              | 75.6                    | 33.6                |
+| All groups                     | 4.384                  | 2.212              | 75.6                    | 33.6                |
 
 In the first cut the resistor heads were the largest part of the TC spread (44% of its variance) and the b-leg mirror units the second (27%). A tap-ratio error of the strings is a fixed fraction of the node voltage, and the node voltage falls from 0.82 V at -40 C to 0.52 V at 125 C, so the error moves the PTAT current by a different amount at each end. The b leg outweighs the a leg because its error changes both the core's balance and the ratio of iref to the b-leg current. The OTA pair and load set most of the current spread and little of the TC spread, because a fixed offset shifts the current by nearly the same fraction at every temperature.
 
@@ -118,18 +117,18 @@ The statistics below are from `make mismatch-records` over 200 fixed-seed sample
 
 | Figure                           | Goal          | Result           | Unit  |
 |----------------------------------|---------------|------------------|-------|
-| TC, median                       | at most 80    | 68.5             | ppm/C |
-| TC, 90th percentile              | at most 120   | 88.0             | ppm/C |
-| TC, worst sample                 |               | 124.8            | ppm/C |
-| TC, mean                         |               | 70.7             | ppm/C |
-| Samples within 120 ppm/C         |               | 99.5             | %     |
+| TC, median                       | at most 80    | 68.0             | ppm/C |
+| TC, 90th percentile              | at most 120   | 85.9             | ppm/C |
+| TC, worst sample                 |               | 118.6            | ppm/C |
+| TC, mean                         |               | 69.9             | ppm/C |
+| Samples within 120 ppm/C         |               | 100              | %     |
 | Untrimmed current, mean          |               | 10.025           | uA    |
-| Untrimmed current, span          |               | 9.443 to 10.794  | uA    |
-| Untrimmed current, sigma/mean    | at most 2.5   | 2.09             | %     |
+| Untrimmed current, span          |               | 9.402 to 10.601  | uA    |
+| Untrimmed current, sigma/mean    | at most 2.5   | 2.14             | %     |
 
-Both goals are met with the vdd-referred cascode bias. One sample of the 200 lies above 120 ppm/C, at 124.8 ppm/C. The specification's TC row judges the corners without mismatch, and the goal allows one sample in ten. With the resistor-made cascode gate the same run gave a median of 68.5 ppm/C, a 90th percentile of 90.6 ppm/C, a worst sample of 114.3 ppm/C and a current sigma of 2.26%, and the kit draws each sample's mismatch in netlist order, so the samples of the two runs are different parts. With the first OTA the same run gave a median of 70.0 ppm/C, a 90th percentile of 88.2 ppm/C, a worst sample of 110.3 ppm/C and a current sigma of 2.21%. At the first-cut sizes the tc bench on 30 samples gave a median of 98.0 ppm/C, a 90th percentile of 150.8 ppm/C and 10 samples above 120 ppm/C (commit d1e97f1, `signoff sim signoff/wicorr.toml tc --corner tt --samples 30 -j 3`), and the README gives the first cut's current spread as 4.5%.
+Both goals are met with the vdd-referred cascode bias and the redesigned start-up hand-over, and every sample of the 200 lies within 120 ppm/C. The specification's TC row judges the corners without mismatch, and the goal allows one sample in ten. Before the hand-over was redesigned the same run gave a median of 68.5 ppm/C, a 90th percentile of 88.0 ppm/C, a worst sample of 124.8 ppm/C and a current sigma of 2.09%; the new devices of the OTA draw other mismatch for every later device under the same seeds, so these are other parts. With the resistor-made cascode gate the same run gave a median of 68.5 ppm/C, a 90th percentile of 90.6 ppm/C, a worst sample of 114.3 ppm/C and a current sigma of 2.26%, and the kit draws each sample's mismatch in netlist order, so the samples of the two runs are different parts. With the first OTA the same run gave a median of 70.0 ppm/C, a 90th percentile of 88.2 ppm/C, a worst sample of 110.3 ppm/C and a current sigma of 2.21%. At the first-cut sizes the tc bench on 30 samples gave a median of 98.0 ppm/C, a 90th percentile of 150.8 ppm/C and 10 samples above 120 ppm/C (commit d1e97f1, `signoff sim signoff/wicorr.toml tc --corner tt --samples 30 -j 3`), and the README gives the first cut's current spread as 4.5%.
 
-The goals are kept as rows of `signoff/wicorr.toml` over the 30 samples that CI runs. `iout_spread` holds the sigma over mean of the untrimmed current (the mismatch bench's mean of the four outputs) at 0.025. `tc_yield` holds the share of samples whose four outputs are all within 120 ppm/C at 0.9 or more, which is the 90th-percentile goal stated as a yield. It was chosen over a row that every sample must meet, because the goal allows one sample in ten above 120 ppm/C, and the worst sample of the 200 (124.8 ppm/C) lies above it. `tc_mean` holds the mean of the worst-output TC at 80 ppm/C. The spread is skewed towards high TC, so its mean lies above its median (70.7 against 68.5 ppm/C over 200 samples), and the row is a conservative stand-in for the median goal, for which signoff has no statistic. Over the 30 samples the sign-off run of `make check` gives a yield of 1, a mean of 72.1 ppm/C and a sigma over mean of 0.0226, and `make plots`, on the same seeds, a worst sample of 110.3 ppm/C.
+The goals are kept as rows of `signoff/wicorr.toml` over the 30 samples that CI runs. `iout_spread` holds the sigma over mean of the untrimmed current (the mismatch bench's mean of the four outputs) at 0.025. `tc_yield` holds the share of samples whose four outputs are all within 120 ppm/C at 0.9 or more, which is the 90th-percentile goal stated as a yield. It was chosen over a row that every sample must meet, because the goal allows one sample in ten above 120 ppm/C, and with the design before the start-up's hand-over one sample of 200 lay above it (124.8 ppm/C); the present 200 all lie within it (118.6 ppm/C at worst). `tc_mean` holds the mean of the worst-output TC at 80 ppm/C. The spread is skewed towards high TC, so its mean lies above its median (69.9 against 68.0 ppm/C over 200 samples), and the row is a conservative stand-in for the median goal, for which signoff has no statistic. Over the 30 samples the sign-off run of `make check` gives a yield of 1, a mean of 71.5 ppm/C and a sigma over mean of 0.0238, and `make plots`, on the same seeds, a worst sample of 105.1 ppm/C.
 
 ### 5.2 Specification rows
 
@@ -138,19 +137,19 @@ The rows of `signoff/wicorr.toml` below are from the sign-off run of `make check
 | Row              | Limit         | tt     | ss_cold | ff_hot | ss_hot | Unit  |
 |------------------|---------------|--------|---------|--------|--------|-------|
 | iout_typical     | 9.8 to 10.2   | 10.027 |         |        |        | uA    |
-| iout_corners     | 8.0 to 12.5   | 10.027 | 8.846   | 11.486 | 11.655 | uA    |
-| tc               | at most 120   | 56.6   | 59.2    | 48.0   | 54.7   | ppm/C |
-| tc_stretch       | at most 60    | 56.6   | 59.2    | 48.0   | 54.7   | ppm/C |
-| regulation       | at most 1     | 0.092  | 0.086   | 0.100  | 0.101  | %     |
-| mismatch (sigma) | at most 1     | 0.341  |         |        |        | %     |
-| iout_spread      | at most 0.025 | 0.0226 |         |        |        | ratio |
+| iout_corners     | 8.0 to 12.5   | 10.027 | 8.846   | 11.475 | 11.657 | uA    |
+| tc               | at most 120   | 56.2   | 57.5    | 53.0   | 53.4   | ppm/C |
+| tc_stretch       | at most 60    | 56.2   | 57.5    | 53.0   | 53.4   | ppm/C |
+| regulation       | at most 1     | 0.092  | 0.086   | 0.099  | 0.100  | %     |
+| mismatch (sigma) | at most 1     | 0.326  |         |        |        | %     |
+| iout_spread      | at most 0.025 | 0.0238 |         |        |        | ratio |
 | tc_yield         | at least 0.9  | 1      |         |        |        | ratio |
-| tc_mean          | at most 80    | 72.1   |         |        |        | ppm/C |
-| startup          | at most 20    | 10.09  | 12.52   | 8.20   | 10.22  | us    |
+| tc_mean          | at most 80    | 71.5   |         |        |        | ppm/C |
+| startup          | at most 20    | 7.65   | 7.70    | 9.91   | 7.10   | us    |
 | phase_margin     | at least 50   | 88.3   | 85.8    | 91.4   | 91.0   | deg   |
-| iq               | at most 60    | 41.1   |         |        |        | uA    |
+| iq               | at most 60    | 41.2   |         |        |        | uA    |
 
-The mismatch, iout_spread, tc_yield and tc_mean rows are 30 samples at tt. The start-up row is the worst of the ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V, and the worst case is the zero-state start at -40 C and 1.62 V at all four corners. On the 30 mismatch samples at tt and -40 C the start-up bench gives at most 10.52 us at 1.62 V and 7.59 us at 1.98 V, which the row does not judge on samples (`make records`, `doc/records/startup_seeds_cold.txt`). With the resistor-made cascode gate the table gave 6.75 us to 7.76 us of start-up, 0.362% of output sigma and 43.0 uA of quiescent current. With the first OTA, run one bench at a time with `signoff sim`, the same table gave 71.6 to 77.8 degrees of phase margin, 7.46 us to 10.17 us of start-up, 52.9 ppm/C to 57.2 ppm/C of TC and 34.0 uA of quiescent current.
+The mismatch, iout_spread, tc_yield and tc_mean rows are 30 samples at tt. The start-up row is the worst of the ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V; the worst case is the ramp at 1.62 V, at -40 C except at ff_hot (125 C). The project's start-up rows and the 30-seed starts are given in the start-up design notes, section 5. Before the start-up's hand-over was redesigned the table gave 8.20 us to 12.52 us of start-up, 48.0 ppm/C of TC at ff_hot and 59.2 ppm/C at ss_cold, 0.341% of output sigma, 0.0226 of iout_spread and 72.1 ppm/C of tc_mean; the netlist change draws other parts under the same seeds. The TC at the fast corners rose at 125 C, where the OTA's new hold switches, off in operation, leak most; the cause was not isolated by a run of its own. With the resistor-made cascode gate the table gave 6.75 us to 7.76 us of start-up, 0.362% of output sigma and 43.0 uA of quiescent current. With the first OTA, run one bench at a time with `signoff sim`, the same table gave 71.6 to 77.8 degrees of phase margin, 7.46 us to 10.17 us of start-up, 52.9 ppm/C to 57.2 ppm/C of TC and 34.0 uA of quiescent current.
 
 ### 5.3 Headroom
 
@@ -158,10 +157,10 @@ The saturation margins below are Vsd minus Vdsat (Vds minus Vdsat for the nfets)
 
 | Figure                            | tt    | ss_cold | ff_hot | ss_hot | Unit |
 |-----------------------------------|-------|---------|--------|--------|------|
-| Core mirror units (eleven)        | 0.184 | 0.143   | 0.243  | 0.220  | V    |
-| Core cascodes, isense excluded    | 0.478 | 0.372   | 0.543  | 0.139  | V    |
-| isense cascode                    | 0.407 | 0.374   | 0.390  | 0.100  | V    |
-| Cascode bias sink                 | 0.711 | 0.452   | 0.958  | 0.433  | V    |
+| Core mirror units (eleven)        | 0.184 | 0.143   | 0.231  | 0.220  | V    |
+| Core cascodes, isense excluded    | 0.478 | 0.372   | 0.556  | 0.139  | V    |
+| isense cascode                    | 0.407 | 0.374   | 0.404  | 0.099  | V    |
+| Cascode bias sink                 | 0.711 | 0.452   | 0.974  | 0.433  | V    |
 | OTA tail                          | 0.491 | 0.159   | 0.888  | 0.442  | V    |
 | OTA input pair                    | 0.787 | 1.040   | 0.432  | 0.503  | V    |
 | OTA folding sinks and cascodes    | 0.080 | 0.074   | 0.082  | 0.095  | V    |
@@ -169,9 +168,9 @@ The saturation margins below are Vsd minus Vdsat (Vds minus Vdsat for the nfets)
 | OTA output stage                  | 1.188 | 1.284   | 1.045  | 1.073  | V    |
 | OTA sink                          | 0.371 | 0.164   | 0.581  | 0.191  | V    |
 | vbp                               | 0.535 | 0.278   | 0.830  | 0.442  | V    |
-| vcp                               | 0.866 | 0.569   | 1.171  | 0.650  | V    |
+| vcp                               | 0.866 | 0.569   | 1.187  | 0.650  | V    |
 
-The mirror margin at ss_cold fell from 0.112 V in the first cut to 0.066 V with the 5/4 unit and the resistor-made vcp (0.137 V to 0.151 V at every corner), and the vdd-referred vcp of section 2 brings it back to 0.143 V. The isense cascode keeps 0.100 V or more at the four corners, and 38 mV at ff_hot_162 (section 2). The folding sinks keep the least margin of the present OTA, 0.074 V at ss_cold. The first OTA had no folding sinks, and its tail, pair and second stage kept at least 0.190 V, 0.150 V and 0.200 V at these corners.
+The mirror margin at ss_cold fell from 0.112 V in the first cut to 0.066 V with the 5/4 unit and the resistor-made vcp (0.137 V to 0.151 V at every corner), and the vdd-referred vcp of section 2 brings it back to 0.143 V. The isense cascode keeps 0.099 V or more at the four corners, and 39.1 mV at ff_hot_162 (section 2). The folding sinks keep the least margin of the present OTA, 0.074 V at ss_cold. The first OTA had no folding sinks, and its tail, pair and second stage kept at least 0.190 V, 0.150 V and 0.200 V at these corners.
 
 The OTA headroom block bench (`make records`, `doc/records/ota_headroom_ss_cold.txt`) takes the loop's levels at ss_cold (tap 0.492 V, vbp 0.277 V, iota 2.211 uA) into a separate copy of the present OTA. Its margins agree within 4 mV with those of the whole circuit (`make saturation`): 0.159 V for the tail, 1.04 V for the pair, 0.074 V for the folding sinks, 0.099 V for the cascodes, 1.01 V for the mirror load, 1.28 V for the output and 0.167 V for the sink, with a systematic input offset of -0.19 mV. With the first OTA the bench gave 0.190 V for the tail, 0.554 V for the pair, 0.590 V for the first-stage load and 0.200 V for the second stage, with an offset of -0.010 mV.
 
@@ -193,17 +192,17 @@ The gate area grows by 624 um² and the resistor body area by 1,811 um². The re
 
 ## 6. R2/R0
 
-`make records` runs the block bench `core_tc.sp` at tt and 1.8 V (`doc/records/core_tc_tt.txt`). It holds the core and OTA with the bank cell and a copy of the sense string as loads, and scales the body resistance of all 30 R0 units so that R2/R0 moves by the factor given. A factor of 0.987 or 1.013 is one step of the strings. The box TC of iref over -40 C to 125 C is listed below, with the first OTA, as the ratio was chosen, and with the present OTA and the vdd-referred cascode bias (`doc/records/core_tc_tt.txt`).
+`make records` runs the block bench `core_tc.sp` at tt and 1.8 V (`doc/records/core_tc_tt.txt`). It holds the core and OTA with the bank cell and a copy of the sense string as loads, and scales the body resistance of all 30 R0 units so that R2/R0 moves by the factor given. A factor of 0.987 or 1.013 is one step of the strings. The box TC of iref over -40 C to 125 C is listed below, with the first OTA, as the ratio was chosen, and with the present OTA, the vdd-referred cascode bias and the start-up's hand-over (`doc/records/core_tc_tt.txt`).
 
 | R2/R0 against drawn | Box TC, first OTA (ppm/C) | Mean iref, first OTA (uA) | Box TC, present (ppm/C) | Mean iref, present (uA) |
 |---------------------|---------------------------|---------------------------|-------------------------|-------------------------|
-| 0.987               | 67.65                     | 9.960                     | 68.67                   | 9.926                   |
-| 0.99                | 64.81                     | 9.976                     | 65.77                   | 9.942                   |
-| 1.00 (drawn)        | 55.79                     | 10.030                    | 56.57                   | 9.996                   |
+| 0.987               | 67.65                     | 9.960                     | 68.23                   | 9.926                   |
+| 0.99                | 64.81                     | 9.976                     | 65.33                   | 9.942                   |
+| 1.00 (drawn)        | 55.79                     | 10.030                    | 56.13                   | 9.996                   |
 | 1.01                | 57.00                     | 10.084                    | 52.99                   | 10.049                  |
-| 1.013               | 59.45                     | 10.100                    | 55.36                   | 10.065                  |
+| 1.013               | 59.45                     | 10.100                    | 55.35                   | 10.065                  |
 
-With the first OTA the drawn ratio gave the lowest TC at tt within one step either way. With the present design one step up gives 1.2 ppm/C less at tt, because the OTA's systematic offset moves the minimum about 1% higher, and the ratio was left as drawn. The same sweep was run at six more corners, one corner a run (`signoff sim benches/blocks/blocks.toml core_tc --corner C`, not kept as a record), and its results at the drawn ratio and one step either way are listed below.
+With the first OTA the drawn ratio gave the lowest TC at tt within one step either way. With the present design one step up gives 0.8 ppm/C less at tt, because the OTA's systematic offset moves the minimum about 1% higher, and the ratio was left as drawn. The same sweep was run at six more corners, one corner a run (`signoff sim benches/blocks/blocks.toml core_tc --corner C`, not kept as a record), and its results at the drawn ratio and one step either way are listed below.
 
 | Corner        | 0.987 (ppm/C) | Drawn (ppm/C) | 1.013 (ppm/C) |
 |---------------|---------------|---------------|---------------|
@@ -231,22 +230,22 @@ With the present OTA and cascode bias the loop_margin bench gives a phase margin
 
 The larger pair adds capacitance at the taps, whose source resistance is near 70 kohm, and a long first-stage load puts its mirror pole below the unity-gain frequency. The load and second stage were therefore kept short enough for their pole to stay well above it, the Miller capacitor was doubled to 0.81 pF, and the nulling resistor was raised to 114 kohm. Each step of the nulling resistor from 19 kohm up to 114 kohm raised the margin at every corner.
 
-The zero-state start is set mostly by the gate load on vbp, which the start-up's weak pull-down must discharge. Between 0.6 pF and 1.2 pF the Miller capacitor moved it little. On the merged circuit with the first OTA the zero-state start at tt, -40 C and 1.98 V settled in 8.44 us. With the present OTA and the resistor-made cascode gate it settled in 4.52 us, and with the vdd-referred gate in 6.97 us, while the slowest start at tt is 10.09 us, at -40 C and 1.62 V (`make peak`, `doc/records/startup_peak.txt`). Before the start-up repair the same case took 10.8 us with the 5/4 unit and 7.3 us with `MIRROR_W, MIRROR_L` set back to the first cut's 5, 2.
+The zero-state start is set mostly by the gate load on vbp, which the start-up's weak pull-down must discharge. Between 0.6 pF and 1.2 pF the Miller capacitor moved it little. On the merged circuit with the first OTA the zero-state start at tt, -40 C and 1.98 V settled in 8.44 us. With the present OTA and the resistor-made cascode gate it settled in 4.52 us, and with the vdd-referred gate before the start-up's hand-over was redesigned in 6.97 us. With the redesigned hand-over it settles in 5.01 us, and the slowest start at tt is 7.65 us, the ramp case at -40 C and 1.62 V (`make peak`, `doc/records/startup_peak.txt`). Before the start-up repair the same case took 10.8 us with the 5/4 unit and 7.3 us with `MIRROR_W, MIRROR_L` set back to the first cut's 5, 2.
 
 ## 8. Supply rejection
 
-The supply rejection, (Δi/i)/(Δvdd/vdd) of each output, is worst just above the loop's crossover, near 2 MHz at sf_cold. The psrr bench gives the figures below at the corners and crossings where it is highest, and -5.7 dB to -8.1 dB at the other eight (`signoff sim benches/blocks/blocks.toml psrr --corner C`, one corner a run, the same deck as the row psrr_worst).
+The supply rejection, (Δi/i)/(Δvdd/vdd) of each output, is worst just above the loop's crossover, near 2 MHz at sf_cold. The row psrr_worst gives the figures below at the corners and crossings where it is highest, and -3.5 dB to -8.2 dB at the other ten (`make check`, the sign-off runs of `signoff/wicorr.toml` and `signoff/crossings.toml`). The column of the resistor-made vcp is from the psrr bench of that design.
 
 | Corner       | Resistor-made vcp (dB) | vdd-referred vcp (dB) |
 |--------------|------------------------|-----------------------|
-| sf_cold      | +4.83                  | -1.06                 |
-| ss_rlow_cold | +3.94                  | -1.50                 |
-| ss_cold      | +1.43                  | -2.49                 |
-| ss_cold_198  |                        | -2.81                 |
-| ff_cold_162  | +1.60                  | -2.98                 |
-| tt           | -4.95                  | -5.70                 |
+| sf_cold      | +4.83                  | -1.10                 |
+| ss_rlow_cold | +3.94                  | -1.55                 |
+| ss_cold      | +1.43                  | -2.58                 |
+| ss_cold_198  |                        | -2.97                 |
+| ff_cold_162  | +1.60                  | -3.04                 |
+| tt           | -4.95                  | -5.82                 |
 
-The row's 0 dB is met at every corner and crossing. Its design target of -3 dB, which leaves room for mismatch and extraction, is missed at the five corners above tt, and it stands in `signoff/pending` as psrr_target. With vcp referred to vdd the mirror drains follow the supply, and holding vbp to vdd with a large capacitor in a trial copy of the deck (not kept) left only a small change of the outputs near 2 MHz, so what remains is the gate path. The vbp tracking bench puts (vdd - vbp) at 5.9% of the supply's change at worst at sf_cold (`make line-records`, `doc/records/vbp_tracking_corners.txt`), and the mirror units' gm/Id, highest at -40 C and 1.62 V, turn that into the output's change. The remaining error of vbp comes from the OTA itself: holding single OTA nodes to their rail in trial copies of the deck (not kept) showed the sink reference's gate sb and the mirror load's gate g1 as the largest parts, and the core's taps as a small one. The three attempts, each run with the psrr bench at sf_cold, are listed below.
+The row's 0 dB is met at every corner and crossing. Its design target of -3 dB, which leaves room for mismatch and extraction, is missed at the four corners above ff_cold_162, and it stands in `signoff/pending` as psrr_target. With vcp referred to vdd the mirror drains follow the supply, and holding vbp to vdd with a large capacitor in a trial copy of the deck (not kept) left only a small change of the outputs near 2 MHz, so what remains is the gate path. The vbp tracking bench puts (vdd - vbp) at 6.1% of the supply's change at worst, at ss_rlow_cold, and 5.9% at sf_cold (`make line-records`, `doc/records/vbp_tracking_corners.txt`), and the mirror units' gm/Id, highest at -40 C and 1.62 V, turn that into the output's change. The remaining error of vbp comes from the OTA itself: holding single OTA nodes to their rail in trial copies of the deck (not kept) showed the sink reference's gate sb and the mirror load's gate g1 as the largest parts, and the core's taps as a small one. The three attempts, each run with the psrr bench at sf_cold, are listed below.
 
 | Attempt                                                              | sf_cold (dB) | ss_rlow_cold (dB) |
 |----------------------------------------------------------------------|--------------|-------------------|
@@ -254,7 +253,7 @@ The row's 0 dB is met at every corner and crossing. Its design target of -3 dB, 
 | 2. As 1, with 2 pF from the OTA's sink gate sb to vss (kept)         | -1.06        | -1.50             |
 | 3. As 2, with the capacitor from vbp to vdd raised from 2 pF to 4 pF | -1.79        | -1.95             |
 
-Attempt 3 gains 0.7 dB for about 1,000 um² more of MIM and lowers the phase margin at sf_cold from 85.5 to 81.9 degrees, so it was not kept. A wider sink (w = 6 and w = 12) and an output stage of twice the current moved sf_cold little either way in trial copies of the deck (not kept), so they were not pursued. Reaching -3 dB at sf_cold needs the OTA's second stage and its sink reference to follow vdd more closely above the crossover, which is a change of the OTA.
+The attempts were run before the start-up's hand-over was redesigned, which moved the kept design to the figures of the first table. Attempt 3 gains 0.7 dB for about 1,000 um² more of MIM and lowers the phase margin at sf_cold from 85.5 to 81.9 degrees, so it was not kept. A wider sink (w = 6 and w = 12) and an output stage of twice the current moved sf_cold little either way in trial copies of the deck (not kept), so they were not pursued. Reaching -3 dB at sf_cold needs the OTA's second stage and its sink reference to follow vdd more closely above the crossover, which is a change of the OTA.
 
 ## 9. Design-failure notes
 
@@ -298,7 +297,9 @@ Attempt 3 gains 0.7 dB for about 1,000 um² more of MIM and lowers the phase mar
 
 **Block benches named the cascodes' old model.** `ota_headroom.sp` and `startup_release.sp` read the iota and isense leg currents from their cascodes as `pfet_01v8` devices, so after the cascodes became pfet_01v8_lvt the first `make records` stopped at the OTA headroom bench with no such device. Both benches now name the cascodes as pfet_01v8_lvt, and the headroom bench of `make mismatch-records` reads the cascodes and the bias sink by their new models.
 
-**Start-up peak with the vdd-referred bias.** The resistor-made vcp rose with the leg current, so during the start-up's first pull the cascodes held each leg to a few times its operating current. vcp referred to vdd has no such limit, because the diode's current rises with iota, and the mirror units carry whatever vbp at 0 V gives them. The starts now peak at 4.0 to 14.5 times final at the four sign-off corners (`make peak`, `doc/records/startup_peak.txt`) against 2.06 to 4.31 before, and the slowest start of the sign-off corners settles in 12.5 us against 7.76 us. The startup row is met at every corner and crossing. The peak comes from the start-up's release and the OTA's hand-over, which the start-up notes describe, and it is left to their redesign.
+**Contribution bench named the removed start device.** After the core's start device went, `make mismatch-records` stopped at the contribution bench, which still moved that device by its mismatch. The bench's device list and the cascode-bias group of `wicorr/contrib.py` and `wicorr/noise.py` no longer name it, and the records were made again.
+
+**Start-up peak with the vdd-referred bias.** The resistor-made vcp rose with the leg current, so during the start-up's first pull the cascodes held each leg to a few times its operating current. vcp referred to vdd has no such limit, because the diode's current rises with iota, and the mirror units carry whatever vbp at 0 V gives them. The starts then peaked at 4.0 to 14.5 times final at the four sign-off corners (`make peak` on that design) against 2.06 to 4.31 before, and the slowest start of the sign-off corners settled in 12.5 us against 7.76 us. The core's own start device, which drew vcp down only slowly, let vbp fall most of the way to vss before the legs conducted. The start-up now holds vcp at vss while it pulls, its release is prompt, and the OTA takes over at once (start-up design notes, sections 1 and 6); the peaks are 1.85 at most at the four corners and 2.05 over the crossings (`make peak`, `make check`), and the start device is gone.
 
 ## 10. Open items
 

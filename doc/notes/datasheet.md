@@ -80,7 +80,7 @@ The output resistance is the slope of the DC sweep of output 1 from 0.45 V to 1.
 | Phase margin        | 88.3  | 85.8    | 91.4   | 91.0   | deg  |
 | Unity-gain frequency| 352   | 391     | 317    | 314    | kHz  |
 | DC loop gain        | 91.1  | 91.8    | 90.0   | 89.3   | dB   |
-| Gain margin         | 16.1  | 15.9    | 16.4   | 16.9   | dB   |
+| Gain margin         | 16.1  | 15.8    | 16.4   | 16.8   | dB   |
 | -180 degree crossing| 4.88  | 4.77    | 4.86   | 4.83   | MHz  |
 
 ## 7. Area
@@ -98,13 +98,13 @@ The areas by block are listed below (`doc/records/datasheet_area.txt`). Wells, r
 
 | Block       | MOS (um²) | Resistors (um²) | Capacitors (um²) | PNPs (um²) | Area (um²) | Source   |
 |-------------|-----------|-----------------|------------------|------------|------------|----------|
-| Core        | 1,428     | 11,794          | 0                | 373        | 13,595     | estimate |
-| OTA         | 4,808     | 210             | 3,885            | 0          | 8,903      | estimate |
-| Start-up    | 219       | 325             | 1,097            | 0          | 1,641      | estimate |
+| Core        | 1,420     | 11,794          | 0                | 373        | 13,587     | estimate |
+| OTA         | 4,915     | 210             | 3,885            | 0          | 9,010      | estimate |
+| Start-up    | 213       | 325             | 123              | 0          | 661        | estimate |
 | Output bank |           |                 |                  |            | 2,814      | layout (85.2 um by 33.0 um) |
-| Total       |           |                 |                  |            | 26,953     | layout and estimate |
+| Total       |           |                 |                  |            | 26,073     | layout and estimate |
 
-The same estimate gives 2,859 um² for the bank from its netlist, 1.6% above its layout. The core's 800 resistor units take 11,794 um², because each 1.98 um unit carries 5.82 um of heads. The core alone (13,595 um²) is within its target of 0.02 mm², and the whole IP comes to 0.027 mm².
+The same estimate gives 2,859 um² for the bank from its netlist, 1.6% above its layout. The core's 800 resistor units take 11,794 um², because each 1.98 um unit carries 5.82 um of heads. The core alone (13,587 um²) is within its target of 0.02 mm², and the whole IP comes to 0.026 mm².
 
 ## 8. What was run
 

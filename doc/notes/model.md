@@ -39,4 +39,4 @@ The deck `blocks_mismatch.sp` (`benches/model/model.toml`) runs each block once 
 
 **Supply dependence with the wrong sign.** The first model took its supply dependence from the legs and bank alone. The worst-case search (`make worst-case`) then showed the model's output falling from 1.62 V to 1.98 V by up to 0.02%, where the transistors rise by 0.016% at tt and 0.120% at fs, both at 125 C, and the model read the TC at fs 3.65 ppm/C low. The transistors' supply dependence comes from the OTA. Its output follows vbp, which moves with the supply, and at fs, 1.62 V and 125 C the first OTA's input pair kept only 9.8 mV of saturation margin, so its gain and its systematic offset changed with the supply. The OTA was added to the legs deck, and the model takes its systematic offset at the b-leg current, supply and temperature. With the first OTA the model then found the transistors' worst point of every figure at every corner, within 0.0094% of current, 0.37 ppm/C of TC and 0.003 points of regulation, and its error at tt fell from 0.009% to 0.0009%. With the present OTA it finds the transistors' points of lowest and highest current at every corner and differs from them by at most 0.0085% of current, 0.11 ppm/C of TC and 0.0012 points of regulation (`make worst-case`, `doc/records/worst_case.txt`), and its error at tt is 0.0016% (`make model-records`, `doc/records/model_agreement_corners.txt`).
 
-**Legs measured near triode after the bias change.** `blocks_mismatch.sp` held the iota leg's drain at 0.6 V with a source. Once the core's cascode bias took its sink current from the iota net, the sink saw 0.6 V instead of the OTA diode's 0.70 V and carried 0.16 uA instead of 0.63 uA, vcp rose to 1.09 V and the mirror units kept 5 mV over their Vdsat. The first `make model-records` after the change gave a mirror-unit sigma of 0.83% against 1.06% before. The iota leg now feeds four units of the OTA's bias diode through an ammeter, so the sink sees its operating level, and `make model-records` gives a mirror-unit sigma of 0.93%.
+**Legs measured near triode after the bias change.** `blocks_mismatch.sp` held the iota leg's drain at 0.6 V with a source. Once the core's cascode bias took its sink current from the iota net, the sink saw 0.6 V instead of the OTA diode's 0.70 V and carried 0.16 uA instead of 0.63 uA, vcp rose to 1.09 V and the mirror units kept 5 mV over their Vdsat. The first `make model-records` after the change gave a mirror-unit sigma of 0.83% against 1.06% before. The iota leg now feeds four units of the OTA's bias diode through an ammeter, so the sink sees its operating level, and `make model-records` gave a mirror-unit sigma of 0.93%; with the start-up's hand-over redesigned, which removed a device from the core and so redraws the later devices under the same seeds, it gives 1.05%.

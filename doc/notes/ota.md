@@ -6,14 +6,20 @@ The OTA holds the two tap voltages of the core equal by driving vbp, the common 
 
 The first stage is a folded cascode behind the pfet_01v8_lvt input pair. The pair's drains sit at the folding nodes f1 and f2, near 0.2 V to 0.35 V, which gives the pair room at 125 C, where the taps fall to 0.31 V. A pfet_01v8 mirror load puts the first-stage output o1 one Vsg below vdd, so o1 is referred to vdd as well. The ports and the top cell's wiring are unchanged: inb drives inp, ina drives inn, and a rise of node B against node A raises vbp.
 
-The second stage sinks its current through eight NMOS units whose bias comes from a reference of the OTA's own, a beta multiplier. Every other current of the OTA is a copy of iota, the core leg that biases it. The start-up's pull-down gate is brought out as hold and drives the OTA. While hold is high a keeper holds o1 at vdd and the sink reference is off, so the OTA neither sources into vbp against the pull-down nor pulls vbp down, and the start-up alone starts the core up to its release point, where the loop has its direction. The ports of the OTA and the start-up each gain this one pin, listed below.
+The second stage sinks its current through eight NMOS units whose bias comes from a reference of the OTA's own, a beta multiplier, which runs from power-up. Every other current of the OTA is a copy of iota, the core leg that biases it. The start-up's pull-down gate is brought out as hold and drives the OTA. A skewed inverter (a strong pfet_01v8_lvt over a weak nfet_01v8) turns hold into kb and, through a buffer, hb, with a threshold well above the pull-down's own, so the OTA is let go while the pull-down still pulls. While hb is high:
+
+- the folding nodes f1 and f2 and the cascode gate vcn sit at vss, so the input pair stays in saturation with its tail at its operating level but the first stage drives nothing into o1;
+- a switch ties o1 to a diode of four copies of the output unit, so o1 sits where the output units just conduct, and the OTA sources nothing into vbp against the pull-down;
+- the sink runs, so the OTA pulls vbp down with the pull-down, and a switch from vdd into the reference's nr node starts the reference within the first microsecond.
+
+When hold falls the sink is already running and o1 has only to move from the edge of conduction to its operating level. The first stage's cascode gate and its mirror load, cut off during hold, take of the order of a microsecond to return, and meanwhile the output sources more than the sink, so the core falls well below the release point before it settles (start-up design notes, section 7). The ports of the OTA and the start-up, listed below, follow from the hold pin and from the start-up's switch on the core's cascode gate.
 
 | Cell           | Ports (in order)                            |
 |----------------|---------------------------------------------|
 | wicorr_ota     | vdd vss inp inn out ibias hold              |
-| wicorr_startup | vdd vss vbp isense gate                     |
+| wicorr_startup | vdd vss vbp vcp isense gate                 |
 
-The top cell joins the start-up's gate to the OTA's hold on the net hold.
+The top cell joins the start-up's gate to the OTA's hold on the net hold, and the start-up's vcp to the core's cascode gate.
 
 ## 2. Devices
 
@@ -30,7 +36,12 @@ The devices are listed below. The NMOS current sources of the first stage repeat
 | Output             | pfet_01v8       | 4         | 10     | 1      | Weak inversion for the most gm at its current                       |
 | Sink               | nfet_01v8       | 8         | 3      | 16     | Eight times the reference, about 4 uA to 5 uA                       |
 | Sink reference     | nfet_01v8, pfet_01v8, res_high_po | 1 + 8, 3, 2 | 4, 2, 0.35 | 4, 4, 60 | Beta multiplier, 8:1 with 120 kohm, about 0.6 uA     |
-| Keeper             | pfet_01v8_lvt   | 1         | 0.5    | 4      | Holds o1 at vdd while hold is high, long for little leakage at 125 C |
+| Reference start    | pfet_01v8       | 4 + 1     | 0.5    | 20     | A chain of four always on, and one switched on by kb during hold      |
+| Hold inverter      | pfet_01v8_lvt, nfet_01v8 | 1, 1 | 2, 0.5 | 0.5, 4 | Threshold well above the pull-down's                              |
+| Hold buffer        | pfet_01v8, nfet_01v8 | 1, 1  | 0.5    | 1      | hb for the nfet switches                                            |
+| First-stage holds  | nfet_01v8       | 3         | 0.5    | 1      | f1, f2 and vcn to vss while hb is high                              |
+| o1 clamp switch    | pfet_01v8_lvt, nfet_01v8 | 1, 1 | 2  | 0.5    | Ties o1 to the clamp diode while hold is high, both polarities so o1 passes at any level |
+| o1 clamp diode     | pfet_01v8       | 4         | 10     | 1      | Copies of the output unit, so its threshold matches the output's    |
 | Miller capacitor   | cap_mim_m3_1    | 1         | 40     | 40     | 3.2 pF, top plate on cz                                             |
 | Nulling resistor   | res_high_po     | 1         | 0.69   | 80     | 38 kohm at tt                                                       |
 | vbp capacitor      | cap_mim_m3_1    | 1         | 32     | 32     | 2 pF from vbp to vdd, bottom plate on vdd                           |
@@ -44,10 +55,10 @@ The figures below are from the line bench (`benches/line.sp`) in the sign-off ru
 
 | Figure                                                      | Goal          | Worst, four corners | Worst, crossings |
 |-------------------------------------------------------------|---------------|---------------------|------------------|
-| Change through 1.62 V to 1.98 V and back, 1 us edges (%)    | at most 20    | 1.25                | 1.42             |
-| Recovery to within 1% after each 1 us edge (us)             | at most 5     | 0.40                | 0.37             |
-| Change through 1.75 V to 1.85 V and back, 100 ns edges (%)  | at most 10    | 2.07                | 2.01             |
-| Pull-down current through both steps (nA)                   | at most 50    | 0.41                | 0.62             |
+| Change through 1.62 V to 1.98 V and back, 1 us edges (%)    | at most 20    | 1.23                | 1.41             |
+| Recovery to within 1% after each 1 us edge (us)             | at most 5     | 0.41                | 0.37             |
+| Change through 1.75 V to 1.85 V and back, 100 ns edges (%)  | at most 10    | 2.03                | 1.98             |
+| Pull-down current through both steps (nA)                   | at most 50    | 0.32                | 0.36             |
 
 The before-and-after record and the 30-seed record at ss_cold are made by `make line-records` (`doc/records/line_before_after.txt`, `doc/records/line_seeds_ss_cold.txt`), and the tracking of vbp at every corner by the same target (`doc/records/vbp_tracking_corners.txt`).
 
@@ -63,11 +74,11 @@ The supply rejection, (Δi/i)/(Δvdd/vdd), is worst just above the loop's crosso
 | Drawn design before the hold input: Cc 3.2 pF, Rz 38 kohm           | +0.92                 |
 | Drawn design with the hold input                                    | +1.43                 |
 
-The cascode gate is now referred to vdd in the core, and a 2 pF capacitor holds the sink's gate sb to vss above the crossover. The row is met at every corner and crossing, with -1.06 dB at sf_cold the worst, and the design target of -3 dB is missed at five cold corners. The figures, the remaining path through the OTA and three further attempts are given in the core and OTA design notes, section 8.
+The cascode gate is now referred to vdd in the core, and a 2 pF capacitor holds the sink's gate sb to vss above the crossover. The row is met at every corner and crossing, with -1.10 dB at sf_cold the worst, and the design target of -3 dB is missed at four cold corners. The figures, the remaining path through the OTA and three further attempts are given in the core and OTA design notes, section 8.
 
 ## 5. Loop
 
-The phase margin is 85.5 degrees or more at the four corners and the crossings (loop bench in `make check`), with a unity-gain frequency of 314 kHz to 391 kHz at the four corners (`make datasheet-records`). The Miller capacitor was raised from 0.81 pF to 3.2 pF for the start-up (section 8), and the nulling resistor was set at 38 kohm for gain margin, which is 15.9 dB to 16.9 dB.
+The phase margin is 85.5 degrees or more at the four corners and the crossings (loop bench in `make check`), with a unity-gain frequency of 314 kHz to 391 kHz at the four corners (`make datasheet-records`). The Miller capacitor was raised from 0.81 pF to 3.2 pF for the start-up (section 8), and the nulling resistor was set at 38 kohm for gain margin, which is 15.8 dB to 16.8 dB.
 
 ## 6. Mismatch
 
@@ -75,7 +86,7 @@ The contribution bench (`make mismatch-records`, `doc/records/mismatch_contribut
 
 ## 7. Open items
 
-Three items stand in `signoff/pending`. The supply rejection meets its row but misses its design target of -3 dB at five cold corners (section 4). The start-up's peak over final reaches 4.0 to 14.5 at the four corners (`make peak`) against the start-up plan's 2.5, and its seed rows are not built yet. On 30 mismatch seeds the slowest start now settles in 17.46 us (ff_hot, -40 C, 1.98 V) and every seed within 20 us (`make records`). With the resistor-made cascode gate the slowest seeds took 20.66 us at tt and 23.35 us at ss_cold, and a weaker hold inverter, which releases the OTA closer to the pull-down's own threshold, cut them only to 18.5 us and 20.7 us and was not kept. At release the keeper lets o1 fall from vdd while the OTA's sink reference is still off, and o1 drags vbp down through the Miller capacitor. That hand-over is the start-up's open item.
+Two items of the OTA stand in `signoff/pending`. The supply rejection meets its row but misses its design target of -3 dB at four cold corners (section 4). The hand-over at release meets the start-up rows but not the rule that the core never falls below the release point (startup_handover; start-up design notes, section 7).
 
 ## 8. Design-failure notes
 
@@ -91,10 +102,24 @@ Three items stand in `signoff/pending`. The supply rejection meets its row but m
 
 **Keeper.** A keeper driven from a chain of long pfets could not lift its flag during a supply ramp, so the output sourced against the pull-down until 9 us. A capacitor from the flag to vdd lifted it with the ramp. A short lvt keeper leaked enough at ff and 125 C to move the DC output to 13.1 uA, so it is 0.5/4. A switch in the output's source in place of the keeper kicked vbp through the Miller capacitor as it closed.
 
-**Second operating point.** The keeper first took its flag from a chain of long pfets against a quarter of iota, so it let go near a fifth of the operating current. The 200-sample tc run then gave 15 samples with a box TC near 5,000 ppm/C, because a `.dc temp` point settled at about 1.6 uA. That is a second operating point: in a sample whose OTA offset favours less current, the loop has the wrong direction well below half current, and the output, with the keeper half on, sourced exactly what the start-up's pull-down sank. The first OTA could not do this, because its sourcing device was a current source bounded at 0.75 of iota. The keeper now takes the start-up's own pull-down gate as hold, so the output is off whenever the pull-down is on, and the 30-sample rows of `make check` hold every sample again.
+**Second operating point.** The keeper first took its flag from a chain of long pfets against a quarter of iota, so it let go near a fifth of the operating current. The 200-sample tc run then gave 15 samples with a box TC near 5,000 ppm/C, because a `.dc temp` point settled at about 1.6 uA. That is a second operating point: in a sample whose OTA offset favours less current, the loop has the wrong direction well below half current, and the output, with the keeper half on, sourced exactly what the start-up's pull-down sank. The first OTA could not do this, because its sourcing device was a current source bounded at 0.75 of iota. The keeper then took the start-up's own pull-down gate as hold, so the output was off whenever the pull-down was on, and the 30-sample rows of `make check` held every sample again. The keeper has since given way to the o1 clamp of section 1, which keeps the same rule: the output sources nothing while the pull-down is on.
 
 **Bench name.** The sign-off supply-rejection bench and the datasheet's bench had the same name, and signoff refuses two benches of one name in one configuration. The datasheet bench is `psrr_points`.
 
 **Tracking worst missed its end point.** The vbp tracking bench took its worst with a `meas ... max` from 10 kHz to 10 MHz, which left out the 10 MHz point, so at 13 of the 15 corners the worst read below the 10 MHz figure of the same run. The bench now takes the worst with `vecmax` over a sweep that ends at 10 MHz, and `doc/records/vbp_tracking_corners.txt` was made again.
 
 **First OTA without the hold pin.** After the start-up's gate became the OTA's hold input, the before runs of `make line-records` stopped, because the first OTA kept for the comparison had six pins against the top cell's seven. The reference netlist takes the hold pin and leaves it unconnected, as the first OTA had no such input.
+
+The notes below come from the hand-over redesign. Each figure is from the startup bench (`benches/startup.sp`, through `signoff sim`) on the trial netlist named, at the four sign-off corners at both temperature and supply ends.
+
+**Keeper to vdd at release.** The keeper held o1 at vdd and hold kept the sink reference off. At release o1 fell by a whole Vsg and dragged vbp down through the Miller capacitor, the output then raised vbp with no sink to pull it back, and the core fell far below the release point before it settled. The clamp, the held first stage and the always-running reference of section 1 replace it.
+
+**Clamp through a pfet switch alone.** The first clamp tied o1 to its diode through a pfet_01v8_lvt switch with its gate on kb. The Miller capacitor pulls o1 down as vbp falls, to 0.44 V at ss_cold, -40 C and 1.62 V, where a pfet with its gate at 0 V no longer conducts, so the output sourced against the pull-down and the zero-state start took 21.6 us. An nfet switch on hb in parallel passes o1 at any level.
+
+**Sink reference still starting at the release.** With the reference started by its chain alone, it ran only near the end of a 10 us ramp, and in the zero state about 3 us after the core. Until then the OTA could only raise vbp, so the core dwelt at the release point through the ramp, and the zero-state starts at 125 C settled in 10 us to 11.7 us. The reference now has no switch and a second start path from vdd into nr while hold is high. Three more copies of the reference into the sink's gate during hold, which charged its 2 pF faster, raised the ramp case's peak at 125 C from about 1.0 to 2.2 to 2.65, and were not kept.
+
+**First stage waking from the zero state.** From the zero state the tail and the folding nodes sat near vdd with the input pair in triode, and the pair's 800 um² of channel took about 3 us to discharge once iota had started. The first stage then drove nothing while the sink's reference came up, and the core overshot a second time, to 2.58 times final at ss_hot, 125 C and 1.98 V. The folding nodes are now held at vss during hold.
+
+**Folding nodes held with the cascodes on.** Holding f1 and f2 at vss alone left the cascodes strongly on, and they drew the mirror load's current out of o1, so the clamp sat below the operating level and the output sourced. The ramp case at -40 C and 1.62 V then stuck at about 0.9 of final with the pull-down half on (50 us, the whole span, at tt, ss_cold and ss_hot). The cascode gate vcn is held at vss too.
+
+**OTA let go at the pull-down's threshold.** With the first-stage holds and the clamp switch driven by hold itself, they let go at an nfet threshold, about where the pull-down stops. At ss_cold, -40 C and 1.62 V the ramp case then dwelt for several microseconds with the gate near 0.8 V, the OTA half held and the pull-down half on, and took 17.5 us. The skewed inverter and buffer let the OTA go while the pull-down still pulls.
