@@ -15,7 +15,7 @@ xrs4 sense3 vss    vss sky130_fd_pr__res_high_po w=0.35 l=92  $ 370 kohm string
 * ---- release detector ------------------------------------------------------
 * Low threshold, so the string can stay short enough to leave the core's isense
 * cascode in saturation at 125 C. Once isense passes the release point it pulls
-* the small gate node down within about 0.1 us, so the first pull stops near
+* the small gate node down quickly, so the first pull stops near
 * the operating point.
 xk gate isense vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ release at 0.55 to 0.70 of isense at -40 C, l=8 for a prompt release
 

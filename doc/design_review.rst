@@ -309,7 +309,8 @@ so and the item stands in ``signoff/pending``.
        the release point is sought at the hand-over: the OTA's sink reference runs from power-up,
        its first stage is held biased, o1 is clamped where the output just conducts, and the OTA
        is let go at a threshold above the pull-down's. The start-up's gate capacitor is 0.2 pF,
-       so the chain's own re-arming after a collapse takes a few microseconds.
+       so the chain's 31 nA to 106 nA re-arm it after a collapse in 1.3 us to 4.5 us by
+       arithmetic (0.7 V on 0.2 pF).
      - Row startup_collapse at every corner and crossing, 4.47 us at worst (ff_rhigh_cold,
        -40 C, 1.62 V). Rows startup_seeds and startup_seeds_peak on 30 seeds at ss_cold, -40 C,
        1.98 V. Row pulldown_peak at every corner and crossing, 0.36 nA at worst. The rule itself
@@ -323,7 +324,7 @@ so and the item stands in ``signoff/pending``.
        ramp.
      - serious
      - The pull-down stays at 3.5 uA to 11.5 uA. The release is prompt: the detector is
-       l = 8 um and the gate carries 0.2 pF, so the gate falls within about 0.1 us once isense
+       l = 8 um and the gate carries 0.2 pF, so the gate falls about twenty times faster than before once isense
        passes the release point, and the start-up also holds the core's cascode gate at vss while
        it pulls, so the legs conduct as soon as vbp falls. The OTA hand-over of S2 takes the core
        from there.

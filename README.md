@@ -1,6 +1,6 @@
 # Wicorr
 
-Wicorr is a bandgap-derived bias-current IP for sensor-interface and body-control chips on SKY130. It sinks four 10 uA currents from 1.8 V devices over a 1.62 V to 1.98 V supply and -40 C to 125 C, and its temperature coefficient holds at the low supply edge. The core is a current-mode (Banba) bandgap. Each branch carries Vbe over R2 plus ΔVbe over R0, and a PMOS-input two-stage Miller OTA holds the two branch nodes equal through taps at three fifths of the height of the R2 strings, so its inputs stay inside the common-mode range of a pfet_01v8_lvt pair when slow and cold. The OTA's output device and its Miller path are referred to vdd, so the gate line of the PMOS legs follows the supply and the outputs hold through supply steps. The legs' pfet_01v8_lvt cascodes take their gate from an lvt diode one Vsg below vdd, so the mirror drains follow the supply as well. A copy of the branch current feeds a wide-swing cascoded NMOS bank with four outputs. A weak pull-down on vbp and a switch on the cascode gate start the core while the OTA is held biased with its output at the edge of conduction, and both let go promptly once the core conducts, with the OTA's sink already running. The core still falls well below its final current for a few microseconds after a release, an open item listed in `signoff/pending`.
+Wicorr is a bandgap-derived bias-current IP for sensor-interface and body-control chips on SKY130. It sinks four 10 uA currents from 1.8 V devices over a 1.62 V to 1.98 V supply and -40 C to 125 C, and its temperature coefficient holds at the low supply edge. The core is a current-mode (Banba) bandgap. Each branch carries Vbe over R2 plus ΔVbe over R0, and a PMOS-input two-stage Miller OTA holds the two branch nodes equal through taps at three fifths of the height of the R2 strings, so its inputs stay inside the common-mode range of a pfet_01v8_lvt pair when slow and cold. The OTA's output device and its Miller path are referred to vdd, so the gate line of the PMOS legs follows the supply and the outputs hold through supply steps. The legs' pfet_01v8_lvt cascodes take their gate from an lvt diode one Vsg below vdd, so the mirror drains follow the supply as well. A copy of the branch current feeds a wide-swing cascoded NMOS bank with four outputs. A weak pull-down on vbp and a switch on the cascode gate start the core while the OTA is held biased with its output at the edge of conduction, and both let go promptly once the core conducts, with the OTA's sink already running. The core still falls well below its final current after a release before it settles, an open item listed in `signoff/pending`.
 
 ## 1. Block diagram
 

@@ -112,3 +112,7 @@ The configuration includes no locked limits file of its own, and the sign-off's 
 **Device names cut by show.** ngspice's `show` cuts every column to 21 characters, so the saturation bench cannot take device names from its own table. The extractor pairs each cut name with exactly one instance of the netlist and stops when a name fits none or two.
 
 **Exemptions naming devices that were gone.** When the drawn bank's cascode units became two halves each, the saturation exemptions still named the whole dummies `xbank.xcd1` and `xbank.xcd2`, and the extractor stopped every corner with "exemption for a device that is not in the circuit". The exemptions now name the four dummy halves `xcd11` to `xcd22`, and the record was remade (`make saturation`). Because the extractor refuses a stale name instead of skipping it, a renamed device cannot drop out of the check silently.
+
+**Peak target ran the seed rows.** Once `signoff/wicorr.toml` held the 30-sample rows startup_seeds and startup_seeds_peak, `signoff sim` of the startup bench also ran 30 samples wherever it was called, so the first `make peak` after them started 30 samples at each of its 16 conditions. The target now passes `--samples 0`, and `make seeds` asks for its samples explicitly.
+
+**Model records read old transistor records.** `make model-records` compares the model's mismatch draws with the 200-sample transistor records, so run before `make mismatch-records` it compared them with the records of the previous design. It was run again after them; `make model-records` must follow `make mismatch-records` whenever the circuit changes.

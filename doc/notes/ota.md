@@ -12,7 +12,7 @@ The second stage sinks its current through eight NMOS units whose bias comes fro
 - a switch ties o1 to a diode of four copies of the output unit, so o1 sits where the output units just conduct, and the OTA sources nothing into vbp against the pull-down;
 - the sink runs, so the OTA pulls vbp down with the pull-down, and a switch from vdd into the reference's nr node starts the reference within the first microsecond.
 
-When hold falls the sink is already running and o1 has only to move from the edge of conduction to its operating level. The first stage's cascode gate and its mirror load, cut off during hold, take of the order of a microsecond to return, and meanwhile the output sources more than the sink, so the core falls well below the release point before it settles (start-up design notes, section 7). The ports of the OTA and the start-up, listed below, follow from the hold pin and from the start-up's switch on the core's cascode gate.
+When hold falls the sink is already running and o1 has only to move from the edge of conduction to its operating level. The first stage's cascode gate and its mirror load, cut off during hold, have to return to their operating points, and meanwhile the output sources more than the sink, so the core falls well below the release point before it settles (start-up design notes, section 7). The ports of the OTA and the start-up, listed below, follow from the hold pin and from the start-up's switch on the core's cascode gate.
 
 | Cell           | Ports (in order)                            |
 |----------------|---------------------------------------------|

@@ -8,7 +8,7 @@ The same gate drives a second switch, from the core's cascode gate vcp to vss. W
 
 The string is the same res_high_po as the core resistors. The core current goes as a bandgap voltage over res_high_po, so isense times the string resistance does not depend on the resistor corner, and the release point as a fraction of the operating isense is set by the detector's threshold alone. The threshold falls with temperature, so the release fraction is lower at 125 C, where the PNPs conduct at a lower voltage and the node difference takes over the loop's direction at a lower current. The string is kept short, so that isense stays near 1.0 V at 125 C and the core's isense cascode keeps its saturation. A short string needs a detector with a low threshold, hence the lvt device.
 
-The release is prompt. The gate node carries 0.2 pF to vdd, and the detector (w = 0.5 um, l = 8 um) discharges it within about 0.1 us once isense passes the release point, so the first pull stops near the operating point. The pull-down gate is also brought out as gate and drives the OTA's hold input. The OTA turns hold into its own hold signal through an inverter whose threshold lies well above the pull-down's, so as the gate falls the OTA is let go while the pull-down still pulls, and the two together drive the core past the release point at once rather than leaving it to dwell there (OTA design notes, section 1). The capacitor goes to vdd so that the gate follows a supply ramp and the pull-down is on from the start.
+The release is prompt. The gate node carries 0.2 pF to vdd, and the detector (w = 0.5 um, l = 8 um) discharges it once isense passes the release point about twenty times faster than the earlier 2 pF gate and l = 16 um detector did (a tenth of the capacitance, twice the pull), so the first pull stops near the operating point. The pull-down gate is also brought out as gate and drives the OTA's hold input. The OTA turns hold into its own hold signal through an inverter whose threshold lies well above the pull-down's, so as the gate falls the OTA is let go while the pull-down still pulls, and the two together drive the core past the release point at once rather than leaving it to dwell there (OTA design notes, section 1). The capacitor goes to vdd so that the gate follows a supply ramp and the pull-down is on from the start.
 
 ## 2. Ports
 
@@ -129,7 +129,7 @@ The kit draws mismatch per device in netlist order, so a changed netlist draws o
 
 ## 7. Open items
 
-**Hand-over rule.** The start-up plan asks that after a release the core never falls below the release point. The startup bench prints dip_ratio, the lowest output current over its final value once the output has first reached 90% of it, for both power-up cases. `make peak` gives 0.06 to 0.26 in the zero-state start at the four corners, and 0.08 to 0.60 in the ramp start at -40 C (0.90 at 125 C), so the rule is not met, and it stands in `signoff/pending` as startup_handover. The outputs come back within the settling times of section 5, through the OTA or through the start-up's re-arming. After the release the OTA's output sources more than its sink until the held first stage, its cascode gate and its mirror load's gate have returned to their operating points, which takes of the order of a microsecond, and meanwhile vbp rises above its final level. Three attempts are recorded:
+**Hand-over rule.** The start-up plan asks that after a release the core never falls below the release point. The startup bench prints dip_ratio, the lowest output current over its final value once the output has first reached 90% of it, for both power-up cases. `make peak` gives 0.06 to 0.26 in the zero-state start at the four corners, and 0.08 to 0.60 in the ramp start at -40 C (0.90 at 125 C), so the rule is not met, and it stands in `signoff/pending` as startup_handover. The outputs come back within the settling times of section 5, through the OTA or through the start-up's re-arming. After the release the OTA's output sources more than its sink until the held first stage, its cascode gate and its mirror load's gate have returned to their operating points, and meanwhile vbp rises above its final level. Three attempts are recorded:
 
 1. The keeper to vdd of the earlier hand-over (OTA design notes, section 8): o1 fell by a whole Vsg after the release, and the outputs fell far below final before they settled.
 2. The present clamp and first-stage holds: dips of 0.06 to 0.26 in the zero-state start (`make peak`).
