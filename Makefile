@@ -130,7 +130,7 @@ seeds: build
 		  grep -E '^startup .* mismatch:' $(RUNS)/startup_seeds_$$corner.log; } > $(RECORDS)/startup_seeds_$$corner.txt; \
 	done
 
-# Settling and peak output current of every start-up at the four sign-off corners
+# Settling, collapse recovery, peak and dip of every start-up case at the four sign-off corners
 peak: build
 	mkdir -p $(RECORDS) $(RUNS)
 	signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot,ss_hot --samples 0 -j $(JOBS) --out $(RUNS)/startup_peak > $(RUNS)/startup_peak.log 2>&1

@@ -23,6 +23,12 @@ def _finite_array(values, name):
     return array
 
 
+def _check_final(final):
+    """A start-up's final (DC) value, which every start-up figure divides by."""
+    if not np.isfinite(final) or final <= 0:
+        raise MeasureError(f"final value must be a positive current, got {final!r}")
+
+
 def _waveform(times, values, name, increasing=False):
     """Time and values of one waveform, checked to be finite and of one length."""
     t = _finite_array(times, "time")
@@ -78,8 +84,7 @@ def settle_time_us(times, current, final, start, band=0.05, end_error=0.02,
     simulated after start, so a stuck or slow start fails its row.
     """
     t, y = _waveform(times, current, "current", increasing=True)
-    if not np.isfinite(final) or final <= 0:
-        raise MeasureError(f"final value must be a positive current, got {final!r}")
+    _check_final(final)
     span = t[-1] - start
     if span < min_span:
         raise MeasureError(
@@ -108,8 +113,7 @@ def settle_time_us(times, current, final, start, band=0.05, end_error=0.02,
 def peak_ratio(current, final):
     """Highest current of a start-up over its final (DC) value."""
     y = _finite_array(current, "current")
-    if not np.isfinite(final) or final <= 0:
-        raise MeasureError(f"final value must be a positive current, got {final!r}")
+    _check_final(final)
     return float(y.max() / final)
 
 
@@ -121,8 +125,7 @@ def dip_ratio(current, final, reach=0.9):
     current that never reaches reach of its final value gives 0.
     """
     y = _finite_array(current, "current")
-    if not np.isfinite(final) or final <= 0:
-        raise MeasureError(f"final value must be a positive current, got {final!r}")
+    _check_final(final)
     reached = np.nonzero(y >= reach * final)[0]
     if reached.size == 0:
         return 0.0
