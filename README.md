@@ -149,7 +149,7 @@ The main job, the benches at the typical corner with a table of results:
 bash scripts/setup.sh && make typical
 ```
 
-The tests, which build everything (the bank layout included), run the extractor tests, run `signoff run` whole on `signoff/wicorr.toml`, `signoff/bank.toml` and `signoff/crossings.toml`, and print `signoff/pending`. `.ci/run` in a fresh clone took 19 min 43 s on 8 cores on 2026-12-26 (within the 30 minutes that CI aims at), and `signoff/wicorr.toml` ended SIGNOFF OPEN for the listed fault miss while the other two ended SIGNOFF PASS:
+The tests, which build everything (the bank layout included), run the extractor tests, run `signoff run` whole on `signoff/wicorr.toml`, `signoff/bank.toml` and `signoff/crossings.toml`, and print `signoff/pending`. `.ci/run` in a fresh clone took 19 min 10 s on 8 cores on 2026-12-26 (within the 30 minutes that CI aims at), and `signoff/wicorr.toml` ended SIGNOFF OPEN for the listed fault miss while the other two ended SIGNOFF PASS:
 
 ```
 bash scripts/setup.sh && make check
