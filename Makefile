@@ -25,7 +25,7 @@ setup:
 
 # ---- build -----------------------------------------------------------------
 # The core netlist is typed out by its generator, and the committed copy must match
-build: layout
+build: layout extract
 	mkdir -p build
 	$(PYTHON) -m compileall -q wicorr
 	$(PYTHON) circuits/gen_core.py build/wicorr_core.spice
@@ -34,23 +34,38 @@ build: layout
 # ---- layout ----------------------------------------------------------------
 # Magic keeps running at its prompt after a script error, so stdin is closed
 # and the build fails on a missing cell rather than on magic's exit code.
-LAYOUT_DIR := build/layout
-MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_PNG := doc/wicorr_bank_layout.png
+LAYOUT_DIR   := build/layout
+MAGIC_RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := wicorr_bank wicorr_core
 
 .PHONY: layout layout-png
 
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p $(LAYOUT_DIR)
-	rm -f $(LAYOUT_DIR)/wicorr_bank.mag $(LAYOUT_DIR)/wicorr_bank.gds
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/wicorr_bank.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1
-	test -s $(LAYOUT_DIR)/wicorr_bank.mag && test -s $(LAYOUT_DIR)/wicorr_bank.gds
+	for cell in $(LAYOUT_CELLS); do \
+		rm -f $(LAYOUT_DIR)/$$cell.mag $(LAYOUT_DIR)/$$cell.gds; \
+		magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$cell.tcl < /dev/null > $(LAYOUT_DIR)/$$cell.log 2>&1; \
+		test -s $(LAYOUT_DIR)/$$cell.mag && test -s $(LAYOUT_DIR)/$$cell.gds || exit 1; \
+	done
+
+# The benches simulate the core's extraction with the couplings between inner
+# string nets moved to vss, which keeps every net's load and halves the time of
+# a start-up run. signoff/core.toml signs off Magic's own netlist.
+EXTRACTED := build/extracted
+
+.PHONY: extract
+
+extract: layout
+	signoff extract signoff/core.toml wicorr_core > $(LAYOUT_DIR)/extract.log 2>&1
+	$(PYTHON) -m wicorr.lump $(EXTRACTED)/wicorr_core.spice $(EXTRACTED)/wicorr_core_lumped.spice >> $(LAYOUT_DIR)/extract.log
 
 layout-png: layout
-	klayout -zz -rd gds=$(LAYOUT_DIR)/wicorr_bank.gds -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
-		-rd png=$(LAYOUT_PNG) -r layout/wicorr_bank_png.py
-	test -s $(LAYOUT_PNG)
+	for cell in $(LAYOUT_CELLS); do \
+		klayout -zz -rd gds=$(LAYOUT_DIR)/$$cell.gds -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+			-rd png=doc/$${cell}_layout.png -r layout/layout_png.py || exit 1; \
+		test -s doc/$${cell}_layout.png || exit 1; \
+	done
 
 # ---- tests -----------------------------------------------------------------
 test:
@@ -67,15 +82,32 @@ typical: build
 	done; true
 
 # ---- sign-off --------------------------------------------------------------
-# Every configuration in signoff/ is run whole. A failed one fails the target
-# only after the others have run, so one log shows every verdict.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Every configuration in signoff/ is run whole, all at once, so the others fill
+# the cores that one leaves idle. signoff/wicorr.toml gets three times the
+# cores, because its faults share them out evenly, and the two start-up faults
+# would otherwise rerun their sixteen start-up runs one at a time while the
+# short faults have long finished. A failed configuration fails the target only
+# after the others have run, and the logs are printed in order, so one log
+# shows every verdict.
+CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_LOGS := build/signoff-logs
+CORES        ?= $(shell nproc)
 
 signoff:
-	@failed=""; \
+	@mkdir -p $(SIGNOFF_LOGS)
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		jobs=$(CORES); [ $$name = wicorr ] && jobs=$$((3 * $(CORES))); \
+		( signoff run $$config -j $$jobs > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+		  echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; \
+	wait; \
+	failed=""; \
 	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "---- signoff run $$config ----"; \
-		signoff run $$config || failed="$$failed $$config"; \
+		cat $(SIGNOFF_LOGS)/$$name.log; \
+		[ "$$(cat $(SIGNOFF_LOGS)/$$name.status)" = 0 ] || failed="$$failed $$config"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
@@ -84,14 +116,16 @@ check: build test signoff
 	@cat signoff/pending
 
 # ---- records ---------------------------------------------------------------
-# Runs too long or too special for CI, kept in doc/records with the command that made them
+# Runs too long or too special for CI, kept in doc/records with the command that made them.
+# The OTA headroom, release and core TC decks read devices by their instance names,
+# which the extracted core does not keep, so they run on the schematic.
 RECORDS := doc/records
 RUNS    := build/records
 
 records: build peak seeds
 	mkdir -p $(RECORDS) $(RUNS)
-	signoff sim $(BLOCKS) ota_headroom --corner ss_cold -j $(JOBS) --out $(RUNS)/ota_headroom > $(RUNS)/ota_headroom.log 2>&1
-	{ echo "# made by 'make records': signoff sim $(BLOCKS) ota_headroom --corner ss_cold"; \
+	signoff sim $(BLOCKS) ota_headroom --corner ss_cold --schematic -j $(JOBS) --out $(RUNS)/ota_headroom > $(RUNS)/ota_headroom.log 2>&1
+	{ echo "# made by 'make records': signoff sim $(BLOCKS) ota_headroom --corner ss_cold --schematic"; \
 	  grep -E '^[a-z_0-9]+ = ' $(RUNS)/ota_headroom/spec/ota_headroom/ss_cold/run.log; } > $(RECORDS)/ota_headroom_ss_cold.txt
 	signoff sim $(BLOCKS) startup_release --corner $(CORNER_LIST) --at temp=-40,125 --schematic -j $(JOBS) \
 		--out $(RUNS)/startup_release > $(RUNS)/startup_release.log 2>&1
@@ -106,8 +140,8 @@ records: build peak seeds
 		echo "$$corner:"; \
 		grep -E '^(skew_v|dc_ua|last_below|last_above|end_ratio)' $(RUNS)/startup_skew/spec/startup_skew/$$corner/run.log; \
 	  done; } > $(RECORDS)/startup_skew_ss_cold.txt
-	signoff sim $(BLOCKS) core_tc --corner tt -j $(JOBS) --out $(RUNS)/core_tc > $(RUNS)/core_tc.log 2>&1
-	{ echo "# made by 'make records': signoff sim $(BLOCKS) core_tc --corner tt (R2/R0 stepped by R0's body)"; \
+	signoff sim $(BLOCKS) core_tc --corner tt --schematic -j $(JOBS) --out $(RUNS)/core_tc > $(RUNS)/core_tc.log 2>&1
+	{ echo "# made by 'make records': signoff sim $(BLOCKS) core_tc --corner tt --schematic (R2/R0 stepped by R0's body)"; \
 	  grep -E '^[a-z_0-9-]+ = ' $(RUNS)/core_tc/spec/core_tc/tt/run.log; } > $(RECORDS)/core_tc_tt.txt
 	signoff sim $(CONFIG) dc --corner tt --at temp=-40,27,125 --at vdd=1.62 -j $(JOBS) > $(RUNS)/dc_temps.log 2>&1
 	signoff sim $(CONFIG) tc --corner tt --at vdd=1.62 -j $(JOBS) > $(RUNS)/tc_tt.log 2>&1
@@ -187,8 +221,9 @@ saturation: build
 # ---- mismatch records ------------------------------------------------------
 # Contributions by device group, 200 fixed-seed samples of the tc and mismatch
 # benches, and the headroom at every corner. The 200-sample runs take about
-# 15 minutes on three cores. The contribution bench moves devices by name, so
-# it runs on the schematic bank, whose DC solution the extraction leaves alone.
+# 15 minutes on three cores. The contribution and headroom benches read devices
+# by name, so they run on the schematic, whose DC solution the extraction
+# leaves alone.
 MISMATCH := benches/mismatch/contrib.toml
 
 .PHONY: mismatch-records
@@ -210,16 +245,17 @@ mismatch-records: build
 	  $(PYTHON) -m wicorr.samples mismatch build/signoff/wicorr.sim.mismatch/spec/mismatch; } \
 	  > $(RECORDS)/mismatch_current_200_tt.txt
 	for corner in tt ss_cold ff_hot ss_hot; do \
-		signoff sim $(MISMATCH) headroom --corner $$corner -j $(JOBS) > build/headroom_$$corner.log 2>&1 || exit 1; \
+		signoff sim $(MISMATCH) headroom --corner $$corner --schematic -j $(JOBS) > build/headroom_$$corner.log 2>&1 || exit 1; \
 	done
-	{ echo "# made by 'make mismatch-records': signoff sim $(MISMATCH) headroom --corner CORNER -j $(JOBS)"; \
+	{ echo "# made by 'make mismatch-records': signoff sim $(MISMATCH) headroom --corner CORNER --schematic -j $(JOBS)"; \
 	  echo "# Vsd minus Vdsat of each device in V (least..greatest), and bias levels in V"; \
 	  for corner in tt ss_cold ff_hot ss_hot; do grep '^headroom' build/headroom_$$corner.log; done; } \
 	  > $(RECORDS)/mismatch_headroom_corners.txt
 
 # ---- datasheet records -----------------------------------------------------
 # Noise, supply rejection, output impedance, loop margins and area, on the
-# extracted bank. The noise and the loop are run at the four sign-off corners.
+# extracted core and bank. The noise and the loop are run at the four sign-off
+# corners, and the noise on the schematic, because it groups devices by name.
 DATASHEET := benches/datasheet/datasheet.toml
 SHEET_RUNS := build/datasheet
 SIGNOFF_CORNERS := tt,ss_cold,ff_hot,ss_hot
@@ -234,9 +270,9 @@ datasheet-records: build
 	  echo "# one res_high_po unit (w=1.41 l=1.98) alone, noise density at 1 kHz against 4kT/R of its own resistance"; \
 	  grep -E '^[a-z_0-9]+ = ' $(SHEET_RUNS)/resistor_noise/spec/resistor_noise/tt/run.log; } \
 	  > $(RECORDS)/datasheet_resistor_noise_tt.txt
-	signoff sim $(DATASHEET) noise --corner $(SIGNOFF_CORNERS) -j $(JOBS) --out $(SHEET_RUNS)/noise \
+	signoff sim $(DATASHEET) noise --corner $(SIGNOFF_CORNERS) --schematic -j $(JOBS) --out $(SHEET_RUNS)/noise \
 		> $(SHEET_RUNS)/noise.log 2>&1
-	{ echo "# made by 'make datasheet-records': signoff sim $(DATASHEET) noise --corner $(SIGNOFF_CORNERS)"; \
+	{ echo "# made by 'make datasheet-records': signoff sim $(DATASHEET) noise --corner $(SIGNOFF_CORNERS) --schematic"; \
 	  echo "# output 1 current noise, an estimate from .noise: density in pA/sqrt(Hz), integrated over 1 Hz to 1 MHz in nA rms,"; \
 	  echo "# and each device group's share of the integrated noise power in %"; \
 	  for corner in tt ss_cold ff_hot ss_hot; do \
@@ -261,8 +297,8 @@ datasheet-records: build
 		echo "$$corner:"; \
 		grep -E '^(ugf_hz|dc_gain_db|pm_deg|phase_cross_hz|gm_db) = ' $(SHEET_RUNS)/loop_margin/spec/loop_margin/$$corner/run.log; \
 	  done; } > $(RECORDS)/datasheet_loop_margin_corners.txt
-	{ echo "# made by 'make datasheet-records': $(PYTHON) -m wicorr.area --layout wicorr_bank=$(LAYOUT_DIR)/wicorr_bank.gds"; \
-	  $(PYTHON) -m wicorr.area --layout wicorr_bank=$(LAYOUT_DIR)/wicorr_bank.gds; } > $(RECORDS)/datasheet_area.txt
+	{ echo "# made by 'make datasheet-records': $(PYTHON) -m wicorr.area --layout wicorr_core=$(LAYOUT_DIR)/wicorr_core.gds --layout wicorr_bank=$(LAYOUT_DIR)/wicorr_bank.gds"; \
+	  $(PYTHON) -m wicorr.area --layout wicorr_core=$(LAYOUT_DIR)/wicorr_core.gds --layout wicorr_bank=$(LAYOUT_DIR)/wicorr_bank.gds; } > $(RECORDS)/datasheet_area.txt
 
 clean:
 	rm -rf build

@@ -5,6 +5,10 @@ Wicorr line step bench
 
 .include benches/opened.spice
 
+* The extracted core's matrix factors about twice as fast with KLU as with
+* the default solver. The noise decks keep the default, because KLU breaks .noise.
+.option klu
+
 * Each source ramp is 1.25 times the edge wanted from 10% to 90% at the vdd pin.
 * The decoupling is 10 nF, not the fixture's 100 nF, so that its 10 ns time
 * constant behind 1 ohm lengthens a 100 ns edge by about 1 ns.
@@ -84,7 +88,8 @@ alter vsmall dc = 1.75
 save v(large_vdd) v(small_vdd)
 save i(vlarge1) i(vlarge2) i(vlarge3) i(vlarge4) i(vsmall1) i(vsmall2) i(vsmall3) i(vsmall4)
 save i(vlarge_pd) i(vsmall_pd)
-tran 5n 56u
+* Steps may grow to 20 ns between edges, a fifth of the fastest edge
+tran 5n 56u 0 20n
 let large_out1 = i(vlarge1)
 let large_out2 = i(vlarge2)
 let large_out3 = i(vlarge3)

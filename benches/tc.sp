@@ -6,6 +6,10 @@ Wicorr tc bench
 .include circuits/wicorr.spice
 .include benches/fixture.spice
 
+* The extracted core's matrix factors about twice as fast with KLU as with
+* the default solver. The noise decks keep the default, because KLU breaks .noise.
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -107,9 +107,7 @@ def netlist():
               "* With no core current the sink is off and the diode takes vcp to vdd, where every",
               "* cascode is off. The start-up pulls vcp to vss while its pull-down is engaged.", ""]
 
-    lines += [title("wire-load estimates"),
-              "cw_vbp    vbp    vss  60f  $ gate line along eleven legs",
-              "cw_vcp    vcp    vss  60f", "", ".ends wicorr_core"]
+    lines.append(".ends wicorr_core")
     return "\n".join(lines) + "\n"
 
 

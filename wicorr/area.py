@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# area.py  Area by block, from netlists and the drawn bank
+# area.py  Area by block, from netlists and drawn layouts
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -226,12 +226,13 @@ def main(argv=None):
         layouts[cell] = gds
     try:
         rows = block_rows(arguments.circuits, layouts)
-        check = None
+        checks = []
         for cell, title in BLOCKS:
             if cell in layouts:
                 areas, _ = netlist_area(Path(arguments.circuits) / f"{cell}.spice")
-                check = (f"{title} by the same estimate from its netlist: "
-                         f"{sum(areas.values()):,.0f} um², against its layout.")
+                checks.append(f"{title} by the same estimate from its netlist: "
+                              f"{sum(areas.values()):,.0f} um², against its layout.")
+        check = "\n".join(checks) or None
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -177,6 +177,7 @@ def deck_text(title, analysis, data_name, header, netlist):
         f".include {netlist}",
         f".include {ROOT / 'circuits' / 'wicorr.spice'}",
         f".include {ROOT / 'benches' / 'fixture.spice'}",
+        ".option klu",
         "",
         ".control",
         "set num_threads=1",

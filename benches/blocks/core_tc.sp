@@ -7,6 +7,10 @@ core_tc  Reference current against temperature, R2/R0 stepped
 * the box TC by about 0.7 ppm/C, so it is tightened here.
 .option reltol=1e-5
 
+* The extracted core's matrix factors about twice as fast with KLU as with
+* the default solver. The noise decks keep the default, because KLU breaks .noise.
+.option klu
+
 * ---- core and OTA ----------------------------------------------------------
 vdd   vdd   0     {vdd}
 xcore vdd 0 vbp vcp ina inb iref_c icas iota isense  wicorr_core

@@ -6,6 +6,10 @@ ota_headroom  OTA saturation margins, inputs at the closed-loop tap voltage
 .include circuits/wicorr.spice
 .include benches/fixture.spice
 
+* The extracted core's matrix factors about twice as fast with KLU as with
+* the default solver. The noise decks keep the default, because KLU breaks .noise.
+.option klu
+
 * ---- OTA alone -------------------------------------------------------------
 * The tap, vbp and iota levels are copied from the whole circuit's operating
 * point below. A servo on inp holds the output at vbp, so the input offset

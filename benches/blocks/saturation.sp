@@ -6,6 +6,10 @@ saturation  Operating point of every MOS, outputs at 0.9 V
 .include circuits/wicorr.spice
 .include benches/fixture.spice
 
+* The extracted core's matrix factors about twice as fast with KLU as with
+* the default solver. The noise decks keep the default, because KLU breaks .noise.
+.option klu
+
 .control
 set num_threads=1
 op

@@ -6,6 +6,10 @@ startup_release  Start-up pull-down current against isense
 .include circuits/wicorr.spice
 .include benches/fixture.spice
 
+* The extracted core's matrix factors about twice as fast with KLU as with
+* the default solver. The noise decks keep the default, because KLU breaks .noise.
+.option klu
+
 * ---- swept sense current ---------------------------------------------------
 * The cells under test have their own supply so that their bias current can be read
 vcell cell_vdd 0  {vdd}

@@ -8,6 +8,10 @@ startup_skew  Zero-state start with the OTA offset skewed both ways
 
 .option method=gear
 
+* The extracted core's matrix factors about twice as fast with KLU as with
+* the default solver. The noise decks keep the default, because KLU breaks .noise.
+.option klu
+
 * ---- offset ----------------------------------------------------------------
 * A fixed skew at the OTA input, both ways. The sign that favours less core
 * current moves the operating isense towards the release point.

@@ -6,6 +6,10 @@ vbp_tracking  Mirror gate following supply ripple, loop closed
 .include circuits/wicorr.spice
 .include benches/fixture.spice
 
+* The extracted core's matrix factors about twice as fast with KLU as with
+* the default solver. The noise decks keep the default, because KLU breaks .noise.
+.option klu
+
 .control
 set num_threads=1
 save v(vdd) v(xdut.vbp)

@@ -5,6 +5,10 @@ Wicorr output compliance bench
 
 .include circuits/wicorr.spice
 
+* The extracted core's matrix factors about twice as fast with KLU as with
+* the default solver. The noise decks keep the default, because KLU breaks .noise.
+.option klu
+
 * ---- supply ----------------------------------------------------------------
 vsup   supply 0      {vdd}
 rsup   supply vdd    1

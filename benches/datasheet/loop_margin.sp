@@ -5,6 +5,10 @@ Wicorr loop margin bench
 
 .include benches/opened.spice
 
+* The extracted core's matrix factors about twice as fast with KLU as with
+* the default solver. The noise decks keep the default, because KLU breaks .noise.
+.option klu
+
 * ---- supply and outputs ----------------------------------------------------
 vsup  vdd_s 0     {vdd}
 rsup  vdd_s vdd   1

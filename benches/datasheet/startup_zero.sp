@@ -6,6 +6,10 @@ Wicorr zero-state start bench
 .include circuits/wicorr.spice
 .include benches/startup_load.spice
 
+* The extracted core's matrix factors about twice as fast with KLU as with
+* the default solver. The noise decks keep the default, because KLU breaks .noise.
+.option klu
+
 * ---- zero-state case -------------------------------------------------------
 * The zero-state copy of startup.sp alone. vbp is held at vdd for the
 * operating point only (no uic), so the transient starts from zero current.

@@ -2,6 +2,11 @@ Wicorr model, block errors under mismatch
 * ----------------------------------------------------------------------------
 * blocks_mismatch.sp  String, PNP, leg, bank and OTA errors of one sample
 * ----------------------------------------------------------------------------
+
+* The extracted core's matrix factors about twice as fast with KLU as with
+* the default solver. The noise decks keep the default, because KLU breaks .noise.
+.option klu
+
 * Each block is a separate instance, so every error is drawn independently.
 
 * ---- resistor strings -----------------------------------------------------

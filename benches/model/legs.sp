@@ -9,6 +9,10 @@ Wicorr model, core legs and bank with vbp held
 .include header.spice
 .include cells.spice
 
+* The extracted core's matrix factors about twice as fast with KLU as with
+* the default solver. The noise decks keep the default, because KLU breaks .noise.
+.option klu
+
 .param vout = 0.9
 
 * ---- blocks ----------------------------------------------------------------

@@ -1,16 +1,15 @@
 # ----------------------------------------------------------------------------
-# wicorr_bank_png.py  Bank layout picture for the notes
+# layout_png.py  Layout picture of a drawn block for the notes
 # ----------------------------------------------------------------------------
-# Run as: klayout -zz -rd gds=... -rd lyp=... -rd png=... -r layout/wicorr_bank_png.py
+# Run as: klayout -zz -rd gds=... -rd lyp=... -rd png=... -r layout/layout_png.py
 
 import pya
 
-WIDTH  = 1000
-HEIGHT = 560
+WIDTH = 1000
 
 # Layers shown (GDS layer, datatype), the rest are hidden
 SHOWN = {(65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44),
-         (69, 20), (69, 44), (70, 20), (68, 5), (69, 5)}
+         (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (68, 5), (69, 5), (70, 5), (71, 5)}
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
@@ -30,5 +29,9 @@ while not iterator.at_end():
     props.visible = key in SHOWN
     iterator.next()
 
+# The picture takes the block's own aspect, with a margin for the labels
+box = view.cellview(0).cell.dbbox()
+height = int(WIDTH * box.height() / box.width() * 1.05) + 20
+
 view.zoom_fit()
-view.save_image(png, WIDTH, HEIGHT)
+view.save_image(png, WIDTH, height)
