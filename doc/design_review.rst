@@ -8,7 +8,7 @@ The plan was reviewed by reading and by arithmetic on the kit's model parameters
 simulation, before any design work. A second set of cases was found later in the same way. The first
 cut was then read as netlists, operating points and waveforms and run beyond the four sign-off
 corners, which gave the cases C1 to C5. The noise estimate, the behavioural model and the worst-case
-search gave N1, D1, D2 and W1. The supply-step plan was read against the requirements by one
+search gave N1, D1, D2 and W1. The layout finding L2 was worked when the core was drawn. The supply-step plan was read against the requirements by one
 reviewer, which gave L3 to L5, and the plan of the vdd-referred OTA was then worked through by one
 reviewer with short ngspice runs of its own before any design work, which gave O1 to O6. The plan of
 the vdd-referred cascode bias and the start-up's redesign was read by one reviewer, by reading and
@@ -207,6 +207,23 @@ so and the item stands in ``signoff/pending``.
        systematic offset against supply, temperature and leg current from its legs run.
      - ``make worst-case`` (``doc/records/worst_case.txt``): the model finds the transistors'
        worst point of every figure at all 15 corners. Tests in ``tests/test_worst_case.py``.
+   * - L2
+     - Two circuit faults stop reaching the simulation once their blocks are drawn.
+       ``model_q2_cell_missing`` patched the core's netlist alone, but with the core's layout key
+       every row simulates its extraction, which such a patch does not touch, so the fault is
+       missed, or LVS breaks and the run counts a crash. A tap moved by one unit of its string is
+       0.6% of the segment and passes LVS, whose tolerance is 1%, yet it moves the output by 3%.
+     - serious
+     - The patch of a fault in a drawn block changes its netlist and its layout script alike,
+       and its build remakes the layout: ``model_q2_cell_missing`` types seven Q2 cells and
+       leaves q2_8's place in the PNP array empty, and LVS matches. The layout-only fault
+       ``core_tap_unit_off`` moves the ina tap one unit and must fail row iout_typical on the
+       extraction. ``core_tap_column_off`` moves it a whole column and must fail LVS.
+       ``startup_pulldown_off`` will need the same once the start-up is drawn.
+     - ``signoff run --only faults`` on every configuration before the core's layout key went in
+       (core layout notes, section 6), and the faults check of ``make check`` after it:
+       model_agreement 4.39% under ``model_q2_cell_missing``, iout_typical 9.714 uA under
+       ``core_tap_unit_off``, and LVS under ``core_tap_column_off`` (``signoff/core.toml``).
    * - L3
      - A vbp target stated as a settling time is met by a 40 ns follower that lags 36 mV at the
        end of a 100 mV, 100 ns edge, about +40% at the outputs.

@@ -42,12 +42,13 @@ The block benches in `benches/blocks/` are run with `signoff sim benches/blocks/
 | ota_headroom    | OTA alone, biased from the top cell's operating point | ss_cold (`make records`) | Closed-loop tap, vbp and iota, then Vsd or Vds less Vdsat of each OTA device, offset, currents |
 | bank_compliance | Bank fed by current sources with 300 Mohm from the supply | none | Output current and its largest change from 0.45 V to 1.5 V |
 | core_tc         | Core, OTA, bank and a copy of the sense string | tt (`make records`) | Box TC of iref with R2/R0 at its value, 1% and one string step either side |
+| core_leg        | Core alone, ideal error amplifier, four units of the OTA's iota diode | the four corners of `signoff/core.toml` (`make check`) | Box TC and mean of one leg's current from -40 C to 125 C |
 | startup_release | Start-up cell beside the top cell | every corner at -40 C and 125 C (`make records`) | Pull-down strength, hold, release and re-engage points against the operating isense |
 | startup_skew    | Top cell with an OTA offset source | ss_cold, ss_cold_198 (`make records`) | Zero-state start with the offset skewed by 5.65 mV each way |
 | saturation      | Top cell, outputs at 0.9 V       | every corner (`make saturation`) | Vds less Vdsat of every MOS, through `wicorr/saturation.py`   |
 | vbp_tracking    | Top cell, supply ripple at the pin | every corner (`make line-records`) | \|(vdd - vbp)/vdd\| at five frequencies and its worst from 10 kHz to 10 MHz |
 
-The startup_release and saturation benches read devices of the bank or read the whole netlist by instance name, so they are run with `--schematic`. The ota_headroom bench reads only core devices and runs on the extracted bank. It takes the tap voltage (ina), vbp and the iota leg current from the operating point of the top cell, applies them to a separate copy of the OTA, and switches the top cell off before it solves that copy again, so it needs no levels typed in and runs at any corner. For the sweeps of the start-up cells, startup_release switches the joined circuit off in the same way.
+The startup_release and saturation benches read devices of the bank or read the whole netlist by instance name, and ota_headroom and core_tc read core devices by name, so all four are run with `--schematic`, because the extracted core and bank keep their net names but not their device names. core_leg is the row of `signoff/core.toml` and runs on the extracted core. It takes the tap voltage (ina), vbp and the iota leg current from the operating point of the top cell, applies them to a separate copy of the OTA, and switches the top cell off before it solves that copy again, so it needs no levels typed in and runs at any corner. For the sweeps of the start-up cells, startup_release switches the joined circuit off in the same way.
 
 core_tc steps R2/R0 by altering the body resistance of all 30 R0 units, with the step set against the body's share of a unit because the heads carry no TC in the kit's model. The steps of 0.987 and 1.013 equal one step of the strings (five units of each R2 string), the smallest change that keeps both taps at 3/5.
 

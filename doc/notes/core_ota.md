@@ -81,7 +81,7 @@ The contribution bench (`benches/mismatch/contrib.sp`, run as `signoff sim bench
 | res_high_po head    | resistance                 | 6.3% · um^0.5 / sqrt(w)                 |
 | pnp_05v5 cell       | saturation current (area)  | 0.25%, the kit's Is and beta errors taken together |
 
-Every unit of a string segment has the same effect, so one unit stands for its segment and its result is scaled by the square root of the segment's unit count. The shift is the change of output 1 at 27 C. The tilt is the change of the ratio of output 1 at 125 C to its value at -40 C, over 165 C, in ppm/C, which is what a mismatch adds to the box TC. The group figures are root sums of squares (`wicorr/contrib.py`). The bench moves devices by their instance names, so it runs on the schematic bank, whose DC solution is that of the extracted one. The method is linear. Its total current sigma at the final sizes, 2.21%, lies close to the 2.09% of the 200-sample record of section 5.1.
+Every unit of a string segment has the same effect, so one unit stands for its segment and its result is scaled by the square root of the segment's unit count. The shift is the change of output 1 at 27 C. The tilt is the change of the ratio of output 1 at 125 C to its value at -40 C, over 165 C, in ppm/C, which is what a mismatch adds to the box TC. The group figures are root sums of squares (`wicorr/contrib.py`). The bench moves devices by their instance names, so it runs on the schematic core and bank, whose DC solution is that of the extracted ones. The method is linear. Its total current sigma at the final sizes, 2.21%, lies close to the 2.09% of the 200-sample record of section 5.1.
 
 ### 4.2 Results
 
@@ -113,22 +113,22 @@ The changes were made in the order of their share. The R2 and R0 units were made
 
 ### 5.1 Mismatch over 200 samples
 
-The statistics below are from `make mismatch-records` over 200 fixed-seed samples at tt and 1.8 V, on the merged circuit with the extracted bank (`doc/records/mismatch_tc_200_tt.txt` and `doc/records/mismatch_current_200_tt.txt`). The TC of a sample is that of the worst of its four outputs. Percentiles interpolate linearly between ordered samples (`wicorr/samples.py`).
+The statistics below are from `make mismatch-records` over 200 fixed-seed samples at tt and 1.8 V, on the merged circuit with the extracted core and bank (`doc/records/mismatch_tc_200_tt.txt` and `doc/records/mismatch_current_200_tt.txt`). The TC of a sample is that of the worst of its four outputs. Percentiles interpolate linearly between ordered samples (`wicorr/samples.py`).
 
 | Figure                           | Goal          | Result           | Unit  |
 |----------------------------------|---------------|------------------|-------|
-| TC, median                       | at most 80    | 68.0             | ppm/C |
-| TC, 90th percentile              | at most 120   | 85.9             | ppm/C |
-| TC, worst sample                 |               | 118.6            | ppm/C |
-| TC, mean                         |               | 69.9             | ppm/C |
-| Samples within 120 ppm/C         |               | 100              | %     |
-| Untrimmed current, mean          |               | 10.025           | uA    |
-| Untrimmed current, span          |               | 9.402 to 10.601  | uA    |
-| Untrimmed current, sigma/mean    | at most 2.5   | 2.14             | %     |
+| TC, median                       | at most 80    | 67.9             | ppm/C |
+| TC, 90th percentile              | at most 120   | 87.5             | ppm/C |
+| TC, worst sample                 |               | 172.6            | ppm/C |
+| TC, mean                         |               | 71.0             | ppm/C |
+| Samples within 120 ppm/C         |               | 99               | %     |
+| Untrimmed current, mean          |               | 10.037           | uA    |
+| Untrimmed current, span          |               | 9.374 to 10.720  | uA    |
+| Untrimmed current, sigma/mean    | at most 2.5   | 2.23             | %     |
 
-Both goals are met with the vdd-referred cascode bias and the redesigned start-up hand-over, and every sample of the 200 lies within 120 ppm/C. The specification's TC row judges the corners without mismatch, and the goal allows one sample in ten. Before the hand-over was redesigned the same run gave a median of 68.5 ppm/C, a 90th percentile of 88.0 ppm/C, a worst sample of 124.8 ppm/C and a current sigma of 2.09%; the new devices of the OTA draw other mismatch for every later device under the same seeds, so these are other parts. With the resistor-made cascode gate the same run gave a median of 68.5 ppm/C, a 90th percentile of 90.6 ppm/C, a worst sample of 114.3 ppm/C and a current sigma of 2.26%, and the kit draws each sample's mismatch in netlist order, so the samples of the two runs are different parts. With the first OTA the same run gave a median of 70.0 ppm/C, a 90th percentile of 88.2 ppm/C, a worst sample of 110.3 ppm/C and a current sigma of 2.21%. At the first-cut sizes the tc bench on 30 samples gave a median of 98.0 ppm/C, a 90th percentile of 150.8 ppm/C and 10 samples above 120 ppm/C (commit d1e97f1, `signoff sim signoff/wicorr.toml tc --corner tt --samples 30 -j 3`), and the README gives the first cut's current spread as 4.5%.
+Both goals are met on the extracted core. Two samples of the 200 lie above 120 ppm/C, and the worst (172.6 ppm/C) is also the sample of highest current, 10.72 uA, whose outputs fall by 2.8% from -40 C to 125 C. Its cause was not traced. The drawn core's cascodes are four fingers each and its dummies are devices of their own, so the kit draws other mismatch for the same seeds, and these are other parts than before. On the schematic core the same run gave a median of 68.0 ppm/C, a 90th percentile of 85.9 ppm/C, a worst sample of 118.6 ppm/C and a current sigma of 2.14%, with every sample within 120 ppm/C. The specification's TC row judges the corners without mismatch, and the goal allows one sample in ten. Before the hand-over was redesigned the same run gave a median of 68.5 ppm/C, a 90th percentile of 88.0 ppm/C, a worst sample of 124.8 ppm/C and a current sigma of 2.09%; the new devices of the OTA draw other mismatch for every later device under the same seeds, so these are other parts. With the resistor-made cascode gate the same run gave a median of 68.5 ppm/C, a 90th percentile of 90.6 ppm/C, a worst sample of 114.3 ppm/C and a current sigma of 2.26%, and the kit draws each sample's mismatch in netlist order, so the samples of the two runs are different parts. With the first OTA the same run gave a median of 70.0 ppm/C, a 90th percentile of 88.2 ppm/C, a worst sample of 110.3 ppm/C and a current sigma of 2.21%. At the first-cut sizes the tc bench on 30 samples gave a median of 98.0 ppm/C, a 90th percentile of 150.8 ppm/C and 10 samples above 120 ppm/C (commit d1e97f1, `signoff sim signoff/wicorr.toml tc --corner tt --samples 30 -j 3`), and the README gives the first cut's current spread as 4.5%.
 
-The goals are kept as rows of `signoff/wicorr.toml` over the 30 samples that CI runs. `iout_spread` holds the sigma over mean of the untrimmed current (the mismatch bench's mean of the four outputs) at 0.025. `tc_yield` holds the share of samples whose four outputs are all within 120 ppm/C at 0.9 or more, which is the 90th-percentile goal stated as a yield. It was chosen over a row that every sample must meet, because the goal allows one sample in ten above 120 ppm/C, and with the design before the start-up's hand-over one sample of 200 lay above it (124.8 ppm/C); the present 200 all lie within it (118.6 ppm/C at worst). `tc_mean` holds the mean of the worst-output TC at 80 ppm/C. The spread is skewed towards high TC, so its mean lies above its median (69.9 against 68.0 ppm/C over 200 samples), and the row is a conservative stand-in for the median goal, for which signoff has no statistic. Over the 30 samples the sign-off run of `make check` gives a yield of 1, a mean of 71.5 ppm/C and a sigma over mean of 0.0238, and `make plots`, on the same seeds, a worst sample of 105.1 ppm/C.
+The goals are kept as rows of `signoff/wicorr.toml` over the 30 samples that CI runs. `iout_spread` holds the sigma over mean of the untrimmed current (the mismatch bench's mean of the four outputs) at 0.025. `tc_yield` holds the share of samples whose four outputs are all within 120 ppm/C at 0.9 or more, which is the 90th-percentile goal stated as a yield. It was chosen over a row that every sample must meet, because the goal allows one sample in ten above 120 ppm/C, and with the design before the start-up's hand-over one sample of 200 lay above it (124.8 ppm/C); on the extracted core two of the 200 lie above it (172.6 ppm/C at worst). `tc_mean` holds the mean of the worst-output TC at 80 ppm/C. The spread is skewed towards high TC, so its mean lies above its median (71.0 against 67.9 ppm/C over 200 samples), and the row is a conservative stand-in for the median goal, for which signoff has no statistic. Over the 30 samples the sign-off run of `make check` gives a yield of 0.967, a mean of 72.4 ppm/C and a sigma over mean of 0.0234, and `make plots`, on the same seeds, a worst sample of 172.6 ppm/C, the same part as the worst of the 200.
 
 ### 5.2 Specification rows
 
@@ -188,7 +188,7 @@ The gate and resistor-body areas below are from the netlists. The drawn areas ar
 | Miller capacitor                | 196 um² of MIM       | 400 um² of MIM       | none if drawn over the OTA  |
 | All changes                     |                      |                      | 6,030 um²                   |
 
-The gate area grows by 624 um² and the resistor body area by 1,811 um². The resistor strings take most of the added area, about 8,000 um² drawn in all, which is above the 2,000 um² to 4,000 um² that the plan gave them. The core still fits its 0.02 mm² by this estimate, but the estimate must be replaced by the drawn core.
+The gate area grows by 624 um² and the resistor body area by 1,811 um². The resistor strings take most of the added area, about 8,000 um² drawn in all, which is above the 2,000 um² to 4,000 um² that the plan gave them. The core still fits its 0.02 mm² by this estimate. The drawn core takes 16,052 um², 18% above the estimate, because each unit of the stacked resistor columns carries 3.8 um of shared head (core layout notes, section 1).
 
 ## 6. R2/R0
 
@@ -305,6 +305,6 @@ The attempts were run before the start-up's hand-over was redesigned, which move
 
 With the first OTA the input pair kept only 9.8 mV of saturation margin at fs_hot, and the TC of the crossing fs_cold at 1.62 V rose to 60.3 ppm/C, just above the stretch row. With the vdd-referred OTA the pair keeps 329 mV or more (OTA design notes). With the resistor-made vcp the core mirror units kept only 25.8 mV at sf_cold. With vcp referred to vdd they keep 128 mV or more at every corner and crossing (section 2), and the supply rejection meets its row but not its design target of -3 dB (section 8). The start-up's peak grew with the new bias (section 9).
 
-A 3-bit TC trim would remove most of the remaining spread, of which the resistor heads and the b-leg mirror units are the largest parts. The bank's own share (10.5 ppm/C of tilt) is taken from the contribution bench on the schematic bank. The extraction adds only capacitance, so the DC share is the same, but the 200-sample records are the figures that include the extracted bank.
+A 3-bit TC trim would remove most of the remaining spread, of which the resistor heads and the b-leg mirror units are the largest parts. The bank's own share (10.5 ppm/C of tilt) is taken from the contribution bench on the schematic bank. The extraction adds only capacitance, so the DC share is the same, but the 200-sample records are the figures that include the extracted core and bank.
 
 The contributions and the 200-sample records were run at tt only, and the headroom bench at the four sign-off corners. The crossings were run one bench at a time (Sign-off benches, section 4).
