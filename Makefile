@@ -50,8 +50,8 @@ layout:
 	done
 
 # The benches simulate the core's extraction with the couplings between inner
-# string nets moved to vss, which keeps every net's load and halves the time of
-# a start-up run. signoff/core.toml signs off Magic's own netlist.
+# string nets moved to vss, which keeps every net's load and shortens a start-up
+# run by about a third. signoff/core.toml signs off Magic's own netlist.
 EXTRACTED := build/extracted
 
 .PHONY: extract

@@ -51,10 +51,10 @@ The rows of the specification are listed below (`signoff/wicorr.toml`, table `bu
 | iout_corners     | 8.0 to 12.5    | 10.027 | 8.846   | 11.475 | 11.657 | uA    | extracted core and bank |
 | tc (1.62, 1.98 V)| at most 120    | 56.2   | 57.5    | 53.0   | 53.4   | ppm/C | extracted core and bank |
 | tc_stretch       | at most 60     | 56.2   | 57.5    | 53.0   | 53.4   | ppm/C | extracted core and bank |
-| regulation       | at most 1      | 0.092  | 0.086   | 0.099  | 0.100  | %     | extracted core and bank |
+| regulation       | at most 1      | 0.092  | 0.086   | 0.099  | 0.101  | %     | extracted core and bank |
 | mismatch (sigma) | at most 1      | 0.348  |         |        |        | %     | extracted core and bank |
-| startup          | at most 20     | 7.60   | 7.69    | 9.89   | 7.04   | us    | extracted core and bank |
-| phase_margin     | at least 50    | 85.1   | 81.9    | 88.7   | 88.4   | deg   | extracted core and bank |
+| startup          | at most 20     | 7.64   | 7.71    | 9.90   | 7.06   | us    | extracted core and bank |
+| phase_margin     | at least 50    | 85.8   | 82.8    | 89.3   | 89.0   | deg   | extracted core and bank |
 | iq               | at most 60     | 41.2   |         |        |        | uA    | extracted core and bank |
 | model_agreement  | at most 1      | 0.0015 |         |        |        | %     | model                   |
 
@@ -63,8 +63,8 @@ The start-up row is the worst of the supply-ramp and zero-state starts at -40 C 
 | Row                | Figure                                                  | Goal        | tt    | ss_cold | ff_hot | ss_hot | Unit  |
 |--------------------|---------------------------------------------------------|-------------|-------|---------|--------|--------|-------|
 | startup_peak       | Peak over final, every case and output                  | at most 2.5 | 1.61  | 1.77    | 1.46   | 1.85   | ratio |
-| startup_collapse   | Back within 5% after a 1 us pull of vbp to vdd          | at most 20  | 3.78  | 4.13    | 3.43   | 3.26   | us    |
-| startup_seeds      | Power-up settling, each of 30 seeds, -40 C, 1.98 V      | at most 20  |       | 6.86    |        |        | us    |
+| startup_collapse   | Back within 5% after a 1 us pull of vbp to vdd          | at most 20  | 3.79  | 4.15    | 3.44   | 3.27   | us    |
+| startup_seeds      | Power-up settling, each of 30 seeds, -40 C, 1.98 V      | at most 20  |       | 6.88    |        |        | us    |
 | startup_seeds_peak | Peak over final, each of the same 30 seeds              | at most 2.5 |       | 1.93    |        |        | ratio |
 
 Before the start-up's hand-over was redesigned the starts peaked at 4.02 to 14.5 times final (`make peak` on that design). The start-up design notes, section 5, give the figures, and `make seeds` runs the bench on 30 seeds at tt and ff_hot at both temperature and supply ends. The model_agreement row is the worst error of the behavioural model against the whole circuit at five temperatures from -40 C to 125 C.
@@ -91,23 +91,23 @@ The main rows are also judged at eleven crossings of process, supply, temperatur
 | tc           | at most 120  | 57.5            | ss_cold_198, 1.98 V                  | ppm/C |
 | tc_stretch   | at most 60   | 57.5            | ss_cold_198, 1.98 V                  | ppm/C |
 | regulation   | at most 1    | 0.114           | sf_cold, -40 C                       | %     |
-| startup      | at most 20   | 11.94           | ff_rhigh_cold, 125 C, 1.62 V         | us    |
+| startup      | at most 20   | 11.95           | ff_rhigh_cold, 125 C, 1.62 V         | us    |
 | startup_peak | at most 2.5  | 2.10            | fs_cold, -40 C, 1.98 V               | ratio |
-| startup_collapse | at most 20 | 4.33          | ff_rhigh_cold, 125 C, 1.62 V         | us    |
-| phase_margin | at least 50  | 81.8            | sf_cold                              | deg   |
-| line_step    | at most 20   | 1.39            | sf_cold                              | %     |
+| startup_collapse | at most 20 | 4.35          | ff_rhigh_cold, 125 C, 1.62 V         | us    |
+| phase_margin | at least 50  | 82.6            | sf_cold                              | deg   |
+| line_step    | at most 20   | 1.40            | sf_cold                              | %     |
 | line_recovery| at most 5    | 0.40            | sf_cold                              | us    |
-| line_small   | at most 10   | 1.67            | sf_cold                              | %     |
+| line_small   | at most 10   | 1.69            | sf_cold                              | %     |
 | pulldown_peak| at most 50   | 0.36            | sf_hot                               | nA    |
-| psrr_worst   | at most 0    | -1.80           | sf_cold                              | dB    |
+| psrr_worst   | at most 0    | -1.74           | sf_cold                              | dB    |
 
 The TC, regulation and start-up rows set or sweep the temperature themselves and run at the six cold crossings, and the supply-step rows set their own supply and skip the two crossings that differ from a sign-off corner only in supply.
 
-Every MOS outside the bank dummies, the start-up's detector and bias chain and the OTA's hold switches is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`). The least margins are 39.1 mV on the isense cascode at ff, 1.62 V and 125 C, 50.1 mV on the OTA (a first-stage cascode at ss_rlow_cold) and 128 mV on the core mirror units at sf, 1.62 V and -40 C, where the resistor-made cascode gate left them 25.8 mV. The cascode gate vcp is 0.515 V or more, and its sink keeps 384 mV or more. The OTA's input pair keeps 329 mV or more.
+Every MOS outside the bank dummies, the start-up's detector and bias chain and the OTA's hold switches is saturated at the four corners and the eleven crossings (`make saturation`, `doc/records/saturation.txt`, on the schematics, whose operating points the extraction leaves alone; made before the core was drawn). The least margins are 39.1 mV on the isense cascode at ff, 1.62 V and 125 C, 50.1 mV on the OTA (a first-stage cascode at ss_rlow_cold) and 128 mV on the core mirror units at sf, 1.62 V and -40 C, where the resistor-made cascode gate left them 25.8 mV. The cascode gate vcp is 0.515 V or more, and its sink keeps 384 mV or more. The OTA's input pair keeps 329 mV or more.
 
 ### 3.4 Worst case over supply and temperature
 
-The worst-case search sweeps the model over 1.62 V to 1.98 V and -40 C to 125 C at all 15 corners and the transistors at its candidates and at the range edges (`make worst-case`, `doc/records/worst_case.txt`). The output is lowest at 1.62 V and highest at 1.98 V and 35 C at every corner, and the supply step is largest at -40 C. The output spans 8.686 uA (ff, resistors high, 1.62 V, 125 C) to 11.767 uA (ss, resistors low, 1.98 V, 35 C), the worst TC is 57.5 ppm/C at ss, resistors high, and 1.98 V, and the supply step from 1.62 V to 1.98 V moves the output by at most 0.090% (sf, -40 C). The model finds the same points of lowest and highest current and differs from the transistors by at most 0.013% of current and 0.11 ppm/C of TC.
+The worst-case search sweeps the model over 1.62 V to 1.98 V and -40 C to 125 C at all 15 corners and the transistors at its candidates and at the range edges (`make worst-case`, `doc/records/worst_case.txt`, extracted core and bank). The output is lowest at 1.62 V and highest at 1.98 V and 35 C at every corner, and the supply step is largest at -40 C. The output spans 8.686 uA (ff, resistors high, 1.62 V, 125 C) to 11.767 uA (ss, resistors low, 1.98 V, 35 C), the worst TC is 57.5 ppm/C at ss, resistors high, and 1.98 V, and the supply step from 1.62 V to 1.98 V moves the output by at most 0.090% (sf, -40 C). The model finds the same points of lowest and highest current and differs from the transistors by at most 0.013% of current and 0.11 ppm/C of TC.
 
 ### 3.5 Drawn blocks
 
@@ -133,11 +133,11 @@ The project's supply-step rows are listed below (`signoff/wicorr.toml`). The lin
 
 | Row           | Figure                                                   | Goal        | tt    | ss_cold | ff_hot | ss_hot | Unit |
 |---------------|----------------------------------------------------------|-------------|-------|---------|--------|--------|------|
-| line_step     | Largest change, 1.62 V to 1.98 V and back, 1 us edges     | at most 20  | 0.97  | 1.18    | 0.82   | 0.89   | %    |
+| line_step     | Largest change, 1.62 V to 1.98 V and back, 1 us edges     | at most 20  | 0.97  | 1.19    | 0.82   | 0.89   | %    |
 | line_recovery | Back within 1% after the end of each 1 us edge            | at most 5   | 0     | 0.43    | 0      | 0      | us   |
-| line_small    | Largest change, 1.75 V to 1.85 V and back, 100 ns edges   | at most 10  | 1.39  | 1.68    | 1.13   | 1.23   | %    |
+| line_small    | Largest change, 1.75 V to 1.85 V and back, 100 ns edges   | at most 10  | 1.41  | 1.79    | 1.14   | 1.24   | %    |
 | pulldown_peak | Start-up pull-down current through both steps            | at most 50  | 0.26  | 0.29    | 0.32   | 0.30   | nA   |
-| psrr_worst    | (Δi/i)/(Δvdd/vdd), worst from 10 kHz to 10 MHz            | at most 0   | -7.19 | -3.69   | -8.69  | -7.77  | dB   |
+| psrr_worst    | (Δi/i)/(Δvdd/vdd), worst from 10 kHz to 10 MHz            | at most 0   | -7.15 | -3.63   | -8.67  | -7.75  | dB   |
 
 With the first OTA, whose output stage was an NMOS device to vss, the 1 us step moved the outputs by 70.0% at tt and 90.3% at ss_cold, and the 100 ns step by 41.6% and 51.5% (`make line-records`, `doc/records/line_before_after.txt`). The design is described in the OTA design notes (`doc/notes/ota.md`).
 
@@ -151,7 +151,7 @@ The main job, the benches at the typical corner with a table of results:
 bash scripts/setup.sh && make typical
 ```
 
-The tests, which build everything (the core and bank layouts included), run the extractor tests, run `signoff run` whole on `signoff/wicorr.toml`, `signoff/bank.toml`, `signoff/core.toml` and `signoff/crossings.toml`, and print `signoff/pending`. `.ci/run` in a fresh clone took 19 min 10 s on 8 cores on 2026-12-26 (within the 30 minutes that CI aims at), and `signoff/wicorr.toml` ended SIGNOFF OPEN for the listed fault miss while the other two ended SIGNOFF PASS:
+The tests, which build everything (the core and bank layouts and the core's extraction included), run the extractor tests, run `signoff run` whole on `signoff/wicorr.toml`, `signoff/bank.toml`, `signoff/core.toml` and `signoff/crossings.toml`, and print `signoff/pending`. `.ci/run` in a fresh clone took 29 min 8 s on 8 cores on 2026-12-26, within the 30 minutes that CI aims at but with little to spare, because every bench now simulates the extracted core (core layout notes, section 6.5). `signoff/wicorr.toml` ended SIGNOFF OPEN for the listed fault miss, and the other three ended SIGNOFF PASS:
 
 ```
 bash scripts/setup.sh && make check

@@ -10,7 +10,7 @@ Every figure is marked by its source. In every sign-off bench the OTA and start-
 
 ## 2. Block diagram
 
-The four leaf cells are joined by the top cell `wicorr` as shown below. Apart from the two taps, only currents pass from the core to the other cells, and each cell makes its own bias voltages from them. The start-up's pull-down gate also holds the OTA until the start-up releases: the OTA's first stage stays biased but drives nothing, and its output sits where it just conducts.
+The four leaf cells are joined by the top cell `wicorr` as shown below. The core and the bank are drawn (section 11), and the OTA and the start-up are not yet. Apart from the two taps, only currents pass from the core to the other cells, and each cell makes its own bias voltages from them. The start-up's pull-down gate also holds the OTA until the start-up releases: the OTA's first stage stays biased but drives nothing, and its output sits where it just conducts.
 
 ```
  vdd ──┬──────────────────────┬───────────────────────────┬──────
@@ -78,15 +78,15 @@ The figures below are taken at the four sign-off corners: tt (1.8 V, 27 C), ss_c
 |------------------------|---------------------------------------------------------------|--------|-----------------|-----------------|-----------------------|--------------------------------|--------|--------------------------|
 | Output current         | Each output at 0.9 V                                          | 10.027 | 8.846 (ss_cold) | 11.657 (ss_hot) | 8.691 to 11.665       | 9.8 to 10.2 at tt, 8.0 to 12.5 | uA     | `make check`             |
 | TC, box method         | -40 C to 125 C, 1.62 V and 1.98 V                             | 56.2   | 53.0 (ff_hot)   | 57.5 (ss_cold)  | 57.5 (ss_cold_198)    | at most 120, stretch 60        | ppm/C  | `make check`             |
-| Regulation             | 1.62 V to 1.98 V, 0.45 V to 1.5 V, -40 C and 125 C            | 0.092  | 0.086 (ss_cold) | 0.100 (ss_hot)  | 0.114 (sf_cold)       | at most 1                      | %      | `make check`             |
-| Output matching, sigma | Against the mean of the four, 30 samples                      | 0.326  | not run         | not run         | not run               | at most 1                      | %      | `make check`             |
-| Start-up time          | 10 us ramp and zero state, -40 C and 125 C, 1.62 V and 1.98 V | 7.65   | 7.10 (ss_hot)   | 9.91 (ff_hot)   | 11.98 (ff_rhigh_cold) | at most 20                     | us     | `make check`             |
-| Start-up peak          | Peak over final, ramp, zero state and collapse, same conditions | 1.49 | 1.38 (ff_hot)   | 1.85 (ss_hot)   | 2.05 (fs_cold)        | project goal at most 2.5       | ratio  | `make check`             |
-| Collapse recovery      | vbp pulled to vdd for 1 us, back within 5%, same conditions   | 3.84   | 3.31 (ss_hot)   | 4.21 (ss_cold)  | 4.47 (ff_rhigh_cold)  | project goal at most 20        | us     | `make check`             |
-| Phase margin           | Loop opened at vbp                                            | 88.3   | 85.8 (ss_cold)  | 91.4 (ff_hot)   | 85.6 (sf_cold)        | at least 50                    | deg    | `make check`             |
-| Supply step            | 1.62 V to 1.98 V and back, 1 us edges, largest change         | 1.01   | 0.85 (ff_hot)   | 1.23 (ss_cold)  | 1.41 (sf_cold)        | project goal at most 20        | %      | `make check`             |
-| Supply rejection       | Worst from 10 kHz to 10 MHz                                   | -5.82  | -7.58 (ff_hot)  | -2.58 (ss_cold) | -1.10 (sf_cold)       | project goal at most 0         | dB     | `make check`             |
-| Gain margin            | Loop opened at vbp                                            | 16.1   | 15.8 (ss_cold)  | 16.8 (ss_hot)   | not run               | none                           | dB     | `make datasheet-records` |
+| Regulation             | 1.62 V to 1.98 V, 0.45 V to 1.5 V, -40 C and 125 C            | 0.092  | 0.086 (ss_cold) | 0.101 (ss_hot)  | 0.114 (sf_cold)       | at most 1                      | %      | `make check`             |
+| Output matching, sigma | Against the mean of the four, 30 samples                      | 0.348  | not run         | not run         | not run               | at most 1                      | %      | `make check`             |
+| Start-up time          | 10 us ramp and zero state, -40 C and 125 C, 1.62 V and 1.98 V | 7.64   | 7.06 (ss_hot)   | 9.90 (ff_hot)   | 11.95 (ff_rhigh_cold) | at most 20                     | us     | `make check`             |
+| Start-up peak          | Peak over final, ramp, zero state and collapse, same conditions | 1.61 | 1.46 (ff_hot)   | 1.85 (ss_hot)   | 2.10 (fs_cold)        | project goal at most 2.5       | ratio  | `make check`             |
+| Collapse recovery      | vbp pulled to vdd for 1 us, back within 5%, same conditions   | 3.79   | 3.27 (ss_hot)   | 4.15 (ss_cold)  | 4.35 (ff_rhigh_cold)  | project goal at most 20        | us     | `make check`             |
+| Phase margin           | Loop opened at vbp                                            | 85.8   | 82.8 (ss_cold)  | 89.3 (ff_hot)   | 82.6 (sf_cold)        | at least 50                    | deg    | `make check`             |
+| Supply step            | 1.62 V to 1.98 V and back, 1 us edges, largest change         | 0.97   | 0.82 (ff_hot)   | 1.19 (ss_cold)  | 1.40 (sf_cold)        | project goal at most 20        | %      | `make check`             |
+| Supply rejection       | Worst from 10 kHz to 10 MHz                                   | -7.15  | -8.67 (ff_hot)  | -3.63 (ss_cold) | -1.74 (sf_cold)       | project goal at most 0         | dB     | `make check`             |
+| Gain margin            | Loop opened at vbp                                            | 16.3   | 16.1 (ss_cold)  | 17.0 (ss_hot)   | not run               | none                           | dB     | `make datasheet-records` |
 | Quiescent current      | Outputs excluded                                              | 41.2   | not run         | not run         | not run               | at most 60                     | uA     | `make check`             |
 | Output resistance      | Lowest DC slope, 0.45 V to 1.5 V                              | 75.1   | not run         | not run         | not run               | none                           | Mohm   | `make datasheet-records` |
 | Supply rejection       | (Δi/i)/(Δvdd/vdd) at 1 kHz                                    | -51.1  | not run         | not run         | not run               | none                           | dB     | `make datasheet-records` |
@@ -159,7 +159,7 @@ A small signal at the supply source reaches the IP through the 1 ohm and 100 nF 
 | 100 kHz   | 43.8            | -42.1         |
 | 1 MHz     | 2,120           | -8.4          |
 
-The project's row psrr_worst takes the worst relative figure of each output from 10 kHz to 10 MHz at every corner and crossing (`make check`, extracted core and bank). Its goal of 0 dB is met at every corner and crossing: tt -5.8 dB, ss_cold -2.6 dB, ff_hot -7.6 dB and ss_hot -7.0 dB, and at the crossings -1.1 dB (sf_cold) to -8.2 dB (fs_hot). The worst lies above the loop's crossover, near 2 MHz at sf_cold, where vbp follows the supply only to within a few %. The design target of -3 dB is missed at sf_cold, ss_rlow_cold (-1.55 dB), ss_cold and ss_cold_198 (-2.97 dB), and met by 0.04 dB at ff_cold_162 (-3.04 dB); it stands in `signoff/pending`. With the core's cascode gate referred to vss, before, the row read +1.4 dB at ss_cold and +4.8 dB at sf_cold.
+The project's row psrr_worst takes the worst relative figure of each output from 10 kHz to 10 MHz at every corner and crossing (`make check`, extracted core and bank). Its goal of 0 dB is met at every corner and crossing: tt -7.2 dB, ss_cold -3.6 dB, ff_hot -8.7 dB and ss_hot -7.8 dB, and at the crossings -1.7 dB (sf_cold) to -9.2 dB (fs_hot). The worst lies above the loop's crossover, near 2 MHz at sf_cold, where vbp follows the supply only to within a few %. The design target of -3 dB is missed at sf_cold and ss_rlow_cold (-2.05 dB), and met at ss_cold, ss_cold_198 (-4.70 dB) and ff_cold_162 (-3.79 dB), which missed it on the schematic core; it stands in `signoff/pending`. With the core's cascode gate referred to vss, before, the row read +1.4 dB at ss_cold and +4.8 dB at sf_cold.
 
 ### 6.5 Supply steps
 
@@ -167,10 +167,10 @@ The gate line vbp of the core's PMOS legs is held to vdd by the OTA's output sta
 
 | Figure                                                      | tt    | ss_cold | ff_hot | ss_hot | Worst crossing   | Goal        | Unit |
 |-------------------------------------------------------------|-------|---------|--------|--------|------------------|-------------|------|
-| Change through 1.62 V to 1.98 V and back, 1 us edges         | 1.01  | 1.23    | 0.85   | 0.92   | 1.41 (sf_cold)   | at most 20  | %    |
-| Recovery to within 1% after each 1 us edge                   | 0     | 0.41    | 0      | 0      | 0.37 (sf_cold)   | at most 5   | us   |
-| Change through 1.75 V to 1.85 V and back, 100 ns edges       | 1.69  | 2.03    | 1.36   | 1.45   | 1.98 (sf_cold)   | at most 10  | %    |
-| Start-up pull-down current through both steps                | 0.26  | 0.29    | 0.32   | 0.31   | 0.36 (sf_hot)    | at most 50  | nA   |
+| Change through 1.62 V to 1.98 V and back, 1 us edges         | 0.97  | 1.19    | 0.82   | 0.89   | 1.40 (sf_cold)   | at most 20  | %    |
+| Recovery to within 1% after each 1 us edge                   | 0     | 0.43    | 0      | 0      | 0.40 (sf_cold)   | at most 5   | us   |
+| Change through 1.75 V to 1.85 V and back, 100 ns edges       | 1.41  | 1.79    | 1.14   | 1.24   | 1.69 (sf_cold)   | at most 10  | %    |
+| Start-up pull-down current through both steps                | 0.26  | 0.29    | 0.32   | 0.30   | 0.36 (sf_hot)    | at most 50  | nA   |
 
 A recovery of 0 means that no output left the 1% band after the end of the edge. The plot below shows output 1 through both steps at tt and ss_cold with the first OTA, whose output stage was an NMOS device to vss, and with the present one (`make line-records`, `doc/records/line_before_after.txt`, made before the core was drawn, schematic core, extracted bank). The first OTA let the outputs fall by 70% at tt and 90% at ss_cold through the 1 us falling edge, and at ss_cold they needed 7.9 us to return within 1% (24.4 us with the start-up of that time).
 
@@ -215,13 +215,13 @@ The start-up bench runs three cases in one transient. The first follows a 10 us 
 | ff_hot  | 9.90                    | 125 C, 1.62 V | 3.44                   | 1.46                        | 1.01                  | 1.01                      |
 | ss_hot  | 7.06                    | -40 C, 1.62 V | 3.27                   | 1.85                        | 1.16                  | 1.01                      |
 
-The limits are 20 us for the power-up settling (the specification's) and for the collapse recovery, and 2.5 for the peak (the project's goals). Over the crossings the slowest start takes 11.98 us (ff_rhigh_cold, 125 C, 1.62 V), the slowest recovery 4.47 us and the highest peak is 2.05 (fs_cold, -40 C, 1.98 V, zero state) (`make check`). A load on an output must accept that peak. Before the hand-over was redesigned the peaks were 4.02 to 14.5 times final and the slowest start took 12.52 us (`make peak` on that design).
+The limits are 20 us for the power-up settling (the specification's) and for the collapse recovery, and 2.5 for the peak (the project's goals). Over the crossings the slowest start takes 11.95 us (ff_rhigh_cold, 125 C, 1.62 V), the slowest recovery 4.35 us and the highest peak is 2.10 (fs_cold, -40 C, 1.98 V, zero state) (`make check`). A load on an output must accept that peak. Before the hand-over was redesigned the peaks were 4.02 to 14.5 times final and the slowest start took 12.52 us (`make peak` on that design).
 
 ![Zero-state start at tt](plots/startup_zero_tt.png)
 
 The plot shows the zero-state start at tt and 1.8 V (`make plots`, extracted core and bank). The first pull takes the outputs to about 1.8 times their final value within half a microsecond. After the release the outputs fall to about a third of their final value for about 3 us while vbp sits above its final level, and they settle within about 7 us. The start-up plan's rule that the core never falls below the release point after a release is not met in the zero-state start, at any corner, and stands in `signoff/pending` (start-up design notes, section 7).
 
-On 30 mismatch seeds at ss_cold, -40 C and 1.98 V, the rows startup_seeds and startup_seeds_peak give a slowest start of 6.86 us and a highest peak of 1.93 (`make check`, extracted core and bank). On 30 seeds at tt and ff_hot, at both temperature and supply ends, every seed settles within 14.4 us, recovers from the collapse within 8.3 us and peaks at 1.67 times final at most (`make seeds`, `doc/records/startup_seeds_tt.txt` and `startup_seeds_ff_hot.txt`, made before the core was drawn, schematic core, extracted bank). The pull-down releases at 0.552 to 0.695 of the operating sense current at -40 C at every corner and crossing (`make records`, `doc/records/startup_release.txt`, schematic). Until it releases, the OTA's output is clamped at the edge of conduction, so the OTA never sources into vbp against it. With an OTA offset of 5.65 mV either way at ss_cold and at ss, 1.98 V and -40 C, the zero-state start settles within 10.34 us (`make records`, `doc/records/startup_skew_ss_cold.txt`, made before the core was drawn, schematic core, extracted bank).
+On 30 mismatch seeds at ss_cold, -40 C and 1.98 V, the rows startup_seeds and startup_seeds_peak give a slowest start of 6.88 us and a highest peak of 1.93 (`make check`, extracted core and bank). On 30 seeds at tt and ff_hot, at both temperature and supply ends, every seed settles within 14.4 us, recovers from the collapse within 8.3 us and peaks at 1.67 times final at most (`make seeds`, `doc/records/startup_seeds_tt.txt` and `startup_seeds_ff_hot.txt`, made before the core was drawn, schematic core, extracted bank). The pull-down releases at 0.552 to 0.695 of the operating sense current at -40 C at every corner and crossing (`make records`, `doc/records/startup_release.txt`, schematic). Until it releases, the OTA's output is clamped at the edge of conduction, so the OTA never sources into vbp against it. With an OTA offset of 5.65 mV either way at ss_cold and at ss, 1.98 V and -40 C, the zero-state start settles within 10.34 us (`make records`, `doc/records/startup_skew_ss_cold.txt`, made before the core was drawn, schematic core, extracted bank).
 
 ## 9. Regulation loop
 
@@ -235,7 +235,7 @@ The OTA and the core's PMOS legs form one loop, compensated by a 3.2 pF cap_mim_
 | DC loop gain         | 91.1 | 91.8    | 90.0   | 89.3   |             | dB   |
 | -180 degree crossing | 4.85 | 4.74    | 4.82   | 4.79   |             | MHz  |
 
-The least phase margin over the crossings is 85.6 degrees at sf_cold (`make check`). The gain margin and the unity-gain frequency were not run at the crossings.
+The least phase margin over the crossings is 82.6 degrees at sf_cold (`make check`). The gain margin and the unity-gain frequency were not run at the crossings.
 
 ![Loop gain at tt](plots/loop_gain_tt.png)
 
@@ -315,7 +315,7 @@ The block runs and the 200 samples are on the extracted core and bank. The model
 
 ## 13. Worst case over supply and temperature
 
-The worst-case search (`wicorr/worst_case.py`, command bench worst_case of `benches/worst/worst.toml`) evaluates the model on a grid of 19 supplies from 1.62 V to 1.98 V and 34 temperatures from -40 C to 125 C at each of the 15 corners, picks the worst point and the runner-up of each figure, and then sweeps the transistors at those points and at the range edges. The transistor figures below are the worst of the four outputs at 0.9 V (`make worst-case`, `doc/records/worst_case.txt`, schematic, extracted bank). The regulation here is the supply step from 1.62 V to 1.98 V alone, as a percentage of the current at 1.62 V.
+The worst-case search (`wicorr/worst_case.py`, command bench worst_case of `benches/worst/worst.toml`) evaluates the model on a grid of 19 supplies from 1.62 V to 1.98 V and 34 temperatures from -40 C to 125 C at each of the 15 corners, picks the worst point and the runner-up of each figure, and then sweeps the transistors at those points and at the range edges. The transistor figures below are the worst of the four outputs at 0.9 V (`make worst-case`, `doc/records/worst_case.txt`, extracted core and bank). The regulation here is the supply step from 1.62 V to 1.98 V alone, as a percentage of the current at 1.62 V.
 
 | Corners                           | Lowest current           | Highest current         | Worst TC           | Worst supply step |
 |-----------------------------------|--------------------------|-------------------------|--------------------|-------------------|

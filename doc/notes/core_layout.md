@@ -79,35 +79,35 @@ The extraction adds 1,177 fF of wiring capacitance in all, of which most sits on
 | ina, inb      | 8.5, 10.6   |                         |
 | iref          | 32.1        |                         |
 
-The rows below compare the last sign-off run on the schematic core (with its estimates, and the extracted bank) with the run on the extracted core and bank. Each figure is the worst over the four corners, or over the eleven crossings where marked, from `make check`. DC and temperature figures do not move, because the extraction adds capacitance only. The mismatch rows move because the drawn cascodes are four fingers each and the dummies are devices of their own, so the kit draws other parts under the same seeds.
+The rows below compare the last sign-off run on the schematic core (with its estimates, and the extracted bank) with the run on the extracted core and bank, as the benches now simulate it (section 6.5). Each figure is the worst over the four corners, or over the eleven crossings where marked, from `make check`. DC and temperature figures do not move, because the extraction adds capacitance only. The mismatch rows move because the drawn cascodes are four fingers each and the dummies are devices of their own, so the kit draws other parts under the same seeds.
 
 | Row              | Schematic core | Extracted core | Unit  |
 |------------------|----------------|----------------|-------|
 | iout_typical     | 10.027         | 10.027         | uA    |
 | iout_corners     | 8.846 to 11.657 | 8.846 to 11.657 | uA   |
 | tc               | 57.5           | 57.5           | ppm/C |
-| regulation       | 0.100          | 0.100          | %     |
+| regulation       | 0.100          | 0.101          | %     |
 | mismatch (sigma) | 0.326          | 0.348          | %     |
-| startup          | 9.91           | 9.89           | us    |
-| phase_margin     | 85.8           | 81.9           | deg   |
-| phase_margin, crossings | 85.6    | 81.8           | deg   |
+| startup          | 9.91           | 9.90           | us    |
+| phase_margin     | 85.8           | 82.8           | deg   |
+| phase_margin, crossings | 85.6    | 82.6           | deg   |
 | iq               | 41.2           | 41.2           | uA    |
 | model_agreement  | 0.0015         | 0.0015         | %     |
 | iout_spread      | 0.0238         | 0.0234         | ratio |
 | tc_yield         | 1              | 0.967          | ratio |
 | tc_mean          | 71.5           | 72.4           | ppm/C |
 | startup_peak     | 1.85           | 1.85           | ratio |
-| startup_collapse | 4.21           | 4.13           | us    |
-| startup_seeds    | 6.99           | 6.86           | us    |
+| startup_collapse | 4.21           | 4.15           | us    |
+| startup_seeds    | 6.99           | 6.88           | us    |
 | startup_seeds_peak | 1.91         | 1.93           | ratio |
-| line_step        | 1.23           | 1.18           | %     |
+| line_step        | 1.23           | 1.19           | %     |
 | line_recovery    | 0.41           | 0.43           | us    |
-| line_small       | 2.03           | 1.68           | %     |
+| line_small       | 2.03           | 1.79           | %     |
 | pulldown_peak    | 0.32           | 0.32           | nA    |
-| psrr_worst       | -2.58          | -3.69          | dB    |
-| psrr_worst, crossings | -1.10     | -1.80          | dB    |
+| psrr_worst       | -2.58          | -3.63          | dB    |
+| psrr_worst, crossings | -1.10     | -1.74          | dB    |
 
-The phase margin falls by about 4 degrees at every corner, from 85.8 to 81.9 at ss_cold and from 91.4 to 88.7 at ff_hot, and the supply rejection improves at every cold corner. Both come with the change of the loop's load: vcp carries more capacitance than its estimate and vbp less, and the strings' capacitance loads nodes A and B. Which of these moves them was not isolated. The leg row of `signoff/core.toml` gives 57.83 ppm/C on the schematic and 57.83 ppm/C on the extraction at ss_cold.
+The phase margin falls by 2 to 3 degrees at every corner, from 85.8 to 82.8 at ss_cold and from 91.4 to 89.3 at ff_hot, and the supply rejection and the 100 ns supply step improve at the cold corners. Both come with the change of the loop's load: vcp carries more capacitance than its estimate and vbp less, and the strings' capacitance loads nodes A and B. Which of these moves them was not isolated. The leg row of `signoff/core.toml` gives 57.83 ppm/C at ss_cold on the schematic and on Magic's extraction alike.
 
 ## 6. Design-failure notes
 
@@ -138,7 +138,7 @@ With Magic's extraction of the core every sign-off bench took two to three times
 | Start-up transient steps may grow to 100 ns, line steps to 20 ns | start-up a fifth shorter, line about a third of the time, figures within 1% |
 | `make check` runs the configurations at once, and `signoff/wicorr.toml` with three times the cores, which its faults share out | each start-up fault reruns its sixteen runs several at a time |
 
-Moving a coupling to vss keeps each net's whole load and drops only the coupling between two string heads, whose voltages differ by a few millivolts. The lumped netlist holds 1,465 fF of wiring against Magic's 1,177 fF, because each moved coupling now loads both of its nets. signoff checks that it matches the schematic and holds at least half of Magic's capacitance, and `signoff/core.toml` signs off Magic's own netlist. The time of the whole run is in the README.
+Moving a coupling to vss keeps each net's whole load and drops only the coupling between two string heads, whose voltages differ by a few millivolts. The lumped netlist holds 1,465 fF of wiring against Magic's 1,177 fF (the sums of their capacitors, `make extract`), because the 287 fF of moved couplings now load both of their nets. signoff checks that it matches the schematic and holds at least half of Magic's capacitance, and `signoff/core.toml` signs off Magic's own netlist. With all four changes `.ci/run` took 29 min 8 s in a fresh clone on 8 cores (the README gives the run), against the 30 minutes that CI aims at. The extracted OTA and start-up will add to it.
 
 ### 6.6 Records that read devices by name
 

@@ -132,7 +132,7 @@ The goals are kept as rows of `signoff/wicorr.toml` over the 30 samples that CI 
 
 ### 5.2 Specification rows
 
-The rows of `signoff/wicorr.toml` below are from the sign-off run of `make check` on the present design, on the merged circuit with the extracted bank. The start-up row equals `make peak` (`doc/records/startup_peak.txt`). The worst value over the outputs and the `at` points is given below.
+The rows of `signoff/wicorr.toml` below are from the sign-off run of `make check` on the present design, on the merged circuit with the extracted core and bank. The start-up row equals `make peak` (`doc/records/startup_peak.txt`). The worst value over the outputs and the `at` points is given below.
 
 | Row              | Limit         | tt     | ss_cold | ff_hot | ss_hot | Unit  |
 |------------------|---------------|--------|---------|--------|--------|-------|
@@ -140,16 +140,16 @@ The rows of `signoff/wicorr.toml` below are from the sign-off run of `make check
 | iout_corners     | 8.0 to 12.5   | 10.027 | 8.846   | 11.475 | 11.657 | uA    |
 | tc               | at most 120   | 56.2   | 57.5    | 53.0   | 53.4   | ppm/C |
 | tc_stretch       | at most 60    | 56.2   | 57.5    | 53.0   | 53.4   | ppm/C |
-| regulation       | at most 1     | 0.092  | 0.086   | 0.099  | 0.100  | %     |
-| mismatch (sigma) | at most 1     | 0.326  |         |        |        | %     |
-| iout_spread      | at most 0.025 | 0.0238 |         |        |        | ratio |
-| tc_yield         | at least 0.9  | 1      |         |        |        | ratio |
-| tc_mean          | at most 80    | 71.5   |         |        |        | ppm/C |
-| startup          | at most 20    | 7.65   | 7.70    | 9.91   | 7.10   | us    |
-| phase_margin     | at least 50   | 88.3   | 85.8    | 91.4   | 91.0   | deg   |
+| regulation       | at most 1     | 0.092  | 0.086   | 0.099  | 0.101  | %     |
+| mismatch (sigma) | at most 1     | 0.348  |         |        |        | %     |
+| iout_spread      | at most 0.025 | 0.0234 |         |        |        | ratio |
+| tc_yield         | at least 0.9  | 0.967  |         |        |        | ratio |
+| tc_mean          | at most 80    | 72.4   |         |        |        | ppm/C |
+| startup          | at most 20    | 7.64   | 7.71    | 9.90   | 7.06   | us    |
+| phase_margin     | at least 50   | 85.8   | 82.8    | 89.3   | 89.0   | deg   |
 | iq               | at most 60    | 41.2   |         |        |        | uA    |
 
-The mismatch, iout_spread, tc_yield and tc_mean rows are 30 samples at tt. The start-up row is the worst of the ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V; the worst case is the ramp at 1.62 V, at -40 C except at ff_hot (125 C). The project's start-up rows and the 30-seed starts are given in the start-up design notes, section 5. Before the start-up's hand-over was redesigned the table gave 8.20 us to 12.52 us of start-up, 48.0 ppm/C of TC at ff_hot and 59.2 ppm/C at ss_cold, 0.341% of output sigma, 0.0226 of iout_spread and 72.1 ppm/C of tc_mean; the netlist change draws other parts under the same seeds. The TC at the fast corners rose at 125 C, where the OTA's new hold switches, off in operation, leak most; the cause was not isolated by a run of its own. With the resistor-made cascode gate the table gave 6.75 us to 7.76 us of start-up, 0.362% of output sigma and 43.0 uA of quiescent current. With the first OTA, run one bench at a time with `signoff sim`, the same table gave 71.6 to 77.8 degrees of phase margin, 7.46 us to 10.17 us of start-up, 52.9 ppm/C to 57.2 ppm/C of TC and 34.0 uA of quiescent current.
+The mismatch, iout_spread, tc_yield and tc_mean rows are 30 samples at tt. The start-up row is the worst of the ramp and zero-state starts at -40 C and 125 C and at 1.62 V and 1.98 V; the worst case is the ramp at 1.62 V, at -40 C except at ff_hot (125 C). The project's start-up rows and the 30-seed starts are given in the start-up design notes, section 5. On the schematic core, before the core was drawn, the table gave 0.326% of output sigma, 0.0238 of iout_spread, a tc_yield of 1, 71.5 ppm/C of tc_mean and 85.8 to 91.4 degrees of phase margin (core layout notes, section 5). Before the start-up's hand-over was redesigned the table gave 8.20 us to 12.52 us of start-up, 48.0 ppm/C of TC at ff_hot and 59.2 ppm/C at ss_cold, 0.341% of output sigma, 0.0226 of iout_spread and 72.1 ppm/C of tc_mean; the netlist change draws other parts under the same seeds. The TC at the fast corners rose at 125 C, where the OTA's new hold switches, off in operation, leak most; the cause was not isolated by a run of its own. With the resistor-made cascode gate the table gave 6.75 us to 7.76 us of start-up, 0.362% of output sigma and 43.0 uA of quiescent current. With the first OTA, run one bench at a time with `signoff sim`, the same table gave 71.6 to 77.8 degrees of phase margin, 7.46 us to 10.17 us of start-up, 52.9 ppm/C to 57.2 ppm/C of TC and 34.0 uA of quiescent current.
 
 ### 5.3 Headroom
 

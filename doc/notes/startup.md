@@ -74,17 +74,17 @@ The worst of each corner over the four conditions is listed below. The sign-off 
 
 | Corner        | Power-up settling (us) | Condition     | Collapse (us) | Peak over final | Condition of the peak |
 |---------------|------------------------|---------------|---------------|-----------------|-----------------------|
-| tt            | 7.65                   | -40 C, 1.62 V | 3.84          | 1.49            | zero state, -40 C, 1.98 V |
-| ss_cold       | 7.70                   | -40 C, 1.62 V | 4.21          | 1.72            | zero state, -40 C, 1.98 V |
-| ff_hot        | 9.91                   | 125 C, 1.62 V | 3.66          | 1.38            | zero state, -40 C, 1.62 V |
-| ss_hot        | 7.10                   | -40 C, 1.62 V | 3.31          | 1.85            | zero state, -40 C, 1.98 V |
-| crossings     | 11.98 (ff_rhigh_cold)  | 125 C, 1.62 V | 4.47 (ff_rhigh_cold, -40 C, 1.62 V) | 2.05 (fs_cold) | zero state, -40 C, 1.98 V |
+| tt            | 7.64                   | -40 C, 1.62 V | 3.79          | 1.61            | zero state, -40 C, 1.98 V |
+| ss_cold       | 7.71                   | -40 C, 1.62 V | 4.14          | 1.77            | zero state, -40 C, 1.98 V |
+| ff_hot        | 9.90                   | 125 C, 1.62 V | 3.44          | 1.46            | zero state, -40 C, 1.98 V |
+| ss_hot        | 7.06                   | -40 C, 1.62 V | 3.27          | 1.85            | zero state, -40 C, 1.98 V |
+| crossings     | 11.95 (ff_rhigh_cold)  | 125 C, 1.62 V | 4.35 (ff_rhigh_cold, 125 C, 1.62 V) | 2.10 (fs_cold) | zero state, -40 C, 1.98 V |
 
-Every case settles within 12 us against the limit of 20 us, every collapse recovers within 4.5 us, and no output rises above 2.05 times its final value against the goal of 2.5. The zero-state start carries the highest peak, most at 1.98 V, where the pull-down and the sink pull vbp down fastest before the release. After a supply ramp the peak is at most 1.15. Both power-up cases fall well below final after the release before they settle, the zero-state start at every condition and the ramp start at -40 C (dip_ratio in the same record, section 7). In the collapse the outputs fall to zero during the pull and come back without overshoot (peak 1.01 at most), because the OTA's sink, which keeps running, pulls vbp down again as soon as the bench lets go. Before the redesign the peaks were 4.02 to 14.5 times final and the slowest start took 12.52 us (`make peak` on that design).
+The figures are on the extracted core and bank. Every case settles within 12 us against the limit of 20 us, every collapse recovers within 4.4 us, and no output rises above 2.10 times its final value against the goal of 2.5. The zero-state start carries the highest peak, most at 1.98 V, where the pull-down and the sink pull vbp down fastest before the release. After a supply ramp the peak is at most 1.15. Both power-up cases fall well below final after the release before they settle, the zero-state start at every condition and the ramp start at -40 C (dip_ratio in the same record, section 7). In the collapse the outputs fall to zero during the pull and come back without overshoot (peak 1.01 at most), because the OTA's sink, which keeps running, pulls vbp down again as soon as the bench lets go. Before the redesign the peaks were 4.02 to 14.5 times final and the slowest start took 12.52 us (`make peak` on that design).
 
 ### 5.2 Mismatch seeds
 
-The rows startup_seeds and startup_seeds_peak of `signoff/wicorr.toml` run the startup bench on 30 fixed seeds at ss_cold, -40 C and 1.98 V in every sign-off run. `make check` gives a slowest start of 6.99 us (limit 20 us) and a highest peak of 1.91 (goal 2.5) over the 30 samples. `make seeds` runs the same bench on 30 seeds at tt and ff_hot at both temperature and supply ends (`doc/records/startup_seeds_tt.txt` and `startup_seeds_ff_hot.txt`), with the results below.
+The rows startup_seeds and startup_seeds_peak of `signoff/wicorr.toml` run the startup bench on 30 fixed seeds at ss_cold, -40 C and 1.98 V in every sign-off run. `make check` gives a slowest start of 6.88 us (limit 20 us) and a highest peak of 1.93 (goal 2.5) over the 30 samples on the extracted core and bank. `make seeds` runs the same bench on 30 seeds at tt and ff_hot at both temperature and supply ends (`doc/records/startup_seeds_tt.txt` and `startup_seeds_ff_hot.txt`), with the results below. Those records were made before the core was drawn, on its schematic, and were not made again.
 
 | Corner | Temp (C) | Supply (V) | Settling, power-up (us) | Collapse (us) | Peak over final |
 |--------|----------|------------|-------------------------|---------------|-----------------|
@@ -129,7 +129,7 @@ The kit draws mismatch per device in netlist order, so a changed netlist draws o
 
 ## 7. Open items
 
-**Hand-over rule.** The start-up plan asks that after a release the core never falls below the release point. The startup bench prints dip_ratio, the lowest output current over its final value once the output has first reached 90% of it, for both power-up cases. `make peak` gives 0.06 to 0.26 in the zero-state start at the four corners, and 0.08 to 0.60 in the ramp start at -40 C (0.90 at 125 C), so the rule is not met, and it stands in `signoff/pending` as startup_handover. The outputs come back within the settling times of section 5, through the OTA or through the start-up's re-arming. After the release the OTA's output sources more than its sink until the held first stage, its cascode gate and its mirror load's gate have returned to their operating points, and meanwhile vbp rises above its final level. Three attempts are recorded:
+**Hand-over rule.** The start-up plan asks that after a release the core never falls below the release point. The startup bench prints dip_ratio, the lowest output current over its final value once the output has first reached 90% of it, for both power-up cases. `make peak` gives 0.05 to 0.24 in the zero-state start at the four corners, and 0.07 to 0.60 in the ramp start at -40 C (0.90 at 125 C), on the extracted core and bank, so the rule is not met, and it stands in `signoff/pending` as startup_handover. The outputs come back within the settling times of section 5, through the OTA or through the start-up's re-arming. After the release the OTA's output sources more than its sink until the held first stage, its cascode gate and its mirror load's gate have returned to their operating points, and meanwhile vbp rises above its final level. Three attempts are recorded:
 
 1. The keeper to vdd of the earlier hand-over (OTA design notes, section 8): o1 fell by a whole Vsg after the release, and the outputs fell far below final before they settled.
 2. The present clamp and first-stage holds: dips of 0.06 to 0.26 in the zero-state start (`make peak`).

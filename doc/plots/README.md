@@ -1,6 +1,6 @@
 # Wicorr datasheet plots
 
-The plots in this folder are drawn by `make plots`, which runs the benches through `signoff sim` and draws each PNG with `wicorr/plots.py` from the data files that the benches write. The line-step plot is drawn in the same way by `make line-records`. The core, OTA and start-up are simulated as schematics with junction areas and wire-load estimates, and the output bank as its extracted layout (capacitance only), so every plot is marked schematic with the extracted bank. No plot comes from the behavioural model. Nothing is trimmed.
+The plots in this folder are drawn by `make plots`, which runs the benches through `signoff sim` and draws each PNG with `wicorr/plots.py` from the data files that the benches write. The line-step plot is drawn in the same way by `make line-records`. The OTA and start-up are simulated as schematics with junction areas and wire-load estimates, and the core and the output bank as their extracted layouts (capacitance only), so every plot of `make plots` is marked extracted core and bank. The line-step plot was drawn before the core was drawn, on its schematic, and was not drawn again. No plot comes from the behavioural model. Nothing is trimmed.
 
 ## 1. Plots
 
@@ -8,12 +8,13 @@ The plots and the runs that made them are listed below. The datasheet benches ar
 
 | Plot                  | Shows                                                                                  | Run                                                                                 | Source                   |
 |-----------------------|----------------------------------------------------------------------------------------|-------------------------------------------------------------------------------------|--------------------------|
-| output_tc.png         | Output current against temperature, -40 C to 125 C, worst output of each corner with its box TC | bench tc_corner (`benches/tc.sp`) at tt, ss_cold, ff_hot and ss_hot, each at its own supply | schematic, extracted bank |
-| compliance.png        | Output current against output voltage, 0 V to 1.8 V, worst output of each corner, the specified 0.45 V to 1.5 V shaded | bench compliance at tt, ss_cold, ff_hot and ss_hot                                  | schematic, extracted bank |
-| startup_zero_tt.png   | Zero-state start at tt, the four output currents with the 5% band about their DC value, and vbp | bench startup_zero at tt                                                            | schematic, extracted bank |
-| loop_gain_tt.png      | Loop gain magnitude and phase, 10 Hz to 1 GHz, unity-gain frequency and phase margin marked | bench loop_bode at tt                                                               | schematic, extracted bank |
-| mismatch_tt.png       | Histograms of the worst output's TC and of the untrimmed current over 30 fixed-seed samples | `signoff sim signoff/wicorr.toml tcyield mismatch --corner tt --samples 30`         | schematic, extracted bank |
-| line_steps.png        | Output 1 through the 1 us and 100 ns supply steps at tt and ss_cold, in % of its DC value at the new supply, the first OTA beside the present one | bench line (`benches/line.sp`) at tt and ss_cold, `make line-records` | schematic, extracted bank |
+| output_tc.png         | Output current against temperature, -40 C to 125 C, worst output of each corner with its box TC | bench tc_corner (`benches/tc.sp`) at tt, ss_cold, ff_hot and ss_hot, each at its own supply | extracted core and bank  |
+| compliance.png        | Output current against output voltage, 0 V to 1.8 V, worst output of each corner, the specified 0.45 V to 1.5 V shaded | bench compliance at tt, ss_cold, ff_hot and ss_hot                                  | extracted core and bank  |
+| startup_zero_tt.png   | Zero-state start at tt, the four output currents with the 5% band about their DC value, and vbp | bench startup_zero at tt                                                            | extracted core and bank  |
+| loop_gain_tt.png      | Loop gain magnitude and phase, 10 Hz to 1 GHz, unity-gain frequency and phase margin marked | bench loop_bode at tt                                                               | extracted core and bank  |
+| mismatch_tt.png       | Histograms of the worst output's TC and of the untrimmed current over 30 fixed-seed samples | `signoff sim signoff/wicorr.toml tcyield mismatch --corner tt --samples 30`         | extracted core and bank  |
+| line_steps.png        | Output 1 through the 1 us and 100 ns supply steps at tt and ss_cold, in % of its DC value at the new supply, the first OTA beside the present one | bench line (`benches/line.sp`) at tt and ss_cold, `make line-records` | schematic core, extracted bank |
+| ../wicorr_core_layout.png | Core layout                                                                         | `make layout-png`                                                                   | drawn layout             |
 | ../wicorr_bank_layout.png | Output bank layout                                                                  | `make layout-png`                                                                   | drawn layout             |
 
 ## 2. Conditions
